@@ -1,0 +1,90 @@
+import argparse
+import os
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+from quesar import adc, characterize, runner, whole  # noqa: E402
+
+# mid-scale, quarter-scale and both ends of the specification's full scale
+DC_INPUTS = (0.0, -0.4, 0.784, -0.784)
+SWEEP_INPUTS = tuple(np.round(np.linspace(-0.77, 0.77, 8), 4))
+
+
+def frame_of(time, sampling):
+    """Index of the frame whose code DRDY marks at `time` (published 12 cycles after sampling)."""
+    for index, instant in enumerate(sampling):
+        if abs(time - instant - 12 * whole.CYCLE) < 2 * whole.CYCLE:
+            return index
+    raise runner.SimulationError(f"DRDY at {time * 1e6:.3f} us follows no sampling instant")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="whole-ADC codes of held inputs against the model")
+    parser.add_argument("--sweep", action="store_true", help="eight inputs, compensation on and off")
+    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("QUESAR_JOBS", "4")))
+    parser.add_argument("--frames", type=int, default=3)
+    parser.add_argument("--inputs", help="comma-separated differential inputs in volts")
+    args = parser.parse_args()
+
+    setup = runner.setup(args.corner)
+    if args.inputs:
+        cases = [(float(v), False) for v in args.inputs.split(",")]
+    elif args.sweep:
+        cases = [(v, off) for off in (False, True) for v in SWEEP_INPUTS]
+    else:
+        cases = [(v, False) for v in DC_INPUTS]
+
+    jobs = [characterize.frontend_job(setup), characterize.reservoir_job(setup)]
+    for index, (vin, off) in enumerate(cases):
+        jobs.append((f"adc_{index}", whole.deck(vin, off, args.frames), ()))
+    for name, body, _ in jobs:
+        if name.startswith("adc") and not whole.COSIM.exists():
+            raise SystemExit(f"{whole.COSIM} is missing: run 'make logic' first")
+    outputs = runner.run_many(setup, jobs, args.jobs)
+
+    front = characterize.parse_frontend(outputs[0])
+    reservoir = characterize.parse_reservoir(outputs[1], setup.vref)
+    fitted, notes = characterize.fit(setup, front, reservoir)
+    fitted = replace(fitted, front=(notes["front_gain"], notes["front_offset"], notes["front_cm"]))
+    print(f"model: top-plate transistor load {notes['top_mos'] * 1e15:.2f} fF, front-end gain "
+          f"{notes['front_gain']:.5f}, offset {notes['front_offset'] * 1e3:.3f} mV, "
+          f"common mode {notes['front_cm']:.4f} V")
+    print("model: VDEC at sampling " + ", ".join(
+        f"{v:.5f} V" for v in reservoir["after"]) + f" after 25 and 45 mV droops, {reservoir['empty']:.5f} V from empty")
+
+    worst, clipped = 0.0, 0
+    for index, (vin, off) in enumerate(cases):
+        circuit = whole.published(setup.folder / f"adc_{index}", setup.vdd)
+        if not circuit["codes"]:
+            raise runner.SimulationError(f"input {vin:+.4f} V: no code was published (DRDY never rose)")
+        count = len(circuit["sampling"])
+        model_codes, model_vdec = adc.frames(
+            fitted, 0.6 + vin / 2, 0.6 - vin / 2, count, reservoir["empty"],
+            lambda droop: characterize.vdec_at_sampling(reservoir, droop), setup.vref, not off)
+        pairs = []
+        drdy_times = circuit["drdy"]
+        for time, code in zip(drdy_times, circuit["codes"]):
+            frame = frame_of(time, circuit["sampling"])
+            pairs.append((frame, code, model_codes[frame]))
+            worst = max(worst, abs(code - model_codes[frame]))
+            if code in (0, 1023):
+                clipped += 1
+        text = ", ".join(f"frame {f + 1}: {c} / {m}" for f, c, m in pairs)
+        vdec_text = ", ".join(f"{v * 1e3:.2f}" for v in circuit["samples"])
+        print(f"input {vin:+.4f} V comp {'off' if off else 'on'}: circuit / model {text}; "
+              f"VDEC at sampling {vdec_text} mV (model first {model_vdec[0] * 1e3:.2f})")
+    print(f"max_error_lsb = {worst:.3f}")
+    print(f"clipped = {clipped}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except runner.SimulationError as error:
+        print(f"dc_codes: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,96 @@
+quesar VDEC at the sampling instant after one recharge from a 30 mV droop
+.include $ROOT/cells/quesar_precharge.spice
+.include $ROOT/cells/quesar_xdet.spice
+.param droop=0.03
+.param tstart=100n
+.param tcycle=31.25n
+
+* SUPPLY AND REFERENCE
+VDD VDD 0 {vdd}
+VREFS VREFS 0 {vref}
+RREF VREFS VREF 1k
+
+* RESERVOIR
+XC0 VDEC 0 cap_cmim w=63u l=63u
+XC1 VDEC 0 cap_cmim w=63u l=63u
+CW VDEC 0 25f
+.ic v(VDEC)={vref-droop}
+
+* CONTROLS
+* Sources are inverted because each drives its pin through a kit inverter.
+VDETEN SDETEN 0 pwl(0 {vdd} {tstart-tcycle} {vdd} {tstart-tcycle+100p} 0 {tstart+20*tcycle} 0 {tstart+20*tcycle+100p} {vdd})
+XIDETEN DETEN SDETEN VDD 0 sg13g2_inv_1
+VARM SARM 0 pwl(0 {vdd} {tstart+tcycle} {vdd} {tstart+tcycle+100p} 0 {tstart+20*tcycle} 0 {tstart+20*tcycle+100p} {vdd})
+XIARM ARM SARM VDD 0 sg13g2_inv_1
+VRST SRST 0 {vdd}
+XIRST RST SRST VDD 0 sg13g2_inv_1
+
+* PRE-CHARGER AND DETECTOR
+XPRE VDD 0 VDEC CHG IB BRDY RST quesar_precharge
+XDET VDD 0 VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet
+CPCD PCD 0 10f
+
+* Start the bias in its operating state: the transient does not rerun the start-up.
+.nodeset v(XPRE.ng)=0.3 v(XPRE.nc)=0.5 v(XPRE.su)=0 v(XPRE.rdy)=1 v(BRDY)=1
+
+.option method=gear reltol=1e-4
+.control
+save VDEC VREF CHG PCD BRDY ARM DETEN VDD vdd#branch
+tran 0.2n 730n
+let half = VDD[0] / 2
+let tsample = 100n + 20 * 31.25n
+let tarm = 100n + 31.25n
+
+* CHECKS
+let ready = BRDY[0] / VDD[0]
+let npulse = 0
+let tcross = -1
+let tfall = -1
+let tpcd = -1
+meas tran tcross when VDEC=VREF rise=1
+meas tran tfall when CHG=half fall=1
+meas tran tpcd when PCD=half rise=1
+if ready < 0.9
+  echo "error: BRDY low at the start of the run"
+else
+  if tcross < 0 | tfall < tcross | tpcd < 0
+    echo "error: no crossing, no CHG fall after it, or no PCD"
+  else
+    let tlate = tfall + 1n
+    meas tran chgmax max CHG from=tlate to=tsample
+    if chgmax > half
+      echo "error: CHG rose again after the crossing"
+    end
+
+* FIGURES
+    meas tran vs find VDEC at=tsample
+    meas tran vr find VREF at=tsample
+    let tsettle = tfall + 5n
+    meas tran vo find VDEC at=tsettle
+    meas tran vro find VREF at=tsettle
+    let tb = tcross - 1n
+    let ta = tcross + 1n
+    meas tran va find VDEC at=ta
+    meas tran vb find VDEC at=tb
+    let offset = (vs - vr) * 1000
+    let over = (vo - vro) * 1000
+    let drift = offset - over
+    let delay = (tfall - tcross) * 1e9
+    let slope = (va - vb) * 500
+    let done = (tpcd - 100n) * 1e9
+    echo "offset_mv = $&offset"
+    echo "overshoot_mv = $&over"
+    echo "drift_mv = $&drift"
+    echo "delay_ns = $&delay"
+    echo "slope_mv_ns = $&slope"
+    echo "t_done_ns = $&done"
+    meas tran iidle avg vdd#branch from=10n to=60n
+    meas tran ion avg vdd#branch from=100n to=130n
+    let idle = -iidle * 1e6
+    let on = -ion * 1e6
+    echo "i_idle_ua = $&idle"
+    echo "i_on_ua = $&on"
+  end
+end
+.endc
+.end

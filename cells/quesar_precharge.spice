@@ -1,0 +1,66 @@
+.subckt quesar_precharge VDD VSS VDEC CHG IB BRDY RST
+
+* BETA MULTIPLIER
+XMP1 a1 pg VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 11, L 2u: 1.2 % mirror match
+XMP2 a2 pg VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 11, L 2u
+XMP3 nc pc a1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, L 0.5u: low VSG for 1.08 V
+XMP4 pg pc a2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
+XMN3 ng nc b1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
+XMN1 b1 ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, gm/ID 17
+XMN4 pc nc b2 VSS sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8x MN3, so b2 sits level with b1
+XMN2 b2 ng rs VSS sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8x MN1: I = n Ut ln 8 / RS
+XRS rs VSS VSS rppd w=0.5u l=130u ; 68 kohm: 1.27 uA at tt
+XRN nc ng VSS rppd w=0.5u l=270u ; 140 kohm: 0.18 V across MN1 and MN2
+XRP pg pc VSS rppd w=0.5u l=270u ; 140 kohm: 0.18 V across MP1 and MP2
+
+* START-UP AND READY
+XMPU su VSS VDD VDD sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, 0.2 uA
+XMNS su ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1x copy, holds su low once the core runs
+XMNI pg su VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; injector, weak so it cannot latch the core high
+XMNR px ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1x copy from the NMOS side
+XMPX px px VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; separate line, the injector cannot reach it
+XMPY rdy px VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB rdy VDD VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, 0.4 uA
+XMR1N r1 rdy VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMR1P r1 rdy VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMR2N BRDY r1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; BRDY drives two gates and a wire
+XMR2P BRDY r1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* DETECTOR BIAS
+XMP5 a5 pg VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; IB = 1x core current
+XMP6 IB pc a5 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, VSD 0.2 V at the detector's diode
+
+* OUTPUT SOURCE
+XMN5 b5 ng VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2x core: 2.5 uA reference
+XMN6 vgo nc b5 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cascode
+XMPD vgo vgo VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 1/10 of MPO
+* The decap holds vgo when the source's drain swings at turn-on, so the current at the
+* crossing does not depend on how long ago CHG rose.
+XCG vgo VDD cap_cmim w=25.8u l=25.8u ; 1 pF
+XMPO d vgo VDD VDD sg13_lv_pmos w=30u l=0.5u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u ; 25 uA at tt, gm/ID 14; 5 % droop in current at ff 1.08 V
+XMSW1 m swg d VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; stacked, L 0.25u: 5 nA off at ff_hot
+XMSW2 VDEC swg m VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; 40 mV on at ff 1.08 V
+
+* SWITCH GATE
+XMIN rstb RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIP rstb RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMGP1 swg CHG VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; swg rises in 60 ps when CHG falls
+XMGP2 swg BRDY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMGP3 swg rstb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMGN1 swg CHG g1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGN2 g1 BRDY g2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGN3 g2 rstb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RESET DISCHARGE
+XMND1 VDEC RST k VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stacked, L 1u: 4 nA off at ff_hot
+XMND2 k RST VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 12 pF from 1.25 V to 0 in under 2 us
+
+* WIRE LOADS
+CWPG pg VSS 3f
+CWNG ng VSS 3f
+CWVGO vgo VSS 5f
+CWD d VSS 5f
+CWSWG swg VSS 3f
+CWM m VSS 2f
+CWIB IB VSS 10f
+.ends

@@ -1,0 +1,35 @@
+.subckt quesar_share TOP SHR TRK TRKB VDD VSS
+
+* Share capacitor: about 0.15 CT (90 fF). Charged to VDD while tracking and shared with the top plate
+* just after sampling, it scales the held input by CT / (CT + CX) so that the 1.6 V full scale
+* fits inside the DAC's range; it is released again before the first DAC step.
+XCX X VSS cap_cmim w=7.7u l=7.7u
+
+* precharge to VDD while tracking
+XMPRE X TRKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* enable: SHR and a delayed not-TRK, so the share switch never closes before the sampling switch opens
+XMD1N D1 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1P D1 TRK VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD2N D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD2P D2 D1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSBN SB SHR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSBP SB SHR VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* EN = NOR(SB, D2)
+XMEN1 EN SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMEN2 EN D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMEP1 EP SB VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMEP2 EN D2 EP VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMENBN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* share switch
+* transmission gate: the shared node sits near 0.66 V, where neither device alone is strong at ss_cold
+XMSN TOP EN X VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP TOP ENB X VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+CWX X VSS 2f
+CWD D1 VSS 0.5f
+CWE EN VSS 0.5f
+.ends quesar_share

@@ -1,0 +1,102 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second
+reading of the plan added four more cases (R1 to R4). Each finding below gives the failing
+case, its severity, what we changed, and the test or run that now covers it. Where a run is
+named, its figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - Split halves 64 to 2, 2 Cu did not match the weights 512 to 16, 8, 8, 4, 2, 1 and the
+       offset of 4, so 0 V read 507 and the transfer was non-monotonic.
+     - blocking
+     - Halves 64, 32, 16, 8, 4, 2, 1, 1 Cu with monotonic 1 Cu and Cu/2. One decision table
+       (``model/quesar/table.py``, mirrored in the RTL header and the DAC cell) feeds cells,
+       RTL and model.
+     - RTL ramp test against an ideal DAC (``make check``); ``sweep`` at tt.
+   * - F2
+     - A 0.4 mA source overshoots VREF by 57 to 84 mV, above the smallest droop, so the next
+       frame skips its recharge and the gain moves from frame to frame.
+     - blocking
+     - Output source of about 40 uA, sized at ff and 1.08 V. Overshoot plus three sigma of
+       offset is held under 15 mV at every corner.
+     - ``pcd`` deck (three frames of the largest droop, one CHG pulse each, VDEC at each
+       sampling instant); ``vdec`` deck.
+   * - F3
+     - With TRK high in reset the boost capacitors never charge, ARM's only edge came while
+       the bias was off, and DRDY could publish a power-up code.
+     - serious
+     - In reset TRK, ARM, DETEN and PCD are low and every DAC control is 0. CHG needs BRDY.
+       DRDY marks a frame only if PCD rose in its own tracking phase.
+     - ``dc_codes`` starts from all nodes at 0 V with VDD ramped and compares the first
+       published code with the model at every corner; ``logic_reset``; ``logic_bench``.
+   * - F4
+     - VDEC floats about 590 ns from PCD to sampling, and 38 nA of leakage moves it 2.4 mV.
+     - serious
+     - Net leakage on VDEC at most 15 nA at ff_hot. The model takes VDEC at the sampling
+       instant from the reservoir's block simulation at the same corner.
+     - ``pcd`` and ``vdec`` run to the sampling instant; ``dc_codes`` at ff_hot.
+   * - F5
+     - The error budget sat exactly at 55 dB, CDEC was only 17.5 CT, and unit mismatch was
+       missing.
+     - serious
+     - CDEC 12 pF; the budget is 723 uV with the quantization taken at the worst corner's
+       gain.
+     - The model's noise terms are not built yet (listed in ``signoff/pending``).
+   * - F6
+     - DAC controls decoded after the flops could pulse the wrong half.
+     - serious
+     - Every DAC and aux control is the output of its own flip-flop.
+     - ``power`` prints ``control_max_rises`` (project row: at most one rise per control per
+       frame) with the logic at transistor level.
+   * - F7
+     - Ungated flops and an always-on detector OTA cost about 114 uW.
+     - serious
+     - Control flops clocked only in cycles 0 and 20 to 30, DOUT only at cycle 0; the OTA is
+       biased only while DETEN.
+     - ``power`` prints the logic's supply apart.
+   * - F8
+     - The whole ADC with its logic at transistor level costs 40 to 120 s per simulated us.
+     - serious
+     - RTL in d_cosim for ``dc_codes`` and ``sweep``, one input per ngspice run; transistor
+       logic only in the power deck.
+     - CPU times in ``doc/simulation_time.md``; ``.ci/run`` prints its wall time.
+   * - R1
+     - With CT near 0.6 pF the first step is about 0.37 V rather than 0.4 V, so the DAC's full
+       scale is about 1.47 V and the end inputs of ``dc_codes`` clip in circuit and model alike.
+     - serious
+     - A share capacitor (``quesar_share``, 90 fF a side, precharged to VDD) is connected to
+       each top plate for half a cycle after sampling and released before the first step. It
+       scales the held input by about 0.87, so the full scale is about 1.65 V.
+     - ``dc_codes`` prints ``clipped`` (project row: no end input may read 0 or 1023).
+   * - R2
+     - The plan did not say which aux line serves which b1 b2 b3 case, so a swapped pair
+       moves a code by about one LSB and passes every row.
+     - serious
+     - The aux value of each case, its polarity and its cell line are one table
+       (``AUX_AGAINST`` in the RTL, value j on ``AUXAj``/``AUXBj``), which the model reads.
+     - Still open: the eight cases are not yet simulated with the RTL driving the transistor
+       arrays (listed in ``signoff/pending``).
+   * - R3
+     - The pre-charge-done row is judged on schematics, while extraction of the pre-charger and
+       detector together could make it late.
+     - serious
+     - Not built yet: both drawn blocks will go under one top cell with a configuration of
+       kind analog.
+     - Listed in ``signoff/pending`` (``layout_pcd_pair``).
+   * - R4
+     - A long reset at ff_hot let source leakage lift VDEC above VREF, so the first frame
+       after reset raised PCD without charging.
+     - serious
+     - ``quesar_precharge`` has a reset port (``RST``, driven by the logic's ``dis``) that keeps
+       the discharge switch on for the whole reset; ``quesar_xdet`` has its ``BRDY`` port.
+     - Block deck with VDEC preset to 1.25 V and reset asserted on a running pre-charger.

@@ -1,0 +1,32 @@
+export DESIGN_NAME     = quesar_ctrl
+export DESIGN_NICKNAME = quesar_ctrl
+export PLATFORM        = ihp-sg13g2
+
+QUESAR_ROOT := $(abspath $(dir $(DESIGN_CONFIG))../..)
+
+export VERILOG_FILES      = $(QUESAR_ROOT)/rtl/quesar_ctrl.sv
+export SDC_FILE           = $(QUESAR_ROOT)/logic/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES    = -D QUESAR_SG13G2_CELLS
+
+# CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# FLOORPLAN
+# The power ring needs a core of 100 um or more, 20 um inside the die.
+export DIE_AREA      = 0 0 160 160
+export CORE_AREA     = 20 20 140 140
+export PLACE_DENSITY = 0.55
+
+# CLOCK TREE
+# Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# REPAIR AND FILL
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT   = 100
+export FILL_CELLS        = sg13g2_fill_1 sg13g2_fill_2
+export OR_SEED           = 17

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Write the synthesised quesar_ctrl (Yosys JSON) as a SPICE subcircuit of sg13g2 standard cells."""
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Port order of the subcircuit, buses MSB first
+PORTS = [("clk", 1), ("rst_n", 1), ("comp_off", 1), ("outp", 1), ("outn", 1), ("pcd", 1),
+         ("trk", 1), ("trkb", 1), ("arm", 1), ("deten", 1), ("shr", 1), ("clkc", 1), ("dis", 1),
+         ("dx", 8), ("dy", 8), ("mx", 2), ("my", 2), ("ax", 6), ("ay", 6), ("dout", 10), ("drdy", 1)]
+SUPPLIES = ["VDD", "VSS"]
+
+# Outputs that must come straight from a flop
+FLOP_OUTPUTS = ["trk", "trkb", "arm", "deten", "dx", "dy", "mx", "my", "ax", "ay"]
+
+
+def port_names():
+    names = []
+    for name, width in PORTS:
+        names += [name] if width == 1 else [f"{name}{bit}" for bit in reversed(range(width))]
+    return names + SUPPLIES
+
+
+def cell_pins(path):
+    pins = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)\s+(.*)", line, re.I)
+        if match:
+            pins[match.group(1)] = match.group(2).split()
+    if not pins:
+        raise SystemExit(f"no subcircuits found in {path}")
+    return pins
+
+
+def net_names(module):
+    names = {}
+    for name, width in PORTS:
+        port = module["ports"].get(name)
+        if port is None:
+            raise SystemExit(f"port {name} missing from the netlist")
+        if len(port["bits"]) != width:
+            raise SystemExit(f"port {name} has {len(port['bits'])} bits, expected {width}")
+        for index, bit in enumerate(port["bits"]):
+            if not isinstance(bit, int):
+                raise SystemExit(f"port {name}[{index}] is tied to a constant")
+            names[bit] = name if width == 1 else f"{name}{index}"
+    for name, net in sorted(module["netnames"].items()):
+        if net.get("hide_name"):
+            continue
+        clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                names[bit] = clean if len(net["bits"]) == 1 else f"{clean}_{index}"
+    return names
+
+
+def drivers_of(module):
+    drivers = {}
+    for cell_name, cell in module["cells"].items():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"].get(pin) == "output":
+                for bit in bits:
+                    drivers[bit] = (cell_name, cell["type"], pin)
+    return drivers
+
+
+def check_structure(module):
+    drivers = drivers_of(module)
+    cells = module["cells"]
+    faults = []
+
+    def flop_of(name, index, bit):
+        cell_name, kind, pin = drivers.get(bit, ("", "none", ""))
+        if not (kind.startswith("sg13g2_dfrbp") and pin in ("Q", "Q_N")):
+            faults.append(f"{name}[{index}] is driven by {kind}.{pin}, not by a flop")
+            return None
+        return cell_name
+
+    def clock_gate(flop):
+        cell_name, kind, pin = drivers.get(cells[flop]["connections"]["CLK"][0], ("", "none", ""))
+        return cell_name if kind == "sg13g2_lgcp_1" else None
+
+    for name in FLOP_OUTPUTS:
+        for index, bit in enumerate(module["ports"][name]["bits"]):
+            flop_of(name, index, bit)
+
+    # clock gating of the DAC and aux controls and of dout
+    gates = {}
+    for name in ("dx", "dy", "mx", "my", "ax", "ay", "dout"):
+        for index, bit in enumerate(module["ports"][name]["bits"]):
+            flop = flop_of(name, index, bit) if name == "dout" else drivers.get(bit, ("",))[0]
+            if flop and flop in cells:
+                gate = clock_gate(flop)
+                if gate is None:
+                    faults.append(f"the flop of {name}[{index}] has an ungated clock")
+                gates.setdefault("dout" if name == "dout" else "control", set()).add(gate)
+    if len(gates.get("control", ())) != 1 or len(gates.get("dout", ())) != 1 or gates["control"] == gates["dout"]:
+        faults.append(f"expected one clock gate for the controls and another for dout, found {gates}")
+    return faults
+
+
+def write(module, pins, title):
+    names = net_names(module)
+    lines = [f"* {title}", f".subckt quesar_ctrl {' '.join(port_names())}"]
+    for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in pins:
+            raise SystemExit(f"cell {kind} is not in {CELLS}")
+        nodes = []
+        for pin in pins[kind]:
+            if pin in SUPPLIES:
+                nodes.append(pin)
+                continue
+            bits = cell["connections"].get(pin)
+            if bits is None:
+                raise SystemExit(f"{cell_name} ({kind}) leaves pin {pin} open")
+            bit = bits[0]
+            if not isinstance(bit, int):
+                raise SystemExit(f"{cell_name} ({kind}) ties {pin} to a constant")
+            nodes.append(names.get(bit, f"n{bit}"))
+        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+    lines.append(".ends quesar_ctrl")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--json", default=ROOT / "build/logic/quesar_ctrl.json")
+    parser.add_argument("--out", default=ROOT / "build/logic/quesar_ctrl.spice")
+    args = parser.parse_args()
+
+    design = json.loads(Path(args.json).read_text())
+    module = design["modules"].get("quesar_ctrl")
+    if module is None:
+        raise SystemExit("quesar_ctrl is not in the netlist")
+    pins = cell_pins(CELLS)
+
+    faults = check_structure(module)
+    for fault in faults:
+        print(f"error: {fault}", file=sys.stderr)
+    if faults:
+        return 1
+
+    text = write(module, pins, "quesar_ctrl as sg13g2 cells, written from the Yosys netlist")
+    Path(args.out).write_text(text)
+    flops = sum(1 for cell in module["cells"].values() if cell["type"].startswith("sg13g2_dfrbp"))
+    print(f"{args.out}: {text.count(chr(10) + 'x')} cells, {flops} flops")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+from dataclasses import dataclass, field, replace
+
+from .network import Network
+from .table import AUX_CASES, MONOTONIC_UNITS, SPLIT_UNITS, aux_value, reconstruct
+
+SIDES = ("P", "N")
+
+
+@dataclass
+class Attenuator:
+    top: float        # top plate to middle node
+    bottom: float     # middle node to driven plate
+    shunt: float      # middle node to VSS
+
+    @property
+    def coupling(self):
+        return self.top * self.bottom / (self.top + self.bottom + self.shunt)
+
+
+@dataclass
+class Design:
+    """One side of the DAC (both sides alike), the share capacitor and the reservoir, in farads."""
+
+    split: tuple                 # capacitor of each split half, steps 1..8
+    monotonic_unit: float        # step 9 capacitor
+    monotonic_pair: tuple        # step 10: two capacitors in series
+    aux: tuple                   # Attenuator per auxiliary value 0..5 (A and B halves alike)
+    top_parasitic: float         # top plate to VSS: switches, comparator, wiring
+    bottom_fraction: float       # bottom plate to VSS as a share of each DAC capacitor
+    share: float                 # share capacitor, precharged to share_level in tracking
+    share_level: float
+    share_parasitic: float
+    cdec: float
+    aux_against: tuple = (False, True, False, False, False, False)
+    comparator_offset: float = 0.0
+    front: tuple = None          # simulated (gain, offset, common mode) of the held input after the share
+
+    def total_top(self):
+        total = 2 * sum(self.split) + self.monotonic_unit + self.top_parasitic
+        first, second = self.monotonic_pair
+        total += first * second / (first + second)
+        for attenuator in self.aux:
+            total += 2 * attenuator.top * (attenuator.bottom + attenuator.shunt) / (
+                attenuator.top + attenuator.bottom + attenuator.shunt)
+        return total
+
+
+@dataclass
+class Conversion:
+    bits: list
+    code: int
+    vdec: list = field(default_factory=list)    # reservoir at sampling, after each step, after the reset draw
+    residue: list = field(default_factory=list)  # differential top-plate voltage at each decision
+
+
+def _build(design):
+    net = Network()
+    for side in SIDES:
+        top = f"TOP{side}"
+        for k, farads in enumerate(design.split, start=1):
+            for half in "AB":
+                bottom = f"b{half}{k}{side}"
+                net.add(top, bottom, farads)
+                net.add(bottom, "VSS", design.bottom_fraction * farads)
+        net.add(top, f"bM9{side}", design.monotonic_unit)
+        net.add(f"bM9{side}", "VSS", design.bottom_fraction * design.monotonic_unit)
+        first, second = design.monotonic_pair
+        net.add(top, f"mM10{side}", first)
+        net.add(f"mM10{side}", f"bM10{side}", second)
+        net.add(f"bM10{side}", "VSS", design.bottom_fraction * second)
+        for j, attenuator in enumerate(design.aux):
+            for half in "AB":
+                middle, bottom = f"mX{half}{j}{side}", f"bX{half}{j}{side}"
+                net.add(top, middle, attenuator.top)
+                net.add(middle, bottom, attenuator.bottom)
+                net.add(middle, "VSS", attenuator.shunt)
+                net.add(bottom, "VSS", design.bottom_fraction * attenuator.bottom)
+        net.add(top, "VSS", design.top_parasitic)
+        net.add(f"X{side}", "VSS", design.share + design.share_parasitic)
+    net.add("VDEC", "VSS", design.cdec)
+    return net
+
+
+def _rest(side):
+    owner = {}
+    for k in range(1, 9):
+        owner[f"bA{k}{side}"] = "VDEC"
+        owner[f"bB{k}{side}"] = "VSS"
+    owner[f"bM9{side}"] = "VDEC"
+    owner[f"bM10{side}"] = "VDEC"
+    for j in range(len(AUX_CASES)):
+        owner[f"bXA{j}{side}"] = "VDEC"
+        owner[f"bXB{j}{side}"] = "VSS"
+    return owner
+
+
+def _middles(side):
+    names = [f"mM10{side}"]
+    for j in range(len(AUX_CASES)):
+        names += [f"mXA{j}{side}", f"mXB{j}{side}"]
+    return names
+
+
+def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
+    """One conversion of a held input; vdec is the reservoir at the sampling instant.
+
+    noise, if given, is a callable returning the comparator's input noise for each decision.
+    forced, if given, fixes the first decisions (a list of 0/1) for weight calculations.
+    """
+    net = _build(design)
+    owner = {}
+    for side in SIDES:
+        owner.update(_rest(side))
+        owner.update({name: "VSS" for name in _middles(side)})
+        owner[f"X{side}"] = "XS"
+    owner["TOPP"], owner["TOPN"] = "INP", "INN"
+    fixed = {"VSS": 0.0, "VDEC": vdec, "INP": vinp, "INN": vinn, "XS": design.share_level}
+    net.settle(owner, fixed)
+
+    # sampling instant
+    for side in SIDES:
+        for name in _middles(side):
+            owner.pop(name)
+    owner.pop("TOPP")
+    owner.pop("TOPN")
+    fixed = {"VSS": 0.0}
+    net.settle(owner, fixed)
+    result = Conversion(bits=[], code=0, vdec=[net.voltage["VDEC"]])
+
+    # share and release
+    owner["XP"], owner["XN"] = "TOPP", "TOPN"
+    net.settle(owner, fixed)
+    owner.pop("XP")
+    owner.pop("XN")
+    net.settle(owner, fixed)
+    if design.front is not None:
+        gain, offset, common = design.front
+        held = gain * (vinp - vinn) + offset
+        net.voltage["TOPP"], net.voltage["TOPN"] = common + held / 2, common - held / 2
+
+    for step in range(1, 12):
+        residue = net.voltage["TOPP"] - net.voltage["TOPN"] + design.comparator_offset
+        if noise is not None:
+            residue += noise()
+        result.residue.append(residue)
+        if forced is not None and step <= len(forced):
+            bit = forced[step - 1]
+        else:
+            bit = int(residue > 0)
+        result.bits.append(bit)
+        if step == 11:
+            break
+        high, low = ("P", "N") if bit else ("N", "P")
+        if step <= 8:
+            owner[f"bA{step}{high}"] = "VSS"
+            owner[f"bB{step}{low}"] = "VDEC"
+        else:
+            owner[f"bM{step}{high}"] = "VSS"
+        value = aux_value(step, result.bits) if compensate else None
+        if value is not None:
+            against = design.aux_against[value]
+            up, down = (low, high) if not against else (high, low)
+            owner[f"bXA{value}{down}"] = "VSS"
+            owner[f"bXB{value}{up}"] = "VDEC"
+        net.settle(owner, fixed)
+        result.vdec.append(net.voltage["VDEC"])
+    result.code = reconstruct(result.bits)
+
+    # cycle 0: every plate returns to rest while the top plates track again
+    for side in SIDES:
+        owner.update(_rest(side))
+    owner["TOPP"], owner["TOPN"] = "INP", "INN"
+    net.settle(owner, {"VSS": 0.0, "INP": vinp, "INN": vinn})
+    result.vdec.append(net.voltage["VDEC"])
+    return result
+
+
+def step_sizes(design, bits, vdec, compensate=True):
+    """Differential top-plate step of each switching step for a forced bit pattern, at zero input."""
+    run = convert(design, 0.6, 0.6, vdec, compensate, forced=list(bits))
+    residue = run.residue
+    return [residue[k] - residue[k + 1] if bits[k] else residue[k + 1] - residue[k] for k in range(len(residue) - 1)]
+
+
+def nominal(unit=2.15e-15, top_parasitic=20e-15, bottom_fraction=0.05, cdec=12e-12,
+            share=70e-15, share_level=1.2):
+    aux = tuple(Attenuator(unit, unit, 10 * unit) for _ in AUX_CASES)
+    return Design(split=tuple(u * unit for u in SPLIT_UNITS), monotonic_unit=MONOTONIC_UNITS[0] * unit,
+                  monotonic_pair=(unit, unit), aux=aux, top_parasitic=top_parasitic,
+                  bottom_fraction=bottom_fraction, share=share, share_level=share_level,
+                  share_parasitic=2e-15, cdec=cdec)
+
+
+def with_aux(design, couplings, against):
+    """The design with each auxiliary attenuator resized to a coupling (farads), shunt absorbing the change."""
+    aux = []
+    for attenuator, coupling in zip(design.aux, couplings):
+        top, bottom = attenuator.top, attenuator.bottom
+        shunt = max(top * bottom / coupling - top - bottom, 0.0)
+        aux.append(Attenuator(top, bottom, shunt))
+    return replace(design, aux=tuple(aux), aux_against=tuple(against))
+
+
+def frames(design, vinp, vinn, count, first, after_droop, vref, compensate=True):
+    """Codes of consecutive frames of a held input: the first starts from VDEC `first`, each later
+    one from after_droop(droop), where the droop is VREF less the reservoir after the reset draw."""
+    codes, samples = [], []
+    vdec = first
+    for _ in range(count):
+        run = convert(design, vinp, vinn, vdec, compensate)
+        codes.append(run.code)
+        samples.append(vdec)
+        vdec = after_droop(vref - run.vdec[-1])
+    return codes, samples

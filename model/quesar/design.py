@@ -1,0 +1,71 @@
+import re
+from pathlib import Path
+
+from .adc import Attenuator, Design
+from .netlist import between, capacitors, read
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ("quesar_cdac", "quesar_auxdac", "quesar_share", "quesar_cdec", "quesar_drive_a", "quesar_drive_b")
+
+
+def aux_against(rtl=ROOT / "rtl" / "quesar_ctrl.sv"):
+    """The AUX_AGAINST parameter of the RTL, value 0 first."""
+    match = re.search(r"AUX_AGAINST\s*=\s*6'b([01_]{6,})", rtl.read_text())
+    if not match:
+        raise ValueError(f"{rtl}: no AUX_AGAINST = 6'b... parameter")
+    bits = match.group(1).replace("_", "")
+    return tuple(bit == "1" for bit in reversed(bits))
+
+
+def cell_paths(netlist=None):
+    if netlist:
+        return [netlist]
+    return [ROOT / "cells" / f"{name}.spice" for name in CELLS]
+
+
+def from_netlist(corner_cap="typ", netlist=None, top_mos=0.0, share_mos=0.0, middle_mos=0.0,
+                 vdd=1.2, rtl=ROOT / "rtl" / "quesar_ctrl.sv"):
+    """Design parameters from the cells' capacitors at a capacitor corner (typ, bcs, wcs).
+
+    top_mos, share_mos and middle_mos are the transistor loads on the top plate, the share node and
+    each attenuator's middle node, which come from simulation rather than from the netlist.
+    """
+    circuits = read(cell_paths(netlist))
+    missing = [name for name in CELLS if name not in circuits]
+    if missing:
+        raise ValueError(f"netlist lacks {', '.join(missing)}")
+
+    def pairs(name):
+        table = between(capacitors(circuits, name, corner_cap))
+        return lambda a, b: table.get(tuple(sorted((a, b))), 0.0)
+
+    dac = pairs("quesar_cdac")
+    split = tuple(dac("TOP", f"PA{8 - k}") for k in range(1, 9))
+    for k in range(1, 9):
+        if abs(dac("TOP", f"PB{8 - k}") - split[k - 1]) > 1e-18:
+            raise ValueError(f"step {k}: A and B halves differ")
+    if min(split) <= 0:
+        raise ValueError("a split half has no capacitor")
+    wires = [dac(f"PA{8 - k}", "VSS") / split[k - 1] for k in range(1, 9)]
+
+    aux = pairs("quesar_auxdac")
+    attenuators = []
+    for j in range(6):
+        attenuators.append(Attenuator(aux("TOP", f"MA{j}"), aux(f"MA{j}", f"PA{j}"),
+                                      aux(f"MA{j}", "VSS") + middle_mos))
+
+    share = pairs("quesar_share")
+    reservoir = pairs("quesar_cdec")
+    return Design(
+        split=split,
+        monotonic_unit=dac("TOP", "PM1"),
+        monotonic_pair=(dac("TOP", "MM0"), dac("MM0", "PM0")),
+        aux=tuple(attenuators),
+        top_parasitic=dac("TOP", "VSS") + aux("TOP", "VSS") + top_mos,
+        bottom_fraction=sum(wires) / len(wires),
+        share=share("X", "VSS"),
+        share_level=vdd,
+        share_parasitic=share_mos,
+        cdec=reservoir("VDEC", "VSS"),
+        aux_against=aux_against(rtl),
+    )

@@ -1,0 +1,94 @@
+import re
+
+import numpy as np
+
+from . import measure
+from .runner import ROOT, SimulationError
+
+COSIM = ROOT / "build" / "logic" / "quesar_ctrl_cosim.spice"
+CYCLE = 31.25e-9
+FRAME = 32 * CYCLE
+RAMP = 1e-6
+RESET = 10e-6          # reset held this long after VDD is up
+BITS = [f"DOUT{k}" for k in range(9, -1, -1)]
+
+
+def deck(vin, comp_off=False, frames=3, cmode=0.6):
+    """A whole-ADC run from all nodes at 0 V: VDD ramps, reset is released 10 us after it, then
+    `frames` conversions of a held differential input."""
+    release = RAMP + RESET
+    stop = release + (frames + 0.5) * FRAME + 4 * CYCLE
+    dout = " ".join(BITS)
+    lines = [
+        f"quesar whole ADC, held input {vin:+.4f} V, compensation {'off' if comp_off else 'on'}",
+        f".include {COSIM}",
+        f".include {ROOT / 'cells' / 'quesar_adc.spice'}",
+        "",
+        "* SUPPLIES AND REFERENCE",
+        f"VDD VDD 0 pwl(0 0 {RAMP} {{vdd}})",
+        f"VDDD VDDD 0 pwl(0 0 {RAMP} {{vdd}})",
+        "VREFS VREFS 0 {vref}",
+        "RREF VREFS VREF 1k",
+        "",
+        "* INPUT",
+        f"VIP IP 0 {cmode + vin / 2:.6f}",
+        f"VIN IN 0 {cmode - vin / 2:.6f}",
+        "RIP IP VINP 100",
+        "RIN IN VINN 100",
+        "",
+        "* CLOCK, RESET AND MODE through kit buffers",
+        f"VCLK CLKS 0 pulse(0 {{vdd}} {CYCLE / 2} 50p 50p {CYCLE / 2 - 50e-12} {CYCLE})",
+        f"VRST RSTS 0 pwl(0 0 {release} 0 {release + 50e-12} {{vdd}})",
+        f"VMODE MODES 0 {'{vdd}' if comp_off else '0'}",
+        "XBCLK CLK CLKS VDD 0 sg13g2_buf_4",
+        "XBRST RST_N RSTS VDD 0 sg13g2_buf_1",
+        "XBMODE COMP_OFF MODES VDD 0 sg13g2_buf_1",
+        "",
+        "* ADC",
+        f"XADC VDD VDDD 0 VREF VINP VINN CLK RST_N COMP_OFF PCD {dout} DRDY quesar_adc",
+        "",
+        "* output loads",
+    ]
+    lines += [f"CL{name} {name} 0 10f" for name in BITS + ["DRDY", "PCD"]]
+    saves = " ".join(f"v({name})" for name in BITS + ["DRDY", "PCD", "xadc.vdec", "xadc.trk"])
+    lines += [
+        "",
+        ".control",
+        f"save {saves}",
+        f"tran 100p {stop} 0 100p",
+        f"wrdata frames.txt {saves}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def decode(time, columns, vdd):
+    """Codes marked by DRDY, the reservoir at each sampling instant, and PCD rises, from the
+    saved waveforms: ten DOUT bits (MSB first), DRDY, PCD, VDEC and TRK."""
+    if len(columns) != 14:
+        raise measure.MeasureError(f"expected 14 waveforms, got {len(columns)}")
+    bits, drdy, pcd, vdec, trk = columns[:10], columns[10], columns[11], columns[12], columns[13]
+    half = vdd / 2
+    marks = measure.crossings(time, drdy, half)
+    codes = []
+    for at in marks:
+        middle = at + CYCLE / 2
+        codes.append(measure.word([measure.sample(time, bit, middle) for bit in bits], half))
+    sampling = measure.crossings(time, trk, half, rising=False)
+    return dict(codes=codes, drdy=marks, sampling=sampling,
+                samples=[measure.sample(time, vdec, at) for at in sampling],
+                pcd=measure.crossings(time, pcd, half))
+
+
+def published(folder, vdd):
+    path = folder / "frames.txt"
+    if not path.exists():
+        raise SimulationError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}")
+    if data.ndim != 2 or data.shape[1] != 28:
+        raise SimulationError(f"{path}: unexpected shape {data.shape}")
+    return decode(data[:, 0], [data[:, 2 * k + 1] for k in range(14)], vdd)

@@ -1,0 +1,13 @@
+# Logic failures
+
+## Buffers between flops and DAC outputs
+The first synthesised netlist drove dx[7] and dx[6] through sg13g2_buf_1 cells, because the RTL named the two flops again as b1 and b2 and `insbuf` split the alias from the port. A control behind a buffer is no longer the Q of its own flop. The aliases were removed, and spice_netlist.py now refuses a netlist in which any DAC, aux or tracking control is not driven by a flop output.
+
+## Instance name that is a keyword
+Yosys-slang stopped with "expected a declaration name" on the kit-cell instances of the clock gate and the set flop, which were named `cell`, a SystemVerilog keyword (configurations). Icarus accepts the name, so only synthesis showed it. The instances are now `gate_cell` and `flop_cell`.
+
+## Testbench stimulus drawn once
+The first logic_bench run reported no frame without drdy and no clipped code. The random draws were declared with an initialiser inside `always` blocks, where the variable is static and is initialised only once, so every frame got the same scenario. The draws are now assigned after the declaration, and the coverage checks that caught it stay in the bench.
+
+## Time step collapse in d_cosim
+The d_cosim test stopped at 968.725 ns with "Timestep too small" on the clock buffer's supply when run with a 20 ps step. It did so with gear and with trapezoidal integration and with a 1 fs Verilog time unit, so neither the integrator nor the tick was the cause. It ran through once every input pin was sensed behind an sg13g2_buf_1 instead of by a bridge on the bare pin, and the wrapper now has these receivers.
