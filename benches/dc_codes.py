@@ -29,6 +29,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("QUESAR_JOBS", "4")))
     parser.add_argument("--frames", type=int, default=3)
     parser.add_argument("--inputs", help="comma-separated differential inputs in volts")
+    parser.add_argument("--reuse", action="store_true", help="read the last runs' logs instead of simulating")
     args = parser.parse_args()
 
     setup = runner.setup(args.corner)
@@ -45,7 +46,10 @@ def main():
     for name, body, _ in jobs:
         if name.startswith("adc") and not whole.COSIM.exists():
             raise SystemExit(f"{whole.COSIM} is missing: run 'make logic' first")
-    outputs = runner.run_many(setup, jobs, args.jobs)
+    if args.reuse:
+        outputs = [(setup.folder / name / "run.log").read_text() for name, _, _ in jobs]
+    else:
+        outputs = runner.run_many(setup, jobs, args.jobs)
 
     front = characterize.parse_frontend(outputs[0])
     reservoir = characterize.parse_reservoir(outputs[1], setup.vref)

@@ -134,7 +134,7 @@ def main():
         ".ic v(VDEC)={vref}",
         "",
         ".control",
-        "save v(VDEC) v(PCD) v(CHG) v(TRK) v(VREF)",
+        "save v(VDEC) v(PCD) v(CHG) v(TRK) v(VREF) v(VDD)",
         f"tran 100p {stop:.6e}",
         "let half = v(VDD)[0] / 2",
     ]
@@ -161,7 +161,7 @@ def main():
             f"echo \"frame{index}_overshoot_mv = $&over{index}\"",
             f"echo \"frame{index}_delay_ns = $&delay{index}\"",
             f"echo \"frame{index}_vdec_offset_mv = $&offset{index}\"",
-            f"let pulses{index} = 1 + (abs(chglast{index} - chg{index}) > 1e-12)",
+            f"let pulses{index} = 1 + (abs(chglast{index} - chg{index}) gt 1e-12)",
             f"echo \"frame{index}_chg_pulses = $&pulses{index}\"",
         ]
     lines += [".endc", ".end"]

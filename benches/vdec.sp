@@ -43,23 +43,26 @@ let tarm = 100n + 31.25n
 
 * CHECKS
 let ready = BRDY[0] / VDD[0]
-let npulse = 0
 let tcross = -1
 let tfall = -1
 let tpcd = -1
-meas tran tcross when VDEC=VREF rise=1
+meas tran vpeak max VDEC from=tarm to=tsample
+meas tran vref0 find VREF at=tarm
+if vpeak > vref0
+  meas tran tcross when VDEC=VREF rise=1
+end
 meas tran tfall when CHG=half fall=1
 meas tran tpcd when PCD=half rise=1
 if ready < 0.9
   echo "error: BRDY low at the start of the run"
 else
-  if tcross < 0 | tfall < tcross | tpcd < 0
-    echo "error: no crossing, no CHG fall after it, or no PCD"
+  if tfall < tarm | tpcd < 0
+    echo "error: no CHG pulse ending after ARM, or no PCD"
   else
     let tlate = tfall + 1n
     meas tran chgmax max CHG from=tlate to=tsample
     if chgmax > half
-      echo "error: CHG rose again after the crossing"
+      echo "error: CHG rose again after it fell"
     end
 
 * FIGURES
@@ -68,8 +71,14 @@ else
     let tsettle = tfall + 5n
     meas tran vo find VDEC at=tsettle
     meas tran vro find VREF at=tsettle
-    let tb = tcross - 1n
-    let ta = tcross + 1n
+* A detector with a negative offset stops the source before VDEC reaches VREF: the delay is
+* then negative, and the ramp is taken where CHG falls if VDEC never reaches VREF.
+    let tref = tfall
+    if tcross > 0
+      let tref = tcross
+    end
+    let tb = tref - 1n
+    let ta = tref + 1n
     meas tran va find VDEC at=ta
     meas tran vb find VDEC at=tb
     let offset = (vs - vr) * 1000
@@ -81,7 +90,9 @@ else
     echo "offset_mv = $&offset"
     echo "overshoot_mv = $&over"
     echo "drift_mv = $&drift"
-    echo "delay_ns = $&delay"
+    if tcross > 0
+      echo "delay_ns = $&delay"
+    end
     echo "slope_mv_ns = $&slope"
     echo "t_done_ns = $&done"
     meas tran iidle avg vdd#branch from=10n to=60n

@@ -39,12 +39,12 @@ XMPD vgo vgo VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 XCG vgo VDD cap_cmim w=25.8u l=25.8u ; 1 pF
 XMPO d vgo VDD VDD sg13_lv_pmos w=30u l=0.5u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u ; 25 uA at tt, gm/ID 14; 5 % droop in current at ff 1.08 V
 XMSW1 m swg d VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; stacked, L 0.25u: 5 nA off at ff_hot
-XMSW2 VDEC swg m VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; 40 mV on at ff 1.08 V
+XMSW2 VDEC swg m VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; about 40 mV on at ff 1.08 V (estimate)
 
 * SWITCH GATE
 XMIN rstb RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIP rstb RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMGP1 swg CHG VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; swg rises in 60 ps when CHG falls
+XMGP1 swg CHG VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; swg rises 70 ps after CHG falls at tt
 XMGP2 swg BRDY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMGP3 swg rstb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMGN1 swg CHG g1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -5,8 +5,7 @@ PERIOD = 31.25e-9
 HALF = PERIOD / 2
 EDGE = 50e-12               # source rise and fall time
 RELEASE = 100e-9            # rst_n rises between the edges at 78 and 109 ns
-SETUP = 3e-9                # comparator output after the falling edge
-HOLD = 0.5e-9               # comparator output kept after the capture edge
+SETUP = 3e-9                # comparator decision after the falling edge
 WEIGHTS = [512, 256, 128, 64, 32, 16, 8, 8, 4, 2, 1]
 
 OUTPUTS = (["trk", "trkb", "arm", "deten", "shr", "clkc", "dis"]
@@ -64,16 +63,15 @@ def levels(events, initial=0):
 
 
 def comparator_events(scenario):
+    # The comparator's output latch holds each decision until the next one resolves, in the
+    # second half of the following cycle, as quesar_comp does.
     outp, outn = [], []
     for index, frame in enumerate(scenario.frames):
         for k, decision in enumerate(frame.decisions, start=1):
-            begin = scenario.start(index, 19 + k) + HALF + SETUP
-            end = scenario.start(index, 20 + k) + HOLD
+            moment = scenario.start(index, 19 + k) + HALF + SETUP
             p, n = {"P": (1, 0), "N": (0, 1), "U": (1, 1), "0": (0, 0)}[decision]
-            if p:
-                outp += [(begin, 1), (end, 0)]
-            if n:
-                outn += [(begin, 1), (end, 0)]
+            outp.append((moment, p))
+            outn.append((moment, n))
     return levels(outp), levels(outn)
 
 

@@ -7,7 +7,12 @@ CORNER ?= tt
 export TMPDIR := /tmp
 export TERM := $(if $(filter-out dumb,$(TERM)),$(TERM),xterm)
 
-.PHONY: all ramp bench reset synth gl cells_test cosim cosim_test flow clean
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+RESULTS := $(BUILD)/flow/results/ihp-sg13g2/quesar_ctrl/base
+ROUTED  := $(RESULTS)/6_final.v
+
+.PHONY: all ramp bench reset synth gl cells_test cosim cosim_test flow routed routed_test clean
 
 all: ramp bench reset synth gl cells_test cosim cosim_test
 
@@ -39,6 +44,9 @@ gl: synth
 cells_test: synth
 	$(PYTHON) $(ROOT)/logic/spice_test.py cells --corner $(CORNER)
 
+routed_test: routed
+	$(PYTHON) $(ROOT)/logic/spice_test.py routed --corner $(CORNER)
+
 cosim:
 	$(PYTHON) $(ROOT)/logic/cosim_wrapper.py
 
@@ -48,6 +56,14 @@ cosim_test: cosim
 # OPENROAD FLOW
 flow:
 	@$(ROOT)/logic/flow/run.sh
+
+# the routed netlist with its clock tree, port buffers and wire capacitance, as SPICE
+routed: $(BUILD)/quesar_ctrl_routed.spice
+
+$(BUILD)/quesar_ctrl_routed.spice: $(ROUTED) $(ROOT)/logic/spice_netlist.py
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(ROUTED); hierarchy -top quesar_ctrl; write_json $(BUILD)/quesar_ctrl_routed.json"
+	$(PYTHON) $(ROOT)/logic/spice_netlist.py --json $(BUILD)/quesar_ctrl_routed.json --out $@ \
+	  --spef $(RESULTS)/6_final.spef --title "quesar_ctrl as placed and routed by the OpenROAD flow"
 
 clean:
 	rm -rf $(BUILD)

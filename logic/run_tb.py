@@ -67,7 +67,8 @@ def main():
     lines = result.stdout.splitlines()
     closing = [line for line in lines if re.fullmatch(rf"{figure} = \d+", line.strip())]
     body = [line for line in lines if not re.fullmatch(rf"{figure} = \d+", line.strip())]
-    print("\n".join(body))
+    if body:
+        print("\n".join(body))
     if result.returncode or len(closing) != 1 or lines[-1].strip() != closing[0].strip():
         print(result.stderr, file=sys.stderr)
         print(f"error: {args.bench} ended without exactly one closing '{figure} = N' line", file=sys.stderr)

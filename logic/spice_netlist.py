@@ -16,6 +16,8 @@ PORTS = [("clk", 1), ("rst_n", 1), ("comp_off", 1), ("outp", 1), ("outn", 1), ("
          ("dx", 8), ("dy", 8), ("mx", 2), ("my", 2), ("ax", 6), ("ay", 6), ("dout", 10), ("drdy", 1)]
 SUPPLIES = ["VDD", "VSS"]
 
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO", "Z"}
+
 # Outputs that must come straight from a flop
 FLOP_OUTPUTS = ["trk", "trkb", "arm", "deten", "dx", "dy", "mx", "my", "ax", "ay"]
 
@@ -70,20 +72,33 @@ def drivers_of(module):
     return drivers
 
 
+def is_buffer(kind):
+    return kind.startswith(("sg13g2_buf_", "sg13g2_dlygate"))
+
+
 def check_structure(module):
     drivers = drivers_of(module)
     cells = module["cells"]
     faults = []
 
+    def source(bit):
+        # walk back through plain buffers (port and clock-tree buffers of a placed netlist)
+        for _ in range(32):
+            cell_name, kind, pin = drivers.get(bit, ("", "none", ""))
+            if not is_buffer(kind):
+                return cell_name, kind, pin
+            bit = cells[cell_name]["connections"]["A"][0]
+        return "", "loop", ""
+
     def flop_of(name, index, bit):
-        cell_name, kind, pin = drivers.get(bit, ("", "none", ""))
+        cell_name, kind, pin = source(bit)
         if not (kind.startswith("sg13g2_dfrbp") and pin in ("Q", "Q_N")):
             faults.append(f"{name}[{index}] is driven by {kind}.{pin}, not by a flop")
             return None
         return cell_name
 
     def clock_gate(flop):
-        cell_name, kind, pin = drivers.get(cells[flop]["connections"]["CLK"][0], ("", "none", ""))
+        cell_name, kind, pin = source(cells[flop]["connections"]["CLK"][0])
         return cell_name if kind == "sg13g2_lgcp_1" else None
 
     for name in FLOP_OUTPUTS:
@@ -94,18 +109,45 @@ def check_structure(module):
     gates = {}
     for name in ("dx", "dy", "mx", "my", "ax", "ay", "dout"):
         for index, bit in enumerate(module["ports"][name]["bits"]):
-            flop = flop_of(name, index, bit) if name == "dout" else drivers.get(bit, ("",))[0]
-            if flop and flop in cells:
-                gate = clock_gate(flop)
+            cell_name, kind, pin = source(bit)
+            if kind.startswith("sg13g2_dfrbp"):
+                gate = clock_gate(cell_name)
                 if gate is None:
                     faults.append(f"the flop of {name}[{index}] has an ungated clock")
                 gates.setdefault("dout" if name == "dout" else "control", set()).add(gate)
+            elif name == "dout":
+                faults.append(f"dout[{index}] is driven by {kind}.{pin}, not by a flop")
     if len(gates.get("control", ())) != 1 or len(gates.get("dout", ())) != 1 or gates["control"] == gates["dout"]:
         faults.append(f"expected one clock gate for the controls and another for dout, found {gates}")
     return faults
 
 
-def write(module, pins, title):
+def wire_loads(module, path):
+    """Total capacitance of each routed net, from the flow's SPEF, as (bit, farad)."""
+    text = Path(path).read_text()
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.M)
+    if not unit:
+        raise SystemExit(f"{path} has no C_UNIT")
+    scale = float(unit.group(1)) * {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9}[unit.group(2).upper()]
+    aliases = dict(re.findall(r"^(\*\d+)\s+(\S+)", text.split("*NAME_MAP", 1)[1].split("*PORTS")[0].split("*D_NET")[0], re.M))
+
+    bits = {}
+    for name, net in module["netnames"].items():
+        offset = net.get("offset", 0)
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, int):
+                bits[name if len(net["bits"]) == 1 else f"{name}[{offset + index}]"] = bit
+
+    loads = []
+    for alias, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        name = aliases.get(alias, alias).replace("\\", "")
+        if name not in bits:
+            raise SystemExit(f"SPEF net {name} is not in the netlist")
+        loads.append((bits[name], float(total) * scale))
+    return loads
+
+
+def write(module, pins, title, loads=()):
     names = net_names(module)
     lines = [f"* {title}", f".subckt quesar_ctrl {' '.join(port_names())}"]
     for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
@@ -118,13 +160,19 @@ def write(module, pins, title):
                 nodes.append(pin)
                 continue
             bits = cell["connections"].get(pin)
+            if bits is None and pin in OUTPUT_PINS:
+                # clock-tree dummy loads leave their outputs unconnected
+                nodes.append(f"open_{index}_{pin}")
+                continue
             if bits is None:
-                raise SystemExit(f"{cell_name} ({kind}) leaves pin {pin} open")
+                raise SystemExit(f"{cell_name} ({kind}) leaves input {pin} open")
             bit = bits[0]
             if not isinstance(bit, int):
                 raise SystemExit(f"{cell_name} ({kind}) ties {pin} to a constant")
             nodes.append(names.get(bit, f"n{bit}"))
         lines.append(f"x{index} {' '.join(nodes)} {kind}")
+    for index, (bit, farad) in enumerate(loads):
+        lines.append(f"cwire{index} {names.get(bit, f'n{bit}')} VSS {farad:.4e}")
     lines.append(".ends quesar_ctrl")
     return "\n".join(lines) + "\n"
 
@@ -133,6 +181,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--json", default=ROOT / "build/logic/quesar_ctrl.json")
     parser.add_argument("--out", default=ROOT / "build/logic/quesar_ctrl.spice")
+    parser.add_argument("--spef", help="add each routed net's capacitance to ground from this SPEF")
+    parser.add_argument("--title", default="quesar_ctrl as sg13g2 cells, written from the Yosys netlist")
     args = parser.parse_args()
 
     design = json.loads(Path(args.json).read_text())
@@ -147,10 +197,14 @@ def main():
     if faults:
         return 1
 
-    text = write(module, pins, "quesar_ctrl as sg13g2 cells, written from the Yosys netlist")
+    loads = wire_loads(module, args.spef) if args.spef else []
+    text = write(module, pins, args.title, loads)
     Path(args.out).write_text(text)
     flops = sum(1 for cell in module["cells"].values() if cell["type"].startswith("sg13g2_dfrbp"))
-    print(f"{args.out}: {text.count(chr(10) + 'x')} cells, {flops} flops")
+    summary = f"{args.out}: {text.count(chr(10) + 'x')} cells, {flops} flops"
+    if loads:
+        summary += f", {len(loads)} wire loads of {sum(farad for _, farad in loads) * 1e15:.0f} fF in all"
+    print(summary)
     return 0
 
 

@@ -58,19 +58,28 @@ def environment(folder):
     return env
 
 
-def prepare(deck, corner_name, folder, seed=None, params=()):
+def library_cells():
+    """The cells that signoff supplies to every deck: [library] cells of signoff/quesar.toml."""
+    config = tomllib.loads((ROOT / "signoff" / "quesar.toml").read_text())
+    return [ROOT / "cells" / f"{name}.spice" for name in config["library"]["cells"]]
+
+
+def prepare(deck, corner_name, folder, seed=None, params=(), cells=False):
     corner = corners()[corner_name]
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(deck).read_text()
     title, _, body = text.partition("\n")
     extra = "".join(f".param {item}\n" for item in params)
+    if cells:
+        included = set(re.findall(r"(?im)^\.include\s+\S*/(\w+)\.spice", body))
+        extra += "".join(f".include {path}\n" for path in library_cells() if path.stem not in included)
     body = body.replace("$ROOT", str(ROOT))
     (folder / "run.sp").write_text(f"{title}\n{header(corner, seed)}{extra}{body}")
     return folder / "run.sp"
 
 
-def run(deck, corner_name, folder, seed=None, params=(), timeout=3600):
-    path = prepare(deck, corner_name, folder, seed, params)
+def run(deck, corner_name, folder, seed=None, params=(), timeout=3600, cells=False):
+    path = prepare(deck, corner_name, folder, seed, params, cells)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment(folder),
                             capture_output=True, text=True, timeout=timeout)
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -97,6 +106,7 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="name=value")
     parser.add_argument("--out", default=None, help="run folder (default build/sim/DECK/CORNER)")
     parser.add_argument("--quiet", action="store_true", help="print only name = value lines")
+    parser.add_argument("--cells", action="store_true", help="include the library cells, as signoff does")
     args = parser.parse_args()
 
     names = list(corners()) if args.corner == "all" else args.corner.split(",")
@@ -106,7 +116,7 @@ def main():
         folder = Path(args.out or ROOT / "build" / "sim" / stem) / name
         if args.seed is not None:
             folder = folder / f"seed{args.seed}"
-        return name, run(args.deck, name, folder, args.seed, args.param)
+        return name, run(args.deck, name, folder, args.seed, args.param, cells=args.cells)
 
     failed = False
     with ThreadPoolExecutor(max_workers=len(names)) as pool:

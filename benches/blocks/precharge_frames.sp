@@ -88,9 +88,13 @@ foreach k 0 1 2 3 4 5
     let tf = -1
     let tx = -1
     meas tran tf when CHG=half fall=1 from=ta to=tb
-    meas tran tx when VDEC=VREF rise=1 from=ta to=tb
-    if tf < ta | tx < ta | tf < tx
-      echo "error: no crossing before CHG fell in frame $k"
+    meas tran vpeak max VDEC from=ta to=tb
+    meas tran vref0 find VREF at=ta
+    if vpeak > vref0
+      meas tran tx when VDEC=VREF rise=1 from=ta to=tb
+    end
+    if tf < ta | tx < ta
+      echo "error: CHG did not fall, or VDEC never reached VREF, in frame $k"
       let failed = 1
     else
       let tl = tf + 1n

@@ -31,7 +31,7 @@ X2 V2 VREF DETEN ARM TOP VDD PCD2 CHG2 reservoir
 .ic v(V0)={vref-0.025} v(V1)={vref-0.045} v(V2)=0
 
 .control
-save v(V0) v(V1) v(V2) v(PCD0) v(PCD1) v(PCD2) v(VREF)
+save v(V0) v(V1) v(V2) v(PCD0) v(PCD1) v(PCD2) v(VREF) v(VDD)
 tran 1n 700n
 let half = v(VDD)[0] / 2
 meas tran vdec_0 find v(V0) at=656.25e-9

@@ -15,8 +15,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # COMPARATOR DECISIONS
-# Valid 12 ns after the falling edge; they fall once clkc falls and the comparator resets,
-# at least 0.25 ns after the rising edge.
+# A decision is valid 12 ns after the falling edge. The comparator's latch holds it until the
+# next decision, but the minimum is kept at 0.25 ns after the rising edge so that capture
+# does not rely on that latch.
 set decisions [get_ports {outp outn}]
 set_input_delay -clock clk -max [expr {$clk_period / 2 + 12.0}] $decisions
 set_input_delay -clock clk -min 0.25 $decisions

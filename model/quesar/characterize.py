@@ -47,7 +47,7 @@ def fit(setup, front, reservoir):
     base = design.from_netlist(setup.cap, setup.netlists + [str(ROOT / "cells" / "quesar_cdac.spice"),
                                                             str(ROOT / "cells" / "quesar_auxdac.spice")],
                                vdd=setup.vdd)
-    measured = front[0.0]["step"]
+    measured = abs(front[0.0]["step"])
     stiff = replace(base, cdec=1.0)
 
     def first_step(extra):

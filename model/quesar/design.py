@@ -17,20 +17,20 @@ def aux_against(rtl=ROOT / "rtl" / "quesar_ctrl.sv"):
     return tuple(bit == "1" for bit in reversed(bits))
 
 
-def cell_paths(netlist=None):
-    if netlist:
-        return [netlist]
+def cell_paths(netlists=None):
+    if netlists:
+        return list(netlists)
     return [ROOT / "cells" / f"{name}.spice" for name in CELLS]
 
 
-def from_netlist(corner_cap="typ", netlist=None, top_mos=0.0, share_mos=0.0, middle_mos=0.0,
+def from_netlist(corner_cap="typ", netlists=None, top_mos=0.0, share_mos=0.0, middle_mos=0.0,
                  vdd=1.2, rtl=ROOT / "rtl" / "quesar_ctrl.sv"):
     """Design parameters from the cells' capacitors at a capacitor corner (typ, bcs, wcs).
 
     top_mos, share_mos and middle_mos are the transistor loads on the top plate, the share node and
     each attenuator's middle node, which come from simulation rather than from the netlist.
     """
-    circuits = read(cell_paths(netlist))
+    circuits = read(cell_paths(netlists))
     missing = [name for name in CELLS if name not in circuits]
     if missing:
         raise ValueError(f"netlist lacks {', '.join(missing)}")

@@ -11,3 +11,6 @@ The first logic_bench run reported no frame without drdy and no clipped code. Th
 
 ## Time step collapse in d_cosim
 The d_cosim test stopped at 968.725 ns with "Timestep too small" on the clock buffer's supply when run with a 20 ps step. It did so with gear and with trapezoidal integration and with a 1 fs Verilog time unit, so neither the integrator nor the tick was the cause. It ran through once every input pin was sensed behind an sg13g2_buf_1 instead of by a bridge on the bare pin, and the wrapper now has these receivers.
+
+## Decisions lost with a short comparator hold
+The first transistor-level run of the Yosys netlist lost b1 and b5 of the first frame, because its stimulus dropped outp and outn 0.5 ns after the clock source edge. In that netlist one sg13g2_lgcp_1 drives all 33 control flops with no clock tree, so the gated clock reaches them about 0.4 ns after clk at the pin with a 1 ns ramp, and the data was gone before the flops closed. quesar_comp holds each decision in its SR latch until the next one resolves, so the stimulus now does the same. The routed netlist has a clock tree and the flow repairs hold against a 0.25 ns minimum input delay on outp and outn.

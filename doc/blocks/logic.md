@@ -1,0 +1,94 @@
+# Conversion logic (quesar_ctrl)
+
+quesar_ctrl sequences one conversion every 32 cycles of the 32 MHz clock, drives every DAC, aux and tracking control from a flip-flop of its own, picks the compensation value for steps 2 and 3, and rebuilds the 10-bit code. It is one SystemVerilog file, `rtl/quesar_ctrl.sv`. The same source runs in Icarus for the testbenches and in ngspice's d_cosim for the whole-ADC benches, and Yosys maps it to sg13g2 cells for the transistor-level power bench and for the OpenROAD flow.
+
+## Frame
+
+A 5-bit counter numbers the cycles 0 to 31, and every control is a flop loaded from a decode of the counter, so each changes only at a clock edge.
+
+| cycle | what happens |
+|---|---|
+| 31 | deten rises |
+| 0 | trk rises and trkb falls, every DAC and aux control returns to 0, dout takes the code just converted, drdy is high for this cycle if pcd was seen in the frame just converted |
+| 1 | arm rises |
+| 20 | trk, arm and deten fall and trkb rises at the rising edge (the sampling instant); shr is high for the first half of the cycle |
+| 20 to 30 | clkc is high in the second half of each cycle; decision k is compared in cycle 19+k and captured at the edge that starts cycle 20+k |
+
+shr is the AND of a rising-edge flop that is high during cycle 20 and the inverse of a falling-edge flop that copies it, so neither of its edges is decoded. clkc is `~clk` gated by a flop that changes only just after a rising edge, while `~clk` is low, so it cannot glitch.
+
+A decision is P higher when outp is 1 and outn is 0, and then the X flop of the step is set (dx, mx). N higher sets the Y flop (dy, my). With both outputs high or both low neither flop is set and the bit counts as 0. The X flops, and one more flop for b11, are the raw bits, and dout is their weighted sum less 4, clipped to 0 to 1023:
+
+| decision | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| weight | 512 | 256 | 128 | 64 | 32 | 16 | 8 | 8 | 4 | 2 | 1 |
+| flops set | dx[7] / dy[7] | dx[6] / dy[6] | dx[5] / dy[5] | dx[4] / dy[4] | dx[3] / dy[3] | dx[2] / dy[2] | dx[1] / dy[1] | dx[0] / dy[0] | mx[1] / my[1] | mx[0] / my[0] | own flop |
+
+## Compensation
+
+When the frame's compensation is on, one aux value is switched with step 2 and one with step 3. At the b2 capture the value is j = 0 if b2 equals b1 and 1 otherwise. At the b3 capture it is j = 2 + 2·(b2 ≠ b1) + (b3 ≠ b2). The value switches with its step (ax[j] when the step's X flop is set, ay[j] when its Y flop is set), unless bit j of the parameter AUX_AGAINST is 1, in which case it switches against it. The default is 6'b000010. The value is set only in the RTL parameter, and an Icarus build can override it (`cosim_wrapper.py --aux-against`).
+
+comp_off passes through a two-flop synchroniser and is taken at cycle 0 for the whole frame. The synchroniser has no reset, so the edges that release the reset load it and the first frame already follows the pin.
+
+## Pre-charge-done and reset
+
+pcd is asynchronous. A flop takes it at the rising edge that starts cycle 20 and a second flop copies it one cycle later, so a metastable first stage has a whole cycle to settle. The second flop gates drdy at the next cycle 0.
+
+rst_n clears every flop at once and is released through two flops. In reset trk, arm, deten, shr and clkc are low, trkb and dis are high, and every DAC and aux control, dout and drdy are 0. dis is high only in reset. The counter is held at 31, so the first frame starts at the third rising edge after rst_n rises. In that first frame deten rises with trk at cycle 0, because the cycle 31 before it was spent in reset. The first frame after reset publishes no drdy unless pcd was seen in its own tracking phase.
+
+## Clock gating
+
+The DAC, aux and b11 flops are clocked through one latch-based clock gate that passes only the edges that start cycles 0 and 21 to 31, and dout through another that passes only the edge that starts cycle 0. The gates are behavioural in simulation and sg13g2_lgcp_1 cells when `QUESAR_SG13G2_CELLS` is defined, as it is for synthesis. trkb must be high in reset and the kit has no flop that sets, so it is taken from the Q_N of an sg13g2_dfrbp_1 under the same define.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 32 MHz clock, 32 cycles per conversion |
+| rst_n | in | asynchronous reset, low active |
+| comp_off | in | turns compensation off from the next frame |
+| outp, outn | in | comparator decision, held by its latch until the next decision |
+| pcd | in | pre-charge-done, asynchronous, high from the crossing until arm falls |
+| trk, trkb | out | track and its complement, from two flops |
+| arm | out | arms the crossing detector, cycles 1 to 19 |
+| deten | out | biases the detector, cycles 31 to 19 |
+| shr | out | top-plate share pulse, first half of cycle 20 |
+| clkc | out | comparator clock, second half of cycles 20 to 30 |
+| dis | out | holds the reservoir discharged, high only in reset |
+| dx[7:0], dy[7:0] | out | split steps 1 to 8, bit 7 is step 1 |
+| mx[1:0], my[1:0] | out | monotonic steps 9 and 10, bit 1 is step 9 |
+| ax[5:0], ay[5:0] | out | aux values 0 to 5 |
+| dout[9:0] | out | code of the last conversion, from cycle 0 |
+| drdy | out | dout is valid, one cycle at cycle 0 |
+
+The SPICE subcircuits have the ports in this order with the buses written MSB first (dx7 to dx0), then VDD and VSS.
+
+## Builds
+
+Every command is run from the project root and exits non-zero on a failure.
+
+| command | what it does |
+|---|---|
+| `make -f logic/logic.mk ramp` | ramp test of the RTL against an ideal DAC and comparator |
+| `make -f logic/logic.mk bench` | logic_bench, prints `failures = N` |
+| `make -f logic/logic.mk reset` | logic_reset, prints `unknown_outputs = N` |
+| `make -f logic/logic.mk synth` | Yosys to sg13g2 cells: build/logic/quesar_ctrl.v and quesar_ctrl.spice |
+| `make -f logic/logic.mk gl` | logic_bench and logic_reset on the synthesised netlist with the kit's Verilog models |
+| `make -f logic/logic.mk cells_test` | three frames of the synthesised netlist at transistor level |
+| `make -f logic/logic.mk cosim` | build/logic/quesar_ctrl_cosim.spice, the RTL in d_cosim |
+| `make -f logic/logic.mk cosim_test` | three frames of the d_cosim wrapper |
+| `make -f logic/logic.mk flow` | logic_flow, the kit's stock OpenROAD flow |
+| `make -f logic/logic.mk routed_test` | three frames of the routed netlist at transistor level |
+
+logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the gated clocks must tick 12 and 1 times a frame at the right cycles. A second instance with AUX_AGAINST = 6'b101101 covers the against direction of every aux value. The bench also counts its own coverage (each aux value in both directions, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
+
+The d_cosim wrapper senses each input behind an sg13g2_buf_1, converts at VDD/2 in an adc_bridge, runs the RTL compiled by Icarus with a 1 ps time unit, and drives each output through a dac_bridge (0 to VDD, 50 ps edges) and an sg13g2_buf_1. The adc_bridge and d_cosim delays are 10 ps each, where XSPICE would otherwise add 1 ns to each.
+
+The SPICE netlist writer (`logic/spice_netlist.py`) refuses a netlist in which a DAC, aux or tracking control is not a flop output (buffers aside), or in which a DAC, aux or dout flop is not behind its clock gate.
+
+## Results
+
+RESULTS_TABLE
+
+## Open points
+
+OPEN_POINTS

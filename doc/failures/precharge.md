@@ -1,0 +1,21 @@
+# Pre-charger design failures
+
+## BRDY high while VDD was below a threshold
+
+The first cut took BRDY as the inverse of the start-up sense node su, which a weak PMOS pulls up while the core is off. Below about 0.5 V of VDD that PMOS cannot pull su up, so BRDY followed VDD and read high with no current in the core (startup at tt showed BRDY at 0.42 us). BRDY is now taken from its own node rdy, which an NMOS-side copy of the core has to pull up against a weak NMOS, so rdy stays low whenever the core does not conduct.
+
+## BRDY raised by the start-up injector
+
+A PMOS copy on the core's gate line pg was tried next for rdy. The injector pulls pg to VSS to start the core, which turned that copy fully on and raised BRDY before the core ran. The copy is now an NMOS device on ng feeding a separate PMOS mirror (px), which the injector cannot reach.
+
+## Source leakage above budget at ff_hot
+
+A single 8 um, L 0.13 um switch between the output source and VDEC leaked 32 nA into VDEC at ff_hot with CHG low (precharge_leak), and the discharge switch pulled 11 nA the other way. Both are now stacked pairs with longer channels (PMOS L 0.25 um, NMOS L 1 um), which gives 5 nA and 4 nA and a net 1.3 nA at ff_hot.
+
+## Overshoot depended on the droop at ff_hot
+
+With 45 mV and 25 mV droops, VDEC at sampling differed by 1.7 mV at ff_hot (precharge_frames). When the switch closes, the source's drain falls from VDD to VDEC and its channel charge pulls the gate line vgo down, so the current stays about 10 % high for 6 ns and a short recharge crosses VREF while it is still high. A 1 pF cap_cmim from vgo to VDD holds the gate line, and the spread fell to 0.2 mV.
+
+## Overshoot at ff_hot with a 40 uA source
+
+The beta-multiplier current is proportional to absolute temperature over the rppd resistance, so the source gives 1.6 times its tt current at ff_hot, and CDEC is 10 % lower there. With 40 uA at tt the ramp reached 5.5 mV/ns at ff_hot and VDEC ended 15.7 mV above VREF at ff, 1.08 V, 105 C (vdec). The source is now 25 uA at tt, which still recharges the largest droop in 36 ns at ss_cold but no longer recharges 12 pF from 0 V within one tracking phase there.

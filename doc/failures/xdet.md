@@ -1,0 +1,17 @@
+# Crossing detector design failures
+
+## Symmetrical OTA too slow within the power budget
+
+The first cut was a symmetrical OTA (NMOS pair, PMOS diode loads, mirrored output) at 15 uA, which is what 12 uW allows at a duty cycle of 21/32. Against a 3.3 mV/ns ramp its output crossed mid-supply 8.7 ns after VDEC crossed VREF, about 29 mV of overshoot. The diode loads need area for matching and the high-impedance output had to slew from a rail. The amplifier now runs only from DETEN until done, about 8 % of the frame, so it can take about 110 uA while on. Its first stage has rppd loads, and the output node is held at the sense inverter's trip point by a self-biased copy of that inverter.
+
+## Turn-off charge on VDEC
+
+Turning the amplifier off at done moved the input pair's gate charge into VDEC. VDEC rose by a further 2.1 mV at tt and 3.4 mV at ff_hot after the source had stopped (vdec, compared with a copy that stays on). A 20 fF cap_cmim from the enable node en to VDEC takes back about the same charge when en falls. The residue is corner dependent and is included in every VDEC figure.
+
+## Re-enable hazard at the sampling instant
+
+With the enable taken as DETEN and not done, ARM falling a little before DETEN would clear done and switch the amplifier on again for the skew. That would put its turn-on charge on VDEC at the sampling instant. A separate off latch is now set by done and cleared only by DETEN low, so the amplifier stays off until the next frame.
+
+## Offset sigma at the budget limit
+
+Thirty mismatch samples at tt give sigma(VDEC - VREF) of 2.16 mV, which meets the specification's 3 mV but misses the 2 mV budget. Runs with mismatch on one group at a time (12 samples each) put 1.5 mV in the second stage, 0.9 mV in the threshold inverters, 0.7 mV in the input pair and 0.6 mV in the pre-charger. Quadrupling the area of the second-stage loads and mirrors took that share to 1.0 mV but slowed the detector from 1.8 ns to 2.8 ns, so it was not kept.
