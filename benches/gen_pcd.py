@@ -122,10 +122,10 @@ def main():
         "XSWN VINN TOPN TRK TRKB VDD 0 quesar_bootsw",
         "XSHP TOPP SHR TRK TRKB VDD 0 quesar_share",
         "XSHN TOPN SHR TRK TRKB VDD 0 quesar_share",
-        f"XDACP TOPP VDEC VDD 0 TRK {dx} {dy} MX1 MX0 quesar_cdac",
-        f"XDACN TOPN VDEC VDD 0 TRK {dy} {dx} MY1 MY0 quesar_cdac",
-        f"XAUXP TOPP VDEC VDD 0 TRK {ax} {ay} quesar_auxdac",
-        f"XAUXN TOPN VDEC VDD 0 TRK {ay} {ax} quesar_auxdac",
+        f"XDACP TOPP VDEC VDD 0 TRK TRKB {dx} {dy} MX1 MX0 quesar_cdac",
+        f"XDACN TOPN VDEC VDD 0 TRK TRKB {dy} {dx} MY1 MY0 quesar_cdac",
+        f"XAUXP TOPP VDEC VDD 0 TRK TRKB {ax} {ay} quesar_auxdac",
+        f"XAUXN TOPN VDEC VDD 0 TRK TRKB {ay} {ax} quesar_auxdac",
         "XCMP TOPP TOPN 0 OUTP OUTN VDD 0 quesar_comp",
         "XCDEC VDEC 0 quesar_cdec",
         "XPRE VDD 0 VDEC CHG IB BRDY 0 quesar_precharge",
@@ -162,9 +162,15 @@ def main():
             f"echo \"frame{index}_delay_ns = $&delay{index}\"",
             f"echo \"frame{index}_vdec_offset_mv = $&offset{index}\"",
             f"let pulses{index} = 1 + (abs(chglast{index} - chg{index}) gt 1e-12)",
-            f"echo \"frame{index}_chg_pulses = $&pulses{index}\"",
+            f"echo \"chg_pulses = $&pulses{index}\"",
         ]
-    lines += [".endc", ".end"]
+    lines += [
+        "compose repeated values $&held0 $&held1 $&held2",
+        "let spread = (maximum(repeated) - minimum(repeated)) * 1e3",
+        "echo \"repeat_spread_mv = $&spread\"",
+        ".endc",
+        ".end",
+    ]
     (ROOT / "benches" / "pcd.sp").write_text("\n".join(lines) + "\n")
 
 

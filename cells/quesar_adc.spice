@@ -8,10 +8,10 @@ XSHN TOPN SHR TRK TRKB VDD VSS quesar_share
 
 * DAC AND AUXILIARY ARRAY
 * X flops lower P and raise N, Y flops the reverse
-XDACP TOPP VDEC VDD VSS TRK DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 MX1 MX0 quesar_cdac
-XDACN TOPN VDEC VDD VSS TRK DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 MY1 MY0 quesar_cdac
-XAUXP TOPP VDEC VDD VSS TRK AX5 AX4 AX3 AX2 AX1 AX0 AY5 AY4 AY3 AY2 AY1 AY0 quesar_auxdac
-XAUXN TOPN VDEC VDD VSS TRK AY5 AY4 AY3 AY2 AY1 AY0 AX5 AX4 AX3 AX2 AX1 AX0 quesar_auxdac
+XDACP TOPP VDEC VDD VSS TRK TRKB DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 MX1 MX0 quesar_cdac
+XDACN TOPN VDEC VDD VSS TRK TRKB DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 MY1 MY0 quesar_cdac
+XAUXP TOPP VDEC VDD VSS TRK TRKB AX5 AX4 AX3 AX2 AX1 AX0 AY5 AY4 AY3 AY2 AY1 AY0 quesar_auxdac
+XAUXN TOPN VDEC VDD VSS TRK TRKB AY5 AY4 AY3 AY2 AY1 AY0 AX5 AX4 AX3 AX2 AX1 AX0 quesar_auxdac
 
 * COMPARATOR
 XCMP TOPP TOPN CLKC OUTP OUTN VDD VSS quesar_comp

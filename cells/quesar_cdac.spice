@@ -12,7 +12,7 @@ XU3 TOP BOT quesar_cdac_unit2
 .ends quesar_cdac_unit8
 
 * DAC
-.subckt quesar_cdac TOP VDEC VDD VSS TRK DA7 DA6 DA5 DA4 DA3 DA2 DA1 DA0 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 DM1 DM0
+.subckt quesar_cdac TOP VDEC VDD VSS TRK TRKB DA7 DA6 DA5 DA4 DA3 DA2 DA1 DA0 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 DM1 DM0
 
 * unit capacitor Cu: smallest legal cap_cmim, 1.14u x 1.15u (about 2.15 fF with its edge)
 * every element is built from whole units so that edge capacitance scales with the code
@@ -61,8 +61,10 @@ XCB0 TOP PB0 cap_cmim w=1.14u l=1.15u
 XCM1 TOP PM1 cap_cmim w=1.14u l=1.15u
 XCM0T TOP MM0 cap_cmim w=1.14u l=1.15u
 XCM0B MM0 PM0 cap_cmim w=1.14u l=1.15u
-* series midpoint cleared while tracking, so its charge is defined every frame
-XMM0 MM0 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The series midpoint is set to VDEC while tracking, so its charge is defined every frame. It
+* falls by half the plate swing when DM0 is set, and from VSS it would forward-bias the switch's
+* junction and lose the step.
+XMM0 MM0 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bottom plate drivers
 * 64 Cu step settles to 0.1 mV well inside half a cycle at ss_cold (PMOS at 0.8 V gate drive)

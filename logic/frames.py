@@ -114,7 +114,6 @@ def expected(scenario):
     """Expected output levels at the quarter points of every cycle, as (time, {name: level})."""
     samples = []
     sync = [0, 0]
-    comp_sync = [0, 0]
     started = False
     cycle = 31
     frame_index = -1
@@ -143,8 +142,8 @@ def expected(scenario):
         before = time - 1e-12
         reset = before < RELEASE
         run = sync[1]
-        comp_late = comp_sync[1]
-        comp_sync = [value_at(comp_events, before), comp_sync[0]]
+        # comp_off goes through two falling-edge flops
+        comp_late = value_at(comp_events, time - HALF - PERIOD - 1e-12)
         if reset:
             sync = [0, 0]
         else:

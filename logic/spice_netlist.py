@@ -105,20 +105,24 @@ def check_structure(module):
         for index, bit in enumerate(module["ports"][name]["bits"]):
             flop_of(name, index, bit)
 
-    # clock gating of the DAC and aux controls and of dout
+    # clock gating: one gate for each group
+    groups = {"control": ("dx", "dy", "mx", "my", "ax", "ay"), "dout": ("dout", "drdy"),
+              "track": ("trk", "trkb", "arm", "deten")}
     gates = {}
-    for name in ("dx", "dy", "mx", "my", "ax", "ay", "dout"):
-        for index, bit in enumerate(module["ports"][name]["bits"]):
-            cell_name, kind, pin = source(bit)
-            if kind.startswith("sg13g2_dfrbp"):
+    for group, names in groups.items():
+        for name in names:
+            for index, bit in enumerate(module["ports"][name]["bits"]):
+                cell_name, kind, pin = source(bit)
+                if not kind.startswith("sg13g2_dfrbp"):
+                    faults.append(f"{name}[{index}] is driven by {kind}.{pin}, not by a flop")
+                    continue
                 gate = clock_gate(cell_name)
                 if gate is None:
                     faults.append(f"the flop of {name}[{index}] has an ungated clock")
-                gates.setdefault("dout" if name == "dout" else "control", set()).add(gate)
-            elif name == "dout":
-                faults.append(f"dout[{index}] is driven by {kind}.{pin}, not by a flop")
-    if len(gates.get("control", ())) != 1 or len(gates.get("dout", ())) != 1 or gates["control"] == gates["dout"]:
-        faults.append(f"expected one clock gate for the controls and another for dout, found {gates}")
+                gates.setdefault(group if name != "drdy" else "track", set()).add(gate)
+    found = [gates.get(group, set()) for group in groups]
+    if any(len(entry) != 1 for entry in found) or len(set.union(*found)) != len(groups):
+        faults.append(f"expected a clock gate of its own for each of {list(groups)}, found {gates}")
     return faults
 
 

@@ -37,7 +37,7 @@ module quesar_flop_set (
 endmodule
 
 module quesar_ctrl #(
-  parameter logic [5:0] AUX_AGAINST = 6'b000010  // aux value j switches against its step when bit j is set
+  parameter logic [5:0] AUX_AGAINST = 6'b001010  // aux value j switches against its step when bit j is set
 ) (
   input  logic       clk, rst_n, comp_off, outp, outn, pcd,
   output logic       trk, trkb, arm, deten, shr, clkc, dis,
@@ -59,21 +59,37 @@ module quesar_ctrl #(
   assign dis   = ~run_n;
 
   // CYCLE COUNTER
-  // Held at 31 in reset, so the first edge after release starts cycle 0.
+  // Counted at the falling edge, so every decode that a rising edge samples is stable for half a
+  // cycle on either side, whatever the skew between the free and the gated clocks. At a rising
+  // edge it holds the number of the cycle that the edge ends. It is reset to 30, so the falling
+  // edge after release brings it to 31 and the next rising edge starts cycle 0.
   logic [4:0] cycle;
 
-  always_ff @(posedge clk or negedge run_n)
-    if (!run_n) cycle <= 5'd31;
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) cycle <= 5'd30;
     else        cycle <= cycle + 5'd1;
 
   logic frame_end;
   assign frame_end = (cycle == 5'd31);
 
+  // GATED CLOCKS
+  // track_clk passes the edges that start cycles 0, 1, 20, 21 and 31, where the tracking
+  // controls, the share and comparator-clock enables, the pcd capture and drdy change.
+  logic track_clk, control_clk, dout_clk;
+  logic track_edge;
+
+  assign track_edge = frame_end || (cycle == 5'd0) || (cycle == 5'd19) || (cycle == 5'd20)
+                      || (cycle == 5'd30);
+
+  quesar_clock_gate track_gate   (.clk(clk), .enable(track_edge),   .gated(track_clk));
+  quesar_clock_gate control_gate (.clk(clk), .enable(cycle >= 5'd20), .gated(control_clk));
+  quesar_clock_gate dout_gate    (.clk(clk), .enable(frame_end),      .gated(dout_clk));
+
   // TRACKING CONTROLS
   logic trk_next;
   assign trk_next = frame_end || (cycle < 5'd19);
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge track_clk or negedge run_n)
     if (!run_n) begin
       trk   <= 1'b0;
       arm   <= 1'b0;
@@ -84,14 +100,14 @@ module quesar_ctrl #(
       deten <= (cycle >= 5'd30) || (cycle < 5'd19);
     end
 
-  quesar_flop_set trkb_flop (.clk(clk), .reset_n(run_n), .d(~trk_next), .q(trkb));
+  quesar_flop_set trkb_flop (.clk(track_clk), .reset_n(run_n), .d(~trk_next), .q(trkb));
 
   // SHARE PULSE
   // High from the rising to the falling edge of cycle 20, built from a rising-edge and a
   // falling-edge flop so that no clock edge races the data.
   logic shr_rise, shr_fall;
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge track_clk or negedge run_n)
     if (!run_n) shr_rise <= 1'b0;
     else        shr_rise <= (cycle == 5'd19);
 
@@ -105,29 +121,30 @@ module quesar_ctrl #(
   // The enable changes just after a rising edge, while ~clk is low, so clkc cannot glitch.
   logic clkc_enable;
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge track_clk or negedge run_n)
     if (!run_n) clkc_enable <= 1'b0;
     else        clkc_enable <= (cycle >= 5'd19) && (cycle <= 5'd29);
 
   assign clkc = ~clk & clkc_enable;
 
   // COMPENSATION-OFF SYNCHRONISER
-  // No reset: the two stages are loaded by the edges that release the reset, so the first
-  // frame already sees the pin.
+  // No reset: the edges around the reset release load both stages, so the first frame already
+  // follows the pin. It runs on the falling edge, so its output is steady when frame_comp_off
+  // samples it on the gated clock.
   logic [1:0] comp_sync;
   logic       frame_comp_off;
 
-  always_ff @(posedge clk)
+  always_ff @(negedge clk)
     comp_sync <= {comp_sync[0], comp_off};
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge track_clk or negedge run_n)
     if (!run_n)         frame_comp_off <= 1'b0;
     else if (frame_end) frame_comp_off <= comp_sync[1];
 
   // PRE-CHARGE-DONE CAPTURE
   logic pcd_meta, pcd_seen;
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge track_clk or negedge run_n)
     if (!run_n) begin
       pcd_meta <= 1'b0;
       pcd_seen <= 1'b0;
@@ -135,12 +152,6 @@ module quesar_ctrl #(
       if (cycle == 5'd19) pcd_meta <= pcd;
       if (cycle == 5'd20) pcd_seen <= pcd_meta;
     end
-
-  // GATED CLOCKS
-  logic control_clk, dout_clk;
-
-  quesar_clock_gate control_gate (.clk(clk), .enable(cycle >= 5'd20), .gated(control_clk));
-  quesar_clock_gate dout_gate    (.clk(clk), .enable(frame_end),      .gated(dout_clk));
 
   // DECISION AND AUX FLOPS
   // Decision k is compared in cycle 19+k and captured at the edge that starts cycle 20+k.
@@ -217,7 +228,7 @@ module quesar_ctrl #(
     if (!run_n) dout <= '0;
     else        dout <= code;
 
-  always_ff @(posedge clk or negedge run_n)
+  always_ff @(posedge track_clk or negedge run_n)
     if (!run_n) drdy <= 1'b0;
     else        drdy <= frame_end && pcd_seen;
 endmodule

@@ -71,7 +71,9 @@ def test_decode_reads_the_word_marked_by_drdy():
     pcd = ramp_pulse(t, 40e-9, 80e-9)
     vdec = 0.8 + 1e-3 * t / 200e-9
     trk = ramp_pulse(t, 10e-9, 50e-9)
-    found = whole.decode(t, bits + [drdy, pcd, vdec, trk], vdd)
+    topp = np.full_like(t, 0.65)
+    topn = np.full_like(t, 0.60)
+    found = whole.decode(t, bits + [drdy, pcd, vdec, trk, topp, topn], vdd)
     assert found["codes"] == [code]
     assert found["drdy"] == pytest.approx([100.05e-9], abs=1e-11)
     assert found["sampling"] == pytest.approx([49.95e-9], abs=1e-11)
@@ -82,4 +84,35 @@ def test_decode_reads_the_word_marked_by_drdy():
 def test_decode_refuses_a_missing_waveform():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):
-        whole.decode(t, [t] * 13, 1.2)
+        whole.decode(t, [t] * 15, 1.2)
+
+
+def test_residues_are_read_before_each_decision():
+    t = np.linspace(0, 500e-9, 50001)
+    vdd = 1.2
+    trk = np.where(t < 20e-9, vdd, 0.0)
+    sampled = 20e-9
+    # the top plates step at each capture edge: 0.2 V, then halving
+    diff = np.full_like(t, 0.3)
+    level = 0.3
+    for k in range(1, 11):
+        level -= 0.4 / 2 ** k
+        diff = np.where(t >= sampled + k * whole.CYCLE, level, diff)
+    zeros = [np.zeros_like(t)] * 10
+    found = whole.decode(t, zeros + [np.zeros_like(t), np.zeros_like(t), np.full_like(t, 0.8), trk,
+                                     0.6 + diff / 2, 0.6 - diff / 2], vdd)
+    residue = found["residues"][0]
+    assert residue[0] == pytest.approx(0.3, abs=1e-9)
+    assert residue[1] == pytest.approx(0.1, abs=1e-9)
+    assert residue[2] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_sees_a_wrong_aux_step():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import dc_codes
+    ideal = [0.3, -0.1, 0.1, 0.0, 0.05]
+    assert dc_codes.step_error(ideal, ideal) == pytest.approx(0.0)
+    # step 2 is 0.8 LSB short in the circuit (step 1 is 256 LSB of 0.4 V)
+    short = [0.3, -0.1, 0.1 - 0.8 * 0.4 / 256, 0.0 - 0.8 * 0.4 / 256, 0.05]
+    assert dc_codes.step_error(short, ideal) == pytest.approx(0.8, abs=0.01)
+    assert dc_codes.step_error(ideal, short) == pytest.approx(0.8, abs=0.01)

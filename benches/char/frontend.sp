@@ -1,14 +1,15 @@
 quesar front end: sampled and shared input, and the first DAC step, for the model
 
 * TIMING
-* track until 1 us, share in the first half cycle after it, first step at 1.04 us
-.param tsample=1u thalf=15.625n
+* VDD ramps from 0 so that the operating point is trivial, the boost capacitors charge with TRK
+* low, then the input is tracked until 1 us; share in the first half cycle after it, first step at 1.04 us
+.param tsample=1u thalf=15.625n tramp=100n ttrack=300n
 
-VDD VDD 0 {vdd}
-VREFDEC VDEC 0 {vref}
+VDD VDD 0 pwl(0 0 {tramp} {vdd})
+VREFDEC VDEC 0 pwl(0 0 {tramp} {vref})
 
-VTRK TRKS 0 pwl(0 {vdd} {tsample} {vdd} {tsample+50p} 0)
-VTRKB TRKBS 0 pwl(0 0 {tsample} 0 {tsample+50p} {vdd})
+VTRK TRKS 0 pwl(0 0 {ttrack} 0 {ttrack+50p} {vdd} {tsample} {vdd} {tsample+50p} 0)
+VTRKB TRKBS 0 pwl(0 0 {tramp} {vdd} {ttrack} {vdd} {ttrack+50p} 0 {tsample} 0 {tsample+50p} {vdd})
 VSHR SHRS 0 pwl(0 0 {tsample} 0 {tsample+50p} {vdd} {tsample+thalf} {vdd} {tsample+thalf+50p} 0)
 VSTEP STEPS 0 pwl(0 0 {tsample+40n} 0 {tsample+40n+50p} {vdd})
 XBT TRK TRKS VDD 0 sg13g2_buf_1
@@ -22,10 +23,10 @@ XSWP VINP TOPP TRK TRKB VDD 0 quesar_bootsw
 XSWN VINN TOPN TRK TRKB VDD 0 quesar_bootsw
 XSHP TOPP SHR TRK TRKB VDD 0 quesar_share
 XSHN TOPN SHR TRK TRKB VDD 0 quesar_share
-XDACP TOPP VDEC VDD 0 TRK STEP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_cdac
-XDACN TOPN VDEC VDD 0 TRK 0 0 0 0 0 0 0 0 STEP 0 0 0 0 0 0 0 0 0 quesar_cdac
-XAUXP TOPP VDEC VDD 0 TRK 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
-XAUXN TOPN VDEC VDD 0 TRK 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
+XDACP TOPP VDEC VDD 0 TRK TRKB STEP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_cdac
+XDACN TOPN VDEC VDD 0 TRK TRKB 0 0 0 0 0 0 0 0 STEP 0 0 0 0 0 0 0 0 0 quesar_cdac
+XAUXP TOPP VDEC VDD 0 TRK TRKB 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
+XAUXN TOPN VDEC VDD 0 TRK TRKB 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
 XCMP TOPP TOPN 0 OUTP OUTN VDD 0 quesar_comp
 .ends frontend
 
@@ -49,7 +50,7 @@ X2 P2 N2 TP2 TN2 TRK TRKB SHR STEP VDEC VDD frontend
 
 .control
 save v(TP0) v(TN0) v(TP1) v(TN1) v(TP2) v(TN2)
-tran 1n 1.1u 0.9u
+tran 1n 1.1u 0.9u uic
 let diff0 = v(TP0) - v(TN0)
 let cm0 = (v(TP0) + v(TN0)) / 2
 meas tran track_diff_0 find diff0 at=0.999e-6

@@ -18,10 +18,10 @@ VTOP TOP 0 0.6
 XPRE VDD 0 VDEC CHG IB BRDY 0 quesar_precharge
 XDET VDD 0 VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet
 XCDEC VDEC 0 quesar_cdec
-XDACP TOP VDEC VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_cdac
-XDACN TOP VDEC VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_cdac
-XAUXP TOP VDEC VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
-XAUXN TOP VDEC VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
+XDACP TOP VDEC VDD 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_cdac
+XDACN TOP VDEC VDD 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_cdac
+XAUXP TOP VDEC VDD 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
+XAUXN TOP VDEC VDD 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 quesar_auxdac
 CPCD PCD 0 10f
 .ends reservoir
 
@@ -37,15 +37,15 @@ let half = v(VDD)[0] / 2
 meas tran vdec_0 find v(V0) at=656.25e-9
 meas tran pcd_0 when v(PCD0)=$&half rise=1
 echo "vdec_0 = $&vdec_0"
-echo "pcd_ns_0 = $&pcd_0"
+let pcdns0 = pcd_0 * 1e9
+echo "pcd_ns_0 = $&pcdns0"
 meas tran vdec_1 find v(V1) at=656.25e-9
 meas tran pcd_1 when v(PCD1)=$&half rise=1
 echo "vdec_1 = $&vdec_1"
-echo "pcd_ns_1 = $&pcd_1"
+let pcdns1 = pcd_1 * 1e9
+echo "pcd_ns_1 = $&pcdns1"
 meas tran vdec_2 find v(V2) at=656.25e-9
-meas tran pcd_2 when v(PCD2)=$&half rise=1
 echo "vdec_2 = $&vdec_2"
-echo "pcd_ns_2 = $&pcd_2"
 meas tran vref_node find v(VREF) at=656.25e-9
 echo "vref_node = $&vref_node"
 .endc

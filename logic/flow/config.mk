@@ -18,12 +18,15 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # The power ring needs a core of 100 um or more, 20 um inside the die.
 export DIE_AREA      = 0 0 160 160
 export CORE_AREA     = 20 20 140 140
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.75
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 binds the clock tree too. The clock runs all the time while most
+# flops sit behind clock gates. The tree is built without dummy loads and without delay buffers
+# that match the gated branches, because both cost power at every edge and a 31.25 ns cycle
+# needs no such balance.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                  -distance_between_buffers 100 -dont_use_dummy_load -no_insertion_delay
 
 # REPAIR AND FILL
 export HOLD_SLACK_MARGIN = 0.1

@@ -95,10 +95,12 @@ def _rest(side):
 
 
 def _middles(side):
-    names = [f"mM10{side}"]
+    """Series midpoints and the level each is set to while tracking: the rest level of its plate."""
+    levels = {f"mM10{side}": "VDEC"}
     for j in range(len(AUX_CASES)):
-        names += [f"mXA{j}{side}", f"mXB{j}{side}"]
-    return names
+        levels[f"mXA{j}{side}"] = "VDEC"
+        levels[f"mXB{j}{side}"] = "VSS"
+    return levels
 
 
 def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
@@ -111,7 +113,7 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
     owner = {}
     for side in SIDES:
         owner.update(_rest(side))
-        owner.update({name: "VSS" for name in _middles(side)})
+        owner.update(_middles(side))
         owner[f"X{side}"] = "XS"
     owner["TOPP"], owner["TOPN"] = "INP", "INN"
     fixed = {"VSS": 0.0, "VDEC": vdec, "INP": vinp, "INN": vinn, "XS": design.share_level}

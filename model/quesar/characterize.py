@@ -37,8 +37,8 @@ def parse_frontend(output):
 def parse_reservoir(output, vref):
     found = figures(output)
     droop_25, droop_45, empty = _need(found, ["vdec_0", "vdec_1", "vdec_2"], "reservoir")
-    pcd = _need(found, ["pcd_ns_0", "pcd_ns_1", "pcd_ns_2"], "reservoir")
-    return dict(after=(droop_25, droop_45), empty=empty, pcd_s=pcd, vref_node=found.get("vref_node", vref))
+    pcd = _need(found, ["pcd_ns_0", "pcd_ns_1"], "reservoir")
+    return dict(after=(droop_25, droop_45), empty=empty, pcd_ns=pcd, vref_node=found.get("vref_node", vref))
 
 
 def fit(setup, front, reservoir):

@@ -11,10 +11,11 @@ FRAME = 32 * CYCLE
 RAMP = 1e-6
 RESET = 3e-6           # reset held this long after VDD is up
 BITS = [f"DOUT{k}" for k in range(9, -1, -1)]
+SETTLE = 2e-9          # residue read this long before the comparator's clock edge
 
 
 def deck(vin, comp_off=False, frames=3, cmode=0.6):
-    """A whole-ADC run from all nodes at 0 V: VDD ramps, reset is released 3 us after it, then
+    """A whole-ADC run from all nodes at 0 V (uic): VDD ramps, reset is released 3 us after it, then
     `frames` conversions of a held differential input.
 
     The datasheet asks for 10 us of reset. The bench releases it sooner, which leaves the bias less
@@ -53,12 +54,12 @@ def deck(vin, comp_off=False, frames=3, cmode=0.6):
         "* output loads",
     ]
     lines += [f"CL{name} {name} 0 10f" for name in BITS + ["DRDY", "PCD"]]
-    saves = " ".join(f"v({name})" for name in BITS + ["DRDY", "PCD", "xadc.vdec", "xadc.trk"])
+    saves = " ".join(f"v({name})" for name in BITS + ["DRDY", "PCD", "xadc.vdec", "xadc.trk", "xadc.topp", "xadc.topn"])
     lines += [
         "",
         ".control",
         f"save {saves}",
-        f"tran 1n {stop}",
+        f"tran 1n {stop} uic",
         f"wrdata frames.txt {saves}",
         ".endc",
         ".end",
@@ -67,11 +68,13 @@ def deck(vin, comp_off=False, frames=3, cmode=0.6):
 
 
 def decode(time, columns, vdd):
-    """Codes marked by DRDY, the reservoir at each sampling instant, and PCD rises, from the
-    saved waveforms: ten DOUT bits (MSB first), DRDY, PCD, VDEC and TRK."""
-    if len(columns) != 14:
-        raise measure.MeasureError(f"expected 14 waveforms, got {len(columns)}")
+    """Codes marked by DRDY, the reservoir at each sampling instant, PCD rises, and the
+    differential top-plate residue before each decision, from the saved waveforms: ten DOUT bits
+    (MSB first), DRDY, PCD, VDEC, TRK, TOPP and TOPN."""
+    if len(columns) != 16:
+        raise measure.MeasureError(f"expected 16 waveforms, got {len(columns)}")
     bits, drdy, pcd, vdec, trk = columns[:10], columns[10], columns[11], columns[12], columns[13]
+    residue = np.asarray(columns[14]) - np.asarray(columns[15])
     half = vdd / 2
     marks = measure.crossings(time, drdy, half)
     codes = []
@@ -79,7 +82,13 @@ def decode(time, columns, vdd):
         middle = at + CYCLE / 2
         codes.append(measure.word([measure.sample(time, bit, middle) for bit in bits], half))
     sampling = measure.crossings(time, trk, half, rising=False)
-    return dict(codes=codes, drdy=marks, sampling=sampling,
+    residues = []
+    for at in sampling:
+        # decision k is compared at the falling clock edge half a cycle after step k-1 switched
+        instants = [at + k * CYCLE + CYCLE / 2 - SETTLE for k in range(11)]
+        if instants[-1] <= time[-1]:
+            residues.append([measure.sample(time, residue, t) for t in instants])
+    return dict(codes=codes, drdy=marks, sampling=sampling, residues=residues,
                 samples=[measure.sample(time, vdec, at) for at in sampling],
                 pcd=measure.crossings(time, pcd, half))
 
@@ -92,6 +101,6 @@ def published(folder, vdd):
         data = np.loadtxt(path)
     except ValueError as error:
         raise SimulationError(f"{path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 28:
+    if data.ndim != 2 or data.shape[1] != 32:
         raise SimulationError(f"{path}: unexpected shape {data.shape}")
-    return decode(data[:, 0], [data[:, 2 * k + 1] for k in range(14)], vdd)
+    return decode(data[:, 0], [data[:, 2 * k + 1] for k in range(16)], vdd)

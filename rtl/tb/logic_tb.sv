@@ -126,12 +126,13 @@ module logic_tb;
 
   // transition counts of the frame in progress
   int rises[OUTPUTS], falls[OUTPUTS];
-  int control_edges = 0, dout_edges = 0;
+  int control_edges = 0, dout_edges = 0, track_edges = 0;
 
   task automatic clear_counts();
     for (int i = 0; i < OUTPUTS; i++) begin rises[i] = 0; falls[i] = 0; end
     control_edges = 0;
     dout_edges = 0;
+    track_edges = 0;
   endtask
 
   // deten rises twice in the first frame after reset: at its cycle 0 and again at cycle 31
@@ -151,8 +152,15 @@ module logic_tb;
 `ifndef GATE_LEVEL
     if (control_edges != 12) fail($sformatf("control flops saw %0d clock edges in a frame, expected 12", control_edges));
     if (dout_edges != 1) fail($sformatf("dout saw %0d clock edges in a frame, expected 1", dout_edges));
+    if (track_edges != 5) fail($sformatf("tracking flops saw %0d clock edges in a frame, expected 5", track_edges));
 `endif
   endtask
+
+  // comp_off is synchronised on falling edges
+  always @(negedge clk) begin
+    m_comp2 = m_comp1;
+    m_comp1 = comp_off;
+  end
 
   always @(posedge clk) begin
     logic run, comp_late, p, n;
@@ -160,8 +168,6 @@ module logic_tb;
 
     run = m_sync1;
     comp_late = m_comp2;
-    m_comp2 = m_comp1;
-    m_comp1 = comp_off;
 
     if (rst_n) begin
       m_sync1 = m_sync0;
@@ -300,6 +306,15 @@ module logic_tb;
     if (m_started && rst_n) begin
       control_edges++;
       if (!(m_cycle == 0 || m_cycle >= 21)) fail($sformatf("control flops clocked at the start of cycle %0d", m_cycle));
+    end
+  end
+
+  always @(posedge dut.track_clk) begin
+    #1;
+    if (m_started && rst_n) begin
+      track_edges++;
+      if (!(m_cycle == 0 || m_cycle == 1 || m_cycle == 20 || m_cycle == 21 || m_cycle == 31))
+        fail($sformatf("tracking flops clocked at the start of cycle %0d", m_cycle));
     end
   end
 

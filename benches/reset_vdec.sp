@@ -1,6 +1,4 @@
 quesar reset discharge of VDEC from above VREF, then the first frames after reset
-.include $ROOT/cells/quesar_precharge.spice
-.include $ROOT/cells/quesar_xdet.spice
 .param tcycle=31.25n
 .param trst0=100n
 .param trst1=2.1u
@@ -12,9 +10,7 @@ VREFS VREFS 0 {vref}
 RREF VREFS VREF 1k
 
 * RESERVOIR, left above VREF by leakage before the reset
-XC0 VDEC 0 cap_cmim w=63u l=63u
-XC1 VDEC 0 cap_cmim w=63u l=63u
-CW VDEC 0 25f
+XCDEC VDEC 0 quesar_cdec
 .ic v(VDEC)=1.25
 
 * CONTROLS (inverted sources through kit inverters)

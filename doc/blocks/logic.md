@@ -4,7 +4,7 @@ quesar_ctrl sequences one conversion every 32 cycles of the 32 MHz clock, drives
 
 ## Frame
 
-A 5-bit counter numbers the cycles 0 to 31, and every control is a flop loaded from a decode of the counter, so each changes only at a clock edge.
+A 5-bit counter numbers the cycles 0 to 31, and every control is a flop loaded from a decode of the counter, so each changes only at a clock edge. The counter advances on the falling edge, so the decodes that a rising edge samples have been steady for half a cycle and stay so for another half. Most flops are behind clock gates that add a few hundred picoseconds to their clock, and this keeps them clear of hold races with the free clock.
 
 | cycle | what happens |
 |---|---|
@@ -27,17 +27,17 @@ A decision is P higher when outp is 1 and outn is 0, and then the X flop of the 
 
 When the frame's compensation is on, one aux value is switched with step 2 and one with step 3. At the b2 capture the value is j = 0 if b2 equals b1 and 1 otherwise. At the b3 capture it is j = 2 + 2·(b2 ≠ b1) + (b3 ≠ b2). The value switches with its step (ax[j] when the step's X flop is set, ay[j] when its Y flop is set), unless bit j of the parameter AUX_AGAINST is 1, in which case it switches against it. The default is 6'b000010. The value is set only in the RTL parameter, and an Icarus build can override it (`cosim_wrapper.py --aux-against`).
 
-comp_off passes through a two-flop synchroniser and is taken at cycle 0 for the whole frame. The synchroniser has no reset, so the edges that release the reset load it and the first frame already follows the pin.
+comp_off passes through a two-flop synchroniser on the falling edge and is taken at cycle 0 for the whole frame, so a frame follows the pin as it was 1.5 cycles before the frame starts. The synchroniser has no reset, so the edges around the reset release load it and the first frame already follows the pin.
 
 ## Pre-charge-done and reset
 
 pcd is asynchronous. A flop takes it at the rising edge that starts cycle 20 and a second flop copies it one cycle later, so a metastable first stage has a whole cycle to settle. The second flop gates drdy at the next cycle 0.
 
-rst_n clears every flop at once and is released through two flops. In reset trk, arm, deten, shr and clkc are low, trkb and dis are high, and every DAC and aux control, dout and drdy are 0. dis is high only in reset. The counter is held at 31, so the first frame starts at the third rising edge after rst_n rises. In that first frame deten rises with trk at cycle 0, because the cycle 31 before it was spent in reset. The first frame after reset publishes no drdy unless pcd was seen in its own tracking phase.
+rst_n clears every flop at once and is released through two flops. In reset trk, arm, deten, shr and clkc are low, trkb and dis are high, and every DAC and aux control, dout and drdy are 0. dis is high only in reset. The counter is held at 30 and reaches 31 at the falling edge after release, so the first frame starts at the third rising edge after rst_n rises. In that first frame deten rises with trk at cycle 0, because the cycle 31 before it was spent in reset. The first frame after reset publishes no drdy unless pcd was seen in its own tracking phase.
 
 ## Clock gating
 
-The DAC, aux and b11 flops are clocked through one latch-based clock gate that passes only the edges that start cycles 0 and 21 to 31, and dout through another that passes only the edge that starts cycle 0. The gates are behavioural in simulation and sg13g2_lgcp_1 cells when `QUESAR_SG13G2_CELLS` is defined, as it is for synthesis. trkb must be high in reset and the kit has no flop that sets, so it is taken from the Q_N of an sg13g2_dfrbp_1 under the same define.
+Three latch-based clock gates keep most flops idle. The DAC, aux and b11 flops see only the edges that start cycles 0 and 21 to 31, dout only the edge that starts cycle 0, and the tracking controls, the shr and clkc enables, the pcd capture, frame_comp_off and drdy only the edges that start cycles 0, 1, 20, 21 and 31. These last flops are loaded from a decode of the counter that does not change between the edges they see, so gating them changes no output. Only the counter, the two synchronisers and the falling-edge shr flop run on the free clock. The gates are behavioural in simulation and sg13g2_lgcp_1 cells when `QUESAR_SG13G2_CELLS` is defined, as it is for synthesis. trkb must be high in reset and the kit has no flop that sets, so it is taken from the Q_N of an sg13g2_dfrbp_1 under the same define.
 
 ## Ports
 
@@ -79,7 +79,7 @@ Every command is run from the project root and exits non-zero on a failure.
 | `make -f logic/logic.mk flow` | logic_flow, the kit's stock OpenROAD flow |
 | `make -f logic/logic.mk routed_test` | three frames of the routed netlist at transistor level |
 
-logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the gated clocks must tick 12 and 1 times a frame at the right cycles. A second instance with AUX_AGAINST = 6'b101101 covers the against direction of every aux value. The bench also counts its own coverage (each aux value in both directions, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
+logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the three gated clocks must tick 12, 1 and 5 times a frame at the right cycles. A second instance with AUX_AGAINST = 6'b101101 covers the against direction of every aux value. The bench also counts its own coverage (each aux value in both directions, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
 
 The d_cosim wrapper senses each input behind an sg13g2_buf_1, converts at VDD/2 in an adc_bridge, runs the RTL compiled by Icarus with a 1 ps time unit, and drives each output through a dac_bridge (0 to VDD, 50 ps edges) and an sg13g2_buf_1. The adc_bridge and d_cosim delays are 10 ps each, where XSPICE would otherwise add 1 ns to each.
 
