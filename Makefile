@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 .PHONY: all tables logic pcd check signoff test demo clean
 
-all: logic
+all: tables logic
 
 # SIZING TABLES
 tables:
@@ -19,7 +19,7 @@ pcd:
 	$(PYTHON) benches/gen_pcd.py
 
 # TESTS
-check: logic
+check: all
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) logic/run_tb.py ramp
 

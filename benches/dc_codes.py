@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 from dataclasses import replace
@@ -67,7 +68,8 @@ def main():
     fitted = replace(fitted, front=(notes["front_gain"], notes["front_offset"], notes["front_cm"]))
     print(f"model: top-plate transistor load {notes['top_mos'] * 1e15:.2f} fF, front-end gain "
           f"{notes['front_gain']:.5f}, offset {notes['front_offset'] * 1e3:.3f} mV, "
-          f"common mode {notes['front_cm']:.4f} V")
+          f"common mode {notes['front_cm']:.4f} V; first step draws {notes['step_charge'] * 1e15:.2f} fC "
+          f"from a stiff VDEC ({notes['model_step_charge'] * 1e15:.2f} fC in the model)")
     print("model: VDEC at sampling " + ", ".join(
         f"{v:.5f} V" for v in reservoir["after"]) + f" after 25 and 45 mV droops, {reservoir['empty']:.5f} V from empty")
 
@@ -78,7 +80,7 @@ def main():
     print("model: aux weights in Cu, ideal at this corner / drawn: " + ", ".join(
         f"{j}: {i / unit:+.3f} / {d / unit:+.3f}" for j, (i, d) in enumerate(zip(ideal, drawn))))
 
-    pairs, clipped, step_errors = [], 0, []
+    pairs, clipped, step_errors, summary = [], 0, [], []
     for index, (vin, off) in enumerate(cases):
         circuit = whole.published(setup.folder / f"adc_{index}", setup.vdd)
         if not circuit["codes"]:
@@ -95,6 +97,8 @@ def main():
             pairs.append((code, model_codes[frame]))
             if code in (0, 1023):
                 clipped += 1
+        summary.append(dict(input=vin, compensation=not off, frames=[
+            dict(frame=f + 1, circuit=c, model=m) for f, c, m in found]))
         text = ", ".join(f"frame {f + 1}: {c} / {m}" for f, c, m in found)
         for frame, residue in enumerate(circuit["residues"]):
             model_run = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, model_vdec[frame], not off)
@@ -102,6 +106,8 @@ def main():
         vdec_text = ", ".join(f"{v * 1e3:.2f}" for v in circuit["samples"])
         print(f"input {vin:+.4f} V comp {'off' if off else 'on'}: circuit / model {text}; "
               f"VDEC at sampling {vdec_text} mV (model first {model_vdec[0] * 1e3:.2f})")
+    (setup.folder / ("sweep.json" if args.sweep else "dc_codes.json")).write_text(
+        json.dumps(dict(corner=setup.corner, inputs=summary), indent=1))
     print(f"max_error_lsb = {measure.worst_difference(pairs):.3f}")
     if step_errors:
         print(f"aux_step_error_lsb = {max(step_errors):.3f}")

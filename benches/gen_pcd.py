@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -72,6 +73,9 @@ def phase(frames, rise_cycle, fall_cycle, first_high):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="write the pcd deck from the model's bit patterns")
+    parser.add_argument("--out", default=str(ROOT / "benches" / "pcd.sp"))
+    args = parser.parse_args()
     model = design.from_netlist()
     frames = patterns(model)
     stop = START + len(frames) * FRAME
@@ -171,7 +175,7 @@ def main():
         ".endc",
         ".end",
     ]
-    (ROOT / "benches" / "pcd.sp").write_text("\n".join(lines) + "\n")
+    Path(args.out).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ def subcircuit(binary):
     digital_out = [f"d_{name}" for name in frames.OUTPUTS]
     bridged = [f"a_{name}" for name in frames.OUTPUTS]
     lines = [
-        "* quesar_ctrl as RTL in d_cosim, with a kit buffer on every pin",
+        "* quesar_ctrl as RTL in d_cosim, with a kit cell on every pin",
         f".subckt quesar_ctrl {' '.join(frames.INPUTS + frames.OUTPUTS)} VDD VSS",
         "",
         "* INPUT RECEIVERS AND BRIDGES, threshold at half the supply",
@@ -49,10 +49,12 @@ def subcircuit(binary):
         f'.model quesar_ctrl_rtl d_cosim simulation="ivlng" sim_args=["{binary}"] delay={DIGITAL_DELAY}',
         "",
         "* OUTPUT BRIDGES AND DRIVERS",
+        "* The bridge drives each output's complement into a kit inverter, the output stage of a flop,",
+        "* which halves the transistors that a buffer would cost.",
         f"Aout [{' '.join(digital_out)}] [{' '.join(bridged)}] quesar_ctrl_out",
-        f".model quesar_ctrl_out dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE} t_fall={EDGE}",
+        f".model quesar_ctrl_out dac_bridge out_low={{vdd}} out_high=0 t_rise={EDGE} t_fall={EDGE}",
     ]
-    lines += [f"Xdrive_{name} {name} a_{name} VDD VSS sg13g2_buf_1" for name in frames.OUTPUTS]
+    lines += [f"Xdrive_{name} {name} a_{name} VDD VSS sg13g2_inv_1" for name in frames.OUTPUTS]
     lines.append(".ends quesar_ctrl")
     return "\n".join(lines) + "\n"
 

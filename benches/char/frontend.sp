@@ -49,7 +49,7 @@ RIN2 IN2 N2 100
 X2 P2 N2 TP2 TN2 TRK TRKB SHR STEP VDEC VDD frontend
 
 .control
-save v(TP0) v(TN0) v(TP1) v(TN1) v(TP2) v(TN2)
+save v(TP0) v(TN0) v(TP1) v(TN1) v(TP2) v(TN2) i(VREFDEC)
 tran 1n 1.1u 0.9u uic
 let diff0 = v(TP0) - v(TN0)
 let cm0 = (v(TP0) + v(TN0)) / 2
@@ -81,5 +81,8 @@ echo "track_diff_2 = $&track_diff_2"
 echo "held_diff_2 = $&held_diff_2"
 echo "held_cm_2 = $&held_cm_2"
 echo "step_diff_2 = $&step_diff_2"
+* charge drawn from VDEC by the first step of the three copies
+meas tran step_charge integ i(VREFDEC) from=1.039e-6 to=1.089e-6
+echo "step_charge = $&step_charge"
 .endc
 .end

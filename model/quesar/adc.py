@@ -51,6 +51,7 @@ class Conversion:
     code: int
     vdec: list = field(default_factory=list)    # reservoir at sampling, after each step, after the reset draw
     residue: list = field(default_factory=list)  # differential top-plate voltage at each decision
+    released: float = 0.0                        # reservoir after the share capacitor is released
 
 
 def _build(design):
@@ -139,6 +140,7 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
         gain, offset, common = design.front
         held = gain * (vinp - vinn) + offset
         net.voltage["TOPP"], net.voltage["TOPN"] = common + held / 2, common - held / 2
+    result.released = net.voltage["VDEC"]
 
     for step in range(1, 12):
         residue = net.voltage["TOPP"] - net.voltage["TOPN"] + design.comparator_offset

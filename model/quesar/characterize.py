@@ -26,7 +26,7 @@ def _need(found, names, what):
 
 def parse_frontend(output):
     found = figures(output)
-    table = {}
+    table = {"step_charge": abs(_need(found, ["step_charge"], "front end")[0]) / len(FRONT_INPUTS)}
     for k, vin in enumerate(FRONT_INPUTS):
         track, held, cm, step = _need(found, [f"track_diff_{k}", f"held_diff_{k}", f"held_cm_{k}",
                                               f"step_diff_{k}"], "front end")
@@ -65,12 +65,19 @@ def fit(setup, front, reservoir):
             high = middle
     extra = 0.5 * (low + high)
 
+    # reservoir charge of the first step from a stiff VDEC, model against simulation
+    run = adc.convert(replace(stiff, top_parasitic=base.top_parasitic + extra), 0.6, 0.6, setup.vref,
+                      forced=[1] * 11)
+    model_charge = (run.released - run.vdec[1]) * stiff.cdec
+
     inputs = np.array(FRONT_INPUTS)
     held = np.array([front[v]["held"] for v in FRONT_INPUTS])
+
     gain, offset = np.polyfit(inputs, held, 1)
     cm = float(np.mean([front[v]["cm"] for v in FRONT_INPUTS]))
     fitted = replace(base, top_parasitic=base.top_parasitic + extra)
-    return fitted, dict(top_mos=extra, front_gain=gain, front_offset=offset, front_cm=cm,
+    return fitted, dict(top_mos=extra, step_charge=front["step_charge"], model_step_charge=model_charge,
+                        front_gain=gain, front_offset=offset, front_cm=cm,
                         front_residual=float(np.max(np.abs(np.polyval([gain, offset], inputs) - held))))
 
 

@@ -1,0 +1,72 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from quesar import whole  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def codes(runs, out):
+    """Circuit code less model code for every published frame of dc_codes and sweep."""
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for marker, corner in zip("osd", CORNERS):
+        for name in ("dc_codes", "sweep"):
+            path = runs / corner / f"{name}.json"
+            if not path.exists():
+                continue
+            table = json.loads(path.read_text())
+            points = [(entry["input"], frame["circuit"] - frame["model"])
+                      for entry in table["inputs"] for frame in entry["frames"]]
+            x, y = zip(*points)
+            axis.scatter(x, y, marker=marker, label=f"{name}, {corner}", alpha=0.7)
+    axis.axhspan(-1.5, 1.5, color="0.9", zorder=0, label="limit")
+    axis.set_xlabel("held differential input (V)")
+    axis.set_ylabel("circuit - model (LSB)")
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def reservoir(run, vdd, out):
+    """VDEC and TRK over the frames of one whole-ADC run."""
+    data = np.loadtxt(run / "frames.txt")
+    time, vdec, trk = data[:, 0] * 1e6, data[:, 25], data[:, 27]
+    start = whole.RAMP + whole.RESET
+    keep = time > start * 1e6 - 0.2
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(time[keep], vdec[keep] * 1e3, label="VDEC")
+    axis.axhline(800, color="0.5", linestyle=":", label="VREF")
+    axis.set_ylim(740, 830)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VDEC (mV)")
+    twin = axis.twinx()
+    twin.plot(time[keep], trk[keep] / vdd, color="0.7", linewidth=0.8, label="TRK")
+    twin.set_yticks([])
+    axis.legend(loc="lower right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="plots for the datasheet from the runs in build/runs")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "runs"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    args = parser.parse_args()
+    runs, out = Path(args.runs), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    codes(runs, out / "codes_vs_model.png")
+    reservoir(runs / "tt" / "adc_2", 1.2, out / "vdec_frames_tt.png")
+
+
+if __name__ == "__main__":
+    main()
