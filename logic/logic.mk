@@ -12,7 +12,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 RESULTS := $(BUILD)/flow/results/ihp-sg13g2/quesar_ctrl/base
 ROUTED  := $(RESULTS)/6_final.v
 
-.PHONY: all ramp bench reset synth gl cells_test cosim cosim_test flow routed routed_test clean
+.PHONY: all ramp bench reset synth gl cells_test cosim cosim_test flow routed routed_test routed_gl clean
 
 all: ramp bench reset synth gl cells_test cosim cosim_test
 
@@ -44,9 +44,6 @@ gl: synth
 cells_test: synth
 	$(PYTHON) $(ROOT)/logic/spice_test.py cells --corner $(CORNER)
 
-routed_test: routed
-	$(PYTHON) $(ROOT)/logic/spice_test.py routed --corner $(CORNER)
-
 cosim:
 	$(PYTHON) $(ROOT)/logic/cosim_wrapper.py
 
@@ -64,6 +61,13 @@ $(BUILD)/quesar_ctrl_routed.spice: $(ROUTED) $(ROOT)/logic/spice_netlist.py
 	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(ROUTED); hierarchy -top quesar_ctrl; write_json $(BUILD)/quesar_ctrl_routed.json"
 	$(PYTHON) $(ROOT)/logic/spice_netlist.py --json $(BUILD)/quesar_ctrl_routed.json --out $@ \
 	  --spef $(RESULTS)/6_final.spef --title "quesar_ctrl as placed and routed by the OpenROAD flow"
+
+routed_gl: $(ROUTED)
+	@$(PYTHON) $(ROOT)/logic/run_tb.py routed_bench
+	@$(PYTHON) $(ROOT)/logic/run_tb.py routed_reset
+
+routed_test: routed
+	$(PYTHON) $(ROOT)/logic/spice_test.py routed --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "logic" / "tb"
+ROUTED = "build/logic/flow/results/ihp-sg13g2/quesar_ctrl/base/6_final.v"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 # name: (testbench, design sources, defines, closing figure)
@@ -18,6 +19,8 @@ BENCHES = {
     "reset": ("reset_tb", ["rtl/quesar_ctrl.sv"], [], "unknown_outputs"),
     "gl_bench": ("logic_tb", ["build/logic/quesar_ctrl.v"], ["GATE_LEVEL"], "failures"),
     "gl_reset": ("reset_tb", ["build/logic/quesar_ctrl.v"], ["GATE_LEVEL"], "unknown_outputs"),
+    "routed_bench": ("logic_tb", [ROUTED], ["GATE_LEVEL"], "failures"),
+    "routed_reset": ("reset_tb", [ROUTED], ["GATE_LEVEL"], "unknown_outputs"),
 }
 
 

@@ -24,9 +24,11 @@ export PLACE_DENSITY = 0.75
 # Liberty's fanout limit of 8 binds the clock tree too. The clock runs all the time while most
 # flops sit behind clock gates. The tree is built without dummy loads and without delay buffers
 # that match the gated branches, because both cost power at every edge and a 31.25 ns cycle
-# needs no such balance.
+# needs no such balance. A leaf drives at most 8 flops over a short span, so sg13g2_buf_2 is
+# strong enough and costs less than the default buffer at every edge.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-                  -distance_between_buffers 100 -dont_use_dummy_load -no_insertion_delay
+                  -distance_between_buffers 100 -dont_use_dummy_load -no_insertion_delay \
+                  -buf_list sg13g2_buf_2
 
 # REPAIR AND FILL
 export HOLD_SLACK_MARGIN = 0.1

@@ -77,6 +77,8 @@ Every command is run from the project root and exits non-zero on a failure.
 | `make -f logic/logic.mk cosim` | build/logic/quesar_ctrl_cosim.spice, the RTL in d_cosim |
 | `make -f logic/logic.mk cosim_test` | three frames of the d_cosim wrapper |
 | `make -f logic/logic.mk flow` | logic_flow, the kit's stock OpenROAD flow |
+| `make -f logic/logic.mk routed` | build/logic/quesar_ctrl_routed.spice from the flow's netlist, with each net's extracted capacitance |
+| `make -f logic/logic.mk routed_gl` | logic_bench and logic_reset on the routed netlist |
 | `make -f logic/logic.mk routed_test` | three frames of the routed netlist at transistor level |
 
 logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the three gated clocks must tick 12, 1 and 5 times a frame at the right cycles. A second instance with AUX_AGAINST = 6'b101101 covers the against direction of every aux value. The bench also counts its own coverage (each aux value in both directions, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
@@ -87,8 +89,40 @@ The SPICE netlist writer (`logic/spice_netlist.py`) refuses a netlist in which a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of the command named, on this machine, at tt unless the corner is given. The transistor tests drive the clock through an sg13g2_buf_4 on a supply of its own, load every output with 10 fF, and hold each comparator decision until the next one as quesar_comp's latch does. Logic power is the logic supply averaged over the second frame, so it leaves out the clock pin's own load, which the clock buffer charges.
+
+| check | netlist | figure | run |
+|---|---|---|---|
+| ramp, 16448 held inputs at 1/16 LSB | RTL | 0 wrong codes, monotonic, no missing code, largest \|DNL\| 0.000 LSB | `make -f logic/logic.mk ramp` |
+| logic_bench, 2000 frames and 61 resets | RTL | failures = 0 | `make -f logic/logic.mk bench` |
+| logic_reset | RTL | unknown_outputs = 0 | `make -f logic/logic.mk reset` |
+| logic_bench and logic_reset | Yosys netlist, kit Verilog models | failures = 0, unknown_outputs = 0 | `make -f logic/logic.mk gl` |
+| synthesis | Yosys netlist | 260 cells, 63 flops, 3 clock gates, 4921 um2 | `make -f logic/logic.mk synth` |
+| three frames, levels and one clean transition per control | Yosys netlist, transistors | 0 failures, 314 s of CPU per simulated us, logic 32.1 uW | `make -f logic/logic.mk cells_test` |
+| the same | d_cosim wrapper | 0 failures at tt, ss_cold and ff_hot, 15.6, 18.9 and 13.8 s of CPU per simulated us | `make -f logic/logic.mk cosim_test` (CORNER=...) |
+| the same with a 20 ps step | d_cosim wrapper | 0 failures, 130 s of CPU per simulated us | `logic/spice_test.py cosim --step 20p` |
+| logic_bench and logic_reset | routed netlist, kit Verilog models | failures = 0, unknown_outputs = 0 | `make -f logic/logic.mk routed_gl` |
+| logic_flow | routed | route_violations = 0, setup_slack_ns = 1.410, hold_slack_ns = 0.127, derate_pct = 5 | `make -f logic/logic.mk flow` |
+| three frames | routed netlist with wire capacitance, transistors | ROUTED_RESULT | `make -f logic/logic.mk routed_test` |
+
+The 20 ps run used the wrapper as it is now with an earlier RTL, from before the tracking gate and the falling-edge counter. The slack figures are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, after extraction. The worst setup path is outn into a monotonic-step flop at the slow corner, the worst hold path a counter bit into an aux flop at the fast corner.
+
+Clock to output at tt, from clk at the pin to the output at VDD/2:
+
+| output | Yosys netlist | routed netlist | d_cosim wrapper |
+|---|---|---|---|
+| trk (cycle 0) | 445 ps | ROUTED_TRK | 173 ps |
+| dx7 (cycle 21) | 798 ps | ROUTED_DX7 | 172 ps |
+| clkc falling (cycle 21) | 76 ps | ROUTED_CLKC | 173 ps |
+| shr rising (cycle 20) | 562 ps | ROUTED_SHR | 173 ps |
 
 ## Open points
 
-OPEN_POINTS
+- The routed logic draws ROUTED_POWER at tt, above the 35 uW that the architecture gives logic and clock. We do not know the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1, a denser placement in the same core, and fewer flops on the free clock.
+- The Yosys netlist has no clock tree and no hold repair. One clock gate drives the 33 control flops with a 1 ns edge, and its capture of decisions works only because the counter moved to the falling edge. It also draws less power than the routed netlist, so the power bench should use build/logic/quesar_ctrl_routed.spice once the flow has run.
+- dout takes the code from the control flops at the same edge that clears them, across two gated clocks. In the routed netlist the flow's timing covers this at both corners. In the Yosys netlist it holds only because the dout gate drives 10 flops and the control gate 33, so the dout clock comes first.
+- At transistor level the logic costs 314 s of CPU per simulated microsecond as the Yosys netlist and ROUTED_CPU as the routed one, well above the 40 to 120 s that the design review expected for the whole ADC. The d_cosim wrapper costs about 15 s per microsecond, almost all of it in its 56 kit buffers.
+- The decisions are timed in the flow from a 0.25 ns minimum input delay after the rising edge. quesar_comp's latch holds a decision for half a cycle, so this is a margin the comparator gives, not one it needs.
+- There are 63 flops, against the "about 53" of the brief's estimate. The extra ones are the counter, the two synchronisers, the second pcd flop, the shr pair and the clkc enable.
+- In the routed netlist every output has a port buffer (sg13g2_buf_1) after its flop. It decodes nothing, and the netlist writer accepts buffers between a control and its flop.
+- Not run: the transistor tests at ss_cold and ff_hot, the flow's KLayout DRC and LVS, and a formal equivalence check between the RTL and the routed netlist. The routed netlist was checked by the gate-level benches and by the three-frame transistor test only.
