@@ -1,5 +1,7 @@
 """Stimulus, reference frame model and waveform checks shared by the SPICE tests of quesar_ctrl."""
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 PERIOD = 31.25e-9
 HALF = PERIOD / 2
@@ -25,6 +27,15 @@ class Frame:
     pcd_cycle: int | None = None
 
 
+def rtl_aux_against():
+    """The AUX_AGAINST default of the RTL, the one place it is set."""
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "quesar_ctrl.sv").read_text()
+    match = re.search(r"AUX_AGAINST\s*=\s*6'b([01_]+)", text)
+    if not match:
+        raise SystemExit("AUX_AGAINST default not found in rtl/quesar_ctrl.sv")
+    return int(match.group(1).replace("_", ""), 2)
+
+
 @dataclass
 class Scenario:
     frames: list = field(default_factory=lambda: [
@@ -32,7 +43,7 @@ class Scenario:
         Frame("NNPUPN0PNPP", comp_off=True, pcd_cycle=None),
         Frame("NPNPNPNPNPN", comp_off=False, pcd_cycle=15),
     ])
-    aux_against: int = 0b000010
+    aux_against: int = field(default_factory=lambda: rtl_aux_against())
     first_edge: int = 5       # third rising edge after RELEASE
 
     def edge(self, n):

@@ -25,7 +25,7 @@ A decision is P higher when outp is 1 and outn is 0, and then the X flop of the 
 
 ## Compensation
 
-When the frame's compensation is on, one aux value is switched with step 2 and one with step 3. At the b2 capture the value is j = 0 if b2 equals b1 and 1 otherwise. At the b3 capture it is j = 2 + 2·(b2 ≠ b1) + (b3 ≠ b2). The value switches with its step (ax[j] when the step's X flop is set, ay[j] when its Y flop is set), unless bit j of the parameter AUX_AGAINST is 1, in which case it switches against it. The default is 6'b000010. The value is set only in the RTL parameter, and an Icarus build can override it (`cosim_wrapper.py --aux-against`).
+When the frame's compensation is on, one aux value is switched with step 2 and one with step 3. At the b2 capture the value is j = 0 if b2 equals b1 and 1 otherwise. At the b3 capture it is j = 2 + 2·(b2 ≠ b1) + (b3 ≠ b2). The value switches with its step (ax[j] when the step's X flop is set, ay[j] when its Y flop is set), unless bit j of the parameter AUX_AGAINST is 1, in which case it switches against it. The default is 6'b001010: values 1 and 3 switch against their step, as the error-and-noise model's ideal weights give (doc/blocks/dac.md). The value is set only in the RTL parameter, and an Icarus build can override it (`cosim_wrapper.py --aux-against`).
 
 comp_off passes through a two-flop synchroniser on the falling edge and is taken at cycle 0 for the whole frame, so a frame follows the pin as it was 1.5 cycles before the frame starts. The synchroniser has no reset, so the edges around the reset release load it and the first frame already follows the pin.
 
