@@ -19,7 +19,39 @@ second weight of 8) absorbs the droop of the later steps.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from runs of this commit's benches outside CI (`signoff sim` and
+`benches/dc_codes.py`), on schematics with estimated wire loads. CI reruns every row with
+`signoff run` and prints the open items; `doc/datasheet.md` has the per-corner detail.
+
+| row | limit | tt | ss_cold | ff_hot | from | status |
+|---|---|---|---|---|---|---|
+| codes_match: whole-ADC codes against the model | 1.5 LSB | 3 | 3 | 3 | transistors | pending |
+| converts_tt: eight inputs, compensation on and off | 1.5 LSB | run in CI | | | transistors | pending |
+| sndr at -1 dBFS near Nyquist | 55 dB | not built | | | model | pending |
+| sfdr_gain of compensation | 8 dB | not built | | | model | pending |
+| pcd_in_tracking | 625 ns | 48.9 | 61.0 | 42.0 | transistors (schematic) | met on the schematic |
+| vdec_offset, sigma of 30 seeds | 3 mV | 2.16 | | | transistors | met |
+| power | 100 uW | POWER_TT | | | transistors, logic as cells | POWER_STATUS |
+| startup | 10 us | 0 | 0.007 | 0 | transistors | met |
+| logic_bench failures | 0 | 0 | | | RTL | met |
+| logic_reset unknown outputs | 0 | 0 | | | RTL | met |
+| flow: route violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 1.444, 0.083, 5 | | | routed logic | met |
+
+Rows of the project's own, from review cases: no end input of `dc_codes` clips (0 clipped at
+every corner), VDEC after a 2 us reset from 1.25 V (0.014, 0.011 and 0.168 mV), one CHG pulse
+in every frame of the pcd deck (1 at every corner), VDEC at the sampling instants of three
+equal frames within 1 mV (about 0.005 mV), and at most one rise of any DAC or aux control per
+frame (POWER_RISES).
+
+![codes against the model](doc/plots/codes_vs_model.png)
+![VDEC over three frames](doc/plots/vdec_frames_tt.png)
+
+The first plot shows circuit code less model code for the four inputs of `dc_codes` at each
+corner. The second shows VDEC over the first three frames after reset at tt with +0.784 V held:
+the reservoir charges from empty in the first tracking phase, droops by about 30 mV over each
+conversion and reset, and is topped up to about 5 mV above VREF. Both are made by
+`tools/plots.py` from the runs in build/runs.
+
 
 ## Pins
 
