@@ -5,8 +5,8 @@ quesar total power at tt: the whole ADC with its logic as kit cells at transisto
 * SUPPLIES AND REFERENCE
 * analog and logic supplies are fed apart so that the logic's share can be printed
 * both ramp from 0 V, so that the run starts from all nodes at 0 V (uic)
-VDD VDD 0 pwl(0 0 0.5u {vdd})
-VDDD VDDD 0 pwl(0 0 0.5u {vdd})
+VDD VDD 0 pwl(0 0 0.3u {vdd})
+VDDD VDDD 0 pwl(0 0 0.3u {vdd})
 VREFS VREFS 0 {vref}
 RREF VREFS VREF 1k
 
@@ -18,10 +18,10 @@ RIP IP VINP 100
 RIN IN VINN 100
 
 * CLOCK AND RESET through kit buffers
-* Reset is held for 1 us after the supplies are up: the power of interest comes after it, and
+* Reset is held for 0.5 us after the supplies are up: the power of interest comes after it, and
 * start-up has a bench of its own.
 VCLK CLKS 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-VRST RSTS 0 pwl(0 0 1.5u 0 1.50005u {vdd})
+VRST RSTS 0 pwl(0 0 0.8u 0 0.80005u {vdd})
 XBCLK CLK CLKS VDD 0 sg13g2_buf_4
 XBRST RST_N RSTS VDD 0 sg13g2_buf_1
 XBMODE COMP_OFF 0 VDD 0 sg13g2_buf_1
@@ -43,7 +43,7 @@ CLPCD PCD 0 10f
 
 .control
 save i(VDD) i(VDDD) v(xadc.trk) v(xadc.dx7) v(xadc.dx6) v(xadc.dx5) v(xadc.dx4) v(xadc.dx3) v(xadc.dx2) v(xadc.dx1) v(xadc.dx0) v(xadc.dy7) v(xadc.dy6) v(xadc.dy5) v(xadc.dy4) v(xadc.dy3) v(xadc.dy2) v(xadc.dy1) v(xadc.dy0) v(xadc.mx1) v(xadc.mx0) v(xadc.my1) v(xadc.my0) v(xadc.ax5) v(xadc.ax4) v(xadc.ax3) v(xadc.ax2) v(xadc.ax1) v(xadc.ax0) v(xadc.ay5) v(xadc.ay4) v(xadc.ay3) v(xadc.ay2) v(xadc.ay1) v(xadc.ay0)
-tran 1n 4.7u uic
+tran 1n 3.95u uic
 wrdata power.txt i(VDD) i(VDDD) v(xadc.trk) v(xadc.dx7) v(xadc.dx6) v(xadc.dx5) v(xadc.dx4) v(xadc.dx3) v(xadc.dx2) v(xadc.dx1) v(xadc.dx0) v(xadc.dy7) v(xadc.dy6) v(xadc.dy5) v(xadc.dy4) v(xadc.dy3) v(xadc.dy2) v(xadc.dy1) v(xadc.dy0) v(xadc.mx1) v(xadc.mx0) v(xadc.my1) v(xadc.my0) v(xadc.ax5) v(xadc.ax4) v(xadc.ax3) v(xadc.ax2) v(xadc.ax1) v(xadc.ax0) v(xadc.ay5) v(xadc.ay4) v(xadc.ay3) v(xadc.ay2) v(xadc.ay1) v(xadc.ay0)
 .endc
 .end

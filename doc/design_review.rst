@@ -20,14 +20,14 @@ named, its figures are in the README's results table.
        offset of 4, so 0 V read 507 and the transfer was non-monotonic.
      - blocking
      - Halves 64, 32, 16, 8, 4, 2, 1, 1 Cu with monotonic 1 Cu and Cu/2. One decision table
-       (``model/quesar/table.py``, mirrored in the RTL header and the DAC cell) feeds cells,
-       RTL and model.
+       (``model/quesar/table.py``, repeated in the logic's block note) sets the DAC cell's
+       elements, the RTL's steps and weights, and the model.
      - RTL ramp test against an ideal DAC (``make check``); ``sweep`` at tt.
    * - F2
      - A 0.4 mA source overshoots VREF by 57 to 84 mV, above the smallest droop, so the next
        frame skips its recharge and the gain moves from frame to frame.
      - blocking
-     - Output source of about 40 uA, sized at ff and 1.08 V. Overshoot plus three sigma of
+     - Output source of about 25 uA at tt (40 uA overshot by 15.7 mV at ff, 1.08 V), sized at ff and 1.08 V. Overshoot plus three sigma of
        offset is held under 15 mV at every corner.
      - ``pcd`` deck (three frames of the largest droop, one CHG pulse each, VDEC at each
        sampling instant); ``vdec`` deck.

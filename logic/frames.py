@@ -1,4 +1,3 @@
-"""Stimulus, reference frame model and waveform checks shared by the SPICE tests of quesar_ctrl."""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

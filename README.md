@@ -19,17 +19,16 @@ second weight of 8) absorbs the droop of the later steps.
 
 ## Results
 
-The figures below come from runs of this commit's benches outside CI (`signoff sim` and
-`benches/dc_codes.py`), on schematics with estimated wire loads. CI reruns every row with
-`signoff run` and prints the open items; `doc/datasheet.md` has the per-corner detail.
+The figures below come from the CI run of this commit (`signoff run`, on schematics with
+estimated wire loads); `doc/datasheet.md` has the per-corner detail.
 
 | row | limit | tt | ss_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|
-| codes_match: whole-ADC codes against the model | 1.5 LSB | 3 | 3 | 3 | transistors | pending |
-| converts_tt: eight inputs, compensation on and off | 1.5 LSB | run in CI | | | transistors | pending |
+| codes_match: whole-ADC codes against the model | 1.5 LSB | 2 | 3 | 3 | transistors | pending |
+| converts_tt: eight inputs, compensation on and off | 1.5 LSB | 2 | | | transistors | pending |
 | sndr at -1 dBFS near Nyquist | 55 dB | not built | | | model | pending |
 | sfdr_gain of compensation | 8 dB | not built | | | model | pending |
-| pcd_in_tracking | 625 ns | 48.9 | 61.0 | 42.0 | transistors (schematic) | met on the schematic |
+| pcd_in_tracking | 625 ns | 48.9 | 61.0 | 42.0 | transistors (schematic) | met on the schematic; the row asks for extracted blocks (pending layouts) |
 | vdec_offset, sigma of 30 seeds | 3 mV | 2.16 | | | transistors | met |
 | power | 100 uW | POWER_TT | | | transistors, logic as cells | POWER_STATUS |
 | startup | 10 us | 0 | 0.007 | 0 | transistors | met |
@@ -50,7 +49,8 @@ The first plot shows circuit code less model code for the four inputs of `dc_cod
 corner. The second shows VDEC over the first three frames after reset at tt with +0.784 V held:
 the reservoir charges from empty in the first tracking phase, droops by about 30 mV over each
 conversion and reset, and is topped up to about 5 mV above VREF. Both are made by
-`tools/plots.py` from the runs in build/runs.
+`tools/plots.py` from `dc_codes` runs outside CI, made before the logic's outputs were moved from
+kit buffers to kit inverters (at tt those runs read one LSB further from the model than CI's).
 
 
 ## Pins

@@ -24,8 +24,8 @@ The share capacitors scale the held input by about 0.865 (tt), so that the DAC's
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| code at -0.784, -0.4, 0, +0.784 V (circuit) | 25, 263, 511, 998 | 28, 262, 512, 995 | 22, 261, 511, 1001 | `dc_codes` |
-| the same from the model | 28, 264, 511, 995 | 29, 265, 511, 994 | 25, 263, 511, 998 | `dc_codes` |
+| code at -0.784, -0.4, 0, +0.784 V (circuit, second frame) | 26, 263, 512, 997 | 28, 262, 512, 995 | 22, 261, 512, 1001 | `dc_codes`, CI run |
+| the same from the model | 28, 264, 511, 995 | 29, 265, 511, 994 | 25, 263, 511, 998 | `dc_codes`, CI run |
 | first frame after reset published | yes | no (the reservoir is still charging), second frame is | yes | `dc_codes` |
 | front-end gain (held/input) | 0.8647 | 0.8639 | 0.8656 | model's front-end block run |
 | VDEC above VREF at the sampling instant | 5.2 mV | 4.1 mV | 6.6 mV | `dc_codes`, `pcd` |

@@ -10,8 +10,11 @@ thread) covers the VDD ramp (1 us), 3 us of reset and a number of frames. Measur
 | one frame of conversion, by difference | 1.0 us | about 120 s | 120 s |
 | front-end block run for the model (three copies) | 1.1 us | 23 s | |
 | `dc_codes` at one corner, four inputs and two block runs, two runs at once | | about 20 min wall | |
+| logic alone as kit cells at transistor level, Yosys netlist, three frames | 3 us | | 314 s |
+| the same, routed netlist with extracted wire capacitance | 3 us | | 617 s |
 
 Device evaluation is 89% of the time (ngspice's own accounting: 369 s of 418 s loading the
 matrix), so the cost follows the transistor count and the number of time points, which the clock
 edges set. The RTL in d_cosim adds little. The RTL outputs pass through one kit buffer each, 220
-of the transistors. `.ci/run` prints the wall time of the whole CI run.
+of the transistors. `.ci/run` prints the wall time of the whole CI run. The power deck, with the logic at transistor
+level, is the longest single run of CI.

@@ -1,6 +1,6 @@
 # Conversion logic (quesar_ctrl)
 
-quesar_ctrl sequences one conversion every 32 cycles of the 32 MHz clock, drives every DAC, aux and tracking control from a flip-flop of its own, picks the compensation value for steps 2 and 3, and rebuilds the 10-bit code. It is one SystemVerilog file, `rtl/quesar_ctrl.sv`. The same source runs in Icarus for the testbenches and in ngspice's d_cosim for the whole-ADC benches, and Yosys maps it to sg13g2 cells for the transistor-level power bench and for the OpenROAD flow.
+quesar_ctrl sequences one conversion every 32 cycles of the 32 MHz clock, drives every DAC, aux and tracking control from a flip-flop of its own, picks the compensation value for steps 2 and 3, and rebuilds the 10-bit code. It is one SystemVerilog file, `rtl/quesar_ctrl.sv`. The same source runs in Icarus for the testbenches and in ngspice's d_cosim for the whole-ADC benches, and Yosys maps it to sg13g2 cells, both on its own and inside the OpenROAD flow. Either netlist can be written out as SPICE and simulated at transistor level.
 
 ## Frame
 
@@ -33,7 +33,7 @@ comp_off passes through a two-flop synchroniser on the falling edge and is taken
 
 pcd is asynchronous. A flop takes it at the rising edge that starts cycle 20 and a second flop copies it one cycle later, so a metastable first stage has a whole cycle to settle. The second flop gates drdy at the next cycle 0.
 
-rst_n clears every flop at once and is released through two flops. In reset trk, arm, deten, shr and clkc are low, trkb and dis are high, and every DAC and aux control, dout and drdy are 0. dis is high only in reset. The counter is held at 30 and reaches 31 at the falling edge after release, so the first frame starts at the third rising edge after rst_n rises. In that first frame deten rises with trk at cycle 0, because the cycle 31 before it was spent in reset. The first frame after reset publishes no drdy unless pcd was seen in its own tracking phase.
+rst_n clears every flop except the comp_off synchroniser at once, and is released through two flops. In reset trk, arm, deten, shr and clkc are low, trkb and dis are high, and every DAC and aux control, dout and drdy are 0. dis is high only in reset. The counter is held at 30 and reaches 31 at the falling edge after release, so the first frame starts at the third rising edge after rst_n rises. In that first frame deten rises with trk at cycle 0, because the cycle 31 before it was spent in reset. The first frame after reset publishes no drdy unless pcd was seen in its own tracking phase.
 
 ## Clock gating
 
@@ -83,9 +83,23 @@ Every command is run from the project root and exits non-zero on a failure.
 
 logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the three gated clocks must tick 12, 1 and 5 times a frame at the right cycles. A second instance with AUX_AGAINST = 6'b101101 covers the against direction of every aux value. The bench also counts its own coverage (each aux value in both directions, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
 
-The d_cosim wrapper senses each input behind an sg13g2_buf_1, converts at VDD/2 in an adc_bridge, runs the RTL compiled by Icarus with a 1 ps time unit, and drives each output through a dac_bridge (0 to VDD, 50 ps edges) and an sg13g2_buf_1. The adc_bridge and d_cosim delays are 10 ps each, where XSPICE would otherwise add 1 ns to each.
+The d_cosim wrapper senses each input behind an sg13g2_buf_1, converts at VDD/2 in an adc_bridge, runs the RTL compiled by Icarus with a 1 ps time unit, and drives the complement of each output through a dac_bridge (50 ps edges) into an sg13g2_inv_1, which stands for a flop's output stage. The adc_bridge and d_cosim delays are 10 ps each, where XSPICE would otherwise add 1 ns to each.
 
 The SPICE netlist writer (`logic/spice_netlist.py`) refuses a netlist in which a DAC, aux or tracking control is not a flop output (buffers aside), or in which a DAC, aux or dout flop is not behind its clock gate.
+
+## Flow
+
+`logic/flow/run.sh` runs the kit's stock OpenROAD flow on `logic/flow/config.mk` in build/logic/flow and prints its figures with `logic/flow/figures.py`, which fails if a report or metric is missing. The die is 160 um square with a 120 um core, because the power ring needs a core of 100 um or more. The flow synthesises the RTL itself through yosys-slang with `QUESAR_SG13G2_CELLS`, so its netlist has the same three sg13g2_lgcp_1 gates and the Q_N flop. Both Liberty corners are loaded and repaired, and the clock tree is built from sg13g2_buf_2 without dummy loads or insertion delay. The constraints in `logic/flow/constraint.sdc` are:
+
+| path | constraint |
+|---|---|
+| clk | 31.25 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
+| every cell and net | derate 0.95 early, 1.05 late |
+| outp, outn | input delay 27.625 ns max (12 ns after the falling edge), 0.25 ns min |
+| rst_n, comp_off, pcd | 5 ns max from the pin, no hold check (each enters a synchroniser) |
+| DAC, aux and tracking controls, shr, clkc, dis | 3 ns max from the clock edge, clock tree included |
+| dout, drdy | output delay 10 ns max, 0 ns min |
+| inputs and outputs | driven by sg13g2_buf_4, loaded with 10 fF |
 
 ## Results
 
@@ -99,30 +113,30 @@ Every figure below is from one run of the command named, on this machine, at tt 
 | logic_bench and logic_reset | Yosys netlist, kit Verilog models | failures = 0, unknown_outputs = 0 | `make -f logic/logic.mk gl` |
 | synthesis | Yosys netlist | 260 cells, 63 flops, 3 clock gates, 4921 um2 | `make -f logic/logic.mk synth` |
 | three frames, levels and one clean transition per control | Yosys netlist, transistors | 0 failures, 314 s of CPU per simulated us, logic 32.1 uW | `make -f logic/logic.mk cells_test` |
-| the same | d_cosim wrapper | 0 failures at tt, ss_cold and ff_hot, 15.6, 18.9 and 13.8 s of CPU per simulated us | `make -f logic/logic.mk cosim_test` (CORNER=...) |
-| the same with a 20 ps step | d_cosim wrapper | 0 failures, 130 s of CPU per simulated us | `logic/spice_test.py cosim --step 20p` |
+| the same | d_cosim wrapper | 0 failures at tt, ss_cold and ff_hot, 10.1, 7.9 and 7.9 s of CPU per simulated us | `make -f logic/logic.mk cosim_test` (CORNER=...) |
+| the same with a 20 ps step | d_cosim wrapper, earlier form | 0 failures, 130 s of CPU per simulated us | `logic/spice_test.py cosim --step 20p` |
 | logic_bench and logic_reset | routed netlist, kit Verilog models | failures = 0, unknown_outputs = 0 | `make -f logic/logic.mk routed_gl` |
 | logic_flow | routed | route_violations = 0, setup_slack_ns = 1.410, hold_slack_ns = 0.127, derate_pct = 5 | `make -f logic/logic.mk flow` |
-| three frames | routed netlist with wire capacitance, transistors | ROUTED_RESULT | `make -f logic/logic.mk routed_test` |
+| three frames | routed netlist with wire capacitance, transistors | 0 failures, 617 s of CPU per simulated us, logic 48.9 uW | `make -f logic/logic.mk routed_test` |
 
-The 20 ps run used the wrapper as it is now with an earlier RTL, from before the tracking gate and the falling-edge counter. The slack figures are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, after extraction. The worst setup path is outn into a monotonic-step flop at the slow corner, the worst hold path a counter bit into an aux flop at the fast corner.
+The 20 ps run used the wrapper with an sg13g2_buf_1 on each output and an earlier RTL, from before the tracking gate and the falling-edge counter. It has not been repeated with the inverters. The slack figures are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, after extraction. The worst setup path is outn into a monotonic-step flop at the slow corner, the worst hold path a counter bit into an aux flop at the fast corner.
 
 Clock to output at tt, from clk at the pin to the output at VDD/2:
 
 | output | Yosys netlist | routed netlist | d_cosim wrapper |
 |---|---|---|---|
-| trk (cycle 0) | 445 ps | ROUTED_TRK | 173 ps |
-| dx7 (cycle 21) | 798 ps | ROUTED_DX7 | 172 ps |
-| clkc falling (cycle 21) | 76 ps | ROUTED_CLKC | 173 ps |
-| shr rising (cycle 20) | 562 ps | ROUTED_SHR | 173 ps |
+| trk (cycle 0) | 445 ps | 761 ps | 108 ps |
+| dx7 (cycle 21) | 798 ps | 926 ps | 107 ps |
+| clkc falling (cycle 21) | 76 ps | 352 ps | 100 ps |
+| shr rising (cycle 20) | 562 ps | 885 ps | 108 ps |
 
 ## Open points
 
-- The routed logic draws ROUTED_POWER at tt, above the 35 uW that the architecture gives logic and clock. We do not know the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1, a denser placement in the same core, and fewer flops on the free clock.
+- The routed logic draws 48.9 uW at tt, above the 35 uW that the architecture gives logic and clock. The Yosys netlist, with no clock tree, no port buffers and no wire, draws 32.1 uW, so about 17 uW comes from those. We do not know the rest of the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1, a denser placement in the same core, and fewer flops on the free clock.
 - The Yosys netlist has no clock tree and no hold repair. One clock gate drives the 33 control flops with a 1 ns edge, and its capture of decisions works only because the counter moved to the falling edge. It also draws less power than the routed netlist, so the power bench should use build/logic/quesar_ctrl_routed.spice once the flow has run.
 - dout takes the code from the control flops at the same edge that clears them, across two gated clocks. In the routed netlist the flow's timing covers this at both corners. In the Yosys netlist it holds only because the dout gate drives 10 flops and the control gate 33, so the dout clock comes first.
-- At transistor level the logic costs 314 s of CPU per simulated microsecond as the Yosys netlist and ROUTED_CPU as the routed one, well above the 40 to 120 s that the design review expected for the whole ADC. The d_cosim wrapper costs about 15 s per microsecond, almost all of it in its 56 kit buffers.
+- At transistor level the logic costs 314 s of CPU per simulated microsecond as the Yosys netlist and 617 s as the routed one, well above the 40 to 120 s that the design review expected for the whole ADC. The d_cosim wrapper costs 8 to 10 s per microsecond, almost all of it in its 56 kit cells.
 - The decisions are timed in the flow from a 0.25 ns minimum input delay after the rising edge. quesar_comp's latch holds a decision for half a cycle, so this is a margin the comparator gives, not one it needs.
-- There are 63 flops, against the "about 53" of the brief's estimate. The extra ones are the counter, the two synchronisers, the second pcd flop, the shr pair and the clkc enable.
+- There are 63 flops, ten more than the first estimate. Besides the 33 control flops, the 10 dout flops and drdy, they are the counter, the two synchronisers, the two pcd flops, frame_comp_off, the four tracking controls, the shr pair and the clkc enable.
 - In the routed netlist every output has a port buffer (sg13g2_buf_1) after its flop. It decodes nothing, and the netlist writer accepts buffers between a control and its flop.
 - Not run: the transistor tests at ss_cold and ff_hot, the flow's KLayout DRC and LVS, and a formal equivalence check between the RTL and the routed netlist. The routed netlist was checked by the gate-level benches and by the three-frame transistor test only.

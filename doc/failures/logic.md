@@ -16,7 +16,7 @@ The d_cosim test stopped at 968.725 ns with "Timestep too small" on the clock bu
 The first transistor-level run of the Yosys netlist lost b1 and b5 of the first frame, because its stimulus dropped outp and outn 0.5 ns after the clock source edge. In that netlist one sg13g2_lgcp_1 drives all 33 control flops with no clock tree, so the gated clock reaches them about 0.4 ns after clk at the pin with a 1 ns ramp, and the data was gone before the flops closed. quesar_comp holds each decision in its SR latch until the next one resolves, so the stimulus now does the same. The routed netlist has a clock tree and the flow repairs hold against a 0.25 ns minimum input delay on outp and outn.
 
 ## Routed logic over its power budget
-The first routed netlist drew 76.0 uW at tt in the three-frame transistor test, against 34.6 uW for the Yosys netlist and a budget of 35 uW for logic and clock. The clock tree that the flow built had 9 delay buffers at its root and 9 dummy loads to match the latency of the gated branches, all switching every cycle, and 20 flops on the free clock. The tree is now built with `-dont_use_dummy_load -no_insertion_delay`, and the tracking flops sit behind a third clock gate that passes 5 edges a frame.
+The first routed netlist drew 76.0 uW at tt in the three-frame transistor test, against 34.6 uW for the Yosys netlist and a budget of 35 uW for logic and clock. The clock tree that the flow built had 9 delay buffers at its root and 9 dummy loads to match the latency of the gated branches, all switching every cycle, and 20 flops on the free clock. The tree is now built with `-dont_use_dummy_load -no_insertion_delay` from sg13g2_buf_2, and the tracking flops sit behind a third clock gate that passes 5 edges a frame. That brought the routed logic to 48.9 uW, which is still over its budget.
 
 ## Step 6 lost after gating the tracking flops
 With the third clock gate the Yosys netlist lost decision 6 in every frame at transistor level, while the zero-delay benches passed. The step select came from the cycle counter on the free clock, and the gated clock of the control flops arrives about 0.4 ns later with a slow edge, so the select moved before the flops closed. The counter and the comp_off synchroniser now run on the falling edge, which keeps every decode that a rising edge samples steady for half a cycle on either side.
