@@ -30,7 +30,7 @@ estimated wire loads); `doc/datasheet.md` has the per-corner detail.
 | sfdr_gain of compensation | 8 dB | not built | | | model | pending |
 | pcd_in_tracking | 625 ns | 48.9 | 61.0 | 42.0 | transistors (schematic) | met on the schematic; the row asks for extracted blocks (pending layouts) |
 | vdec_offset, sigma of 30 seeds | 3 mV | 2.16 | | | transistors | met |
-| power | 100 uW | POWER_TT | | | transistors, logic as cells | POWER_STATUS |
+| power (analog 28.9, logic 32.2) | 100 uW | 61.1 | | | transistors, logic as Yosys cells without a clock tree | met |
 | startup | 10 us | 0 | 0.007 | 0 | transistors | met |
 | logic_bench failures | 0 | 0 | | | RTL | met |
 | logic_reset unknown outputs | 0 | 0 | | | RTL | met |
@@ -40,7 +40,7 @@ Rows of the project's own, from review cases: no end input of `dc_codes` clips (
 every corner), VDEC after a 2 us reset from 1.25 V (0.014, 0.011 and 0.168 mV), one CHG pulse
 in every frame of the pcd deck (1 at every corner), VDEC at the sampling instants of three
 equal frames within 1 mV (about 0.005 mV), and at most one rise of any DAC or aux control per
-frame (POWER_RISES).
+frame (1 at tt).
 
 ![codes against the model](doc/plots/codes_vs_model.png)
 ![VDEC over three frames](doc/plots/vdec_frames_tt.png)
