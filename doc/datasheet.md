@@ -35,6 +35,7 @@ The share capacitors scale the held input by about 0.865 (tt), so that the DAC's
 | sigma of VDEC - VREF, 30 seeds | 2.16 mV | | | `vdec` |
 | bias start-up after VDD is up | 0 us | 0.007 us | 0 us | `startup` |
 | VDEC after 2 us of reset from 1.25 V | 0.014 mV | 0.011 mV | 0.168 mV | `reset_vdec` |
+| total power, two frames after the first (analog, logic) | 61.1 uW (28.9, 32.2) | | | `power`, CI run |
 
 At ss_cold the source is 25 uA scaled by the bias, and a reservoir charged from 0 V does not
 reach VREF within the first tracking phase, so the first frame after reset is not marked by DRDY.
