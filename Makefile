@@ -2,9 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all tables logic pcd check signoff test demo clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: tables logic
+.PHONY: all tables logic layout pcd check signoff test demo clean
+
+all: tables logic layout
 
 # SIZING TABLES
 tables:
@@ -14,6 +16,10 @@ tables:
 logic:
 	$(MAKE) -f logic/logic.mk synth cosim
 
+# LAYOUT of the pre-charger and the detector (GDS in build/layout, never committed)
+layout:
+	$(PYTHON) layout/draw.py
+
 # GENERATED DECKS
 pcd:
 	$(PYTHON) benches/gen_pcd.py
@@ -21,16 +27,23 @@ pcd:
 # TESTS
 check: all
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) logic/run_tb.py ramp
+	$(PYTHON) logic/run_tb.py ramp --require-clean
 
-signoff: logic
-	$(SIGNOFF) run signoff/quesar.toml
+# every configuration at once; each prints its own verdict, and any failure fails the target
+signoff: logic layout
+	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 test: check signoff
 
-# MAIN JOB: the whole ADC at tt against the model
+# MAIN JOB: the whole ADC at tt against the model, code beside code
 demo: logic
-	$(PYTHON) benches/dc_codes.py --corner tt --inputs 0.5,-0.25,0.1,0.7
+	$(SIGNOFF) sim signoff/quesar.toml dc_codes --corner tt --out build/demo
+	@grep -v '^model: driver' build/demo/spec/dc_codes/tt/command.log
 
 clean:
 	rm -rf build

@@ -1,8 +1,6 @@
 import argparse
 import json
-import os
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,17 +8,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from quesar import adc, characterize, measure, runner, weights, whole  # noqa: E402
 
-# mid-scale, quarter-scale and both ends of the specification's full scale
-DC_INPUTS = (0.0, -0.4, 0.784, -0.784)
-SWEEP_INPUTS = tuple(np.round(np.linspace(-0.77, 0.77, 8), 4))
+# mid-scale twice (the first frame charges the reservoir from empty), quarter-scale, both ends
+DC_SEQUENCE = ((0.0, False), (0.0, False), (-0.4, False), (0.784, False), (-0.784, False))
+SWEEP_INPUTS = tuple(float(v) for v in np.round(np.linspace(-0.77, 0.77, 8), 4))
 
 
-def frame_of(time, sampling):
-    """Index of the frame whose code DRDY marks at `time` (published 12 cycles after sampling)."""
-    for index, instant in enumerate(sampling):
-        if abs(time - instant - 12 * whole.CYCLE) < 2 * whole.CYCLE:
-            return index
-    raise runner.SimulationError(f"DRDY at {time * 1e6:.3f} us follows no sampling instant")
+def runs(sweep):
+    """(name, sequence, reset) of each whole-ADC run. The sweep alternates compensation on and off
+    frame by frame, four inputs a run."""
+    if not sweep:
+        return [("adc", DC_SEQUENCE, whole.FULL_RESET)]
+    found = []
+    for index in range(2):
+        chosen = SWEEP_INPUTS[4 * index:4 * index + 4]
+        sequence = tuple((vin, off) for vin in chosen for off in (False, True))
+        found.append((f"adc_{index}", sequence, whole.SHORT_RESET))
+    return found
 
 
 def step_error(circuit, model):
@@ -32,47 +35,57 @@ def step_error(circuit, model):
                for k in (1, 2))
 
 
+def compare(fitted, notes, vref, sequence, circuit):
+    """Per frame of one run: circuit and model codes, the largest residue difference before a
+    decision with the model taking the circuit's decisions, and the step error of the aux steps."""
+    reservoir = notes["reservoir"]
+    model_runs, model_vdec = adc.frames(fitted, [(vin, not off) for vin, off in sequence], reservoir["empty"],
+                                        lambda droop: characterize.vdec_at_sampling(reservoir, droop), vref)
+    rows = []
+    for frame, ((vin, off), code, residue) in enumerate(zip(sequence, circuit["codes"], circuit["residues"])):
+        row = dict(frame=frame + 1, input=vin, compensation=not off, circuit=code,
+                   model=model_runs[frame].code, vdec_circuit=circuit["samples"][frame],
+                   vdec_model=model_vdec[frame])
+        if code is not None:
+            bits = whole.bits_from(residue, code)
+            forced = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, model_vdec[frame], not off, forced=bits)
+            row["residue_error"] = max(abs(a - b) for a, b in zip(residue, forced.residue))
+            row["step_error"] = step_error(residue, forced.residue)
+        rows.append(row)
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description="whole-ADC codes of held inputs against the model")
     parser.add_argument("--sweep", action="store_true", help="eight inputs, compensation on and off")
-    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("QUESAR_JOBS", "4")))
-    parser.add_argument("--frames", type=int, help="frames after reset (default 3, or 2 with --sweep)")
-    parser.add_argument("--inputs", help="comma-separated differential inputs in volts")
-    parser.add_argument("--reuse", action="store_true", help="read the last runs' logs instead of simulating")
+    parser.add_argument("--jobs", type=int, default=8, help="simulations at once")
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in the bench's folder")
     args = parser.parse_args()
 
-    setup = runner.setup(args.corner)
-    frames = args.frames or (2 if args.sweep else 3)
-    if args.inputs:
-        cases = [(float(v), False) for v in args.inputs.split(",")]
-    elif args.sweep:
-        cases = [(v, off) for off in (False, True) for v in SWEEP_INPUTS]
-    else:
-        cases = [(v, False) for v in DC_INPUTS]
-
-    jobs = [characterize.frontend_job(setup), characterize.reservoir_job(setup)]
-    for index, (vin, off) in enumerate(cases):
-        jobs.append((f"adc_{index}", whole.deck(vin, off, frames), ()))
-    for name, body, _ in jobs:
-        if name.startswith("adc") and not whole.COSIM.exists():
-            raise SystemExit(f"{whole.COSIM} is missing: run 'make logic' first")
+    setup = runner.setup()
+    base = characterize.base_design(setup)
+    chosen = runs(args.sweep)
+    if not whole.COSIM.exists():
+        raise SystemExit(f"{whole.COSIM} is missing: run 'make logic' first")
+    jobs = characterize.jobs(setup, base)
+    jobs += [(name, whole.deck(sequence, reset), ()) for name, sequence, reset in chosen]
     if args.reuse:
-        outputs = [(setup.folder / name / "run.log").read_text() for name, _, _ in jobs]
+        texts = [(setup.folder / name / "run.log").read_text() for name, _, _ in jobs]
     else:
-        outputs = runner.run_many(setup, jobs, args.jobs)
+        texts = runner.run_many(setup, jobs, args.jobs)
+    outputs = dict(zip([name for name, _, _ in jobs], texts))
 
-    front = characterize.parse_frontend(outputs[0])
-    reservoir = characterize.parse_reservoir(outputs[1], setup.vref)
-    fitted, notes = characterize.fit(setup, front, reservoir)
-    fitted = replace(fitted, front=(notes["front_gain"], notes["front_offset"], notes["front_cm"]))
-    print(f"model: top-plate transistor load {notes['top_mos'] * 1e15:.2f} fF, front-end gain "
-          f"{notes['front_gain']:.5f}, offset {notes['front_offset'] * 1e3:.3f} mV, "
-          f"common mode {notes['front_cm']:.4f} V; first step draws {notes['step_charge'] * 1e15:.2f} fC "
-          f"from a stiff VDEC ({notes['model_step_charge'] * 1e15:.2f} fC in the model)")
-    print("model: VDEC at sampling " + ", ".join(
-        f"{v:.5f} V" for v in reservoir["after"]) + f" after 25 and 45 mV droops, {reservoir['empty']:.5f} V from empty")
-
+    fitted, notes = characterize.fit(setup, base, outputs, setup.folder)
+    print(f"model: held input gain {notes['gain']:.5f}, offset {notes['offset'] * 1e3:.3f} mV, common mode "
+          f"{notes['common']:.4f} V; top-plate transistor load {notes['top_load'] * 1e15:.2f} fF and "
+          f"{notes['curvature'] * 1e15:.1f} fF/V2 about the common mode")
+    print("model: comparator trip point " + ", ".join(
+        f"{volts * 1e3:+.3f} mV at imbalance {level:+.3f}" for level, volts in sorted(notes["trip"])))
+    print("model: driver charge beyond the plate, fC: " + ", ".join(
+        f"{kind}{size} {edge} {charge * 1e15:+.2f}" for (kind, size, edge), charge in sorted(notes["drivers"].items())))
+    reservoir = notes["reservoir"]
+    print(f"model: VDEC at sampling {reservoir['after'] * 1e3:.3f} mV after a converted frame "
+          f"({reservoir['droop'] * 1e3:.1f} mV below VREF at ARM), {reservoir['empty'] * 1e3:.3f} mV from empty")
     vdec_typical = characterize.vdec_at_sampling(reservoir, 0.03)
     ideal = weights.ideal(fitted, vdec_typical)
     unit = fitted.split[-1]
@@ -80,43 +93,43 @@ def main():
     print("model: aux weights in Cu, ideal at this corner / drawn: " + ", ".join(
         f"{j}: {i / unit:+.3f} / {d / unit:+.3f}" for j, (i, d) in enumerate(zip(ideal, drawn))))
 
-    pairs, clipped, step_errors, summary = [], 0, [], []
-    for index, (vin, off) in enumerate(cases):
-        circuit = whole.published(setup.folder / f"adc_{index}", setup.vdd)
-        if not circuit["codes"]:
-            raise runner.SimulationError(f"input {vin:+.4f} V: no code was published (DRDY never rose)")
-        count = len(circuit["sampling"])
-        model_codes, model_vdec = adc.frames(
-            fitted, 0.6 + vin / 2, 0.6 - vin / 2, count, reservoir["empty"],
-            lambda droop: characterize.vdec_at_sampling(reservoir, droop), setup.vref, not off)
-        found = []
-        drdy_times = circuit["drdy"]
-        for time, code in zip(drdy_times, circuit["codes"]):
-            frame = frame_of(time, circuit["sampling"])
-            found.append((frame, code, model_codes[frame]))
-            pairs.append((code, model_codes[frame]))
-            if code in (0, 1023):
-                clipped += 1
-        summary.append(dict(input=vin, compensation=not off, frames=[
-            dict(frame=f + 1, circuit=c, model=m) for f, c, m in found]))
-        text = ", ".join(f"frame {f + 1}: {c} / {m}" for f, c, m in found)
-        for frame, residue in enumerate(circuit["residues"]):
-            model_run = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, model_vdec[frame], not off)
-            step_errors.append(step_error(residue, model_run.residue))
-        vdec_text = ", ".join(f"{v * 1e3:.2f}" for v in circuit["samples"])
-        print(f"input {vin:+.4f} V comp {'off' if off else 'on'}: circuit / model {text}; "
-              f"VDEC at sampling {vdec_text} mV (model first {model_vdec[0] * 1e3:.2f})")
+    rows, summary = [], []
+    for name, sequence, reset in chosen:
+        circuit = whole.published(setup.folder / name, setup.vdd, len(sequence), reset)
+        found = compare(fitted, notes, setup.vref, sequence, circuit)
+        rows += found
+        summary.append(dict(run=name, frames=found))
+        for row in found:
+            mode = "on" if row["compensation"] else "off"
+            head = f"{name} frame {row['frame']}: input {row['input']:+.4f} V comp {mode}: "
+            vdec = f"VDEC at sampling {row['vdec_circuit'] * 1e3:.2f} / {row['vdec_model'] * 1e3:.2f} mV"
+            if row["circuit"] is None:
+                print(head + f"not marked by DRDY, model {row['model']}; {vdec}")
+            else:
+                print(head + f"circuit / model {row['circuit']} / {row['model']}, residue difference "
+                      f"{row['residue_error'] * 1e3:.3f} mV; {vdec}")
+
+    marked = [row for row in rows if row["circuit"] is not None]
+    if not marked:
+        raise runner.SimulationError("DRDY marked no frame")
+    # a frame charged from empty may miss its recharge; every later one must be marked
+    unmarked = sum(1 for row in rows if row["circuit"] is None and row["frame"] > 1)
+    first = [row for row in rows if row["circuit"] is None and row["frame"] == 1]
+    if first:
+        print(f"note: {len(first)} first frame(s) after reset not marked, the reservoir charged from empty "
+              "did not reach VREF within that tracking phase")
     (setup.folder / ("sweep.json" if args.sweep else "dc_codes.json")).write_text(
-        json.dumps(dict(corner=setup.corner, inputs=summary), indent=1))
-    print(f"max_error_lsb = {measure.worst_difference(pairs):.3f}")
-    if step_errors:
-        print(f"aux_step_error_lsb = {max(step_errors):.3f}")
-    print(f"clipped = {clipped}")
+        json.dumps(dict(corner=setup.corner, runs=summary), indent=1))
+    print(f"max_error_lsb = {measure.worst_difference([(r['circuit'], r['model']) for r in marked]):.3f}")
+    print(f"residue_error_mv = {max(r['residue_error'] for r in marked) * 1e3:.3f}")
+    print(f"aux_step_error_lsb = {max(r['step_error'] for r in marked):.3f}")
+    print(f"clipped = {sum(1 for r in marked if r['circuit'] in (0, 1023))}")
+    print(f"unmarked_frames = {unmarked}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except runner.SimulationError as error:
+    except (runner.SimulationError, measure.MeasureError, ValueError) as error:
         print(f"dc_codes: {error}", file=sys.stderr)
         sys.exit(1)

@@ -106,7 +106,7 @@ def main():
     frame_phases = {
         "TRK": phase(frames, 0, 20, False),
         "ARM": phase(frames, 1, 20, False),
-        "DETEN": phase(frames, -1, 20, True),
+        "DETEN": phase(frames, -1, 20, False),
     }
     frame_phases["TRKB"] = [(0.0, 1)] + [(t, 1 - v) for t, v in frame_phases["TRK"]]
     shr = []

@@ -24,6 +24,18 @@ CPCD PCD 0 10f
 .option method=gear reltol=1e-4
 .control
 save VDD BRDY IB @n.xdet.xmb0.nsg13_lv_nmos[ids]
++ @n.xpre.xmp1.nsg13_lv_pmos[vds] @n.xpre.xmp1.nsg13_lv_pmos[vdss]
++ @n.xpre.xmp2.nsg13_lv_pmos[vds] @n.xpre.xmp2.nsg13_lv_pmos[vdss]
++ @n.xpre.xmp3.nsg13_lv_pmos[vds] @n.xpre.xmp3.nsg13_lv_pmos[vdss]
++ @n.xpre.xmp4.nsg13_lv_pmos[vds] @n.xpre.xmp4.nsg13_lv_pmos[vdss]
++ @n.xpre.xmp5.nsg13_lv_pmos[vds] @n.xpre.xmp5.nsg13_lv_pmos[vdss]
++ @n.xpre.xmp6.nsg13_lv_pmos[vds] @n.xpre.xmp6.nsg13_lv_pmos[vdss]
++ @n.xpre.xmn1.nsg13_lv_nmos[vds] @n.xpre.xmn1.nsg13_lv_nmos[vdss]
++ @n.xpre.xmn2.nsg13_lv_nmos[vds] @n.xpre.xmn2.nsg13_lv_nmos[vdss]
++ @n.xpre.xmn3.nsg13_lv_nmos[vds] @n.xpre.xmn3.nsg13_lv_nmos[vdss]
++ @n.xpre.xmn4.nsg13_lv_nmos[vds] @n.xpre.xmn4.nsg13_lv_nmos[vdss]
++ @n.xpre.xmn5.nsg13_lv_nmos[vds] @n.xpre.xmn5.nsg13_lv_nmos[vdss]
++ @n.xpre.xmn6.nsg13_lv_nmos[vds] @n.xpre.xmn6.nsg13_lv_nmos[vdss]
 tran 5n 20u uic
 let ib = @n.xdet.xmb0.nsg13_lv_nmos[ids]
 meas tran ibf avg ib from=15u to=20u
@@ -59,6 +71,50 @@ else
     let tready = (tbrdy - tvdd) * 1e6
     echo "t_brdy_us = $&tready"
   end
+
+* SATURATION OF THE BIAS DEVICES
+* Taken from the transient once the core runs: an operating point that fails to converge
+* would silently fall back to a transient of its own.
+  let vds_xmp1 = @n.xpre.xmp1.nsg13_lv_pmos[vds]
+  let vdsat_xmp1 = abs(@n.xpre.xmp1.nsg13_lv_pmos[vdss])
+  let vds_xmp2 = @n.xpre.xmp2.nsg13_lv_pmos[vds]
+  let vdsat_xmp2 = abs(@n.xpre.xmp2.nsg13_lv_pmos[vdss])
+  let vds_xmp3 = @n.xpre.xmp3.nsg13_lv_pmos[vds]
+  let vdsat_xmp3 = abs(@n.xpre.xmp3.nsg13_lv_pmos[vdss])
+  let vds_xmp4 = @n.xpre.xmp4.nsg13_lv_pmos[vds]
+  let vdsat_xmp4 = abs(@n.xpre.xmp4.nsg13_lv_pmos[vdss])
+  let vds_xmp5 = @n.xpre.xmp5.nsg13_lv_pmos[vds]
+  let vdsat_xmp5 = abs(@n.xpre.xmp5.nsg13_lv_pmos[vdss])
+  let vds_xmp6 = @n.xpre.xmp6.nsg13_lv_pmos[vds]
+  let vdsat_xmp6 = abs(@n.xpre.xmp6.nsg13_lv_pmos[vdss])
+  let vds_xmn1 = @n.xpre.xmn1.nsg13_lv_nmos[vds]
+  let vdsat_xmn1 = abs(@n.xpre.xmn1.nsg13_lv_nmos[vdss])
+  let vds_xmn2 = @n.xpre.xmn2.nsg13_lv_nmos[vds]
+  let vdsat_xmn2 = abs(@n.xpre.xmn2.nsg13_lv_nmos[vdss])
+  let vds_xmn3 = @n.xpre.xmn3.nsg13_lv_nmos[vds]
+  let vdsat_xmn3 = abs(@n.xpre.xmn3.nsg13_lv_nmos[vdss])
+  let vds_xmn4 = @n.xpre.xmn4.nsg13_lv_nmos[vds]
+  let vdsat_xmn4 = abs(@n.xpre.xmn4.nsg13_lv_nmos[vdss])
+  let vds_xmn5 = @n.xpre.xmn5.nsg13_lv_nmos[vds]
+  let vdsat_xmn5 = abs(@n.xpre.xmn5.nsg13_lv_nmos[vdss])
+  let vds_xmn6 = @n.xpre.xmn6.nsg13_lv_nmos[vds]
+  let vdsat_xmn6 = abs(@n.xpre.xmn6.nsg13_lv_nmos[vdss])
+  let tend = 19.9u
+  let worst = 1e3
+  foreach dev xmp1 xmp2 xmp3 xmp4 xmp5 xmp6 xmn1 xmn2 xmn3 xmn4 xmn5 xmn6
+    let vds = -1
+    let vdsat = 1
+    meas tran vds find vds_$dev at=tend
+    meas tran vdsat find vdsat_$dev at=tend
+    let vdsmv = vds * 1000
+    let vdsatmv = vdsat * 1000
+    echo "vds_mv_$dev = $&vdsmv"
+    echo "vdsat_mv_$dev = $&vdsatmv"
+    if vdsmv - vdsatmv < worst
+      let worst = vdsmv - vdsatmv
+    end
+  end
+  echo "sat_margin_mv = $&worst"
 end
 .endc
 .end

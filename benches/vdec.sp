@@ -6,7 +6,9 @@ quesar VDEC at the sampling instant after one recharge from a 30 mV droop
 .param tcycle=31.25n
 
 * SUPPLY AND REFERENCE
+* The detector has a supply source of its own so that its current can be read apart.
 VDD VDD 0 {vdd}
+VDDD VDDD 0 {vdd}
 VREFS VREFS 0 {vref}
 RREF VREFS VREF 1k
 
@@ -27,15 +29,17 @@ XIRST RST SRST VDD 0 sg13g2_inv_1
 
 * PRE-CHARGER AND DETECTOR
 XPRE VDD 0 VDEC CHG IB BRDY RST quesar_precharge
-XDET VDD 0 VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet
+XDET VDDD 0 VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet
 CPCD PCD 0 10f
 
 * Start the bias in its operating state: the transient does not rerun the start-up.
-.nodeset v(XPRE.ng)=0.3 v(XPRE.nc)=0.5 v(XPRE.su)=0 v(XPRE.rdy)=1 v(BRDY)=1
+.nodeset v(XPRE.ng)=0.3 v(XPRE.nc)=0.6 v(XPRE.su)=0 v(XPRE.rdy)=1 v(BRDY)=1
 
 .option method=gear reltol=1e-4
 .control
-save VDEC VREF CHG PCD BRDY ARM DETEN VDD vdd#branch
+save VDEC VREF CHG PCD BRDY ARM DETEN VDD vdd#branch vddd#branch v(xdet.x1)
++ @n.xdet.xm1.nsg13_lv_nmos[vds] @n.xdet.xm1.nsg13_lv_nmos[vdss]
++ @n.xdet.xm2.nsg13_lv_nmos[vds] @n.xdet.xm2.nsg13_lv_nmos[vdss]
 tran 0.2n 730n
 let half = VDD[0] / 2
 let tsample = 100n + 20 * 31.25n
@@ -96,11 +100,36 @@ else
     echo "slope_mv_ns = $&slope"
     echo "t_done_ns = $&done"
     meas tran iidle avg vdd#branch from=10n to=60n
-    meas tran ion avg vdd#branch from=100n to=130n
+    meas tran ion avg vddd#branch from=100n to=130n
     let idle = -iidle * 1e6
     let on = -ion * 1e6
     echo "i_idle_ua = $&idle"
     echo "i_on_ua = $&on"
+
+* DETECTOR POWER
+* From DETEN (cycle 31) to the sampling instant, over one 1 us frame. The amplifier is off for
+* the rest of the frame.
+    let tdeten = 100n - 31.25n - 5n
+    meas tran qdet integ vddd#branch from=tdeten to=tsample
+    let pdet = -qdet * VDD[0] / 1u * 1e6
+    echo "det_power_uw = $&pdet"
+
+* FIRST STAGE AT THE CROSSING
+    let tq = tref - 0.5n
+    meas tran vx1 find v(xdet.x1) at=tq
+    let drop = (VDD[0] - vx1) * 1000
+    let sat1 = @n.xdet.xm1.nsg13_lv_nmos[vds] - @n.xdet.xm1.nsg13_lv_nmos[vdss]
+    let sat2 = @n.xdet.xm2.nsg13_lv_nmos[vds] - @n.xdet.xm2.nsg13_lv_nmos[vdss]
+    let m1 = -1
+    let m2 = -1
+    meas tran m1 find sat1 at=tq
+    meas tran m2 find sat2 at=tq
+    let pair = m1 * 1000
+    if m2 < m1
+      let pair = m2 * 1000
+    end
+    echo "load_drop_mv = $&drop"
+    echo "pair_margin_mv = $&pair"
   end
 end
 .endc

@@ -1,7 +1,7 @@
 .subckt quesar_bootsw VIN VOUT TRK TRKB VDD VSS
 
 * SAMPLING SWITCH
-XMS VOUT g VIN VSS sg13_lv_nmos w=5u l=0.13u ng=4 as=1.275p ad=0.85p ps=9.54u pd=6.36u ; 72 uV hold leakage at ff_hot, under 600 ohm at ss_cold
+XMS VOUT g VIN VSS sg13_lv_nmos w=5u l=0.13u ng=4 as=1.275p ad=0.85p ps=9.54u pd=6.36u ; 73 uV hold leakage in 400 ns at ff_hot, under 600 ohm at ss_cold
 
 * BOOST CAPACITOR
 * CB is 97 fF, about 5.5 times the whole gate node (18 fF) and 11 times the switch gate alone.
@@ -11,7 +11,7 @@ XCB t b cap_cmim w=8u l=8u
 
 * BOTTOM PLATE
 XMB1 b g VIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries only the bottom-plate charge
-XMBD b bdrv VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBD b bdrv VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; grounds the plate within a few ns of the 375 ns hold
 
 * TOP PLATE CHARGE
 XMC VDD g t t sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak: the hold gives it 375 ns
@@ -19,30 +19,37 @@ XMC VDD g t t sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.
 * GATE DRIVE
 * MNT pulls N up to the top plate once the gate falls, which turns MTG off for the hold. It is
 * kept weak because it shorts CB through MNS while the boost starts.
-XMTG g n t t sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNT n g t t sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTG g n t t sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; plate settles in 5.4 ns at ss_cold
+XMNT n g t t sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, see above
 XMNS n TRK b VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overpowers MNT at track start
 XMNB n g b VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps N on the bottom plate above VDD - Vth
 
 * GATE PULL-DOWN
-XMGC g VDD k VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode: VDS stays under VDD
-XMGD k trki VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sets the sampling edge
+* The gate starts from VIN + VDD, which no single device with its gate at VDD can take. MGT has
+* its gate on the top plate, which follows the switch gate down through MTG, so the stack splits
+* the drop: MGT keeps its own VGS, MGC the gate's excess over VDD, MGD what remains of VDD.
+XMGT g t m VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; switch off 0.26 ns after TRK at VIN = 0.2 V, ff_hot
+XMGC m VDD k VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode at VDD
+XMGD k trki VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sampling edge, 0.21 to 0.41 ns from TRK
 XMGK k trki VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the cascode node at VDD in track
 
 * HOLD PHASES
-* The bottom plate is released as soon as TRK or TRKB says track, and grounded only once TRKB is
-* high and the gate has had two gate delays to fall, so 100 ps of skew either way never grounds
-* it under a conducting switch.
-XI1N trki TRK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XI1P trki TRK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XI2N trk2 trki VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI2P trk2 trki VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XI3N trkbn TRKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI3P trkbn TRKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XO1P bp trk2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XO2P bdrv trkbn bp VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XO1N bdrv trk2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XO2N bdrv trkbn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The bottom plate is released once TRK or TRKB says track, and grounded only once TRKB is high
+* and trk2 has fallen through the slow XI2N, so 100 ps of skew either way never grounds it under
+* a conducting switch. At track start XO2N lets it go slowly, so it is held until XMB1 conducts.
+* trk2 rises late for the same reason: bp then follows bdrv down before XO2P turns off, and
+* does not float above VDD through the track.
+XI1N trki TRK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one fast gate from TRK to the sampling edge
+XI1P trki TRK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XI1N
+XI2N trk2 trki VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; grounding waits 0.63 ns at ss_cold, 0.33 ns at ff_hot
+XI2P trk2 trki VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; rises after bdrv has fallen
+XCT2 trk2 VSS cap_cmim w=2u l=2u ; sets both trk2 delays and takes the kick from bdrv
+XI3N trkbn TRKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; buffers TRKB
+XI3P trkbn TRKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XI3N
+XO1P bp trkbn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; turns off first at track start
+XO2P bdrv trk2 bp VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small channel charge on bp
+XO1N bdrv trk2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; release once trk2 rises
+XO2N bdrv trkbn VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow release: b stays grounded until XMB1 conducts
 
 * WIRE LOADS
 CWG g VSS 2f

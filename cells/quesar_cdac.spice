@@ -67,26 +67,26 @@ XCM0B MM0 PM0 cap_cmim w=1.14u l=1.15u
 XMM0 MM0 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bottom plate drivers
-* 64 Cu step settles to 0.1 mV well inside half a cycle at ss_cold (PMOS at 0.8 V gate drive)
-XDA7 DA7 PA7 VDEC VSS quesar_drive_a wn=1.0u wp=2.0u
-XDB7 DB7 PB7 VDD VDEC VSS quesar_drive_b wn=1.0u wp=2.0u
-XDA6 DA6 PA6 VDEC VSS quesar_drive_a wn=0.5u wp=1.0u
-XDB6 DB6 PB6 VDD VDEC VSS quesar_drive_b wn=0.5u wp=1.0u
-* 16 Cu and below: minimum drivers
-XDA5 DA5 PA5 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
-XDB5 DB5 PB5 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.6u
-XDA4 DA4 PA4 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
-XDB4 DB4 PB4 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.6u
-XDA3 DA3 PA3 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
-XDB3 DB3 PB3 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.6u
-XDA2 DA2 PA2 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
-XDB2 DB2 PB2 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.6u
-XDA1 DA1 PA1 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
-XDB1 DB1 PB1 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.6u
-XDA0 DA0 PA0 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
-XDB0 DB0 PB0 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.6u
-XDM1 DM1 PM1 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
-XDM0 DM0 PM0 VDEC VSS quesar_drive_a wn=0.3u wp=0.6u
+* 64 Cu plate: 1.9 kohm at ss_cold, settles to 0.1 mV in 3 ns
+XDA7 DA7 PA7 VDEC VSS quesar_drive_a wn=1.0u wp=2.5u
+XDB7 DB7 PB7 VDD VDEC VSS quesar_drive_b wn=1.0u wp=2.5u
+XDA6 DA6 PA6 VDEC VSS quesar_drive_a wn=0.5u wp=1.25u
+XDB6 DB6 PB6 VDD VDEC VSS quesar_drive_b wn=0.5u wp=1.25u
+* 16 Cu and below: smallest drivers of the same ratio
+XDA5 DA5 PA5 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
+XDB5 DB5 PB5 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.75u
+XDA4 DA4 PA4 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
+XDB4 DB4 PB4 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.75u
+XDA3 DA3 PA3 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
+XDB3 DB3 PB3 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.75u
+XDA2 DA2 PA2 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
+XDB2 DB2 PB2 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.75u
+XDA1 DA1 PA1 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
+XDB1 DB1 PB1 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.75u
+XDA0 DA0 PA0 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
+XDB0 DB0 PB0 VDD VDEC VSS quesar_drive_b wn=0.3u wp=0.75u
+XDM1 DM1 PM1 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
+XDM0 DM0 PM0 VDEC VSS quesar_drive_a wn=0.3u wp=0.75u
 
 * wire loads
 * top plate: the array's top-plate mesh and the run to the comparator

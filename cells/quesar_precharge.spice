@@ -3,24 +3,32 @@
 * BETA MULTIPLIER
 XMP1 a1 pg VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 11, L 2u: 1.2 % mirror match
 XMP2 a2 pg VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 11, L 2u
-XMP3 nc pc a1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, L 0.5u: low VSG for 1.08 V
-XMP4 pg pc a2 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
-XMN3 ng nc b1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
-XMN1 b1 ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, gm/ID 17
-XMN4 pc nc b2 VSS sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8x MN3, so b2 sits level with b1
+XMP3 nc pc a1 VDD sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; cascode, weak inversion: its low VSG leaves MP1 saturated at ss_cold
+XMP4 pg pc a2 VDD sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; cascode, as MP3
+* The NMOS cascode is a diode stacked on MN1. A wide-swing bias left MN1 and MN3 only VGS(MN1),
+* 0.25 V at ff_hot, which is less than the two saturation voltages.
+XMN3 nc nc ng VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cascode diode, weak inversion: nc 0.74 V at ss_cold leaves room for MP1 and MP3
+XMN1 ng ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion, gm/ID 17
+XMN4 pc nc b2 VSS sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; 3x MN3: b2 sits n Ut ln 3 above ng, enough for MN2 at ff_hot and low enough under pc at ss_cold
 XMN2 b2 ng rs VSS sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8x MN1: I = n Ut ln 8 / RS
 XRS rs VSS VSS rppd w=0.5u l=130u ; 68 kohm: 1.27 uA at tt
-XRN nc ng VSS rppd w=0.5u l=270u ; 140 kohm: 0.18 V across MN1 and MN2
-XRP pg pc VSS rppd w=0.5u l=270u ; 140 kohm: 0.18 V across MP1 and MP2
+XRP pg pc VSS rppd w=0.5u l=80u ; 42 kohm, 40 mV at ss_cold to 70 mV at ff_hot: MP2 and MP4 both saturated
 
 * START-UP AND READY
-XMPU su VSS VDD VDD sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, 0.2 uA
+XMPU1 su VSS u1 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, three in series: 0.15u / 30u, 0.2 uA
+XMPU2 u1 VSS u2 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; L 10u, the kit's longest
+XMPU3 u2 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMNS su ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1x copy, holds su low once the core runs
 XMNI pg su VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; injector, weak so it cannot latch the core high
 XMNR px ng VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1x copy from the NMOS side
 XMPX px px VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; separate line, the injector cannot reach it
 XMPY rdy px VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB rdy VDD VSS VSS sg13_lv_nmos w=0.15u l=60u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, 0.4 uA
+XMNB1 rdy VDD n1 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, six in series: 0.15u / 60u, 0.4 uA
+XMNB2 n1 VDD n2 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; L 10u, the kit's longest
+XMNB3 n2 VDD n3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNB4 n3 VDD n4 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNB5 n4 VDD n5 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNB6 n5 VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR1N r1 rdy VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMR1P r1 rdy VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMR2N BRDY r1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; BRDY drives two gates and a wire
@@ -28,11 +36,11 @@ XMR2P BRDY r1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.
 
 * DETECTOR BIAS
 XMP5 a5 pg VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; IB = 1x core current
-XMP6 IB pc a5 VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode, VSD 0.2 V at the detector's diode
+XMP6 IB pc a5 VDD sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; cascode, as MP3
 
 * OUTPUT SOURCE
 XMN5 b5 ng VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2x core: 2.5 uA reference
-XMN6 vgo nc b5 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cascode
+XMN6 vgo nc b5 VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 2x MN3: MN5 sees the drain voltage of MN1
 XMPD vgo vgo VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 1/10 of MPO
 * The decap holds vgo when the source's drain swings at turn-on, so the current at the
 * crossing does not depend on how long ago CHG rose.
@@ -58,6 +66,7 @@ XMND2 k RST VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 * WIRE LOADS
 CWPG pg VSS 3f
 CWNG ng VSS 3f
+CWNC nc VSS 3f
 CWVGO vgo VSS 5f
 CWD d VSS 5f
 CWSWG swg VSS 3f

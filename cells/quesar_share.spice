@@ -6,27 +6,34 @@
 XCX X VSS cap_cmim w=7.7u l=7.7u
 
 * precharge to VDD while tracking
-XMPRE X TRKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPRE X TRKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; recharges CX within the 625 ns of tracking
 
 * enable: SHR and a delayed not-TRK, so the share switch never closes before the sampling switch opens
-XMD1N D1 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD1P D1 TRK VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD2N D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD2P D2 D1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSBN SB SHR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSBP SB SHR VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* D1 and D2 carry small MIM loads: they set the delay and keep the kick from EN's edges off the
+* weak delay gates.
+XMD1N D1 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; delay: share closes 0.57 ns after the switch opens at ff_hot
+XMD1P D1 TRK VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMD1N
+XCD1 D1 VSS cap_cmim w=1.6u l=1.6u ; delay load
+XMD2N D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMD1N
+XMD2P D2 D1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMD1N
+XCD2 D2 VSS cap_cmim w=2u l=2u ; delay load, takes the kick from EN
+XMSBN SB SHR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; small: slow SB edges kick EN less
+XMSBP SB SHR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMSBN
+
 * EN = NOR(SB, D2)
-XMEN1 EN SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMEN2 EN D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMEP1 EP SB VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMEP2 EN D2 EP VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMENBN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* D2 drives the PMOS next to EN. SB turns the upper one off at the end of the share pulse, and EP
+* then follows EN down, so EP rests low through the track instead of floating above VDD.
+XMEN1 EN SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; ends the share within a gate delay
+XMEN2 EN D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMEN1
+XMEP1 EP SB VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; EN rises within 1.5 ns of TRK at ss_cold
+XMEP2 EN D2 EP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small: little of EN's swing reaches D2
+XMENBN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives the 1u PMOS of the share switch
+XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as XMENBN
 
 * share switch
 * transmission gate: the shared node sits near 0.66 V, where neither device alone is strong at ss_cold
-XMSN TOP EN X VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSP TOP ENB X VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSN TOP EN X VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; settles to 0.1 mV in 11.8 ns of the 15.6 ns pulse at ss_cold
+XMSP TOP ENB X VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMSN
 
 * wire loads
 CWX X VSS 2f

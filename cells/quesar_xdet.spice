@@ -8,21 +8,25 @@ XMT2 t2 IB e2 VSS sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=
 XME2 e2 en VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; enable
 
 * PREAMP
-* The input pair pushes about 25 fC into VDEC when the tail turns off. This capacitor takes
-* the same charge back on the falling edge of en, and the opposite on its rising edge.
-XCK VDEC en cap_cmim w=3.6u l=3.6u ; 20 fF
-XM1 x1 VDEC t1 VSS sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; WL 40 um2: 0.9 mV sigma per pair, gm/ID 14
-XM2 x2 VREF t1 VSS sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XR1 VDD x1 VSS rppd w=0.5u l=33.5u ; 17 kohm: 0.35 V drop, gain 4.9, matched loads
-XR2 VDD x2 VSS rppd w=0.5u l=33.5u
+* The input pair pushes 30 fC to 70 fC into VDEC when the tail turns off, more when fast and hot.
+* This capacitor takes about 60 fC back on the falling edge of en, and the opposite on its
+* rising edge. It is sized for ff at 1.08 V, where VDEC ends highest, so it overcompensates
+* by a few millivolts when slow and cold.
+XCK VDEC en cap_cmim w=6.4u l=6.4u ; about 60 fF
+XM1 x1 VDEC t1 VSS sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; WL 80 um2, gm/ID 18 at 21 uA (tt), 13 at 30 uA (ff, 1.08 V)
+XM2 x2 VREF t1 VSS sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* The tail is PTAT, so the load drop is largest when hot. The loads are sized for 0.29 V at ff,
+* 1.08 V, 105 C, which keeps the pair saturated there with VDEC at 0.8 V.
+XR1 VDD x1 VSS rppd w=0.5u l=21u ; 11 kohm: 0.23 V drop and gain 4.1 at tt
+XR2 VDD x2 VSS rppd w=0.5u l=21u
 
 * SECOND STAGE
-XM3 y1 x1 t2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; second-stage offset is divided by 4.9
+XM3 y1 x1 t2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; second-stage offset is divided by the first-stage gain
 XM4 y2 x2 t2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XML1 y1 y1 VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode loads, VSG below 0.6 V at ss_cold
-XML2 y2 y2 VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMO1 out y1 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2x: out swings only around the trip point
-XMO2 z y2 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2x
+XML1 y1 y1 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; diode loads, VSG 0.52 V at ss_cold: M3 stays saturated under the smaller first-stage drop
+XML2 y2 y2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMO1 out y1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 2x ML1: out swings only around the trip point
+XMO2 z y2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 2x ML2
 XMN3 z z VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; mirror for the other side
 XMN4 out z VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 

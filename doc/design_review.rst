@@ -100,3 +100,104 @@ named, its figures are in the README's results table.
      - ``quesar_precharge`` has a reset port (``RST``, driven by the logic's ``dis``) that keeps
        the discharge switch on for the whole reset; ``quesar_xdet`` has its ``BRDY`` port.
      - Block deck with VDEC preset to 1.25 V and reset asserted on a running pre-charger.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it landed, with short block runs, a step-by-step comparison of a
+whole-ADC run against the model, and a CI run on a clean clone. Its findings C1 to C12 and what
+we did about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - The comparator's trip point followed the DAC state (about -1.1 mV at the ends of the
+       range against +-0.4 mV with balanced plates), because plates on PMOS drivers to VDEC saw
+       a higher resistance than plates on NMOS drivers to VSS.
+     - blocking
+     - Every plate driver has a two-device NMOS stack and a PMOS 2.5 times as wide as one of
+       them, which balances the two rails at tt. The trip point that remains is measured in a
+       clocked block at the end and mid-scale states at each corner and taken into the model.
+     - The model's characterisation in ``dc_codes`` and ``sweep`` prints the trip points;
+       ``driver_ron`` gives the rail resistances.
+   * - C2
+     - The plate drivers drew charge from VDEC beyond their plates, and the model averaged the
+       bottom-plate wiring.
+     - serious
+     - A driver block integrates the charge that each driver size draws from VDEC on each
+       transition, beyond its plate and wiring, at the corner; the model subtracts it from the
+       reservoir at every step and at the reset. Bottom-plate wiring is taken per plate.
+     - ``dc_codes`` (printed driver charges); unit tests of the charge bookkeeping.
+   * - C3
+     - The model's front end was characterised with the comparator held in reset and an ideal
+       VDEC.
+     - serious
+     - The front end is characterised in frames clocked as in the ADC, with its real reservoir,
+       pre-charger and detector, one VREF resistor per copy. The first step turned out 0.25 %
+       smaller at the ends than at mid-scale; the model carries this as a top-plate load that
+       grows with the square of the plate's distance from its common mode, fitted to the two
+       clocked frames.
+     - ``dc_codes`` prints the fitted load, and the largest residue difference before a decision.
+   * - C4
+     - VDEC leaked 32.5 nA at ff_hot through the idle A-plate pull-downs.
+     - serious
+     - The stacked pull-downs of the drivers bring it to 9.2 nA.
+     - ``leakage`` with the arrays, project row ``vdec_leakage`` (15 nA at ff_hot).
+   * - C5
+     - The detector's input pair went into triode at ff, 1.08 V, 105 C.
+     - serious
+     - Smaller rppd loads keep the drop at 0.29 V there; wider pair and second-stage loads.
+     - Project row ``vdec_offset_ff_low``: 30-sample sigma at ff_hot and 1.08 V.
+   * - C6
+     - The sampling switch's pull-down cascode saw 1.65 V on the sampling edge.
+     - serious
+     - A second cascode with its gate on the boost capacitor's top plate, so node k follows the
+       gate; several smaller faults found on the way were mended (``doc/failures/bootsw.md``).
+     - ``bootsw`` bench, project row ``frontend_stress``: met at tt and ss_cold, open at ff_hot
+       (1.398 V against 1.32 V, listed in ``signoff/pending``).
+   * - C7
+     - Two pre-charger devices were longer than the kit's 10 um.
+     - blocking for layout
+     - Series devices of 10 um.
+     - ``startup`` at every corner.
+   * - C8
+     - Frames that DRDY did not mark were not counted.
+     - serious
+     - ``dc_codes`` prints ``unmarked_frames``, the frames after the first that were not
+       marked; a first frame charged from empty that is not marked is written down.
+     - Project row ``frames_marked`` at every corner.
+   * - C9
+     - The project built its own corner headers and runner, and its logic scripts judged their
+       own figures.
+     - serious
+     - Design runs, the sizing tables and the main job go through ``signoff sim``; the logic
+       scripts print their figures and exit 0 once they are read.
+     - ``make demo``; ``make tables``; the logic rows in ``signoff run``.
+   * - C10
+     - Measurement tests missed wrong windows and edges.
+     - moderate
+     - New tests: per-frame currents with a known two-frame average and the TRK edge, a third
+       step worst, flow-report fixtures, trip-point ramps, driver-charge bookkeeping, garbled
+       inputs.
+     - ``tests/``
+   * - C11
+     - Document figures differed from the runs they cited; departures from the specification's
+       text were not written down.
+     - moderate
+     - The README and datasheet take their figures from the CI run they name and list the
+       departures.
+     - Reading the documents against that run.
+   * - C12
+     - CI took 4711 s on 8 cores.
+     - serious
+     - One whole-ADC run per corner for ``dc_codes`` with five frames, two for the sweep with
+       compensation on and off in alternate frames, and the power split into the analog supply
+       of a whole-ADC run and the logic supply of a logic-only run.
+     - ``.ci/run`` prints its wall and CPU time.

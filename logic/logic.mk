@@ -12,13 +12,15 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 RESULTS := $(BUILD)/flow/results/ihp-sg13g2/quesar_ctrl/base
 ROUTED  := $(RESULTS)/6_final.v
 
-.PHONY: all ramp bench reset synth gl cells_test cosim cosim_test flow routed routed_test routed_gl clean
+.PHONY: all ramp bench reset synth gl cells_test cosim cosim_test decks flow routed routed_test routed_gl clean
 
 all: ramp bench reset synth gl cells_test cosim cosim_test
 
 # RTL BENCHES
+# bench and reset print their closing figures for signoff's rows to judge; ramp and the
+# gate-level runs are the project's own checks, so they fail on a non-zero closing figure
 ramp:
-	@$(PYTHON) $(ROOT)/logic/run_tb.py ramp
+	@$(PYTHON) $(ROOT)/logic/run_tb.py ramp --require-clean
 
 bench:
 	@$(PYTHON) $(ROOT)/logic/run_tb.py bench
@@ -37,10 +39,10 @@ $(BUILD)/quesar_ctrl.spice: $(BUILD)/quesar_ctrl.json $(ROOT)/logic/spice_netlis
 	$(PYTHON) $(ROOT)/logic/spice_netlist.py
 
 gl: synth
-	@$(PYTHON) $(ROOT)/logic/run_tb.py gl_bench
-	@$(PYTHON) $(ROOT)/logic/run_tb.py gl_reset
+	@$(PYTHON) $(ROOT)/logic/run_tb.py gl_bench --require-clean
+	@$(PYTHON) $(ROOT)/logic/run_tb.py gl_reset --require-clean
 
-# NGSPICE
+# NGSPICE, through signoff sim
 cells_test: synth
 	$(PYTHON) $(ROOT)/logic/spice_test.py cells --corner $(CORNER)
 
@@ -49,6 +51,10 @@ cosim:
 
 cosim_test: cosim
 	$(PYTHON) $(ROOT)/logic/spice_test.py cosim --corner $(CORNER)
+
+# benches/logic, after a change to the scenario in logic/frames.py
+decks:
+	$(PYTHON) $(ROOT)/logic/spice_test.py --write-decks
 
 # OPENROAD FLOW
 flow:
@@ -63,8 +69,8 @@ $(BUILD)/quesar_ctrl_routed.spice: $(ROUTED) $(ROOT)/logic/spice_netlist.py
 	  --spef $(RESULTS)/6_final.spef --title "quesar_ctrl as placed and routed by the OpenROAD flow"
 
 routed_gl: $(ROUTED)
-	@$(PYTHON) $(ROOT)/logic/run_tb.py routed_bench
-	@$(PYTHON) $(ROOT)/logic/run_tb.py routed_reset
+	@$(PYTHON) $(ROOT)/logic/run_tb.py routed_bench --require-clean
+	@$(PYTHON) $(ROOT)/logic/run_tb.py routed_reset --require-clean
 
 routed_test: routed
 	$(PYTHON) $(ROOT)/logic/spice_test.py routed --corner $(CORNER)

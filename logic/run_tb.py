@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Compile and run one Icarus testbench of quesar_ctrl, and fail unless its closing figure is clean."""
+"""Compile and run one Icarus testbench of quesar_ctrl and print its figures, ending with its closing figure."""
 import argparse
 import os
 import re
@@ -47,9 +47,22 @@ def command(name):
     return folder, compile_line, ["vvp", "-n", str(binary)]
 
 
+def closing_value(lines, figure):
+    """N of the closing 'FIGURE = N' line, which must appear once, as the last line of the log."""
+    pattern = re.compile(rf"{re.escape(figure)} = (\d+)")
+    closing = [line.strip() for line in lines if pattern.fullmatch(line.strip())]
+    if len(closing) != 1:
+        raise ValueError(f"{len(closing)} closing '{figure} = N' lines, expected exactly one")
+    if lines[-1].strip() != closing[0]:
+        raise ValueError(f"'{closing[0]}' is not the last line")
+    return int(pattern.fullmatch(closing[0]).group(1))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--require-clean", action="store_true",
+                        help="exit 1 unless the closing figure is 0, for checks that no signoff row judges")
     args = parser.parse_args()
     figure = BENCHES[args.bench][3]
 
@@ -68,16 +81,24 @@ def main():
     result = subprocess.run(run_line, cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     lines = result.stdout.splitlines()
-    closing = [line for line in lines if re.fullmatch(rf"{figure} = \d+", line.strip())]
-    body = [line for line in lines if not re.fullmatch(rf"{figure} = \d+", line.strip())]
-    if body:
-        print("\n".join(body))
-    if result.returncode or len(closing) != 1 or lines[-1].strip() != closing[0].strip():
+    if lines:
+        print("\n".join(lines))
+    if result.returncode:
         print(result.stderr, file=sys.stderr)
-        print(f"error: {args.bench} ended without exactly one closing '{figure} = N' line", file=sys.stderr)
+        print(f"error: {args.bench} stopped with exit status {result.returncode}", file=sys.stderr)
         return 2
-    print(closing[0].strip())
-    return 0 if closing[0].strip() == f"{figure} = 0" else 1
+    try:
+        value = closing_value(lines, figure)
+    except ValueError as error:
+        print(result.stderr, file=sys.stderr)
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 2
+
+    # signoff judges the closing figure of the benches that its rows name
+    if args.require_clean and value:
+        print(f"error: {args.bench} ended with {figure} = {value}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -62,49 +62,71 @@ def test_worst_difference_in_both_orders():
         measure.worst_difference([])
 
 
-def test_decode_reads_the_word_marked_by_drdy():
-    t = np.linspace(0, 200e-9, 20001)
-    vdd = 1.2
-    code = 0b1000000101
-    bits = [np.full_like(t, vdd if code >> (9 - k) & 1 else 0.0) for k in range(10)]
-    drdy = ramp_pulse(t, 100e-9, 100e-9 + whole.CYCLE)
-    pcd = ramp_pulse(t, 40e-9, 80e-9)
-    vdec = 0.8 + 1e-3 * t / 200e-9
-    trk = ramp_pulse(t, 10e-9, 50e-9)
-    topp = np.full_like(t, 0.65)
-    topn = np.full_like(t, 0.60)
-    found = whole.decode(t, bits + [drdy, pcd, vdec, trk, topp, topn], vdd)
-    assert found["codes"] == [code]
-    assert found["drdy"] == pytest.approx([100.05e-9], abs=1e-11)
-    assert found["sampling"] == pytest.approx([49.95e-9], abs=1e-11)
-    assert found["samples"][0] == pytest.approx(0.8 + 1e-3 * 49.95 / 200, abs=1e-7)
-    assert found["pcd"] == pytest.approx([40.05e-9], abs=1e-11)
+def frame_record(codes, residues, vdd=1.2, reset=None, drop=()):
+    """Waveforms of a whole-ADC run with the given codes and residues, in the deck's timing."""
+    reset = reset or whole.SHORT_RESET
+    start = whole.first_frame(reset)
+    frames = len(codes)
+    t = np.arange(0, start + frames * whole.FRAME + 2 * whole.CYCLE, 0.1e-9)
+    trk = np.zeros_like(t)
+    drdy = np.zeros_like(t)
+    bits = [np.zeros_like(t) for _ in range(10)]
+    diff = np.zeros_like(t)
+    for k, (code, residue) in enumerate(zip(codes, residues)):
+        begin = start + k * whole.FRAME
+        trk += ramp_pulse(t, begin, begin + 20 * whole.CYCLE, vdd)
+        publish = begin + whole.FRAME
+        if k not in drop:
+            drdy += ramp_pulse(t, publish, publish + whole.CYCLE, vdd)
+        for b in range(10):
+            if code >> (9 - b) & 1:
+                bits[b] = np.where((t > publish) & (t < publish + whole.FRAME), vdd, bits[b])
+        for d, value in enumerate(residue):
+            at = begin + 20 * whole.CYCLE + d * whole.CYCLE
+            diff = np.where(t >= at, value, diff)
+    vdec = 0.8 + 1e-3 * t / t[-1]
+    columns = bits + [drdy, np.zeros_like(t), vdec, trk, 0.6 + diff / 2, 0.6 - diff / 2,
+                      np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)]
+    return t, columns
 
 
-def test_decode_refuses_a_missing_waveform():
-    t = np.linspace(0, 1e-9, 11)
+def test_decode_reads_each_frame_and_its_residues():
+    residues = [[0.3 - 0.01 * d for d in range(11)], [-0.2 + 0.02 * d for d in range(11)]]
+    t, columns = frame_record([517, 3], residues)
+    found = whole.decode(t, columns, 1.2, 2, whole.SHORT_RESET)
+    assert found["codes"] == [517, 3]
+    assert found["residues"][0][0] == pytest.approx(0.3, abs=1e-9)
+    assert found["residues"][0][4] == pytest.approx(0.26, abs=1e-9)
+    assert found["residues"][1][10] == pytest.approx(0.0, abs=1e-9)
+    start = whole.first_frame(whole.SHORT_RESET) + 20 * whole.CYCLE
+    assert found["sampling"][1] == pytest.approx(start + whole.FRAME, abs=0.2e-9)
+
+
+def test_decode_leaves_an_unmarked_frame_empty():
+    t, columns = frame_record([517, 3, 9], [[0.0] * 11] * 3, drop=(1,))
+    assert whole.decode(t, columns, 1.2, 3, whole.SHORT_RESET)["codes"] == [517, None, 9]
+
+
+def test_decode_refuses_a_frame_out_of_step():
+    t, columns = frame_record([517, 3], [[0.0] * 11] * 2)
+    late = np.interp(t - 5e-9, t, columns[13])
     with pytest.raises(measure.MeasureError):
-        whole.decode(t, [t] * 15, 1.2)
+        whole.decode(t, columns[:13] + [late] + columns[14:], 1.2, 2, whole.SHORT_RESET)
+    with pytest.raises(measure.MeasureError):
+        whole.decode(t, columns, 1.2, 3, whole.SHORT_RESET)
+    with pytest.raises(measure.MeasureError):
+        whole.decode(t, columns[:15], 1.2, 2, whole.SHORT_RESET)
 
 
-def test_residues_are_read_before_each_decision():
-    t = np.linspace(0, 500e-9, 50001)
-    vdd = 1.2
-    trk = np.where(t < 20e-9, vdd, 0.0)
-    sampled = 20e-9
-    # the top plates step at each capture edge: 0.2 V, then halving
-    diff = np.full_like(t, 0.3)
-    level = 0.3
-    for k in range(1, 11):
-        level -= 0.4 / 2 ** k
-        diff = np.where(t >= sampled + k * whole.CYCLE, level, diff)
-    zeros = [np.zeros_like(t)] * 10
-    found = whole.decode(t, zeros + [np.zeros_like(t), np.zeros_like(t), np.full_like(t, 0.8), trk,
-                                     0.6 + diff / 2, 0.6 - diff / 2], vdd)
-    residue = found["residues"][0]
-    assert residue[0] == pytest.approx(0.3, abs=1e-9)
-    assert residue[1] == pytest.approx(0.1, abs=1e-9)
-    assert residue[2] == pytest.approx(0.0, abs=1e-9)
+def test_bits_follow_the_residue_and_the_code():
+    # +0.784 V: 1 1 1 1 1 0 0 0 1 1 and a last bit of 1 give 512+256+128+64+32+4+2+1-4 = 995
+    bits = [1, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1]
+    residue = [0.6]
+    for k, bit in enumerate(bits[:10]):
+        residue.append(residue[-1] + (-1 if bit else 1) * 0.3 / 2 ** k)
+    assert whole.bits_from(residue, 995) == bits
+    with pytest.raises(measure.MeasureError):
+        whole.bits_from(residue, 999)
 
 
 def test_step_error_sees_a_wrong_aux_step():
@@ -116,3 +138,13 @@ def test_step_error_sees_a_wrong_aux_step():
     short = [0.3, -0.1, 0.1 - 0.8 * 0.4 / 256, 0.0 - 0.8 * 0.4 / 256, 0.05]
     assert dc_codes.step_error(short, ideal) == pytest.approx(0.8, abs=0.01)
     assert dc_codes.step_error(ideal, short) == pytest.approx(0.8, abs=0.01)
+
+
+def test_step_error_finds_the_third_step_worst():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import dc_codes
+    ideal = [0.3, -0.1, 0.1, 0.0, 0.05]
+    # step 3 is 1.5 LSB long, step 2 exact
+    long = [0.3, -0.1, 0.1, 0.0 - 1.5 * 0.4 / 256, 0.05]
+    assert dc_codes.step_error(long, ideal) == pytest.approx(1.5, abs=0.01)
+    assert dc_codes.step_error(ideal, long) == pytest.approx(1.5, abs=0.01)

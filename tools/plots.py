@@ -21,12 +21,12 @@ def codes(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for marker, corner in zip("osd", CORNERS):
         for name in ("dc_codes", "sweep"):
-            path = runs / corner / f"{name}.json"
+            path = runs / name / corner / f"{name}.json"
             if not path.exists():
                 continue
             table = json.loads(path.read_text())
-            points = [(entry["input"], frame["circuit"] - frame["model"])
-                      for entry in table["inputs"] for frame in entry["frames"]]
+            points = [(frame["input"], frame["circuit"] - frame["model"])
+                      for run in table["runs"] for frame in run["frames"] if frame["circuit"] is not None]
             x, y = zip(*points)
             axis.scatter(x, y, marker=marker, label=f"{name}, {corner}", alpha=0.7)
     axis.axhspan(-1.5, 1.5, color="0.9", zorder=0, label="limit")
@@ -40,8 +40,9 @@ def codes(runs, out):
 def reservoir(run, vdd, out):
     """VDEC and TRK over the frames of one whole-ADC run."""
     data = np.loadtxt(run / "frames.txt")
-    time, vdec, trk = data[:, 0] * 1e6, data[:, 25], data[:, 27]
-    start = whole.RAMP + whole.RESET
+    column = lambda name: data[:, 2 * whole.SAVED.index(name) + 1]
+    time, vdec, trk = data[:, 0] * 1e6, column("xadc.vdec"), column("xadc.trk")
+    start = whole.first_frame(whole.FULL_RESET)
     keep = time > start * 1e6 - 0.2
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(time[keep], vdec[keep] * 1e3, label="VDEC")
@@ -58,14 +59,14 @@ def reservoir(run, vdd, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="plots for the datasheet from the runs in build/runs")
-    parser.add_argument("--runs", default=str(ROOT / "build" / "runs"))
+    parser = argparse.ArgumentParser(description="plots for the datasheet from a signoff run of signoff/quesar.toml")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "quesar" / "spec"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     args = parser.parse_args()
     runs, out = Path(args.runs), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     codes(runs, out / "codes_vs_model.png")
-    reservoir(runs / "tt" / "adc_2", 1.2, out / "vdec_frames_tt.png")
+    reservoir(runs / "dc_codes" / "tt" / "adc", 1.2, out / "vdec_frames_tt.png")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,15 @@
 bootstrapped switch pair sampling a full-scale sine, distortion of the held values
-.include cells/quesar_bootsw.spice
-.include cells/quesar_comp.spice
 .option method=gear reltol=1e-5 vntol=1e-7
 
 VDD vdd 0 {vdd}
 
-* CONTROLS
-VTRK trk 0 pulse(0 {vdd} 200n 100p 100p 625n 1u)
-VTRKB trkb 0 pulse({vdd} 0 200n 100p 100p 625n 1u)
+* CONTROLS through kit inverters
+VTRK strk 0 pulse({vdd} 0 200n 100p 100p 625n 1u)
+XITRK trk strk vdd 0 sg13g2_inv_1
+VTRKB strkb 0 pulse(0 {vdd} 200n 100p 100p 625n 1u)
+XITRKB trkb strkb vdd 0 sg13g2_inv_1
+CWTRK trk 0 12f
+CWTRKB trkb 0 12f
 
 * INPUT
 * 0.8 V peak differential, the full scale, at 15/32 MHz: 32 conversions cover 15 periods.

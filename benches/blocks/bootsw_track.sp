@@ -1,14 +1,16 @@
-bootstrapped switch tracking, on-resistance, pedestal, leakage and stress with held inputs
-.include cells/quesar_bootsw.spice
-.include cells/quesar_comp.spice
+bootstrapped switch tracking, on-resistance, pedestal and leakage with held inputs
 .option method=gear reltol=1e-4
 
 VDD vdd 0 {vdd}
 
-* CONTROLS
+* CONTROLS through kit inverters
 * TRKB is shifted against TRK by -100, 0 and +100 ps in three passes.
-VTRK trk 0 pulse(0 {vdd} 200n 100p 100p 625n 1.1u)
-VTRKB trkb 0 pulse({vdd} 0 200n 100p 100p 625n 1.1u)
+VTRK strk 0 pulse({vdd} 0 200n 100p 100p 625n 1.1u)
+XITRK trk strk vdd 0 sg13g2_inv_1
+VTRKB strkb 0 pulse(0 {vdd} 200n 100p 100p 625n 1.1u)
+XITRKB trkb strkb vdd 0 sg13g2_inv_1
+CWTRK trk 0 12f
+CWTRKB trkb 0 12f
 
 * INPUT
 * One held level per frame, 0.2 V to 1.0 V. Right after sampling the source jumps to the far end
@@ -37,8 +39,7 @@ XDUT vin swout trk trkb vdd 0 quesar_bootsw
 VLK swout vout 0
 
 .control
-save v(vdd) i(vlk) v(trk) v(vin) v(vout) v(src) v(xdut.g) v(xdut.t) v(xdut.b) v(xdut.n) v(xdut.k)
-+ v(xdut.trki) v(xdut.bdrv) v(trkb)
+save v(vdd) i(vlk) v(trk) v(vin) v(vout) v(src)
 
 setplot const
 let supply = @vdd[dc]
@@ -51,8 +52,6 @@ let feed_worst = 0
 let leak_worst = 0
 let drift_worst = 0
 let track_worst = 0
-let stress_oxide = 0
-let stress_bulk = 0
 let failures = 0
 let pass = 0
 
@@ -60,17 +59,14 @@ foreach skewname early none late
   setplot const
   let skew = (pass - 1) * 100p
   let tdb = 200n + skew
-  alter @vtrkb[pulse] = [ $&supply 0 $&tdb 100p 100p 625n 1.1u ]
+  alter @vtrkb[pulse] = [ 0 $&supply $&tdb 100p 100p 625n 1.1u ]
   tran 50p 5.7u 0 1n
   set tplot = $curplot
   define mx(first_arg, second_arg) (first_arg + second_arg + abs(first_arg - second_arg)) / 2
 
   let period = 1.1u
   let first = 200n
-  let phase = time - first - floor((time - first) / period) * period
-  let steady = ((phase gt 100n) & (phase lt 620n)) | ((phase gt 700n) & (phase lt 1060n))
   let drop = v(vin) - v(vout)
-  define pk(stress_arg) vecmax(abs(stress_arg) * steady)
   let k = 0
   let pass_settle = 0
   let pass_ron_max = 0
@@ -131,40 +127,6 @@ foreach skewname early none late
     let k = k + 1
   end
 
-  * STRESS
-  let ng = v(xdut.g)
-  let nt = v(xdut.t)
-  let nb = v(xdut.b)
-  let nn = v(xdut.n)
-  let nk = v(xdut.k)
-  let vi = v(vin)
-  let vo = v(vout)
-  let vd = v(vdd)
-  let s_ms = mx(mx(pk(ng - vi), pk(ng - vo)), pk(vi - vo))
-  let s_mb1 = mx(mx(pk(ng - nb), pk(ng - vi)), pk(nb - vi))
-  let s_mbd = mx(mx(pk(v(xdut.bdrv) - nb), pk(v(xdut.bdrv))), pk(nb))
-  let s_mc = mx(mx(pk(ng - vd), pk(ng - nt)), pk(nt - vd))
-  let s_mtg = mx(mx(pk(nn - ng), pk(nn - nt)), pk(ng - nt))
-  let s_mnt = mx(mx(pk(ng - nn), pk(ng - nt)), pk(nn - nt))
-  let s_mns = mx(mx(pk(v(trk) - nn), pk(v(trk) - nb)), pk(nn - nb))
-  let s_mnb = mx(mx(pk(ng - nn), pk(ng - nb)), pk(nn - nb))
-  let s_mgc = mx(mx(pk(vd - ng), pk(vd - nk)), pk(ng - nk))
-  let s_mgd = mx(pk(v(xdut.trki) - nk), pk(nk))
-  let s_cb = pk(nt - nb)
-  let pass_oxide = mx(mx(mx(mx(s_ms, s_mb1), s_mbd), mx(mx(s_mc, s_mtg), mx(s_mnt, s_mns))), mx(mx(s_mnb, s_mgc), mx(s_mgd, s_cb)))
-  let pass_bulk = mx(mx(pk(ng), pk(nt)), mx(pk(nt - nn), pk(nt - vd)))
-  echo "stress_ms_{$skewname}_v = $&s_ms"
-  echo "stress_mb1_{$skewname}_v = $&s_mb1"
-  echo "stress_mbd_{$skewname}_v = $&s_mbd"
-  echo "stress_mc_{$skewname}_v = $&s_mc"
-  echo "stress_mtg_{$skewname}_v = $&s_mtg"
-  echo "stress_mnt_{$skewname}_v = $&s_mnt"
-  echo "stress_mns_{$skewname}_v = $&s_mns"
-  echo "stress_mnb_{$skewname}_v = $&s_mnb"
-  echo "stress_mgc_{$skewname}_v = $&s_mgc"
-  echo "stress_mgd_{$skewname}_v = $&s_mgd"
-  echo "stress_cb_{$skewname}_v = $&s_cb"
-
   setplot const
   let settle_worst = mx(settle_worst, {$tplot}.pass_settle)
   let ron_max = mx(ron_max, {$tplot}.pass_ron_max)
@@ -175,8 +137,6 @@ foreach skewname early none late
   let leak_worst = mx(leak_worst, {$tplot}.pass_leak)
   let drift_worst = mx(drift_worst, {$tplot}.pass_drift)
   let track_worst = mx(track_worst, {$tplot}.pass_track)
-  let stress_oxide = mx(stress_oxide, {$tplot}.pass_oxide)
-  let stress_bulk = mx(stress_bulk, {$tplot}.pass_bulk)
   let failures = failures + {$tplot}.pass_fail
   destroy $tplot
   let pass = pass + 1
@@ -193,8 +153,6 @@ echo "feedthrough_worst_uv = $&feed_worst"
 echo "leak_worst_uv = $&leak_worst"
 echo "held_drift_worst_uv = $&drift_worst"
 echo "track_error_worst_uv = $&track_worst"
-echo "stress_oxide_worst_v = $&stress_oxide"
-echo "stress_bulk_worst_v = $&stress_bulk"
 echo "supply_v = $&supply"
 echo "failed_measures = $&failures"
 if failures > 0

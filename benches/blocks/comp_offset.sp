@@ -1,36 +1,33 @@
-comparator input offset by bisection, one mismatch sample per seed
-.include cells/quesar_comp.spice
+comparator trip point with the clock running, one mismatch sample per run
 .option method=gear reltol=1e-4
 
-VDDC vddc 0 {vdd}
-VDDK vddk 0 {vdd}
+VDD vdd 0 {vdd}
 
-* CLOCK BUFFER
-VCK ckraw 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-XKN1 ckb ckraw 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XKP1 ckb ckraw vddk vddk sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XKN2 clkc ckb 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XKP2 clkc ckb vddk vddk sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-CWK clkc 0 5f
+* CLOCK through a kit inverter
+* Five decisions per trial, at the conversion rate of 32 MHz.
+VCK sck 0 pulse({vdd} 0 15.625n 100p 100p 15.525n 31.25n)
+XICK clkc sck vdd 0 sg13g2_inv_1
+CWCK clkc 0 5f
 
 * TOP PLATES
-VCM vcm 0 0.62
-VDP vip vcm 0
-VDN vin vcm 0
-VSW swc 0 pulse(1 0 12n 100p 100p 1u 2u)
-SP inp vip swc 0 benchsw
-SN inn vin swc 0 benchsw
-.model benchsw sw vt=0.5 vh=0.1 ron=50 roff=1e15
+* Each 0.6 pF plate is fed through 1 Mohm, so it holds its charge through a decision and takes
+* the kickback as a DAC plate does, while the source sets its level over many cycles. The
+* operating point starts both plates at their source values.
+VCM cm 0 0.62
+VDP srcp cm 0
+VDN srcn cm 0
+RP srcp inp 1meg
+RN srcn inn 1meg
 CTP inp 0 0.6p
 CTN inn 0 0.6p
 
-XDUT inp inn clkc outp outn vddc 0 quesar_comp
+XDUT inp inn clkc outp outn vdd 0 quesar_comp
 COP outp 0 10f
 CON outn 0 10f
 .ic v(outp)=0
 
 .control
-save v(vddc) v(outp)
+save v(vdd) v(outp)
 
 * Every tran opens a new plot, so the search state is kept in const.
 setplot const
@@ -41,35 +38,37 @@ let steps = 0
 * BRACKET CHECK
 alter vdp dc = 10m
 alter vdn dc = -10m
-tran 20p 30n 0 50p
+tran 20p 160n 0 50p
 set tplot = $curplot
-let half = v(vddc)[0] / 2
-meas tran upper find v(outp) at=29n
+let half = v(vdd)[0] / 2
+meas tran upper find v(outp) at=155.625n
 setplot const
 let half = {$tplot}.half
 let upper = {$tplot}.upper
 destroy $tplot
 alter vdp dc = -10m
 alter vdn dc = 10m
-tran 20p 30n 0 50p
+tran 20p 160n 0 50p
 set tplot = $curplot
-meas tran lower find v(outp) at=29n
+meas tran lower find v(outp) at=155.625n
 setplot const
 let lower = {$tplot}.lower
 destroy $tplot
 let bracket = (upper gt half) & (lower lt half)
 
 * BISECTION
+* The fifth decision of each trial is read, after four that set the latch and plates in their
+* running state. Eleven steps resolve 20 uV.
 if bracket
-  while steps < 14
+  while steps < 11
     let guess = (low + high) / 2
     let plus = guess / 2
     let minus = -guess / 2
     alter vdp dc = $&plus
     alter vdn dc = $&minus
-    tran 20p 30n 0 50p
+    tran 20p 160n 0 50p
     set tplot = $curplot
-    meas tran decision find v(outp) at=29n
+    meas tran decision find v(outp) at=155.625n
     setplot const
     let decision = {$tplot}.decision
     if decision > half

@@ -1,17 +1,13 @@
 comparator resolve time, kickback and energy against input and common mode
-.include cells/quesar_comp.spice
 .option method=gear reltol=1e-4
 
 * SUPPLIES
 VDDC vddc 0 {vdd}
 VDDK vddk 0 {vdd}
 
-* CLOCK BUFFER
-VCK ckraw 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
-XKN1 ckb ckraw 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XKP1 ckb ckraw vddk vddk sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XKN2 clkc ckb 0 0 sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XKP2 clkc ckb vddk vddk sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* CLOCK through a kit inverter on its own supply
+VCK sck 0 pulse({vdd} 0 15.625n 100p 100p 15.525n 31.25n)
+XICK clkc sck vddk 0 sg13g2_inv_1
 CWK clkc 0 5f
 
 * INPUT SEQUENCE

@@ -55,7 +55,7 @@ XPRE VDD 0 VDEC CHG IB BRDY RST quesar_precharge
 XDET VDD 0 VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet
 CPCD PCD 0 10f
 
-.nodeset v(XPRE.ng)=0.3 v(XPRE.nc)=0.5 v(XPRE.su)=0 v(XPRE.rdy)=1 v(BRDY)=1
+.nodeset v(XPRE.ng)=0.3 v(XPRE.nc)=0.6 v(XPRE.su)=0 v(XPRE.rdy)=1 v(BRDY)=1
 
 .option method=gear reltol=1e-4
 .control

@@ -1,9 +1,12 @@
 from dataclasses import dataclass, field, replace
 
+import numpy as np
+
 from .network import Network
 from .table import AUX_CASES, MONOTONIC_UNITS, SPLIT_UNITS, aux_value, reconstruct
 
 SIDES = ("P", "N")
+SMALL = ("16", "1")          # driver sizes measured for the smallest drivers: 16 Cu and 1 Cu plates
 
 
 @dataclass
@@ -26,7 +29,9 @@ class Design:
     monotonic_pair: tuple        # step 10: two capacitors in series
     aux: tuple                   # Attenuator per auxiliary value 0..5 (A and B halves alike)
     top_parasitic: float         # top plate to VSS: switches, comparator, wiring
-    bottom_fraction: float       # bottom plate to VSS as a share of each DAC capacitor
+    bottom_split: tuple          # wire load of each split half's driven plate, steps 1..8
+    bottom_monotonic: tuple      # wire load of the plates of steps 9 and 10
+    bottom_aux: float            # wire load of an auxiliary value's driven plate
     share: float                 # share capacitor, precharged to share_level in tracking
     share_level: float
     share_parasitic: float
@@ -34,6 +39,10 @@ class Design:
     aux_against: tuple = (False, True, False, False, False, False)
     comparator_offset: float = 0.0
     front: tuple = None          # simulated (gain, offset, common mode) of the held input after the share
+    top_curvature: float = 0.0   # top-plate load that grows with (V - top_center)^2, F/V^2
+    top_center: float = 0.6
+    driver_charge: dict = None   # charge beyond the plate per driver transition, {(A|B, size, set|clear): C}
+    trip: tuple = None           # comparator trip point against DAC imbalance: ((imbalance, volts), ...)
 
     def total_top(self):
         total = 2 * sum(self.split) + self.monotonic_unit + self.top_parasitic
@@ -51,6 +60,7 @@ class Conversion:
     code: int
     vdec: list = field(default_factory=list)    # reservoir at sampling, after each step, after the reset draw
     residue: list = field(default_factory=list)  # differential top-plate voltage at each decision
+    imbalance: list = field(default_factory=list)  # DAC imbalance seen by the comparator at each decision
     released: float = 0.0                        # reservoir after the share capacitor is released
 
 
@@ -62,20 +72,20 @@ def _build(design):
             for half in "AB":
                 bottom = f"b{half}{k}{side}"
                 net.add(top, bottom, farads)
-                net.add(bottom, "VSS", design.bottom_fraction * farads)
+                net.add(bottom, "VSS", design.bottom_split[k - 1])
         net.add(top, f"bM9{side}", design.monotonic_unit)
-        net.add(f"bM9{side}", "VSS", design.bottom_fraction * design.monotonic_unit)
+        net.add(f"bM9{side}", "VSS", design.bottom_monotonic[0])
         first, second = design.monotonic_pair
         net.add(top, f"mM10{side}", first)
         net.add(f"mM10{side}", f"bM10{side}", second)
-        net.add(f"bM10{side}", "VSS", design.bottom_fraction * second)
+        net.add(f"bM10{side}", "VSS", design.bottom_monotonic[1])
         for j, attenuator in enumerate(design.aux):
             for half in "AB":
                 middle, bottom = f"mX{half}{j}{side}", f"bX{half}{j}{side}"
                 net.add(top, middle, attenuator.top)
                 net.add(middle, bottom, attenuator.bottom)
                 net.add(middle, "VSS", attenuator.shunt)
-                net.add(bottom, "VSS", design.bottom_fraction * attenuator.bottom)
+                net.add(bottom, "VSS", design.bottom_aux)
         net.add(top, "VSS", design.top_parasitic)
         net.add(f"X{side}", "VSS", design.share + design.share_parasitic)
     net.add("VDEC", "VSS", design.cdec)
@@ -104,6 +114,78 @@ def _middles(side):
     return levels
 
 
+def _driver(design, plate):
+    """Driver size key and plate capacitance of a driven plate node, for the driver-charge table."""
+    if plate.startswith("bX"):
+        return plate[2], None, design.aux[int(plate[3])].bottom
+    if plate.startswith("bM"):
+        step = int(plate[2:-1])
+        capacitor = design.monotonic_unit if step == 9 else design.monotonic_pair[1]
+        return "A", None, capacitor
+    step = int(plate[2:-1])
+    size = {1: "64", 2: "32"}.get(step)
+    return plate[1], size, design.split[step - 1]
+
+
+def driver_charge(design, plate, edge):
+    """Charge that a driver draws from VDEC beyond its plate on one transition (set: away from
+    rest, clear: back to rest)."""
+    if not design.driver_charge:
+        return 0.0
+    kind, size, capacitor = _driver(design, plate)
+    table = design.driver_charge
+    if size is not None:
+        return table[(kind, size, edge)]
+    large, small = (table[(kind, name, edge)] for name in SMALL)
+    unit = design.split[-1]
+    share = (capacitor - unit) / (16 * unit - unit)
+    return small + (large - small) * share
+
+
+def imbalance(design, owner):
+    """Share of each top plate's DAC capacitance held by a PMOS to VDEC, N side less P side."""
+    share = {}
+    for side in SIDES:
+        on_vdec = total = 0.0
+        for k, farads in enumerate(design.split, start=1):
+            for half in "AB":
+                total += farads
+                on_vdec += farads * (owner[f"b{half}{k}{side}"] == "VDEC")
+        for name, farads in ((f"bM9{side}", design.monotonic_unit), (f"bM10{side}", design.monotonic_pair[0])):
+            total += farads
+            on_vdec += farads * (owner[name] == "VDEC")
+        share[side] = on_vdec / total
+    return share["N"] - share["P"]
+
+
+def trip_point(design, level):
+    if not design.trip:
+        return -design.comparator_offset
+    points = sorted(design.trip)
+    return float(np.interp(level, [p[0] for p in points], [p[1] for p in points]))
+
+
+def _top_charge(design, volts):
+    """Charge of the nonlinear part of a top plate's load, relative to top_center."""
+    return design.top_curvature * (volts - design.top_center) ** 3 / 3
+
+
+def _settle(net, design, owner, fixed, drawn=0.0, passes=4):
+    """Settle the network, taking the VDEC island's extra driver charge and each floating top
+    plate's nonlinear load into account (a few fixed-point passes)."""
+    before = dict(net.voltage)
+    floating = [f"TOP{side}" for side in SIDES if owner.get(f"TOP{side}", f"TOP{side}") == f"TOP{side}"]
+    injected = {}
+    if drawn:
+        injected["VDEC"] = -drawn
+    for _ in range(passes if design.top_curvature and floating else 1):
+        net.voltage = dict(before)
+        net.settle(owner, fixed, injected)
+        for top in floating:
+            injected[top] = -(_top_charge(design, net.voltage[top]) - _top_charge(design, before[top]))
+    return net.voltage
+
+
 def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
     """One conversion of a held input; vdec is the reservoir at the sampling instant.
 
@@ -127,46 +209,53 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
     owner.pop("TOPP")
     owner.pop("TOPN")
     fixed = {"VSS": 0.0}
-    net.settle(owner, fixed)
+    _settle(net, design, owner, fixed)
     result = Conversion(bits=[], code=0, vdec=[net.voltage["VDEC"]])
 
     # share and release
     owner["XP"], owner["XN"] = "TOPP", "TOPN"
-    net.settle(owner, fixed)
+    _settle(net, design, owner, fixed)
     owner.pop("XP")
     owner.pop("XN")
-    net.settle(owner, fixed)
+    _settle(net, design, owner, fixed)
     if design.front is not None:
         gain, offset, common = design.front
         held = gain * (vinp - vinn) + offset
         net.voltage["TOPP"], net.voltage["TOPN"] = common + held / 2, common - held / 2
     result.released = net.voltage["VDEC"]
 
+    switched = []
     for step in range(1, 12):
-        residue = net.voltage["TOPP"] - net.voltage["TOPN"] + design.comparator_offset
-        if noise is not None:
-            residue += noise()
+        level = imbalance(design, owner)
+        result.imbalance.append(level)
+        residue = net.voltage["TOPP"] - net.voltage["TOPN"]
         result.residue.append(residue)
+        compared = residue - trip_point(design, level)
+        if noise is not None:
+            compared += noise()
         if forced is not None and step <= len(forced):
             bit = forced[step - 1]
         else:
-            bit = int(residue > 0)
+            bit = int(compared > 0)
         result.bits.append(bit)
         if step == 11:
             break
         high, low = ("P", "N") if bit else ("N", "P")
+        moved = []
         if step <= 8:
-            owner[f"bA{step}{high}"] = "VSS"
-            owner[f"bB{step}{low}"] = "VDEC"
+            moved += [(f"bA{step}{high}", "VSS"), (f"bB{step}{low}", "VDEC")]
         else:
-            owner[f"bM{step}{high}"] = "VSS"
+            moved.append((f"bM{step}{high}", "VSS"))
         value = aux_value(step, result.bits) if compensate else None
         if value is not None:
             against = design.aux_against[value]
             up, down = (low, high) if not against else (high, low)
-            owner[f"bXA{value}{down}"] = "VSS"
-            owner[f"bXB{value}{up}"] = "VDEC"
-        net.settle(owner, fixed)
+            moved += [(f"bXA{value}{down}", "VSS"), (f"bXB{value}{up}", "VDEC")]
+        for plate, rail in moved:
+            owner[plate] = rail
+        switched += [plate for plate, _ in moved]
+        drawn = sum(driver_charge(design, plate, "set") for plate, _ in moved)
+        _settle(net, design, owner, fixed, drawn)
         result.vdec.append(net.voltage["VDEC"])
     result.code = reconstruct(result.bits)
 
@@ -174,7 +263,8 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
     for side in SIDES:
         owner.update(_rest(side))
     owner["TOPP"], owner["TOPN"] = "INP", "INN"
-    net.settle(owner, {"VSS": 0.0, "INP": vinp, "INN": vinn})
+    drawn = sum(driver_charge(design, plate, "clear") for plate in switched)
+    _settle(net, design, owner, {"VSS": 0.0, "INP": vinp, "INN": vinn}, drawn)
     result.vdec.append(net.voltage["VDEC"])
     return result
 
@@ -186,13 +276,13 @@ def step_sizes(design, bits, vdec, compensate=True):
     return [residue[k] - residue[k + 1] if bits[k] else residue[k + 1] - residue[k] for k in range(len(residue) - 1)]
 
 
-def nominal(unit=2.15e-15, top_parasitic=20e-15, bottom_fraction=0.05, cdec=12e-12,
-            share=70e-15, share_level=1.2):
+def nominal(unit=2.15e-15, top_parasitic=20e-15, bottom=0.05, cdec=12e-12, share=70e-15, share_level=1.2):
     aux = tuple(Attenuator(unit, unit, 10 * unit) for _ in AUX_CASES)
     return Design(split=tuple(u * unit for u in SPLIT_UNITS), monotonic_unit=MONOTONIC_UNITS[0] * unit,
                   monotonic_pair=(unit, unit), aux=aux, top_parasitic=top_parasitic,
-                  bottom_fraction=bottom_fraction, share=share, share_level=share_level,
-                  share_parasitic=2e-15, cdec=cdec)
+                  bottom_split=tuple(bottom * u * unit for u in SPLIT_UNITS),
+                  bottom_monotonic=(bottom * unit, bottom * unit), bottom_aux=bottom * unit,
+                  share=share, share_level=share_level, share_parasitic=2e-15, cdec=cdec)
 
 
 def with_aux(design, couplings, against):
@@ -205,14 +295,15 @@ def with_aux(design, couplings, against):
     return replace(design, aux=tuple(aux), aux_against=tuple(against))
 
 
-def frames(design, vinp, vinn, count, first, after_droop, vref, compensate=True):
-    """Codes of consecutive frames of a held input: the first starts from VDEC `first`, each later
-    one from after_droop(droop), where the droop is VREF less the reservoir after the reset draw."""
-    codes, samples = [], []
+def frames(design, sequence, first, after_droop, vref, common=0.6):
+    """Codes of consecutive frames: sequence holds (differential input, compensate) per frame, the
+    first frame starts from VDEC `first`, each later one from after_droop(droop), where the droop is
+    VREF less the reservoir after the previous frame's reset draw."""
+    runs, samples = [], []
     vdec = first
-    for _ in range(count):
-        run = convert(design, vinp, vinn, vdec, compensate)
-        codes.append(run.code)
+    for vin, compensate in sequence:
+        run = convert(design, common + vin / 2, common - vin / 2, vdec, compensate)
+        runs.append(run)
         samples.append(vdec)
         vdec = after_droop(vref - run.vdec[-1])
-    return codes, samples
+    return runs, samples

@@ -2,86 +2,188 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import adc, design
-from .runner import ROOT, SimulationError, figures, run
+from . import adc, design, drivedeck, frontdeck, measure
+from .runner import SimulationError, figures
 
-FRONT_INPUTS = (-0.784, 0.0, 0.784)
-RESERVOIR_DROOPS = (0.025, 0.045)
-
-
-def frontend_job(setup):
-    return "char_frontend", (ROOT / "benches" / "char" / "frontend.sp").read_text(), ()
-
-
-def reservoir_job(setup):
-    return "char_reservoir", (ROOT / "benches" / "char" / "reservoir.sp").read_text(), ()
-
-
-def _need(found, names, what):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"{what}: no figure {', '.join(missing)}")
-    return [found[name] for name in names]
+# An end of the range, in a frame whose reservoir was charged in a phase of its own, and
+# mid-scale, in the first frame after all nodes start at 0 V; each frame is followed by a
+# trip-point ramp, and the second by one more tracking phase with its recharge.
+FRONT_INPUTS = (0.784, 0.002)
+TRIP_CLOCKS = 24
+TRIP_RAMP = 1.0             # volts at the ramp sources, about 6 mV each way differential at the top plates
+SETTLE = 2e-9               # residue read this long before the comparator's clock edge
+# First guess of the transistor load on each top plate, used only to choose the forced decisions
+# of the characterisation frames, so that they end near the ADC's own final state.
+GUESS_TOP_LOAD = 16e-15
 
 
-def parse_frontend(output):
-    found = figures(output)
-    table = {"step_charge": abs(_need(found, ["step_charge"], "front end")[0]) / len(FRONT_INPUTS)}
-    for k, vin in enumerate(FRONT_INPUTS):
-        track, held, cm, step = _need(found, [f"track_diff_{k}", f"held_diff_{k}", f"held_cm_{k}",
-                                              f"step_diff_{k}"], "front end")
-        table[vin] = dict(track=track, held=held, cm=cm, step=step - held)
+def base_design(setup):
+    return design.from_netlist(setup.cap, setup.netlists, vdd=setup.vdd)
+
+
+def forced_bits(base, vin, vref):
+    guess = replace(base, top_parasitic=base.top_parasitic + GUESS_TOP_LOAD)
+    return adc.convert(guess, 0.6 + vin / 2, 0.6 - vin / 2, vref).bits
+
+
+def jobs(setup, base):
+    """Block runs that the model takes its parameters from, at the setup's corner."""
+    found = []
+    for index, vin in enumerate(FRONT_INPUTS):
+        bits = forced_bits(base, vin, setup.vref)
+        found.append((f"char_front_{index}", frontdeck.deck(
+            vin, bits, base.aux_against, extra=TRIP_CLOCKS, ramp=TRIP_RAMP, charged=index == 0,
+            again=index == 1), ()))
+    found.append(("char_drivers", drivedeck.deck(), ()))
+    return found
+
+
+def read_front(folder, vdd, clocks=0):
+    """Residues and VDEC before every decision of a characterisation frame, and the trip point
+    found by the ramp that follows it."""
+    path = folder / "front.txt"
+    if not path.exists():
+        raise SimulationError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}")
+    if data.ndim != 2 or data.shape[1] != 14:
+        raise SimulationError(f"{path}: unexpected shape {data.shape}")
+    time = data[:, 0]
+    topp, topn, vdec, trk, outp, outn = (data[:, 2 * k + 1] for k in range(6))
+    diff = topp - topn
+    falls = measure.crossings(time, trk, vdd / 2, rising=False)
+    if len(falls) not in (1, 2):
+        raise SimulationError(f"{path}: {len(falls)} sampling instants")
+    sampling = falls[0]
+    instants = [sampling + k * frontdeck.CYCLE + frontdeck.HALF - SETTLE for k in range(11 + clocks)]
+    table = dict(sampling=sampling, vdec_sampling=measure.sample(time, vdec, sampling))
+    if len(falls) == 2:
+        # the second frame's droop is read just before its ARM, 19 cycles before its sampling instant
+        armed = falls[1] - 19 * frontdeck.CYCLE - 1e-9
+        table["again"] = (measure.sample(time, vdec, armed), measure.sample(time, vdec, falls[1]))
+    if time[-1] < instants[0]:
+        return table
+    table["residue"] = [measure.sample(time, diff, at) for at in instants[:11]]
+    table["vdec"] = [measure.sample(time, vdec, at) for at in instants[:11]]
+    table["cm"] = measure.sample(time, (topp + topn) / 2, instants[0])
+    if clocks:
+        ramp = [measure.sample(time, diff, at) for at in instants[11:]]
+        ends = [at + SETTLE + frontdeck.HALF - 1e-9 for at in instants[11:]]
+        decisions = [measure.sample(time, outp - outn, at) for at in ends]
+        table["trip"] = trip_from_ramp(ramp, decisions, vdd)
     return table
 
 
-def parse_reservoir(output, vref):
-    found = figures(output)
-    droop_25, droop_45, empty = _need(found, ["vdec_0", "vdec_1", "vdec_2"], "reservoir")
-    pcd = _need(found, ["pcd_ns_0", "pcd_ns_1"], "reservoir")
-    return dict(after=(droop_25, droop_45), empty=empty, pcd_ns=pcd, vref_node=found.get("vref_node", vref))
+def trip_from_ramp(residues, decisions, vdd, widest=4):
+    """Residue at which the comparator's decision turns from N higher to P higher along a rising
+    ramp: midway between the first P and the last N decision. Near the trip the decisions may
+    dither over a few evaluations; a wider band than `widest` evaluations is refused."""
+    if len(residues) != len(decisions) or len(residues) < 2:
+        raise measure.MeasureError("ramp and decisions differ in length")
+    if any(b <= a for a, b in zip(residues, residues[1:])):
+        raise measure.MeasureError("the trip-point ramp does not rise at every evaluation")
+    levels = []
+    for value in decisions:
+        if abs(value) < vdd / 2:
+            raise measure.MeasureError(f"comparator output {value:.3f} V is no decision")
+        levels.append(int(value > 0))
+    pattern = "".join(map(str, levels))
+    if levels[0] != 0 or levels[-1] != 1:
+        raise measure.MeasureError(f"decisions along the ramp are {pattern}: the ramp does not cross the trip point")
+    first_p = levels.index(1)
+    last_n = len(levels) - 1 - levels[::-1].index(0)
+    if last_n - first_p + 1 > widest:
+        raise measure.MeasureError(f"decisions along the ramp are {pattern}: they dither over more than {widest}")
+    return (residues[first_p] + residues[last_n]) / 2
 
 
-def fit(setup, front, reservoir):
-    """The model's design at this corner: netlist capacitors, plus the transistor loads on the top
-    plate fitted to the simulated first step, and the simulated front-end transfer."""
-    base = design.from_netlist(setup.cap, setup.netlists + [str(ROOT / "cells" / "quesar_cdac.spice"),
-                                                            str(ROOT / "cells" / "quesar_auxdac.spice")],
-                               vdd=setup.vdd)
-    measured = abs(front[0.0]["step"])
-    stiff = replace(base, cdec=1.0)
+def _step_one(trial, vin, vdec, bits):
+    run = adc.convert(trial, 0.6 + vin / 2, 0.6 - vin / 2, vdec, forced=bits)
+    return abs(run.residue[1] - run.residue[0]), run
 
-    def first_step(extra):
-        trial = replace(stiff, top_parasitic=base.top_parasitic + extra)
-        return adc.step_sizes(trial, [1] * 11, setup.vref)[0]
 
-    low, high = 0.0, 200e-15
-    if not first_step(low) >= measured >= first_step(high):
-        raise SimulationError(f"first step {measured * 1e3:.3f} mV lies outside the model's range")
-    for _ in range(50):
+def _fit_top_load(base, cases):
+    """Linear and quadratic transistor load of each top plate, so that the model's first step
+    matches the clocked block at mid-scale and at the end of the range."""
+    (end_vin, end_vdec, end_bits, end_step), (mid_vin, mid_vdec, mid_bits, mid_step) = cases
+
+    def linear_for(curvature):
+        low, high = -20e-15, 200e-15
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            trial = replace(base, top_parasitic=base.top_parasitic + middle, top_curvature=curvature)
+            if _step_one(trial, mid_vin, mid_vdec, mid_bits)[0] > mid_step:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def end_error(curvature):
+        load = linear_for(curvature)
+        trial = replace(base, top_parasitic=base.top_parasitic + load, top_curvature=curvature)
+        return _step_one(trial, end_vin, end_vdec, end_bits)[0] - end_step, load
+
+    low, high = -200e-15, 400e-15
+    error_low, error_high = end_error(low)[0], end_error(high)[0]
+    if error_low * error_high > 0:
+        raise SimulationError("the first step's change over the input range lies outside the model's reach")
+    for _ in range(30):
         middle = 0.5 * (low + high)
-        if first_step(middle) > measured:
-            low = middle
+        error_middle = end_error(middle)[0]
+        if error_middle * error_low > 0:
+            low, error_low = middle, error_middle
         else:
             high = middle
-    extra = 0.5 * (low + high)
+    curvature = 0.5 * (low + high)
+    return end_error(curvature)[1], curvature
 
-    # reservoir charge of the first step from a stiff VDEC, model against simulation
-    run = adc.convert(replace(stiff, top_parasitic=base.top_parasitic + extra), 0.6, 0.6, setup.vref,
-                      forced=[1] * 11)
-    model_charge = (run.released - run.vdec[1]) * stiff.cdec
 
-    inputs = np.array(FRONT_INPUTS)
-    held = np.array([front[v]["held"] for v in FRONT_INPUTS])
+def fit(setup, base, outputs, folder):
+    """The model's design at this corner from the block runs: the held input, the top-plate load,
+    the driver charge, the comparator's trip point and VDEC at the sampling instant."""
+    fronts = [read_front(folder / f"char_front_{k}", setup.vdd, TRIP_CLOCKS) for k in range(len(FRONT_INPUTS))]
+    drivers = drivedeck.extra_charge(figures(outputs["char_drivers"]), setup.vref)
 
+    # held input
+    inputs = list(FRONT_INPUTS)
+    held = [front["residue"][0] for front in fronts]
     gain, offset = np.polyfit(inputs, held, 1)
-    cm = float(np.mean([front[v]["cm"] for v in FRONT_INPUTS]))
-    fitted = replace(base, top_parasitic=base.top_parasitic + extra)
-    return fitted, dict(top_mos=extra, step_charge=front["step_charge"], model_step_charge=model_charge,
-                        front_gain=gain, front_offset=offset, front_cm=cm,
-                        front_residual=float(np.max(np.abs(np.polyval([gain, offset], inputs) - held))))
+    common = float(np.mean([front["cm"] for front in fronts]))
+
+    # top-plate load, with the bench's ramp capacitors on during the fit
+    with_ramp = replace(base, top_parasitic=base.top_parasitic + frontdeck.RAMP_COUPLING, top_center=common,
+                        front=(gain, offset, common), driver_charge=drivers)
+    cases = []
+    for vin, front in zip(FRONT_INPUTS, fronts):
+        bits = forced_bits(base, vin, setup.vref)
+        cases.append((vin, front["vdec_sampling"], bits, abs(front["residue"][1] - front["residue"][0])))
+    load, curvature = _fit_top_load(with_ramp, cases)
+    fitted = replace(with_ramp, top_parasitic=base.top_parasitic + load, top_curvature=curvature)
+
+    # Comparator trip point against the DAC's imbalance, held flat beyond the characterised states.
+    # It is not mirrored to the other end of the range: the ramp always rises from N decisions,
+    # and the trip it finds carries the comparator's memory of them.
+    points = []
+    for vin, front, case in zip(FRONT_INPUTS, fronts, cases):
+        run = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, front["vdec_sampling"], forced=case[2])
+        points.append((run.imbalance[-1], front["trip"]))
+    fitted = replace(fitted, trip=tuple(sorted(points)))
+
+    # Reservoir at the sampling instant: from empty, and after one converted frame. Its change
+    # with the size of the droop (about 0.01 mV per mV) is left out.
+    first = fronts[1]
+    if "again" not in first:
+        raise SimulationError("the mid-scale block ended before its second sampling instant")
+    armed, sampled = first["again"]
+    reservoir = dict(after=sampled, droop=setup.vref - armed, empty=first["vdec_sampling"])
+
+    notes = dict(top_load=load, curvature=curvature, gain=gain, offset=offset, common=common,
+                 trip=points, drivers=drivers, fronts=fronts, cases=cases, reservoir=reservoir)
+    return fitted, notes
 
 
 def vdec_at_sampling(reservoir, droop):
-    """VDEC at the sampling instant after a droop, interpolated between the simulated droops."""
-    (low, high), (v_low, v_high) = RESERVOIR_DROOPS, reservoir["after"]
-    return v_low + (v_high - v_low) * (droop - low) / (high - low)
+    """VDEC at the sampling instant of a frame that follows a converted frame."""
+    return reservoir["after"]

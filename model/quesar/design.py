@@ -46,7 +46,9 @@ def from_netlist(corner_cap="typ", netlists=None, top_mos=0.0, share_mos=0.0, mi
             raise ValueError(f"step {k}: A and B halves differ")
     if min(split) <= 0:
         raise ValueError("a split half has no capacitor")
-    wires = [dac(f"PA{8 - k}", "VSS") / split[k - 1] for k in range(1, 9)]
+    for k in range(1, 9):
+        if abs(dac(f"PA{8 - k}", "VSS") - dac(f"PB{8 - k}", "VSS")) > 1e-18:
+            raise ValueError(f"step {k}: A and B plate wiring differ")
 
     aux = pairs("quesar_auxdac")
     attenuators = []
@@ -62,7 +64,9 @@ def from_netlist(corner_cap="typ", netlists=None, top_mos=0.0, share_mos=0.0, mi
         monotonic_pair=(dac("TOP", "MM0"), dac("MM0", "PM0")),
         aux=tuple(attenuators),
         top_parasitic=dac("TOP", "VSS") + aux("TOP", "VSS") + top_mos,
-        bottom_fraction=sum(wires) / len(wires),
+        bottom_split=tuple(dac(f"PA{8 - k}", "VSS") for k in range(1, 9)),
+        bottom_monotonic=(dac("PM1", "VSS"), dac("PM0", "VSS")),
+        bottom_aux=aux("PA0", "VSS"),
         share=share("X", "VSS"),
         share_level=vdd,
         share_parasitic=share_mos,

@@ -20,6 +20,7 @@ def read(paths):
     for path in paths:
         lines = []
         for raw in Path(path).read_text().splitlines():
+            raw = raw.split(";", 1)[0].rstrip()
             if raw.startswith("+") and lines:
                 lines[-1] += " " + raw[1:]
             else:

@@ -18,12 +18,12 @@ class Network:
     def nodes(self):
         return list(self.voltage)
 
-    def settle(self, owner, fixed):
+    def settle(self, owner, fixed, injected=None):
         """Move to a new connection state.
 
         owner maps every node to the island it now belongs to (a node that is absent is an island
         of its own); fixed maps islands held by a source to their voltage. Each other island keeps
-        the charge that its plates held just before the change.
+        the charge that its plates held just before the change, plus what `injected` adds to it.
         """
         island = {node: owner.get(node, node) for node in self.voltage}
         free = sorted({name for name in island.values() if name not in fixed})
@@ -44,6 +44,9 @@ class Network:
                     charge[row] += farads * fixed[j]
                 else:
                     matrix[row, index[j]] -= farads
+        for name, extra in (injected or {}).items():
+            if name in index:
+                charge[index[name]] += extra
         solved = np.linalg.solve(matrix, charge) if size else []
         level = dict(fixed)
         level.update({name: solved[k] for name, k in index.items()})

@@ -1,18 +1,15 @@
 import os
 import re
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "tools"))
-import sim  # noqa: E402
-
-PARENTS = ("quesar_cdac", "quesar_auxdac")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+               "SIGNOFF_VREF", "SIGNOFF_TEMP")
 
 
 class SimulationError(RuntimeError):
@@ -21,7 +18,7 @@ class SimulationError(RuntimeError):
 
 @dataclass
 class Setup:
-    """Where decks get their models and cells: from signoff's environment, or from tools/sim.py."""
+    """Where decks get their models and cells: signoff's header and netlist for this corner."""
 
     corner: str
     vdd: float
@@ -34,47 +31,33 @@ class Setup:
     seed: int = None
 
     def includes(self):
-        names = set()
-        for path in self.netlists:
-            names |= set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text()))
-        lines = [f".include {self.header}"] + [f".include {path}" for path in self.netlists]
-        lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS if name not in names]
-        return "\n".join(lines) + "\n"
+        return "".join(f".include {path}\n" for path in [self.header] + self.netlists)
 
 
-def setup(corner=None, folder=None):
-    if os.environ.get("SIGNOFF_HEADER") and corner is None:
-        seed = os.environ.get("SIGNOFF_SEED") or None
-        return Setup(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
-                     vref=float(os.environ["SIGNOFF_VREF"]), temp=float(os.environ["SIGNOFF_TEMP"]),
-                     cap=os.environ.get("SIGNOFF_CAP") or "typ", header=os.environ["SIGNOFF_HEADER"],
-                     netlists=[os.environ["SIGNOFF_NETLIST"]], folder=Path(os.environ["SIGNOFF_DIR"]),
-                     seed=int(seed) if seed else None)
-    corner = corner or "tt"
-    table = sim.corners()[corner]
-    folder = Path(folder or ROOT / "build" / "runs" / corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(sim.header(table))
-    cells = sorted(path for path in (ROOT / "cells").glob("*.spice") if path.stem != "quesar_adc")
-    return Setup(corner=corner, vdd=table["vdd"], vref=table["params"]["vref"], temp=table["temp"],
-                 cap=table.get("cap", "typ"), header=str(header), netlists=[str(path) for path in cells],
-                 folder=folder)
+def setup():
+    """The corner that signoff runs this command bench at (signoff sim or signoff run)."""
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("run through signoff (signoff sim signoff/quesar.toml BENCH --corner X): "
+                              f"{', '.join(missing)} not set")
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    return Setup(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                 vref=float(os.environ["SIGNOFF_VREF"]), temp=float(os.environ["SIGNOFF_TEMP"]),
+                 cap=os.environ.get("SIGNOFF_CAP") or "typ", header=os.environ["SIGNOFF_HEADER"],
+                 netlists=[os.environ["SIGNOFF_NETLIST"]], folder=Path(os.environ["SIGNOFF_DIR"]),
+                 seed=int(seed) if seed else None)
 
 
 def run(setup, name, body, extra_includes=(), timeout=3600):
-    """Run a deck body (text after the title line) in its own folder; returns its output."""
+    """Run a deck body (title line first) in its own folder under the bench's run folder."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     title, _, rest = body.partition("\n")
     includes = setup.includes() + "".join(f".include {path}\n" for path in extra_includes)
     rest = rest.replace("$ROOT", str(ROOT))
-    (folder / "run.sp").write_text(f"{title}\n{includes}.option {setup_options()}\n{rest}")
-    env = os.environ.copy()
-    if not env.get("SPICE_USERINIT_DIR"):
-        env = sim.environment(folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
-                            text=True, timeout=timeout)
+    (folder / "run.sp").write_text(f"{title}\n{includes}.option method=gear reltol=1e-4\n{rest}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     # The Icarus shim reports a "time reversal" whenever ngspice rejects a step after the Verilog
@@ -88,10 +71,6 @@ def run(setup, name, body, extra_includes=(), timeout=3600):
     if result.returncode or problems:
         raise SimulationError(f"{folder}/run.sp: ngspice {result.returncode}: " + " | ".join(problems[:4]))
     return output
-
-
-def setup_options():
-    return "method=gear reltol=1e-4"
 
 
 def figures(output):

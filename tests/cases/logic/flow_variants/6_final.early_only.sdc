@@ -1,0 +1,2 @@
+current_design quesar_ctrl
+set_timing_derate -early 0.9500

@@ -26,41 +26,50 @@ The SR latch has no defined state at power-up. The first evaluation sets it, and
 | XM3 to XM6 (cross-coupled) | 1u / 0.13u | regeneration speed |
 | XR1 to XR4 (reset) | 0.6u / 0.13u | reset within 2.6 ns at ss_cold |
 | XCX1, XCX2 | 7.5u x 7.5u cap_cmim, 86 fF | noise estimate under 250 uV at ff_hot |
-| output inverters | 0.5u / 0.5u | isolate y1 and y2 from the latch state |
-| NOR latch | NMOS 0.5u, PMOS 1.5u in series | edges into 10 fF |
+| XIA1, XIA2, XIB1, XIB2 (output inverters) | NMOS and PMOS 0.5u / 0.13u | isolate y1 and y2 from the latch state |
+| XNA1 to XPB2 (NOR latch) | NMOS 0.5u / 0.13u, PMOS 1.5u / 0.13u in series | edges into 10 fF |
 
 Wire loads of 2 fF on x1, x2, y1, y2 and 1 fF on the tail are in the cell.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads. The resolve bench drives each top plate as floating charge on 0.6 pF. A bench switch sets the plates during reset and opens 2.6 ns before CLKC rises, so kickback acts on the input as it does on the DAC. Every decision flips the outputs, and resolve time runs from CLKC at VDD/2 to the later of the two output crossings.
+All figures are from the schematic with estimated wire loads. CLKC comes from a kit inverter (sg13g2_inv_1) on a supply of its own, with 5 fF of wire. The resolve bench (comp_resolve) drives each top plate as floating charge on 0.6 pF. A bench switch sets the plates during reset and opens 2.6 ns before CLKC rises, so kickback acts on the input as it does on the DAC. Every decision flips the outputs, and resolve time runs from CLKC at VDD/2 to the later of the two output crossings.
 
-| figure | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|
-| resolve time, 0.35 mV, CM 0.50 V (worst case) | 3.26 ns | 5.49 ns | 2.31 ns | comp_resolve |
-| resolve time, 0.35 mV, CM 0.62 V | 2.36 ns | 3.40 ns | 1.84 ns | comp_resolve |
-| resolve time, 0.35 mV, CM 0.70 V | 2.07 ns | 2.94 ns | 1.65 ns | comp_resolve |
-| resolve time, 100 mV, CM 0.50 V | 1.97 ns | 2.98 ns | 1.57 ns | comp_resolve |
-| wrong decisions (24 inputs, both signs) | 0 | 0 | 0 | comp_resolve |
-| kickback left after 8.5 ns of reset, differential | 4.9 uV | 2.4 uV | 11.5 uV | comp_resolve |
-| kickback peak during evaluation, differential | 9.7 mV | 9.6 mV | 9.8 mV | comp_resolve |
-| energy per decision (VDD only) | 356 fJ | 301 fJ | 420 fJ | comp_resolve |
-| power at 11 decisions per microsecond | 3.9 uW | 3.3 uW | 4.6 uW | comp_resolve |
-| input noise, estimate, worst of CM 0.50/0.62/0.70 V | 164 uV | 116 uV | 232 uV | comp_noise |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| resolve time, 0.35 mV, CM 0.50 V (worst case) | 3.28 ns | 5.52 ns | 2.32 ns |
+| resolve time, 0.35 mV, CM 0.62 V | 2.38 ns | 3.44 ns | 1.85 ns |
+| resolve time, 0.35 mV, CM 0.70 V | 2.09 ns | 2.97 ns | 1.66 ns |
+| resolve time, 100 mV, CM 0.50 V | 1.98 ns | 3.01 ns | 1.58 ns |
+| wrong decisions (24 inputs, both signs) | 0 | 0 | 0 |
+| kickback left after 8.5 ns of reset, differential | 4.3 uV | 4.3 uV | 10.9 uV |
+| kickback peak during evaluation, differential | 9.7 mV | 9.6 mV | 9.8 mV |
+| energy per decision (VDD only) | 356 fJ | 301 fJ | 420 fJ |
+| power at 11 decisions per microsecond | 3.9 uW | 3.3 uW | 4.6 uW |
+
+The tt and ff_hot columns are `signoff sim signoff/quesar.toml comp_resolve --corner tt` and `--corner ff_hot` (build/signoff/h2_resolve_tt and h2_resolve_ff_hot). The ss_cold column is the ss_cold run of the crossings below, which uses the same corner.
 
 The requirement is a valid output within 12 ns of CLKC at ss_cold for 0.35 mV, which leaves a margin of more than 2 to 1. The kickback peak comes after the decision, when one regeneration node has fallen, and it is given back during reset. What the next decision sees is the residual, which is under 4 % of a quarter LSB.
 
-The offset over ten fixed mismatch seeds at tt (comp_offset, seeds 1 to 10, bisection to 2.4 uV) is:
+## Offset
 
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| offset (mV) | -2.41 | 0.64 | 2.90 | -3.21 | -5.95 | 2.09 | 1.85 | 1.59 | 4.13 | 2.50 |
+comp_offset finds the trip point of one mismatch sample by bisection over +-20 mV to 20 uV. Each trial runs the clock for five decisions at 32 MHz and reads the fifth, so the latch, the integration nodes and the plates are in their running state. Each 0.6 pF plate is fed from its source through 1 Mohm: it holds its charge and takes the kickback through a decision as a DAC plate does, while the source sets its level. The common mode is 0.62 V.
 
-The sample sigma is 3.2 mV and the mean 0.41 mV. Without mismatch the offset is -1.2 uV. The offset shifts every code of the ADC by the same amount, so it does not touch linearity.
+The project row comp_offset_sigma bounds the sample sigma at tt to 3 mV. An untrimmed offset shifts every code alike, like the offset of VDEC. The share capacitor scales the input by about 1 / 1.15 before it reaches the comparator, so 3 mV there is about 2.2 LSB of input. The specification's 3 mV sigma for VDEC moves the end codes by about 1.9 LSB, and we hold the comparator to the same size of shift.
+
+From `signoff sim signoff/quesar.toml comp_offset --corner tt --samples 30` (build/signoff/h2_comp), 30 fixed-seed samples:
+
+| figure | value |
+|---|---|
+| sigma | 3.68 mV |
+| mean | -0.09 mV |
+| range | -6.24 mV to +9.60 mV |
+
+The row is missed by 0.68 mV. The input pair (8u / 0.5u, 4 um2 each) was sized for a sigma near 3 mV, and the 30 samples put it 23 % higher. Since the pair's sigma goes as one over the square root of its area, about 1.5 times the area would meet the row, at the cost of input capacitance and kickback. The comparator's devices are held as they are while the DAC drivers are balanced against its kickback, so the row stands open. Without mismatch the trip point is within one bisection step of zero (-10 uV, the same bench at tt with `--samples 0`, build/signoff/h2_compoff_nom). The 30 samples take about 12 CPU minutes.
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis, so comp_noise makes an estimate from `.noise` in two parts.
+ngspice has no periodic noise analysis, so comp_noise makes an estimate from `.noise` in two parts. The figures below come from earlier runs of comp_noise on the same comparator devices, before the project moved its block runs to `signoff sim`. It was not rerun here.
 
 - Integration: one copy of the comparator is frozen with CLKC high, its regeneration nodes held at VDD and its integration nodes 0.25 V below VDD by zero-volt sources. Current-controlled sources read out the noise current of the pair, and `.noise` refers it to the input. The input density is weighted by the integration window, sinc²(π f T), from 1 MHz up, where T is the time from CLKC rising to the regeneration nodes falling 10 % below VDD, taken from a clocked copy with 1 mV at its input.
 - Reset: a copy held in reset gives the differential kT/C noise of the integration nodes (all frequencies), which is divided by the gain the clocked copy reaches at the end of T.
@@ -69,18 +78,20 @@ At CM 0.62 V the window is 1.29 ns, 1.87 ns and 0.99 ns and the gain 4.9, 6.4 an
 
 ## Crossings
 
-These were run once by hand outside CI, with the corner table of tools/sim.py extended in a throwaway script.
+Run once outside CI with `signoff sim benches/crossings.toml comp_resolve --corner NAME` (ff_hot with `--at vdd=1.08`), output in build/signoff/h2_x_comp_resolve_{ssc,ffl,ssb,ffw}:
 
-| crossing | resolve worst | wrong decisions | noise estimate, worst CM | kickback residual |
-|---|---|---|---|---|
-| ss, -40 C, 1.08 V, passives bcs | 4.81 ns | 0 | 125 uV | 2.4 uV |
-| ff, 105 C, 1.08 V, passives bcs | 2.62 ns | 0 | 231 uV | 12.2 uV |
-| ff, 105 C, 1.08 V, passives wcs | 2.95 ns | 0 | 213 uV | 12.3 uV |
+| crossing | resolve worst (0.35 mV, CM 0.50 V) | 100 mV, CM 0.50 V | wrong decisions | kickback residual | energy per decision |
+|---|---|---|---|---|---|
+| ss_cold (ss, -40 C, 1.08 V, wcs) | 5.52 ns | 3.01 ns | 0 | 4.3 uV | 301 fJ |
+| ff_hot at 1.08 V (ff, 105 C, bcs) | 2.63 ns | 1.72 ns | 0 | 12.7 uV | 286 fJ |
+| ss_cold_bcs (ss, -40 C, 1.08 V, bcs) | 4.84 ns | 2.66 ns | 0 | 3.8 uV | 262 fJ |
+| ff_hot_wcs (ff, 105 C, 1.32 V, wcs) | 2.63 ns | 1.78 ns | 0 | 10.5 uV | 481 fJ |
 
-The ss, -40 C, 1.08 V crossing with the corner's own wcs passives is ss_cold itself.
+The comparator decides within the 12 ns budget at every crossing. The bcs passives make the integration capacitors about 10 % smaller, which is why ss_cold_bcs resolves faster than ss_cold. The noise estimate was not rerun at the crossings.
 
 ## Open points
 
+- The offset sigma is 3.68 mV over 30 samples against the 3 mV of comp_offset_sigma. A larger input pair would meet it, once the kickback balancing of the DAC drivers allows the comparator's devices to change.
 - The noise estimate is 232 uV at ff_hot against 250 uV, so there is little margin, and it does not include regeneration noise.
 - The comparator takes 3.9 uW at tt, which is most of the 6 uW that the plan gives to comparator, switches, DAC and recharge together. The integration capacitors charge to VDD on every decision and account for about 80 % of it. CLKC itself loads the clock driver with about 5.8 fF, from a one-off AC run that is not kept as a bench.
 - The input capacitance is about 11 fF per input in reset at CM 0.62 V (the same one-off AC run). It adds to the top-plate parasitics of the DAC.

@@ -64,32 +64,37 @@ The SPICE subcircuits have the ports in this order with the buses written MSB fi
 
 ## Builds
 
-Every command is run from the project root and exits non-zero on a failure.
+Every command is run from the project root. It exits non-zero when a compile, a simulation or the flow did not run, or when a figure it prints could not be read. The figures of logic_bench, logic_reset and logic_flow are judged by signoff's rows (logic_bench, logic_reset, flow_routed, flow_setup, flow_hold and flow_derate), so `bench`, `reset` and `flow` exit 0 once their figures are read, whatever the values. The ramp test, the gate-level runs and the ngspice tests are our own checks, and they also fail when their closing figure is not 0.
 
 | command | what it does |
 |---|---|
-| `make -f logic/logic.mk ramp` | ramp test of the RTL against an ideal DAC and comparator |
+| `make -f logic/logic.mk ramp` | ramp test of the RTL against an ideal DAC and comparator (`logic/run_tb.py ramp --require-clean`) |
 | `make -f logic/logic.mk bench` | logic_bench, prints `failures = N` |
 | `make -f logic/logic.mk reset` | logic_reset, prints `unknown_outputs = N` |
 | `make -f logic/logic.mk synth` | Yosys to sg13g2 cells: build/logic/quesar_ctrl.v and quesar_ctrl.spice |
 | `make -f logic/logic.mk gl` | logic_bench and logic_reset on the synthesised netlist with the kit's Verilog models |
-| `make -f logic/logic.mk cells_test` | three frames of the synthesised netlist at transistor level |
+| `make -f logic/logic.mk cells_test` | three frames of the synthesised netlist at transistor level (bench ctrl_cells) |
 | `make -f logic/logic.mk cosim` | build/logic/quesar_ctrl_cosim.spice, the RTL in d_cosim |
-| `make -f logic/logic.mk cosim_test` | three frames of the d_cosim wrapper |
+| `make -f logic/logic.mk cosim_test` | three frames of the d_cosim wrapper (bench ctrl_cosim) |
+| `make -f logic/logic.mk decks` | rewrites benches/logic from the scenario in `logic/frames.py` |
 | `make -f logic/logic.mk flow` | logic_flow, the kit's stock OpenROAD flow |
 | `make -f logic/logic.mk routed` | build/logic/quesar_ctrl_routed.spice from the flow's netlist, with each net's extracted capacitance |
 | `make -f logic/logic.mk routed_gl` | logic_bench and logic_reset on the routed netlist |
-| `make -f logic/logic.mk routed_test` | three frames of the routed netlist at transistor level |
+| `make -f logic/logic.mk routed_test` | three frames of the routed netlist at transistor level (bench ctrl_routed) |
+
+`logic/run_tb.py` reads the closing figure (`failures = N` or `unknown_outputs = N`) from the last line of the testbench's output. A log in which that line is missing, appears twice or is not the last line fails, as does a testbench that stops with an error.
 
 logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the three gated clocks must tick 12, 1 and 5 times a frame at the right cycles. A second instance with AUX_AGAINST = 6'b101101 covers the against direction of every aux value. The bench also counts its own coverage (each aux value in both directions, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
 
 The d_cosim wrapper senses each input behind an sg13g2_buf_1, converts at VDD/2 in an adc_bridge, runs the RTL compiled by Icarus with a 1 ps time unit, and drives the complement of each output through a dac_bridge (50 ps edges) into an sg13g2_inv_1, which stands for a flop's output stage. The adc_bridge and d_cosim delays are 10 ps each, where XSPICE would otherwise add 1 ns to each.
 
+The ngspice tests (`logic/spice_test.py`) run through `signoff sim` as the benches ctrl_cells, ctrl_cosim and ctrl_routed, which no row reads, so each run gets the corner's models, supply and the project's SPICE options from signoff. Their decks in benches/logic are written by `make -f logic/logic.mk decks` from the scenario in `logic/frames.py`, and the unit tests fail when a committed deck differs from what the scenario gives. The script then reads the waveforms that the deck writes (waves.txt in build/signoff/ctrl_KIND_CORNER/spec/ctrl_KIND/CORNER) and checks them against the reference model of `logic/frames.py`. The supply that the checks use is the one the deck prints, and the CPU time includes signoff's own start.
+
 The SPICE netlist writer (`logic/spice_netlist.py`) refuses a netlist in which a DAC, aux or tracking control is not a flop output (buffers aside), or in which a DAC, aux or dout flop is not behind its clock gate.
 
 ## Flow
 
-`logic/flow/run.sh` runs the kit's stock OpenROAD flow on `logic/flow/config.mk` in build/logic/flow and prints its figures with `logic/flow/figures.py`, which fails if a report or metric is missing. The die is 160 um square with a 120 um core, because the power ring needs a core of 100 um or more. The flow synthesises the RTL itself through yosys-slang with `QUESAR_SG13G2_CELLS`, so its netlist has the same three sg13g2_lgcp_1 gates and the Q_N flop. Both Liberty corners are loaded and repaired, and the clock tree is built from sg13g2_buf_2 without dummy loads or insertion delay. The constraints in `logic/flow/constraint.sdc` are:
+`logic/flow/run.sh` runs the kit's stock OpenROAD flow on `logic/flow/config.mk` in build/logic/flow and prints its figures with `logic/flow/figures.py`. That script fails if a report or metric is missing or cannot be parsed, or if the final report did not load both Liberty corners, and otherwise exits 0. The derate it prints is the smallest margin over every early and late, cell and net, clock and data derate of the final SDC, and a delay that no derate covers (early without late, or cell delay without net delay) fails. The die is 160 um square with a 120 um core, because the power ring needs a core of 100 um or more. The flow synthesises the RTL itself through yosys-slang with `QUESAR_SG13G2_CELLS`, so its netlist has the same three sg13g2_lgcp_1 gates and the Q_N flop. Both Liberty corners are loaded and repaired, and the clock tree is built from sg13g2_buf_2 without dummy loads or insertion delay. The constraints in `logic/flow/constraint.sdc` are:
 
 | path | constraint |
 |---|---|
@@ -112,31 +117,31 @@ Every figure below is from one run of the command named, on this machine, at tt 
 | logic_reset | RTL | unknown_outputs = 0 | `make -f logic/logic.mk reset` |
 | logic_bench and logic_reset | Yosys netlist, kit Verilog models | failures = 0, unknown_outputs = 0 | `make -f logic/logic.mk gl` |
 | synthesis | Yosys netlist | 260 cells, 63 flops, 3 clock gates, 4921 um2 | `make -f logic/logic.mk synth` |
-| three frames, levels and one clean transition per control | Yosys netlist, transistors | 0 failures, 314 s of CPU per simulated us, logic 32.1 uW | `make -f logic/logic.mk cells_test` |
-| the same | d_cosim wrapper | 0 failures at tt, ss_cold and ff_hot, 10.1, 7.9 and 7.9 s of CPU per simulated us | `make -f logic/logic.mk cosim_test` (CORNER=...) |
-| the same with a 20 ps step | d_cosim wrapper, earlier form | 0 failures, 130 s of CPU per simulated us | `logic/spice_test.py cosim --step 20p` |
+| three frames, levels and one clean transition per control | Yosys netlist, transistors | 0 failures, 1207 s of CPU per simulated us, logic 31.9 uW | `make -f logic/logic.mk cells_test` |
+| the same | d_cosim wrapper | 0 failures at tt, ss_cold and ff_hot, 37.6, 26.0 and 28.3 s of CPU per simulated us | `make -f logic/logic.mk cosim_test` (CORNER=...) |
+| the same with a 20 ps step | d_cosim wrapper, earlier form | 0 failures, 130 s of CPU per simulated us | an earlier `logic/spice_test.py cosim --step 20p` |
 | logic_bench and logic_reset | routed netlist, kit Verilog models | failures = 0, unknown_outputs = 0 | `make -f logic/logic.mk routed_gl` |
 | logic_flow | routed | route_violations = 0, setup_slack_ns = 1.410, hold_slack_ns = 0.127, derate_pct = 5 | `make -f logic/logic.mk flow` |
-| three frames | routed netlist with wire capacitance, transistors | 0 failures, 617 s of CPU per simulated us, logic 48.9 uW | `make -f logic/logic.mk routed_test` |
+| three frames | routed netlist with wire capacitance, transistors | 0 failures, 617 s of CPU per simulated us, logic 48.9 uW | an earlier `make -f logic/logic.mk routed_test` |
 
-The 20 ps run used the wrapper with an sg13g2_buf_1 on each output and an earlier RTL, from before the tracking gate and the falling-edge counter. It has not been repeated with the inverters. The slack figures are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, after extraction. The worst setup path is outn into a monotonic-step flop at the slow corner, the worst hold path a counter bit into an aux flop at the fast corner.
+The ngspice tests now run through `signoff sim` with the project's SPICE options, among them reltol = 1e-4. The two rows marked earlier come from the former runner at ngspice's default reltol of 1e-3, which cost about a quarter of the CPU (314 s per simulated us for the Yosys netlist, 8 to 10 s for the wrapper), and have not been repeated. The `--step` option is gone because the decks are now fixed files. The 20 ps run used the wrapper with an sg13g2_buf_1 on each output and an earlier RTL, from before the tracking gate and the falling-edge counter. It has not been repeated with the inverters. The slack figures are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, after extraction. The worst setup path is outn into a monotonic-step flop at the slow corner, the worst hold path a counter bit into an aux flop at the fast corner.
 
-Clock to output at tt, from clk at the pin to the output at VDD/2:
+Clock to output at tt, from clk at the pin to the output at VDD/2. The routed column is from the earlier routed_test run.
 
 | output | Yosys netlist | routed netlist | d_cosim wrapper |
 |---|---|---|---|
-| trk (cycle 0) | 445 ps | 761 ps | 108 ps |
-| dx7 (cycle 21) | 798 ps | 926 ps | 107 ps |
-| clkc falling (cycle 21) | 76 ps | 352 ps | 100 ps |
-| shr rising (cycle 20) | 562 ps | 885 ps | 108 ps |
+| trk (cycle 0) | 431 ps | 761 ps | 102 ps |
+| dx7 (cycle 21) | 797 ps | 926 ps | 104 ps |
+| clkc falling (cycle 21) | 77 ps | 352 ps | 97 ps |
+| shr rising (cycle 20) | 544 ps | 885 ps | 102 ps |
 
 ## Open points
 
-- The routed logic draws 48.9 uW at tt, above the 35 uW that the architecture gives logic and clock. The Yosys netlist, with no clock tree, no port buffers and no wire, draws 32.1 uW, so about 17 uW comes from those. We do not know the rest of the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1, a denser placement in the same core, and fewer flops on the free clock.
+- The routed logic draws 48.9 uW at tt, above the 35 uW that the architecture gives logic and clock. The Yosys netlist, with no clock tree, no port buffers and no wire, draws 31.9 uW, so about 17 uW comes from those. We do not know the rest of the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1, a denser placement in the same core, and fewer flops on the free clock.
 - The Yosys netlist has no clock tree and no hold repair. One clock gate drives the 33 control flops with a 1 ns edge, and its capture of decisions works only because the counter moved to the falling edge. It also draws less power than the routed netlist, so the power bench should use build/logic/quesar_ctrl_routed.spice once the flow has run.
 - dout takes the code from the control flops at the same edge that clears them, across two gated clocks. In the routed netlist the flow's timing covers this at both corners. In the Yosys netlist it holds only because the dout gate drives 10 flops and the control gate 33, so the dout clock comes first.
-- At transistor level the logic costs 314 s of CPU per simulated microsecond as the Yosys netlist and 617 s as the routed one, well above the 40 to 120 s that the design review expected for the whole ADC. The d_cosim wrapper costs 8 to 10 s per microsecond, almost all of it in its 56 kit cells.
+- At transistor level the logic costs 1207 s of CPU per simulated microsecond as the Yosys netlist at reltol = 1e-4 (314 s at 1e-3), and the routed one cost 617 s at 1e-3. Both are well above the 40 to 120 s that the design review expected for the whole ADC. The d_cosim wrapper costs 26 to 38 s per microsecond at 1e-4, almost all of it in its 56 kit cells.
 - The decisions are timed in the flow from a 0.25 ns minimum input delay after the rising edge. quesar_comp's latch holds a decision for half a cycle, so this is a margin the comparator gives, not one it needs.
 - There are 63 flops, ten more than the first estimate. Besides the 33 control flops, the 10 dout flops and drdy, they are the counter, the two synchronisers, the two pcd flops, frame_comp_off, the four tracking controls, the shr pair and the clkc enable.
 - In the routed netlist every output has a port buffer (sg13g2_buf_1) after its flop. It decodes nothing, and the netlist writer accepts buffers between a control and its flop.
-- Not run: the transistor tests at ss_cold and ff_hot, the flow's KLayout DRC and LVS, and a formal equivalence check between the RTL and the routed netlist. The routed netlist was checked by the gate-level benches and by the three-frame transistor test only.
+- Not run: the transistor tests of the Yosys and routed netlists at ss_cold and ff_hot, the routed test through `signoff sim`, the flow's KLayout DRC and LVS, and a formal equivalence check between the RTL and the routed netlist. The routed netlist was checked by the gate-level benches and by the three-frame transistor test only.

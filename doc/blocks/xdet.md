@@ -1,10 +1,16 @@
 # Crossing detector (quesar_xdet)
 
-The detector compares VDEC with VREF while CDEC recharges and stops the source when VDEC crosses VREF, as the crossing detector in "SAR ADC with a DAC-compensated discrete-time reference driver", Section III does. VDEC ramps at 1.3 mV/ns to 4.0 mV/ns, so the detector's delay turns directly into overshoot. The design therefore goes for a short delay and accepts a large current while it runs, and it runs only for about 8 % of each frame.
+The detector compares VDEC with VREF while CDEC recharges and stops the source when VDEC crosses VREF, as the crossing detector in "SAR ADC with a DAC-compensated discrete-time reference driver", Section III does. VDEC ramps at 1.2 mV/ns to 3.7 mV/ns, so the detector's delay turns directly into overshoot. The design therefore goes for a short delay and accepts a large current while it runs, and it runs only for about 8 % of each frame.
 
-The amplifier is a two-stage NMOS-input OTA used open loop. The first stage is a large NMOS pair (20u / 2u each) with rppd loads of 17 kohm. That gives a gain of 4.9 with a small, well matched swing and a 0.35 V drop, which leaves the second stage's inputs high enough for its own NMOS pair at 1.08 V. The second stage has PMOS diode loads, 2x PMOS mirrors and an NMOS mirror into a single output node. A self-biased inverter loads that node, so it rests at that inverter's trip point and never slews from a rail. A second inverter of the same ratio senses it and trips at zero differential input. Two more inverters give the set signal.
+The amplifier is a two-stage NMOS-input OTA used open loop. The first stage is a large NMOS pair (40u / 2u each) with rppd loads of 11 kohm. The second stage has PMOS diode loads, 2x PMOS mirrors and an NMOS mirror into a single output node. A self-biased inverter loads that node, so it rests at that inverter's trip point and never slews from a rail. A second inverter of the same ratio senses it and trips at zero differential input. Two more inverters give the set signal.
 
-The tails are mirrored from IB (32x and 16x) and switched by en. en is DETEN and not off, where the off latch is set by done and cleared only when DETEN falls. The amplifier therefore settles from DETEN (cycle 31) through ARM (cycle 1), detects, and switches off as soon as done is latched, well before the sampling instant. When it switches off, the input pair pushes about 25 fC into VDEC. A 20 fF cap_cmim from en to VDEC takes about that charge back on the same edge.
+The tails are mirrored from IB (32x and 16x) and switched by en. en is DETEN and not off, where the off latch is set by done and cleared only when DETEN falls. The amplifier therefore settles from DETEN (cycle 31) through ARM (cycle 1), detects, and switches off as soon as done is latched, well before the sampling instant. When it switches off, the input pair pushes 30 fC to 70 fC into VDEC. A 60 fF cap_cmim from en to VDEC takes about that charge back on the same edge.
+
+## First-stage headroom
+
+IB is PTAT, so the tail current and the drop across the loads grow with temperature, while the pair's VGS falls. The tightest case is ff, 105 C at VDD = 1.08 V, where the pair's drain must stay above its source by VDSAT with VDEC at 0.8 V. The loads are sized for a drop of 0.29 V there, which leaves the pair 78 mV above saturation. At tt the drop is 0.23 V. The wider pair (gm/ID 18 at tt instead of 14) gives a first-stage gain of 3.6 at tt and 3.3 at ff108, where the earlier pair, in triode, gave 2.5. The gain at tt fell from 4.4, but the larger pair and second-stage loads match better, so the offset sigma at tt fell as well (see Results).
+
+A smaller first-stage drop lowers the second stage's input, so the NMOS pair M3, M4 loses the same amount of drain voltage. Its PMOS diode loads are now four times wider (8u / 0.5u), which lowers their VSG by 0.1 V to 0.14 V and keeps M3 and M4 saturated at every corner and crossing. The least margin of M3 is 21 mV at ss_cold and 12 mV at ss_cold_bcs (a copy of the vdec bench that prints the operating point of every bias device at the crossing). It was 5 mV at ss_cold before.
 
 ## Ports
 
@@ -20,51 +26,59 @@ The tails are mirrored from IB (32x and 16x) and switched by en. en is DETEN and
 | PCD | out | pre-charge-done, high from the crossing until ARM falls, 10 fF load |
 | VDD, VSS | supply | |
 
-The done latch is reset-dominant: while ARM is low done stays low whatever the comparator says. If VDEC is already above VREF when ARM rises, set is high beforehand, so CHG never rises and done sets at once. Note that the turn-off kicks the VREF pin by about 15 mV for about 5 ns. Nothing else uses VREF at that time.
+The done latch is reset-dominant: while ARM is low done stays low whatever the comparator says. If VDEC is already above VREF when ARM rises, set is high beforehand, so CHG never rises and done sets at once. Note that the turn-off kicks the VREF pin by about 15 mV (22 mV at ff_hot) for about 5 ns. Nothing else uses VREF at that time.
 
 ## Sizing
 
 | devices | size | reason |
 |---|---|---|
-| XM1, XM2 | 20u / 2u, 4 fingers | WL 40 um2, gm/ID 14 at 20 uA each |
-| XR1, XR2 | rppd 0.5u x 33.5u | 17 kohm, gain 4.9, 0.35 V drop |
-| XMT1 / XMT2 | 32u / 0.5u, 16u / 0.5u | 40 uA and 20 uA from IB (1.27 uA at tt) |
-| XM3, XM4 | 4u / 0.5u | second stage; its offset is divided by 4.9 |
-| XML1, XML2 / XMO1, XMO2 | 2u / 0.5u, 4u / 0.5u | diode loads below 0.6 V VSG at ss_cold, 2x mirrors |
+| XM1, XM2 | 40u / 2u, 8 fingers | WL 80 um2, gm/ID 18 at 21 uA (tt), 13 at 30 uA (ff108) |
+| XR1, XR2 | rppd 0.5u x 21u | 11 kohm, 0.23 V drop at tt, 0.29 V at ff108 |
+| XMT1 / XMT2 | 32u / 0.5u, 16u / 0.5u | 40 uA and 20 uA from IB (1.24 uA at tt) |
+| XM3, XM4 | 4u / 0.5u | second stage; its offset is divided by the first-stage gain |
+| XML1, XML2 / XMO1, XMO2 | 8u / 0.5u, 16u / 0.5u | diode loads with VSG 0.52 V at ss_cold, 2x mirrors |
 | XMN3, XMN4 | 4u / 0.5u | NMOS mirror |
 | load / sense inverters | 0.6u-0.3u / 0.25u, 1.2u-0.6u / 0.25u | same ratio, so the same trip point; the sense inverter twice as strong |
-| XCK | cap_cmim 3.6u square, 20 fF | turn-off charge compensation |
+| XCK | cap_cmim 6.4u square, about 60 fF | turn-off charge compensation |
 | gates | NMOS 0.5u, PMOS 1u per series device | CHG falls through one 1u NMOS from set |
 
-Wire loads of 1 fF to 5 fF (x1, x2, y1, y2, out, en, CHG, PCD) are in the cell.
+XCK is sized for ff108, where VDEC ends highest. The pair's turn-off charge grows from slow and cold to fast and hot, so VDEC settles about 2 mV lower than it would without the residue at ss_cold and about 2 mV higher at ff108. Wire loads of 1 fF to 5 fF (x1, x2, y1, y2, out, en, CHG, PCD) are in the cell.
 
 ## Results
 
-All figures are from the schematic with wire loads, with the pre-charger and two 63u x 63u cap_cmim as CDEC. The vdec bench starts VDEC 30 mV below VREF and runs one frame to the sampling instant. Delay runs from VDEC crossing the VREF pin to CHG at VDD/2. Overshoot is VDEC - VREF 5 ns after CHG falls, and offset is VDEC - VREF at the sampling instant (cycle 20). ff108 is ff, 105 C, 1.08 V.
+All figures are from the schematic with wire loads, with the pre-charger and two 63u x 63u cap_cmim as CDEC, each from a `signoff sim` run of the named bench at the named corner. The vdec bench starts VDEC 30 mV below VREF and runs one frame to the sampling instant. Delay runs from VDEC crossing the VREF pin to CHG at VDD/2. Overshoot is VDEC - VREF 5 ns after CHG falls, and offset is VDEC - VREF at the sampling instant (cycle 20). The detector has its own supply source in the vdec bench, and det_power_uw is its energy from DETEN to the sampling instant over one 1 us frame. ff108 is ff, 105 C, 1.08 V (`--corner ff_hot --at vdd=1.08`).
 
 | figure | tt | ss_cold | ff_hot | ff108 | run |
 |---|---|---|---|---|---|
-| offset_mv, nominal | 5.55 | 4.44 | 8.86 | 10.51 | vdec |
-| overshoot_mv | 4.94 | 4.00 | 7.88 | 9.20 | vdec |
-| delay_ns | 1.78 | 3.00 | 1.30 | 1.59 | vdec |
-| ramp at the crossing (mV/ns) | 2.21 | 1.28 | 3.98 | 3.60 | vdec |
-| t_done_ns (30 mV droop) | 47.4 | 58.3 | 41.1 | 42.7 | vdec |
-| amplifier current while on (uA) | 105 | 66 | 172 | 146 | vdec |
-| largest overshoot, three 45 mV and three 25 mV frames (mV) | 4.99 | 4.04 | 7.96 | 9.26 | precharge_frames |
-| largest delay, same frames (ns) | 1.78 | 3.01 | 1.30 | 1.60 | precharge_frames |
+| offset_mv, nominal | 2.42 | 1.43 | 5.87 | 8.56 | vdec |
+| overshoot_mv | 1.48 | 0.73 | 4.38 | 6.65 | vdec |
+| delay_ns | 2.11 | 3.57 | 1.57 | 2.05 | vdec |
+| t_done_ns (30 mV droop) | 46.6 | 57.4 | 40.9 | 42.8 | vdec |
+| load drop at the crossing (mV) | 229 | 170 | 303 | 290 | vdec |
+| input pair VDS - VDSAT at the crossing (mV) | 354 | 380 | 301 | 78 | vdec |
+| amplifier current while on (uA) | 111 | 68 | 184 | 150 | vdec |
+| average power over the frame (uW) | 9.76 | 5.64 | 17.6 | 11.9 | vdec |
+| largest overshoot, three 45 mV and three 25 mV frames (mV) | 1.53 | 0.77 | 4.46 | 6.72 | precharge_frames |
+| largest delay, same frames (ns) | 2.12 | 3.57 | 1.58 | 2.06 | precharge_frames |
+| pre-charge-done after the largest droop (ns) | 49.4 | 62.3 | 42.6 | | pcd |
 
-Mismatch at tt (vdec, seeds 1 to 30): see the table below. The amplifier is on for about 79 ns of each frame at tt (DETEN at cycle 31 to done), which gives 9.9 uW average against a budget of 12 uW. The first frame after reset charges from 0 V and keeps the amplifier on for about 400 ns (50 nJ at tt), which a power bench that starts at reset will see.
+The average power at tt is 9.8 uW against a budget of 12 uW. The first frame after reset charges from 0 V and keeps the amplifier on for about 400 ns, which a power bench that starts at reset will see.
 
-| figure (tt, 30 seeds) | mean | sigma | min | max |
+Mismatch, 30 fixed-seed samples (vdec with `--samples 30`):
+
+| corner | mean offset (mV) | sigma (mV) | mean + 3 sigma (mV) | row |
 |---|---|---|---|---|
-| offset_mv | 5.49 | 2.16 | 1.11 | 8.88 |
-| delay_ns | 1.72 | 0.90 | -0.03 | 3.19 |
+| tt | 1.77 | 1.89 | 7.45 | vdec_offset |
+| ss_cold | 1.11 | 1.52 | 5.68 | |
+| ff_hot | 5.02 | 2.30 | 11.92 | |
+| ff108 | 7.83 | 2.22 | 14.48 | vdec_offset_ff_low |
 
-The sigma of 2.16 mV meets the specification's 3 mV but misses the 2 mV budget. Taking that sigma at every corner, offset + 3 sigma is 12.0 mV at tt, 10.9 mV at ss_cold, 15.3 mV at ff_hot and 17.0 mV at ff108, so the 15 mV target is missed at the two fast corners. A negative delay means that the detector's offset stopped the source before VDEC reached VREF (two of the 30 samples). The skip margin holds at every nominal corner. VDEC ends at most 9.3 mV above VREF (precharge_frames at ff108), 15.7 mV under the smallest droop of 25 mV.
+Every sigma meets the specification's 3 mV, and the one at tt meets the 2 mV budget (it was 2.16 mV). Offset plus 3 sigma stays within the 15 mV budget at ff108, the worst case, which leaves VDEC at least 10.5 mV under the smallest droop (25 mV) so no frame skips its recharge. A copy of the vdec bench with the previous detector, run the same way, gave a sigma of 3.19 mV at ff108 and a mean plus 3 sigma of 18.6 mV, with a load drop of 0.44 V and the input pair 29 mV short of saturation on average.
+
+The crossings were run nominal (vdec): offset 4.30 mV at ss_cold_bcs, 1.34 mV at ff_hot_wcs and 3.87 mV at ff_hot_wcs with VDD = 1.08 V, where the load drop is 0.29 V and the pair is 73 mV above saturation.
 
 ## Open points
 
-- The budget of 15 mV for overshoot + 3 sigma is missed at ff_hot and ff108. The sigma (2.16 mV) is mostly the second stage and the threshold inverters, and the overshoot grows with temperature because the ramp follows the PTAT beta-multiplier current.
-- The turn-off compensation leaves a residue that depends on the corner, and some of the input pair's charge arrives over hundreds of ns. It shows in the drift between overshoot and offset (0.4 mV at ss_cold to 1.3 mV at ff108).
+- The turn-off compensation leaves a residue that depends on the corner, and some of the input pair's charge arrives over hundreds of ns. It shows in the drift between overshoot and offset (0.7 mV at ss_cold to 1.9 mV at ff108, of which about 1 mV is the VREF pin recovering from the turn-off kick).
 - No .noise estimate of the detector has been made yet, so its share of the VDEC noise budget (150 uV) is open.
-- Mismatch was run at tt only. The crossings were run nominal.
+- The breakdown of the offset sigma by device group was last measured on the previous detector.

@@ -10,3 +10,21 @@ reset switch's drain junction conducts, and the step leaks away (0.85 mV of 1.3 
 0.35 mV at ff_hot). Midpoints of plates that rest at VDEC are now set to VDEC through a PMOS (gate
 TRKB), so they move towards mid-rail; B-half midpoints stay cleared to VSS. A step of DM1 on one
 side and DM0 on the other now reads -1.53 mV at tt and ff_hot for every input.
+
+## Trip point that followed the DAC state
+
+At the ends of the range nearly every plate of one side sat on a PMOS driver to VDEC and every
+plate of the other on an NMOS driver to VSS. The PMOS, with 0.8 V of gate drive against the
+NMOS's VDD, was about 2.75 times the resistance, so the comparator's kickback moved the two top
+plates unequally and the trip point was about -1.1 mV in the end state against +-0.4 mV with
+balanced plates (tt). Each driver now has a two-device NMOS stack and a PMOS 2.5 times as wide as
+one of them, which gives the two rails the same resistance at tt (`driver_ron`: the PMOS is 5.5
+times weaker per width there, 6.1 at ss_cold and 3.9 at ff_hot). The clocked characterisation of
+`dc_codes` then found -0.30 mV in the end state and -0.19 mV at mid-scale at tt.
+
+## Reservoir leakage through the idle pull-downs
+
+The A-plate pull-downs sit with VDEC across them and their gates at 0 V between pre-charge-done
+and sampling. At ff_hot they leaked 15.6 nA a side, and VDEC drifted 1.8 mV over the float. The
+stack that balances the drivers also cuts this: the `leakage` bench, which now holds both arrays,
+gives 9.2 nA at ff_hot (10.2 nA at ff_hot and 1.08 V) against the 15 nA budget.

@@ -19,3 +19,15 @@ With 45 mV and 25 mV droops, VDEC at sampling differed by 1.7 mV at ff_hot (prec
 ## Overshoot at ff_hot with a 40 uA source
 
 The beta-multiplier current is proportional to absolute temperature over the rppd resistance, so the source gives 1.6 times its tt current at ff_hot, and CDEC is 10 % lower there. With 40 uA at tt the ramp reached 5.5 mV/ns at ff_hot and VDEC ended 15.7 mV above VREF at ff, 1.08 V, 105 C (vdec). The source is now 25 uA at tt, which still recharges the largest droop in 36 ns at ss_cold but no longer recharges 12 pF from 0 V within one tracking phase there.
+
+## Devices longer than the kit allows
+
+The weak start-up pull-up (0.15u / 30u) and the BRDY pull-down (0.15u / 60u) were single devices, beyond the 10 um the kit allows for sg13_lv devices. They are now stacks of 0.15u / 10u devices with common gates, three and six in series, which carry the same currents within 2 % at tt, ss_cold and ff_hot.
+
+## Cascodes in triode at ff_hot
+
+The NMOS mirror was a wide-swing cascode, so MN1 and its cascode MN3 shared VGS of MN1. At ff_hot that is 0.24 V, while their saturation voltages add up to 0.32 V. MN3 had 37 mV across it against 166 mV of VDSAT, and MP4 on the PMOS side was 3 mV short as well (startup with VDS and VDSAT printed). MN3 is now a diode stacked on MN1. The PMOS side stays wide-swing, with RP cut from 140 kohm to 42 kohm and the cascodes MP3, MP4 and MP6 made 32u / 0.5u so that their low VSG leaves MP1 and MP2 saturated at ss_cold. The startup bench now prints the least VDS - VDSAT of the bias devices, and rows hold it at every corner and at ff_hot with VDD = 1.08 V.
+
+## MN4 short of saturation at ss_cold_bcs
+
+With MN4 four times MN3, b2 sat about n Ut ln 4 above ng. At the crossing ss, -40 C, 1.08 V with bcs resistors the core current is 30 % higher than at ss_cold, and MN4 was 14 mV short of saturation under pc (startup at the crossing ss_cold_bcs). MN4 is now three times MN3 and RP is 42 kohm rather than 68 kohm, which leaves MN4 16 mV at that crossing and MN2 37 mV at ff_hot with VDD = 1.08 V.

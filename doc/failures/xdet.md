@@ -15,3 +15,15 @@ With the enable taken as DETEN and not done, ARM falling a little before DETEN w
 ## Offset sigma at the budget limit
 
 Thirty mismatch samples at tt give sigma(VDEC - VREF) of 2.16 mV, which meets the specification's 3 mV but misses the 2 mV budget. Runs with mismatch on one group at a time (12 samples each) put 1.5 mV in the second stage, 0.9 mV in the threshold inverters, 0.7 mV in the input pair and 0.6 mV in the pre-charger. Quadrupling the area of the second-stage loads and mirrors took that share to 1.0 mV but slowed the detector from 1.8 ns to 2.8 ns, so it was not kept.
+
+## Input pair in triode at ff, 1.08 V, 105 C
+
+The tails are mirrored from the PTAT bias current, so the 17 kohm loads dropped 0.45 V at ff, 1.08 V, 105 C against 0.35 V at tt. With VDEC at 0.8 V the input pair was 39 mV short of saturation, the first-stage gain fell to 2.5 and the offset sigma rose to 3.19 mV, so offset plus 3 sigma reached 18.6 mV against the 15 mV budget (a copy of the vdec bench with the previous detector, 30 samples). The loads are now 11 kohm (0.29 V there) and the pair 40u / 2u, which gives 78 mV of margin, a sigma of 2.22 mV and 14.5 mV for offset plus 3 sigma.
+
+## Second stage squeezed by the smaller first-stage drop
+
+The second stage's input sits one load drop below VDD, and its PMOS diode loads took 0.6 V, so cutting the drop to 0.23 V at tt put M3 and M4 about 0.1 V into triode. The loads and mirrors are now four times wider (8u / 0.5u and 16u / 0.5u). The detector's delay at tt grew from 1.8 ns to 2.1 ns, which the lower offset more than pays for. Loads only twice as wide were 0.3 ns faster but left M3 in triode at every corner.
+
+## Turn-off charge grows with the pair
+
+The 40u pair pushes more charge into VDEC at turn-off, and more when fast and hot (about 30 fC at ss_cold, 70 fC at ff108). The compensation capacitor from en to VDEC is now about 60 fF, sized for ff108 where VDEC ends highest, and overcompensates by about 2 mV at ss_cold.
