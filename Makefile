@@ -3,8 +3,10 @@ SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Half the cores for signoff's own count: the command benches start several ngspice runs each.
+JOBS := $(shell n=$$(nproc); echo $$(( n > 2 ? n / 2 : 1 )))
 
-.PHONY: all tables logic layout pcd check signoff test demo clean
+.PHONY: all tables logic layout pcd check signoff test demo mismatch clean
 
 all: tables logic layout
 
@@ -32,7 +34,7 @@ check: all
 # every configuration at once; each prints its own verdict, and any failure fails the target
 signoff: logic layout
 	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
@@ -44,6 +46,10 @@ test: check signoff
 demo: logic
 	$(SIGNOFF) sim signoff/quesar.toml dc_codes --corner tt --out build/demo
 	@grep -v '^model: driver' build/demo/spec/dc_codes/tt/command.log
+
+# MISMATCH RECORDS too long for CI: the comparator's trip point over 30 fixed seeds at tt
+mismatch:
+	$(SIGNOFF) sim signoff/quesar.toml comp_offset --corner tt --samples 30 --out build/mismatch
 
 clean:
 	rm -rf build

@@ -41,7 +41,11 @@ let ib = @n.xdet.xmb0.nsg13_lv_nmos[ids]
 meas tran ibf avg ib from=15u to=20u
 let tvdd = 1u
 if ibf < 0.2u
-  echo "error: bias did not start (IB below 0.2 uA)"
+* A bias that never starts is reported as the whole window after VDD is up, a lower bound that
+* fails the row, rather than as no figure.
+  let tstart = 19
+  echo "bias did not start: IB below 0.2 uA at the end of the 19 us after VDD is up"
+  echo "t_start_us = $&tstart"
 else
   let hi = 1.1 * ibf
   let lo = 0.9 * ibf

@@ -25,15 +25,17 @@ XMSBP SB SHR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 * then follows EN down, so EP rests low through the track instead of floating above VDD.
 XMEN1 EN SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; ends the share within a gate delay
 XMEN2 EN D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMEN1
-XMEP1 EP SB VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; EN rises within 1.5 ns of TRK at ss_cold
-XMEP2 EN D2 EP VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small: little of EN's swing reaches D2
-XMENBN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives the 1u PMOS of the share switch
-XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as XMENBN
+XMEP1 EP SB VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; EN rises fast into the 3u NMOS of the share switch
+XMEP2 EN D2 EP VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small: little of EN's swing reaches D2
+XMENBN ENB EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the 3u PMOS of the share switch
+XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; as XMENBN
 
 * share switch
-* transmission gate: the shared node sits near 0.66 V, where neither device alone is strong at ss_cold
-XMSN TOP EN X VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; settles to 0.1 mV in 11.8 ns of the 15.6 ns pulse at ss_cold
-XMSP TOP ENB X VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XMSN
+* Transmission gate. A plate held 0.2 V below the common mode shares near 0.48 V, where neither
+* device is strong at ss_cold: with 1u devices that side had not settled by the end of the pulse
+* and the -0.4 V input read 1.5 % large.
+XMSN TOP EN X VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.51p ad=0.78p ps=4.02u pd=6.52u ; three times the 1u that missed the pulse at ss_cold
+XMSP TOP ENB X VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=0.51p ad=0.78p ps=4.02u pd=6.52u ; as XMSN
 
 * wire loads
 CWX X VSS 2f

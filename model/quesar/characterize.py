@@ -5,9 +5,9 @@ import numpy as np
 from . import adc, design, drivedeck, frontdeck, measure
 from .runner import SimulationError, figures
 
-# An end of the range, in a frame whose reservoir was charged in a phase of its own, and
-# mid-scale, in the first frame after all nodes start at 0 V; each frame is followed by a
-# trip-point ramp, and the second by one more tracking phase with its recharge.
+# An end of the range and mid-scale, each in a frame whose reservoir was charged from empty in a
+# phase of its own, so that every corner starts the frame with VDEC at VREF. Each frame is
+# followed by a trip-point ramp, and the second by one more tracking phase with its recharge.
 FRONT_INPUTS = (0.784, 0.002)
 TRIP_CLOCKS = 24
 TRIP_RAMP = 1.0             # volts at the ramp sources, about 6 mV each way differential at the top plates
@@ -32,7 +32,7 @@ def jobs(setup, base):
     for index, vin in enumerate(FRONT_INPUTS):
         bits = forced_bits(base, vin, setup.vref)
         found.append((f"char_front_{index}", frontdeck.deck(
-            vin, bits, base.aux_against, extra=TRIP_CLOCKS, ramp=TRIP_RAMP, charged=index == 0,
+            vin, bits, base.aux_against, extra=TRIP_CLOCKS, ramp=TRIP_RAMP, charged=True,
             again=index == 1), ()))
     found.append(("char_drivers", drivedeck.deck(), ()))
     return found
@@ -59,6 +59,11 @@ def read_front(folder, vdd, clocks=0):
     sampling = falls[0]
     instants = [sampling + k * frontdeck.CYCLE + frontdeck.HALF - SETTLE for k in range(11 + clocks)]
     table = dict(sampling=sampling, vdec_sampling=measure.sample(time, vdec, sampling))
+    # a charging phase from empty is armed as a frame is, so VDEC at its cycle 20 is what the
+    # first frame after reset samples
+    first_instant = frontdeck.CHARGE_FROM + 21 * frontdeck.CYCLE
+    if sampling > first_instant + frontdeck.FRAME_LENGTH:
+        table["empty"] = measure.sample(time, vdec, first_instant)
     if len(falls) == 2:
         # the second frame's droop is read just before its ARM, 19 cycles before its sampling instant
         armed = falls[1] - 19 * frontdeck.CYCLE - 1e-9
@@ -174,10 +179,12 @@ def fit(setup, base, outputs, folder):
     # Reservoir at the sampling instant: from empty, and after one converted frame. Its change
     # with the size of the droop (about 0.01 mV per mV) is left out.
     first = fronts[1]
+    if "empty" not in first:
+        raise SimulationError("the mid-scale block has no charging phase to read VDEC from empty")
     if "again" not in first:
         raise SimulationError("the mid-scale block ended before its second sampling instant")
     armed, sampled = first["again"]
-    reservoir = dict(after=sampled, droop=setup.vref - armed, empty=first["vdec_sampling"])
+    reservoir = dict(after=sampled, droop=setup.vref - armed, empty=first["empty"])
 
     notes = dict(top_load=load, curvature=curvature, gain=gain, offset=offset, common=common,
                  trip=points, drivers=drivers, fronts=fronts, cases=cases, reservoir=reservoir)

@@ -4,8 +4,9 @@ CYCLE = 31.25e-9
 HALF = CYCLE / 2
 EDGE = 50e-12
 START = 0.5e-6             # cycle 0 of the characterised frame, reservoir charged in its tracking
-CHARGED_START = 1.675e-6   # the same after a charging phase of its own
-CHARGE_FROM = 0.3e-6       # the charging phase, from VDD up to three cycles before the frame
+CHARGE_FROM = 0.5e-6       # cycle 31 of a charging phase from empty, which ends three cycles before the frame
+CHARGED_START = CHARGE_FROM + 44 * CYCLE
+FRAME_LENGTH = 32 * CYCLE
 RAMP_COUPLING = 2e-15       # bench capacitor from each ramp source to its top plate
 
 CONTROLS = ([f"DX{b}" for b in range(7, -1, -1)] + [f"DY{b}" for b in range(7, -1, -1)]
@@ -58,7 +59,7 @@ def schedule(bits, aux_against, compensate=True, clocked=True, extra=0, again=Fa
     spans["ARM"].append((edge(1), edge(20)))
     spans["DETEN"].append((edge(-1), edge(20)))
     if charged:
-        spans["ARM"].insert(0, (CHARGE_FROM + CYCLE, edge(-3)))
+        spans["ARM"].insert(0, (CHARGE_FROM + 2 * CYCLE, edge(-3)))
         spans["DETEN"].insert(0, (CHARGE_FROM, edge(-3)))
     if again:
         spans["TRK"].append((edge(following), edge(following + 20)))

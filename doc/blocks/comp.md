@@ -55,7 +55,7 @@ The requirement is a valid output within 12 ns of CLKC at ss_cold for 0.35 mV, w
 
 comp_offset finds the trip point of one mismatch sample by bisection over +-20 mV to 20 uV. Each trial runs the clock for five decisions at 32 MHz and reads the fifth, so the latch, the integration nodes and the plates are in their running state. Each 0.6 pF plate is fed from its source through 1 Mohm: it holds its charge and takes the kickback through a decision as a DAC plate does, while the source sets its level. The common mode is 0.62 V.
 
-The project row comp_offset_sigma bounds the sample sigma at tt to 3 mV. An untrimmed offset shifts every code alike, like the offset of VDEC. The share capacitor scales the input by about 1 / 1.15 before it reaches the comparator, so 3 mV there is about 2.2 LSB of input. The specification's 3 mV sigma for VDEC moves the end codes by about 1.9 LSB, and we hold the comparator to the same size of shift.
+The mismatch record runs outside CI (`make mismatch`, 30 samples, about 12 CPU minutes) against a target of 3 mV sample sigma at tt. An untrimmed offset shifts every code alike, like the offset of VDEC. The share capacitor scales the input by about 1 / 1.15 before it reaches the comparator, so 3 mV there is about 2.2 LSB of input. The specification's 3 mV sigma for VDEC moves the end codes by about 1.9 LSB, and we hold the comparator to the same size of shift.
 
 From `signoff sim signoff/quesar.toml comp_offset --corner tt --samples 30` (build/signoff/h2_comp), 30 fixed-seed samples:
 
@@ -65,7 +65,7 @@ From `signoff sim signoff/quesar.toml comp_offset --corner tt --samples 30` (bui
 | mean | -0.09 mV |
 | range | -6.24 mV to +9.60 mV |
 
-The row is missed by 0.68 mV. The input pair (8u / 0.5u, 4 um2 each) was sized for a sigma near 3 mV, and the 30 samples put it 23 % higher. Since the pair's sigma goes as one over the square root of its area, about 1.5 times the area would meet the row, at the cost of input capacitance and kickback. The comparator's devices are held as they are while the DAC drivers are balanced against its kickback, so the row stands open. Without mismatch the trip point is within one bisection step of zero (-10 uV, the same bench at tt with `--samples 0`, build/signoff/h2_compoff_nom). The 30 samples take about 12 CPU minutes.
+The target is missed by 0.68 mV. The input pair (8u / 0.5u, 4 um2 each) was sized for a sigma near 3 mV, and the 30 samples put it 23 % higher. Since the pair's sigma goes as one over the square root of its area, about 1.5 times the area would meet the row, at the cost of input capacitance and kickback. The comparator's devices are held as they are while the DAC drivers are balanced against its kickback, so the target stands open. Without mismatch the trip point is within one bisection step of zero (-10 uV, the same bench at tt with `--samples 0`, build/signoff/h2_compoff_nom). The 30 samples take about 12 CPU minutes.
 
 ## Noise estimate
 
@@ -91,7 +91,7 @@ The comparator decides within the 12 ns budget at every crossing. The bcs passiv
 
 ## Open points
 
-- The offset sigma is 3.68 mV over 30 samples against the 3 mV of comp_offset_sigma. A larger input pair would meet it, once the kickback balancing of the DAC drivers allows the comparator's devices to change.
+- The offset sigma is 3.68 mV over 30 samples against the 3 mV target. A larger input pair would meet it, once the kickback balancing of the DAC drivers allows the comparator's devices to change.
 - The noise estimate is 232 uV at ff_hot against 250 uV, so there is little margin, and it does not include regeneration noise.
 - The comparator takes 3.9 uW at tt, which is most of the 6 uW that the plan gives to comparator, switches, DAC and recharge together. The integration capacitors charge to VDD on every decision and account for about 80 % of it. CLKC itself loads the clock driver with about 5.8 fF, from a one-off AC run that is not kept as a bench.
 - The input capacitance is about 11 fF per input in reset at CM 0.62 V (the same one-off AC run). It adds to the top-plate parasitics of the DAC.

@@ -39,3 +39,14 @@ With the three-device pull-down the gate falls more slowly, and the two fast gat
 ## Share delay node pushed past the rails
 
 In the share cell, D2 is driven by a 0.15u / 0.5u inverter and drives the NOR that makes EN. EN's edges, coupled through the NOR's gates, pushed D2 to -0.29 V at ff_hot (1.62 V across XMD2P). D1 and D2 now carry small cap_cmim loads, and the PMOS that D2 drives next to EN is 0.3u. Moving D2 to the upper PMOS instead left EP floating above VDD through the track (1.33 V across XMEP2 at tt), so that order was not kept.
+
+## Share switch too slow below the common mode at ss_cold
+
+In the whole-ADC run at ss_cold the -0.4 V input was held 1.5 % large (-350.6 mV at the first
+decision against -345.3 mV from the gain at the ends), while mid-scale and both ends were right.
+With -0.4 V the P plate shares with its capacitor near 0.48 V, where neither device of the 1u
+transmission gate is strong at 1.08 V and -40 C, and that plate was still moving when the share
+pulse ended. The ends share near 1.0 V and 0.32 V, where one of the two devices is strong, and at
+mid-scale both plates lag alike, so only inputs between them showed it. The switch devices are
+now 3u with two fingers, and the enable and its complement are driven harder; the same run gives
+-344.1 mV against -344.2 mV from the model.

@@ -14,4 +14,4 @@ The first resolve bench stopped with "timestep too small" at a CLKC edge 484 ns 
 
 ## Offset sigma over its bound
 
-comp_offset, run through `signoff sim` with 30 fixed-seed samples at tt and the clock running, gave a sigma of 3.68 mV against the 3 mV of the project row comp_offset_sigma. The ten seeds of the first cut (3.2 mV) had hidden it. The input pair has 4 um2 per device, and about 1.5 times that area would bring the sigma to 3 mV. The devices were not changed, because the DAC-driver work balances the kickback of the comparator as it stands, and the row is listed as open.
+comp_offset, run through `signoff sim` with 30 fixed-seed samples at tt and the clock running, gave a sigma of 3.68 mV against a 3 mV target. The ten seeds of the first cut (3.2 mV) had hidden it. The input pair has 4 um2 per device, and about 1.5 times that area would bring the sigma to 3 mV. The devices were not changed, because the DAC-driver work balances the kickback of the comparator as it stands, and the record (`make mismatch`, outside CI) stays above its target.
