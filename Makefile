@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Half the cores for signoff's own count: the command benches start several ngspice runs each.
-JOBS := $(shell n=$$(nproc); echo $$(( n > 2 ? n / 2 : 1 )))
+# Every core for each configuration: the whole-ADC benches of signoff/quesar.toml must all start at
+# once, for the longest of them sets the wall time; the shorter runs fill the cores around them.
+JOBS := $(shell nproc)
 
 .PHONY: all tables logic layout pcd check signoff test demo mismatch clean
 

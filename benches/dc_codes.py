@@ -15,12 +15,13 @@ SWEEP_INPUTS = tuple(float(v) for v in np.round(np.linspace(-0.77, 0.77, 8), 4))
 
 def runs(sweep):
     """(name, sequence, reset) of each whole-ADC run. The sweep alternates compensation on and off
-    frame by frame, four inputs a run."""
+    frame by frame, two inputs a run, so that its four runs go side by side and none is longer than
+    the dc_codes run."""
     if not sweep:
         return [("adc", DC_SEQUENCE, whole.FULL_RESET)]
     found = []
-    for index in range(2):
-        chosen = SWEEP_INPUTS[4 * index:4 * index + 4]
+    for index in range(4):
+        chosen = SWEEP_INPUTS[2 * index:2 * index + 2]
         sequence = tuple((vin, off) for vin in chosen for off in (False, True))
         found.append((f"adc_{index}", sequence, whole.SHORT_RESET))
     return found
@@ -77,8 +78,9 @@ def main():
 
     fitted, notes = characterize.fit(setup, base, outputs, setup.folder)
     print(f"model: held input gain {notes['gain']:.5f}, offset {notes['offset'] * 1e3:.3f} mV, common mode "
-          f"{notes['common']:.4f} V; top-plate transistor load {notes['top_load'] * 1e15:.2f} fF and "
-          f"{notes['curvature'] * 1e15:.1f} fF/V2 about the common mode")
+          f"{notes['common']:.4f} V, changed by {notes['release'] * 100:+.3f}% as the share opens; top-plate "
+          f"transistor load {notes['top_load'] * 1e15:.2f} fF and {notes['curvature'] * 1e15:.1f} fF/V2 about the "
+          "common mode")
     print("model: comparator trip point " + ", ".join(
         f"{volts * 1e3:+.3f} mV at imbalance {level:+.3f}" for level, volts in sorted(notes["trip"])))
     print("model: driver charge beyond the plate, fC: " + ", ".join(

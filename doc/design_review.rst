@@ -141,9 +141,11 @@ we did about each:
      - serious
      - The front end is characterised in frames clocked as in the ADC, with its real reservoir,
        pre-charger and detector, one VREF resistor per copy. The first step turned out 0.25 %
-       smaller at the ends than at mid-scale; the model carries this as a top-plate load that
-       grows with the square of the plate's distance from its common mode, fitted to the two
-       clocked frames.
+       smaller at the ends than at mid-scale, and it shrinks nearly in proportion to the held
+       input: the share switches open after the held input is read and leave a charge that
+       follows it. The model carries a top-plate load that grows with the square of the
+       plate's distance from its common mode and that relative change of the held input, both
+       fitted to three clocked frames (mid-scale, 0.4 V and 0.784 V) at each corner.
      - ``dc_codes`` prints the fitted load, and the largest residue difference before a decision.
    * - C4
      - VDEC leaked 32.5 nA at ff_hot through the idle A-plate pull-downs.
@@ -197,7 +199,9 @@ we did about each:
    * - C12
      - CI took 4711 s on 8 cores.
      - serious
-     - One whole-ADC run per corner for ``dc_codes`` with five frames, two for the sweep with
-       compensation on and off in alternate frames, and the power split into the analog supply
-       of a whole-ADC run and the logic supply of a logic-only run.
+     - One whole-ADC run per corner for ``dc_codes`` with five frames, four side by side for
+       the sweep, each two inputs with compensation on and off in alternate frames, the power
+       split into the analog supply of a whole-ADC run and the logic supply of a logic-only run,
+       and every configuration run at once with all the cores, so that the longest whole-ADC
+       runs start first. Times per bench are in ``doc/simulation_time.md``.
      - ``.ci/run`` prints its wall and CPU time.

@@ -80,3 +80,48 @@ def test_driver_charge_with_a_missing_figure_fails():
     del found["q_b32_set_top"]
     with pytest.raises(measure.MeasureError):
         drivedeck.extra_charge(found, 0.8)
+
+
+# TOP-PLATE LOAD AND SHARE RELEASE
+def _synthetic_cases(design):
+    from quesar import adc
+    cases = []
+    for vin in characterize.FRONT_INPUTS:
+        bits = adc.convert(design, 0.6 + vin / 2, 0.6 - vin / 2, 0.8).bits
+        step = abs(adc.convert(design, 0.6 + vin / 2, 0.6 - vin / 2, 0.8, forced=bits).residue[1] -
+                   adc.convert(design, 0.6 + vin / 2, 0.6 - vin / 2, 0.8, forced=bits).residue[0])
+        cases.append((vin, 0.8, bits, step))
+    return cases
+
+
+def test_top_load_fit_recovers_known_load_curvature_and_release():
+    from dataclasses import replace
+    from quesar import adc
+    base = replace(adc.nominal(), front=(0.86, 0.0, 0.677), top_center=0.677)
+    truth = replace(base, top_parasitic=base.top_parasitic + 4e-15, top_curvature=60e-15, release=0.005)
+    load, curvature, release = characterize._fit_top_load(base, _synthetic_cases(truth))
+    assert load == pytest.approx(4e-15, rel=0.02)
+    assert curvature == pytest.approx(60e-15, rel=0.05)
+    assert release == pytest.approx(0.005, rel=0.02)
+    # a release of the other sign is found with its sign
+    truth = replace(truth, release=-0.003)
+    assert characterize._fit_top_load(base, _synthetic_cases(truth))[2] == pytest.approx(-0.003, rel=0.02)
+
+
+def test_release_moves_the_first_step_not_the_read_input():
+    from dataclasses import replace
+    from quesar import adc
+    base = replace(adc.nominal(), front=(0.86, 0.0, 0.677), top_center=0.677)
+    plain = adc.convert(base, 0.8, 0.4, 0.8, forced=[1])
+    moved = adc.convert(replace(base, release=0.01), 0.8, 0.4, 0.8, forced=[1])
+    assert moved.residue[0] == pytest.approx(plain.residue[0], abs=1e-12)
+    # the held 0.344 V grows by 1% before the first step
+    assert moved.residue[1] - plain.residue[1] == pytest.approx(0.01 * 0.86 * 0.4, rel=0.02)
+
+
+def test_top_load_fit_needs_three_inputs():
+    from dataclasses import replace
+    from quesar import adc
+    base = replace(adc.nominal(), front=(0.86, 0.0, 0.677), top_center=0.677)
+    with pytest.raises(characterize.SimulationError):
+        characterize._fit_top_load(base, _synthetic_cases(base)[:2])

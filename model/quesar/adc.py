@@ -38,7 +38,8 @@ class Design:
     cdec: float
     aux_against: tuple = (False, True, False, False, False, False)
     comparator_offset: float = 0.0
-    front: tuple = None          # simulated (gain, offset, common mode) of the held input after the share
+    front: tuple = None          # simulated (gain, offset, common mode) of the held input, read before the share ends
+    release: float = 0.0         # relative change of the held input as the share switches open (their channel charge)
     top_curvature: float = 0.0   # top-plate load that grows with (V - top_center)^2, F/V^2
     top_center: float = 0.6
     driver_charge: dict = None   # charge beyond the plate per driver transition, {(A|B, size, set|clear): C}
@@ -218,9 +219,14 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
     owner.pop("XP")
     owner.pop("XN")
     _settle(net, design, owner, fixed)
+    read = None
     if design.front is not None:
+        # The held input is read half a cycle after sampling, while the share capacitors are still
+        # on; the share switches then open and leave their channel charge, which moves the held
+        # input by a fraction (release) of itself before the first step.
         gain, offset, common = design.front
-        held = gain * (vinp - vinn) + offset
+        read = gain * (vinp - vinn) + offset
+        held = read + design.release * (read - offset)
         net.voltage["TOPP"], net.voltage["TOPN"] = common + held / 2, common - held / 2
     result.released = net.voltage["VDEC"]
 
@@ -229,7 +235,7 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
         level = imbalance(design, owner)
         result.imbalance.append(level)
         residue = net.voltage["TOPP"] - net.voltage["TOPN"]
-        result.residue.append(residue)
+        result.residue.append(read if step == 1 and read is not None else residue)
         compared = residue - trip_point(design, level)
         if noise is not None:
             compared += noise()

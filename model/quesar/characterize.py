@@ -5,10 +5,14 @@ import numpy as np
 from . import adc, design, drivedeck, frontdeck, measure
 from .runner import SimulationError, figures
 
-# An end of the range and mid-scale, each in a frame whose reservoir was charged from empty in a
-# phase of its own, so that every corner starts the frame with VDEC at VREF. Each frame is
-# followed by a trip-point ramp, and the second by one more tracking phase with its recharge.
-FRONT_INPUTS = (0.784, 0.002)
+# An end of the range, mid-scale and a point between, each in a frame whose reservoir was charged
+# from empty in a phase of its own, so that every corner starts the frame with VDEC at VREF. Each
+# frame is followed by a trip-point ramp, and the mid-scale one by one more tracking phase with its
+# recharge. The first step shrinks with the held input nearly in proportion to it (about 3 mV over
+# the range at tt): the share switches open after the held input is read and leave a charge that
+# follows it. Two points cannot tell that from the square law of the top plates' load.
+FRONT_INPUTS = (0.784, 0.002, 0.4)
+MID = 1                     # index of the mid-scale input, whose run also reads the reservoir
 TRIP_CLOCKS = 24
 TRIP_RAMP = 1.0             # volts at the ramp sources, about 6 mV each way differential at the top plates
 SETTLE = 2e-9               # residue read this long before the comparator's clock edge
@@ -33,7 +37,7 @@ def jobs(setup, base):
         bits = forced_bits(base, vin, setup.vref)
         found.append((f"char_front_{index}", frontdeck.deck(
             vin, bits, base.aux_against, extra=TRIP_CLOCKS, ramp=TRIP_RAMP, charged=True,
-            again=index == 1), ()))
+            again=index == MID), ()))
     found.append(("char_drivers", drivedeck.deck(), ()))
     return found
 
@@ -109,40 +113,34 @@ def _step_one(trial, vin, vdec, bits):
     return abs(run.residue[1] - run.residue[0]), run
 
 
-def _fit_top_load(base, cases):
-    """Linear and quadratic transistor load of each top plate, so that the model's first step
-    matches the clocked block at mid-scale and at the end of the range."""
-    (end_vin, end_vdec, end_bits, end_step), (mid_vin, mid_vdec, mid_bits, mid_step) = cases
+def _fit_top_load(base, cases, rounds=6):
+    """Transistor load of each top plate, fixed and growing with (V - top_center)^2, and the
+    relative change of the held input as the share switches open, so that the model's first step
+    matches the clocked block at each of the three characterised inputs. The first step changes
+    with the three almost linearly, so a few Newton rounds with numerical slopes settle them."""
+    if len(cases) != 3:
+        raise SimulationError(f"the top-plate load needs three characterised inputs, got {len(cases)}")
+    names = ("top_parasitic", "top_curvature", "release")
+    deltas = (1e-15, 10e-15, 1e-4)
+    values = np.array([base.top_parasitic, 0.0, 0.0])
+    targets = np.array([case[3] for case in cases])
 
-    def linear_for(curvature):
-        low, high = -20e-15, 200e-15
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            trial = replace(base, top_parasitic=base.top_parasitic + middle, top_curvature=curvature)
-            if _step_one(trial, mid_vin, mid_vdec, mid_bits)[0] > mid_step:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+    def steps(values):
+        trial = replace(base, **dict(zip(names, values)))
+        return np.array([_step_one(trial, vin, vdec, bits)[0] for vin, vdec, bits, _ in cases])
 
-    def end_error(curvature):
-        load = linear_for(curvature)
-        trial = replace(base, top_parasitic=base.top_parasitic + load, top_curvature=curvature)
-        return _step_one(trial, end_vin, end_vdec, end_bits)[0] - end_step, load
-
-    low, high = -200e-15, 400e-15
-    error_low, error_high = end_error(low)[0], end_error(high)[0]
-    if error_low * error_high > 0:
-        raise SimulationError("the first step's change over the input range lies outside the model's reach")
-    for _ in range(30):
-        middle = 0.5 * (low + high)
-        error_middle = end_error(middle)[0]
-        if error_middle * error_low > 0:
-            low, error_low = middle, error_middle
-        else:
-            high = middle
-    curvature = 0.5 * (low + high)
-    return end_error(curvature)[1], curvature
+    for _ in range(rounds):
+        now = steps(values)
+        error = now - targets
+        if np.max(np.abs(error)) < 1e-6:
+            break
+        slopes = np.column_stack([(steps(values + np.eye(3)[k] * deltas[k]) - now) / deltas[k] for k in range(3)])
+        values = values - np.linalg.solve(slopes, error)
+    error = steps(values) - targets
+    if np.max(np.abs(error)) > 1e-5:
+        raise SimulationError(f"the first step at the characterised inputs lies outside the model's reach "
+                              f"(left {np.max(np.abs(error)) * 1e3:.3f} mV)")
+    return values[0] - base.top_parasitic, values[1], values[2]
 
 
 def fit(setup, base, outputs, folder):
@@ -164,8 +162,8 @@ def fit(setup, base, outputs, folder):
     for vin, front in zip(FRONT_INPUTS, fronts):
         bits = forced_bits(base, vin, setup.vref)
         cases.append((vin, front["vdec_sampling"], bits, abs(front["residue"][1] - front["residue"][0])))
-    load, curvature = _fit_top_load(with_ramp, cases)
-    fitted = replace(with_ramp, top_parasitic=base.top_parasitic + load, top_curvature=curvature)
+    load, curvature, release = _fit_top_load(with_ramp, cases)
+    fitted = replace(with_ramp, top_parasitic=base.top_parasitic + load, top_curvature=curvature, release=release)
 
     # Comparator trip point against the DAC's imbalance, held flat beyond the characterised states.
     # It is not mirrored to the other end of the range: the ramp always rises from N decisions,
@@ -178,7 +176,7 @@ def fit(setup, base, outputs, folder):
 
     # Reservoir at the sampling instant: from empty, and after one converted frame. Its change
     # with the size of the droop (about 0.01 mV per mV) is left out.
-    first = fronts[1]
+    first = fronts[MID]
     if "empty" not in first:
         raise SimulationError("the mid-scale block has no charging phase to read VDEC from empty")
     if "again" not in first:
@@ -186,7 +184,7 @@ def fit(setup, base, outputs, folder):
     armed, sampled = first["again"]
     reservoir = dict(after=sampled, droop=setup.vref - armed, empty=first["empty"])
 
-    notes = dict(top_load=load, curvature=curvature, gain=gain, offset=offset, common=common,
+    notes = dict(top_load=load, release=release, curvature=curvature, gain=gain, offset=offset, common=common,
                  trip=points, drivers=drivers, fronts=fronts, cases=cases, reservoir=reservoir)
     return fitted, notes
 

@@ -19,39 +19,17 @@ second weight of 8) absorbs the droop of the later steps.
 
 ## Results
 
-The figures below come from the CI run of this commit (`signoff run`, on schematics with
-estimated wire loads); `doc/datasheet.md` has the per-corner detail.
-
-| row | limit | tt | ss_cold | ff_hot | from | status |
-|---|---|---|---|---|---|---|
-| codes_match: whole-ADC codes against the model | 1.5 LSB | 2 | 3 | 3 | transistors | pending |
-| converts_tt: eight inputs, compensation on and off | 1.5 LSB | 2 | | | transistors | pending |
-| sndr at -1 dBFS near Nyquist | 55 dB | not built | | | model | pending |
-| sfdr_gain of compensation | 8 dB | not built | | | model | pending |
-| pcd_in_tracking | 625 ns | 48.9 | 61.0 | 42.0 | transistors (schematic) | met on the schematic; the row asks for extracted blocks (pending layouts) |
-| vdec_offset, sigma of 30 seeds | 3 mV | 2.16 | | | transistors | met |
-| power (analog 28.9, logic 32.2) | 100 uW | 61.1 | | | transistors, logic as Yosys cells without a clock tree | met |
-| startup | 10 us | 0 | 0.007 | 0 | transistors | met |
-| logic_bench failures | 0 | 0 | | | RTL | met |
-| logic_reset unknown outputs | 0 | 0 | | | RTL | met |
-| flow: route violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 1.444, 0.083, 5 | | | routed logic | met |
-
-Rows of the project's own, from review cases: no end input of `dc_codes` clips (0 clipped at
-every corner), VDEC after a 2 us reset from 1.25 V (0.014, 0.011 and 0.168 mV), one CHG pulse
-in every frame of the pcd deck (1 at every corner), VDEC at the sampling instants of three
-equal frames within 1 mV (about 0.005 mV), and at most one rise of any DAC or aux control per
-frame (1 at tt).
+<!-- results: written by tools/results.py; do not edit by hand -->
+<!-- end of results -->
 
 ![codes against the model](doc/plots/codes_vs_model.png)
-![VDEC over three frames](doc/plots/vdec_frames_tt.png)
+![VDEC over the frames of the tt run](doc/plots/vdec_frames_tt.png)
 
-The first plot shows circuit code less model code for the four inputs of `dc_codes` at each
-corner. The second shows VDEC over the first three frames after reset at tt with +0.784 V held:
+The first plot shows circuit code less model code for every frame that DRDY marked in
+`dc_codes` and `sweep`. The second shows VDEC over the five frames of the `dc_codes` run at tt:
 the reservoir charges from empty in the first tracking phase, droops by about 30 mV over each
-conversion and reset, and is topped up to about 5 mV above VREF. Both are made by
-`tools/plots.py` from `dc_codes` runs outside CI, made before the logic's outputs were moved from
-kit buffers to kit inverters (at tt those runs read one LSB further from the model than CI's).
-
+conversion and the reset of the plates, and is topped up to about 2 mV above VREF. Both are made
+by `tools/plots.py` from the same CI run.
 
 ## Pins
 
@@ -71,29 +49,48 @@ kit buffers to kit inverters (at tt those runs read one LSB further from the mod
 
 ## Use
 
-The main job converts a few held inputs with the whole ADC at transistor level (logic as RTL in
-ngspice's d_cosim) at the typical corner, and prints each code beside the error-and-noise model's:
+The main job converts mid-scale, quarter-scale and both ends of the range with the whole ADC at
+transistor level (logic as RTL in ngspice's d_cosim) at the typical corner, and prints each
+frame's code beside the error-and-noise model's, with the model's parameters from its block runs:
 
     make demo
 
-The tests (unit tests of the measurement code, the RTL ramp test, and `signoff run` on every
-configuration in signoff/) are run by:
+The tests (unit tests of the measurement code, the RTL ramp test, the sizing tables, the layouts,
+and `signoff run` on every configuration in signoff/) are run by:
 
     make test
 
-The project needs ngspice, Icarus Verilog, Yosys, OpenROAD-flow-scripts, the IHP SG13G2 PDK and
-the `signoff` command, which judges every row of the specification. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. What is not met or not built yet is listed, with
-its reason, in `signoff/pending`, which CI prints.
+The project needs ngspice, Icarus Verilog, Yosys, OpenROAD-flow-scripts, KLayout, Magic, Netgen,
+the IHP SG13G2 PDK and the `signoff` command, which judges every row of the specification and
+runs every bench. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. What is not
+met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints with its
+wall and CPU time. Design runs of one bench go through
+`signoff sim signoff/quesar.toml BENCH --corner X`; the crossings of `doc/corners.md` through
+`benches/crossings.toml`.
+
+## Where this departs from the specification's text
+
+- The pre-charger's output source is about 25 uA at tt, not "about 0.4 mA". A 0.4 mA source
+  overshoots VREF by more than the smallest droop, so the next frame would skip its recharge
+  (review finding F2 in `doc/design_review.rst`). No row holds the current.
+- The datasheet asks for 10 us of reset after VDD is up. The whole-ADC benches hold reset for
+  0.5 us after a 0.31 us ramp (0.31 us in the sweep and power runs), to keep CI's CPU time down;
+  the bias starts within 0.04 us at every corner (`startup`).
+- The auxiliary DAC's drawn couplings are the model's ideal weights at tt from an earlier cut;
+  `dc_codes` prints each corner's ideal weights beside them. Choosing them from all three corners
+  comes with the model's spectra.
+- The pre-charger and detector are drawn, and their own configurations and the pair's simulate
+  the extracted netlists. The main configuration still simulates their schematics with estimated
+  wire loads (`signoff/pending`, extracted_in_main).
 
 ## Tester procedure
 
 DOUT is valid on the cycle-0 edge at which DRDY is high. A frame whose reservoir did not reach
 VREF in its own tracking phase is not marked, so after reset the first marked code may come from
-the second frame. COMP_OFF high switches the auxiliary DAC off for whole frames, so a test can
-record a spectrum with and without the compensation and compare their SFDR. PCD high during
-tracking shows that the pre-charger and detector finished; a tester can count PCD pulses against
-frames to check that no frame skipped its recharge.
+the second frame (at ss_cold it does). COMP_OFF high switches the auxiliary DAC off for whole
+frames, so a test can record a spectrum with and without the compensation and compare their SFDR.
+PCD high during tracking shows that the pre-charger and detector finished; a tester can count
+PCD pulses against frames to check that no frame skipped its recharge.
 
 ## Layout of the repository
 
@@ -102,8 +99,9 @@ frames to check that no frame skipped its recharge.
 | cells/ | one hand-written SPICE subcircuit per block, each device with its sizing reason |
 | rtl/ | conversion control in SystemVerilog and its testbenches |
 | logic/ | synthesis to sg13g2 cells, the SPICE netlist writer, the d_cosim wrapper, the flow |
-| model/ | the error-and-noise model (Python), which takes its parameters from block simulations |
+| layout/ | the gdstk script that draws the pre-charger, the detector and the pair |
+| model/ | the error-and-noise model (Python) and the decks of the block runs it takes its parameters from |
 | benches/ | signoff decks and command benches; benches/blocks/ holds each block's own benches |
-| tools/ | the corner runner and the gm/ID and delay table builder (`make tables`) |
-| doc/ | block notes, design failures, the review table |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tools/ | the gm/ID and delay tables (`make tables`) and the datasheet plots |
+| doc/ | datasheet, block notes, design failures, corners and crossings, the review table |
+| signoff/ | the configurations, the locked limits and the pending list |

@@ -45,3 +45,29 @@ final residue up to 3.5 mV from zero, because its decisions are forced from a fi
 model, and every decision along the ramp was P. The ramp now spans 6 mV each way over 24 clocks.
 Near the trip point the decisions dither over one or two evaluations, so the trip point is taken
 midway between the first P and the last N decision, and a band of more than four is refused.
+
+## First step that shrinks with the held input: the share switches' release
+
+After the sweep was split into runs of two inputs (design runs of 2026-12-23, `signoff sim
+signoff/quesar.toml sweep --corner tt`), converts_tt read 2 LSB at -0.33 V (305 against 307 from
+the model). Residue by residue, the held input agreed within 0.3 mV at every input, but the first
+step was 1.9 mV too short at +-0.33 V, 1.6 mV at +-0.55 V and 0.9 mV at +-0.11 V, and right at
+mid-scale and at the ends, where the two characterised frames had fitted it; every later residue
+carried the same error. Three more clocked block frames at tt (+0.33, +0.55 and +0.4 V) showed
+the same shape: the first step shrinks nearly in proportion to the held input, 353.39, 351.74,
+351.50, 351.07 and 350.40 mV at 0.002, 0.33, 0.4, 0.55 and 0.784 V. The top-plate load that grows
+with the square of the plate's distance from its common mode, fitted at mid-scale and the end,
+cannot follow that: its first step stays within 0.1 mV of mid-scale's up to 0.33 V and falls
+only near the end. Moving the centre of that square law by up to 0.15 V changed nothing.
+
+Cause: the held input is read half a cycle after sampling, while the share capacitors are still
+on the top plates. The share switches open after that read and leave their channel charge, which
+follows the plate voltage, so the held input grows by about 0.5 % before the first step. The
+switches were made wider for ss_cold the same day (see the note on the sampling switch), which
+made the effect larger.
+
+Fix: the model carries that release as a relative change of the held input, fitted with the
+linear and square-law top-plate load to the first step of three clocked frames (0.002, 0.4 and
+0.784 V) at each corner. On the same tt runs the largest residue difference fell from 1.68 mV to
+0.55 mV over the sweep and from 1.57 mV to 0.69 mV over dc_codes (0.54 % release, 19.3 fF,
+-23 fF/V2); every code is within 1 LSB. The third frame costs one more block run per corner.
