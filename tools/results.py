@@ -11,6 +11,7 @@ import csv
 import json
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -31,7 +32,20 @@ SOURCE = {
     "sfdr": "model",
 }
 NETLIST = {"schematic": "transistors, schematic with estimated wiring", "layout": "transistors, extracted"}
-LIMIT = re.compile(r"\((at (?:least|most) [^)]*)\)")
+
+
+def limits(config):
+    """Each [[spec]] row's bound and unit, from the configuration and the files it includes."""
+    found, queue = {}, [config]
+    while queue:
+        data = tomllib.loads(queue.pop().read_text())
+        include = data.get("include", [])
+        queue += [ROOT / path for path in ([include] if isinstance(include, str) else include)]
+        for row in data.get("spec", []):
+            bound = [f"at least {row['min']:g}"] if "min" in row else []
+            bound += [f"at most {row['max']:g}"] if "max" in row else []
+            found[row["name"]] = (", ".join(bound) + " " + row.get("unit", "")).strip()
+    return found
 
 
 def configurations():
@@ -61,6 +75,7 @@ def rows_of(config):
         for record in csv.DictReader(handle):
             values[record["row"]][record["where"]].append((float(record["value"]), record["unit"]))
             netlists[record["row"]].add(record["netlist"])
+    bounds = limits(config)
     found = []
     for item in spec["items"]:
         row = item["name"]
@@ -68,30 +83,37 @@ def rows_of(config):
             continue
         if item.get("status") not in ("pass", "fail"):
             raise SystemExit(f"{report_path}: row {row} has no status")
-        text = item.get("text", "")
-        match = LIMIT.search(text)
-        limit = match.group(1) if match else ""
-        cells = {}
-        unit = ""
-        for where, pairs in values[row].items():
-            unit = pairs[0][1]
-            cells[where] = worst([value for value, _ in pairs], limit or "at most")
+        if row not in bounds:
+            raise SystemExit(f"{report_path}: row {row} is in no [[spec]] of {config.name}")
+        limit = bounds[row]
+        cells = {where: worst([value for value, _ in pairs], limit) for where, pairs in values[row].items()}
         if item["status"] == "pass":
             status = "met"
-        elif "[open:" in text:
-            status = "open (signoff/pending)"
+        elif item.get("pending"):
+            status = "open, in signoff/pending"
         else:
             status = "failed"
         source = SOURCE.get(row) or "; ".join(NETLIST.get(kind, kind) for kind in sorted(netlists[row])) or "not built"
-        found.append(dict(config=name, row=row, limit=f"{limit} {unit}".strip(), cells=cells, source=source,
-                          status=status, text=text))
+        found.append(dict(config=name, row=row, limit=limit, cells=cells, source=source, status=status))
     return found
 
 
 def cell(cells, corner):
-    chosen = [(where, value) for where, value in cells.items() if where.split()[0] == corner]
-    return ", ".join(f"{value:.4g}" + ("" if where == corner else f" ({where[len(corner):].strip()})")
+    """Values at one corner; a place with more than the corner's name ("ff_hot vdd=1.08, sigma of
+    30 samples") keeps the rest in brackets."""
+    chosen = [(where, value) for where, value in cells.items() if re.split(r"[ ,]", where)[0] == corner]
+    return ", ".join(f"{value:.4g}" + ("" if where == corner else f" ({where[len(corner):].strip(' ,')})")
                      for where, value in sorted(chosen))
+
+
+def stretch_notes():
+    """signoff's notes on stretch rows, which are printed but hold nothing."""
+    found = []
+    for config in configurations():
+        report = json.loads((ROOT / "build" / "signoff" / config.stem / "report.json").read_text())
+        found += [f"{config.stem}: {note}" for note in report["checks"]["spec"].get("notes", [])
+                  if note.startswith("stretch row")]
+    return found
 
 
 def table(run):
@@ -106,6 +128,9 @@ def table(run):
                 cells[0] = "not built" if row["source"] in ("model", "not built") else "no value"
             lines.append("| " + " | ".join([row["config"], row["row"], row["limit"], *cells, row["source"],
                                             row["status"]]) + " |")
+    notes = stretch_notes()
+    if notes:
+        lines += ["", "Stretch rows: " + "; ".join(notes) + "."]
     return lines
 
 

@@ -20,6 +20,40 @@ second weight of 8) absorbs the droop of the later steps.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
+Every figure below comes from the CI run of 2026-12-23, 22:53 UTC (`.ci/run` on a clean clone, 1521 s wall and 166 min CPU on 8 cores): the worst value at each corner, as `signoff run` printed it. A row without figures is not built yet; its reason is in `signoff/pending`.
+
+| configuration | row | limit | tt | ss_cold | ff_hot | from | status |
+|---|---|---|---|---|---|---|---|
+| quesar | codes_match | at most 1.5 LSB | 1 | 0 | 1 | transistors, schematic with estimated wiring | met |
+| quesar | converts_tt | at most 1.5 LSB | 1 |  |  | transistors, schematic with estimated wiring | met |
+| quesar | sndr | at least 55 dB | not built |  |  | model | open, in signoff/pending |
+| quesar | sfdr_gain | at least 8 dB | not built |  |  | model | open, in signoff/pending |
+| quesar | pcd_in_tracking | at most 625 ns | 49.96 | 62.96 | 42.5 | transistors, schematic with estimated wiring | met |
+| quesar | vdec_offset | at most 3 mV | 1.893 (sigma of 30 samples) |  |  | transistors, schematic with estimated wiring | met |
+| quesar | power | at most 100 uW | 57.97 |  |  | transistors, schematic with estimated wiring | met |
+| quesar | startup | at most 10 us | 0.007195 | 0.03281 | 0 | transistors, schematic with estimated wiring | met |
+| quesar | logic_bench | at most 0 | 0 |  |  | RTL | met |
+| quesar | logic_reset | at most 0 | 0 |  |  | RTL | met |
+| quesar | flow_routed | at most 0 | 0 |  |  | routed logic | met |
+| quesar | flow_setup | at least 0 ns | 1.41 |  |  | routed logic | met |
+| quesar | flow_hold | at least 0 ns | 0.127 |  |  | routed logic | met |
+| quesar | flow_derate | at least 5 % | 5 |  |  | routed logic | met |
+| quesar | no_clipping | at most 0 | 0 | 0 | 0 | transistors, schematic with estimated wiring | met |
+| quesar | frames_marked | at most 0 | 0 | 0 | 0 | transistors, schematic with estimated wiring | met |
+| quesar | reset_discharge | at most 10 mV | 0.01559 | 0.01185 | 0.1758 | transistors, schematic with estimated wiring | met |
+| quesar | vdec_leakage | at most 15 nA |  |  | 9.197 | transistors, schematic with estimated wiring | met |
+| quesar | one_recharge | at least 1, at most 1 | 1 | 1 | 1 | transistors, schematic with estimated wiring | met |
+| quesar | repeat_spread | at most 1 mV | 0.001 | 0.005 | 0.006 | transistors, schematic with estimated wiring | met |
+| quesar | one_rise | at most 1 | 1 |  |  | transistors, schematic with estimated wiring | met |
+| quesar | vdec_offset_ff_low | at most 3 mV |  |  | 2.216 (vdd=1.08, sigma of 30 samples) | transistors, schematic with estimated wiring | met |
+| quesar | bias_saturated | at least 0 mV | 35.41 | 21.95 | 46.92 | transistors, schematic with estimated wiring | met |
+| quesar | bias_saturated_ff_low | at least 0 mV |  |  | 36.64 (vdd=1.08) | transistors, schematic with estimated wiring | met |
+| quesar | frontend_stress | at most 1.32 V | 1.303 | 1.217 | 1.405 | transistors, schematic with estimated wiring | open, in signoff/pending |
+| quesar_pcd_pair | pcd_in_tracking | at most 625 ns | 49.9 | 63.04 | 42.58 | transistors, extracted | met |
+| quesar_precharge | startup_extracted | at most 10 us | 0.03263 | 0.1189 | 0.01419 | transistors, extracted | met |
+| quesar_xdet | crossing_offset | at most 8 mV | 8.336 | 6.545 | 13.62 | transistors, extracted | open, in signoff/pending |
+
+Stretch rows: quesar: stretch row sfdr, not measured: there is no [[bench]] named model yet.
 <!-- end of results -->
 
 ![codes against the model](doc/plots/codes_vs_model.png)
@@ -29,7 +63,8 @@ The first plot shows circuit code less model code for every frame that DRDY mark
 `dc_codes` and `sweep`. The second shows VDEC over the five frames of the `dc_codes` run at tt:
 the reservoir charges from empty in the first tracking phase, droops by about 30 mV over each
 conversion and the reset of the plates, and is topped up to about 2 mV above VREF. Both are made
-by `tools/plots.py` from the same CI run.
+by `tools/plots.py` from the same CI run; the table is written into this file by
+`tools/results.py` from that run's `build/signoff/*/report.json` and `spec/values.csv`.
 
 ## Pins
 

@@ -40,5 +40,12 @@ follows the transistor count and the number of time points, which the clock edge
 7,100 accepted points per simulated us at tt). The RTL in d_cosim adds little; the logic as kit
 cells at transistor level costs more than the whole analog part.
 
-`.ci/run` prints its own wall time and the CPU time of every process that it waited for; the
-README names the CI run whose figures it gives.
+## CI
+
+`.ci/run` prints its own wall time and the CPU time of every process that it waited for. The CI
+run of 2026-12-23, 22:53 UTC, on a clean clone with an empty HOME on this machine (8 cores), with
+the third block frame in: 1521 s wall, 165 min 28 s user and 57 s system time. The four
+configurations run at once, each with all eight cores; signoff's spec check took 1486 s for
+`signoff/quesar.toml` (its nine long whole-ADC and logic runs side by side), 766 s for the
+extracted pair, 58 s for the detector and 46 s for the pre-charger. A machine with two cores
+would need about four times the wall time, near 85 minutes.
