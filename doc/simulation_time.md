@@ -47,5 +47,5 @@ run of 2026-12-23, 22:53 UTC, on a clean clone with an empty HOME on this machin
 the third block frame in: 1521 s wall, 165 min 28 s user and 57 s system time. The four
 configurations run at once, each with all eight cores; signoff's spec check took 1486 s for
 `signoff/quesar.toml` (its nine long whole-ADC and logic runs side by side), 766 s for the
-extracted pair, 58 s for the detector and 46 s for the pre-charger. A machine with two cores
-would need about four times the wall time, near 85 minutes.
+extracted pair, 58 s for the detector and 46 s for the pre-charger. CI was not run on a machine
+with two cores; by its CPU time alone it would need at least about 83 minutes there.
