@@ -20,40 +20,56 @@ second weight of 8) absorbs the droop of the later steps.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-23, 22:53 UTC (`.ci/run` on a clean clone, 1521 s wall and 166 min CPU on 8 cores): the worst value at each corner, as `signoff run` printed it. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-23, 22:53 UTC (`.ci/run` on a clean clone, 1521 s wall and 166 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
-| configuration | row | limit | tt | ss_cold | ff_hot | from | status |
+`signoff/quesar.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| quesar | codes_match | at most 1.5 LSB | 1 | 0 | 1 | transistors, schematic with estimated wiring | met |
-| quesar | converts_tt | at most 1.5 LSB | 1 |  |  | transistors, schematic with estimated wiring | met |
-| quesar | sndr | at least 55 dB | not built |  |  | model | open, in signoff/pending |
-| quesar | sfdr_gain | at least 8 dB | not built |  |  | model | open, in signoff/pending |
-| quesar | pcd_in_tracking | at most 625 ns | 49.96 | 62.96 | 42.5 | transistors, schematic with estimated wiring | met |
-| quesar | vdec_offset | at most 3 mV | 1.893 (sigma of 30 samples) |  |  | transistors, schematic with estimated wiring | met |
-| quesar | power | at most 100 uW | 57.97 |  |  | transistors, schematic with estimated wiring | met |
-| quesar | startup | at most 10 us | 0.007195 | 0.03281 | 0 | transistors, schematic with estimated wiring | met |
-| quesar | logic_bench | at most 0 | 0 |  |  | RTL | met |
-| quesar | logic_reset | at most 0 | 0 |  |  | RTL | met |
-| quesar | flow_routed | at most 0 | 0 |  |  | routed logic | met |
-| quesar | flow_setup | at least 0 ns | 1.41 |  |  | routed logic | met |
-| quesar | flow_hold | at least 0 ns | 0.127 |  |  | routed logic | met |
-| quesar | flow_derate | at least 5 % | 5 |  |  | routed logic | met |
-| quesar | no_clipping | at most 0 | 0 | 0 | 0 | transistors, schematic with estimated wiring | met |
-| quesar | frames_marked | at most 0 | 0 | 0 | 0 | transistors, schematic with estimated wiring | met |
-| quesar | reset_discharge | at most 10 mV | 0.01559 | 0.01185 | 0.1758 | transistors, schematic with estimated wiring | met |
-| quesar | vdec_leakage | at most 15 nA |  |  | 9.197 | transistors, schematic with estimated wiring | met |
-| quesar | one_recharge | at least 1, at most 1 | 1 | 1 | 1 | transistors, schematic with estimated wiring | met |
-| quesar | repeat_spread | at most 1 mV | 0.001 | 0.005 | 0.006 | transistors, schematic with estimated wiring | met |
-| quesar | one_rise | at most 1 | 1 |  |  | transistors, schematic with estimated wiring | met |
-| quesar | vdec_offset_ff_low | at most 3 mV |  |  | 2.216 (vdd=1.08, sigma of 30 samples) | transistors, schematic with estimated wiring | met |
-| quesar | bias_saturated | at least 0 mV | 35.41 | 21.95 | 46.92 | transistors, schematic with estimated wiring | met |
-| quesar | bias_saturated_ff_low | at least 0 mV |  |  | 36.64 (vdd=1.08) | transistors, schematic with estimated wiring | met |
-| quesar | frontend_stress | at most 1.32 V | 1.303 | 1.217 | 1.405 | transistors, schematic with estimated wiring | open, in signoff/pending |
-| quesar_pcd_pair | pcd_in_tracking | at most 625 ns | 49.9 | 63.04 | 42.58 | transistors, extracted | met |
-| quesar_precharge | startup_extracted | at most 10 us | 0.03263 | 0.1189 | 0.01419 | transistors, extracted | met |
-| quesar_xdet | crossing_offset | at most 8 mV | 8.336 | 6.545 | 13.62 | transistors, extracted | open, in signoff/pending |
+| whole-ADC codes of four held inputs against the model (transistors) | at most 1.5 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| whole-ADC codes of eight held inputs, compensation on and off, against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| SNDR, -1 dBFS near Nyquist (model) | at least 55 |  | dB |  |  |  | not measured |
+| SFDR gain of compensation over the compensation-off pin (model) | at least 8 |  | dB |  |  |  | not measured |
+| SFDR, -1 dBFS near Nyquist (model) | at least 72 |  | dB |  |  |  | not measured (stretch) |
+| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 62.957 | ns | ss_cold | 40.686 | 62.957 | met on the schematic |
+| static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 1.8931 | mV | tt, sigma of 30 samples | 1.8931 | 1.8931 | met on the schematic |
+| total power, logic included (transistors) | at most 100 | 57.97 | uW | tt | 57.97 | 57.97 | met on the schematic |
+| beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.032813 | us | ss_cold | 0 | 0.032813 | met on the schematic |
+| self-checking RTL bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown outputs after reset (RTL, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing violations (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, derated (routed logic) | at least 0 | 1.41 | ns | tt | 1.41 | 1.41 | met |
+| worst hold slack, slow and fast corners, derated (routed logic) | at least 0 | 0.127 | ns | tt | 0.127 | 0.127 | met |
+| on-chip-variation derate used by the flow (routed logic) | at least 5 | 5 | % | tt | 5 | 5 | met |
+| end inputs of dc_codes that read 0 or 1023 (review case R1: a clipped end hides gain and droop errors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| frames after the first one after reset that DRDY did not mark (review finding C8; the first frame charges the reservoir from empty and may go unmarked) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| VDEC after 2 us of reset from 1.25 V on a running pre-charger (review case R4) | at most 10 | 0.17583 | mV | ff_hot | 0.011849 | 0.17583 | met on the schematic |
+| net leakage into VDEC with the arrays, pre-charger and detector idle, the budget that keeps VDEC within 0.8 mV from pre-charge-done to sampling (review case F4) | at most 15 | 9.1966 | nA | ff_hot | 9.1966 | 9.1966 | met on the schematic |
+| CHG pulses in each frame of the pcd deck (review finding F2) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.006 | mV | ff_hot | 0.001 | 0.006 | met on the schematic |
+| rising edges of any DAC or aux control within one frame, logic at transistor level (review finding F6) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2158 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2158 | 2.2158 | met on the schematic |
+| least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 21.947 | mV | ss_cold | 21.947 | 46.919 | met on the schematic |
+| least VDS - VDSAT over the beta multiplier and its cascoded mirrors at ff, 1.08 V, 105 C (transistors) | at least 0 | 36.638 | mV | ff_hot vdd=1.08 | 36.638 | 36.638 | met on the schematic |
+| largest voltage across gate, drain and source of any device, or across any capacitor, of the sampling switch and share cell over track and hold frames at both ends and mid-scale (transistors) | at most 1.32 | 1.4051 | V | ff_hot | 1.2172 | 1.4051 | missed on the schematic |
 
-Stretch rows: quesar: stretch row sfdr, not measured: there is no [[bench]] named model yet.
+`signoff/quesar_pcd_pair.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.043 | ns | ss_cold | 40.77 | 63.043 | met |
+
+`signoff/quesar_precharge.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| beta-multiplier start-up after VDD reaches its corner value, IB into the detector's diode (extracted) | at most 10 | 0.1189 | us | ss_cold | 0.014188 | 0.1189 | met |
+
+`signoff/quesar_xdet.toml`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VDEC - VREF at the sampling instant after a 30 mV droop, pre-charger switch gate as load: the 15 mV budget for overshoot plus 3 sigma of offset, less 3 x 2.3 mV (extracted detector) | at most 8 | 13.616 | mV | ff_hot | 6.5446 | 13.616 | missed |
 <!-- end of results -->
 
 ![codes against the model](doc/plots/codes_vs_model.png)
@@ -64,7 +80,8 @@ The first plot shows circuit code less model code for every frame that DRDY mark
 the reservoir charges from empty in the first tracking phase, droops by about 30 mV over each
 conversion and the reset of the plates, and is topped up to about 2 mV above VREF. Both are made
 by `tools/plots.py` from the same CI run; the table is written into this file by
-`tools/results.py` from that run's `build/signoff/*/report.json` and `spec/values.csv`.
+`tools/results.py`, which copies the table that `signoff run` wrote for each configuration
+(`build/signoff/*/spec/table.md`). Per-corner figures are in `doc/datasheet.md`.
 
 ## Pins
 
