@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # once, for the longest of them sets the wall time; the shorter runs fill the cores around them.
 JOBS := $(shell nproc)
 
-.PHONY: all tables logic layout pcd check signoff test demo mismatch clean
+.PHONY: all tables logic layout pcd cases check signoff test demo mismatch clean
 
 all: tables logic layout
 
@@ -26,6 +26,10 @@ layout:
 # GENERATED DECKS
 pcd:
 	$(PYTHON) benches/gen_pcd.py
+
+# the model's frames that the RTL bench replays
+cases:
+	$(PYTHON) tools/model_cases.py
 
 # TESTS
 check: all

@@ -119,8 +119,11 @@ def main():
     base = characterize.base_design(setup)
     bits = characterize.forced_bits(base, INPUT, setup.vref)
     decisions = "".join("P" if bit else "N" for bit in bits)
-    # The logic has no reservoir to fill, so its first two frames after reset are the window.
-    scenario = frames.Scenario(frames=[frames.Frame(decisions, comp_off=False, pcd_cycle=PCD_CYCLE)] * 2)
+    # The logic has no reservoir to fill and repeats the same frame, so one frame after reset is
+    # its window; at about 360 s of CPU per simulated us, a second frame cost six minutes of CI.
+    # The frame's own code reaches DOUT at the start of the next frame, outside the window: ten
+    # pins into 10 fF are about 0.15 pJ against some 32 pJ of logic energy in a frame.
+    scenario = frames.Scenario(frames=[frames.Frame(decisions, comp_off=False, pcd_cycle=PCD_CYCLE)])
     found = runner.figures(runner.run(setup, "gate", GATE_DECK))
     per_area = {"sg13_lv_nmos": found["nmos_gate_f_per_m2"], "sg13_lv_pmos": found["pmos_gate_f_per_m2"]}
     loads = gate_loads(ROOT / "cells", per_area)
@@ -138,7 +141,7 @@ def main():
     if len(codes) != FRAMES - 1:
         raise runner.SimulationError("frames 2 and 3 of the whole-ADC run were not both marked")
 
-    found = supply.logic_figures(np.loadtxt(setup.folder / "logic" / "logic.txt"), setup.vdd, first=0)
+    found = supply.logic_figures(np.loadtxt(setup.folder / "logic" / "logic.txt"), setup.vdd, first=0, frames=1)
     print(f"stimulus: logic decisions {decisions} (code {reconstruct(bits)}), whole-ADC codes {codes}")
     print(f"analog_uw = {analog_uw:.4g}")
     print(f"logic_uw = {found['logic_uw']:.4g}")

@@ -27,18 +27,21 @@ def compile_rtl(binary, aux_against):
 
 
 def subcircuit(binary):
-    received = [f"r_{name}" for name in frames.INPUTS]
+    received = [name if name == "clk" else f"r_{name}" for name in frames.INPUTS]
     digital_in = [f"d_{name}" for name in frames.INPUTS]
     digital_out = [f"d_{name}" for name in frames.OUTPUTS]
     bridged = [f"a_{name}" for name in frames.OUTPUTS]
     lines = [
-        "* quesar_ctrl as RTL in d_cosim, with a kit cell on every pin",
+        "* quesar_ctrl as RTL in d_cosim, with a kit cell on every pin but the clock",
         f".subckt quesar_ctrl {' '.join(frames.INPUTS + frames.OUTPUTS)} VDD VSS",
         "",
         "* INPUT RECEIVERS AND BRIDGES, threshold at half the supply",
-        "* Each pin is sensed behind a kit buffer: with the bare pin, ngspice stopped with a too-small time step at a clock edge.",
+        "* Each pin is sensed behind a kit buffer: with bare pins, ngspice stopped with a too-small time",
+        "* step at a clock edge. The clock is the exception: it reaches only this logic, and the",
+        "* whole-ADC runs drive it from an ideal source, because buffered clock edges cost them most of",
+        "* their time points and moved no analog node.",
     ]
-    lines += [f"Xreceive_{name} r_{name} {name} VDD VSS sg13g2_buf_1" for name in frames.INPUTS]
+    lines += [f"Xreceive_{name} r_{name} {name} VDD VSS sg13g2_buf_1" for name in frames.INPUTS if name != "clk"]
     lines += [
         f"Ain [{' '.join(received)}] [{' '.join(digital_in)}] quesar_ctrl_in",
         f".model quesar_ctrl_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "

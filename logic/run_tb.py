@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "logic" / "tb"
 ROUTED = "build/logic/flow/results/ihp-sg13g2/quesar_ctrl/base/6_final.v"
+MODEL_FRAMES = ROOT / "tests" / "cases" / "logic" / "model_frames.txt"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 # name: (testbench, design sources, defines, closing figure)
@@ -44,7 +45,10 @@ def command(name):
         files += [str(CELL_MODELS / "sg13g2_udp.v"), str(CELL_MODELS / "sg13g2_stdcell.v")]
     binary = folder / f"{bench}.vvp"
     compile_line = ["iverilog", "-g2012", "-o", str(binary), "-s", bench] + flags + files
-    return folder, compile_line, ["vvp", "-n", str(binary)]
+    run_line = ["vvp", "-n", str(binary)]
+    if bench == "logic_tb":
+        run_line.append(f"+model_frames={MODEL_FRAMES}")
+    return folder, compile_line, run_line
 
 
 def closing_value(lines, figure):

@@ -59,3 +59,15 @@ def test_short_or_garbled_record_fails():
 def test_window_can_start_at_the_first_frame():
     found = supply.logic_figures(record([7e-6, 7e-6, 100e-6, 500e-6, 500e-6]), VDD, first=0)
     assert found["logic_uw"] == pytest.approx(VDD * 7, rel=2e-3)
+
+
+def test_window_of_one_frame():
+    found = supply.logic_figures(record([7e-6, 30e-6, 100e-6, 500e-6, 500e-6]), VDD, first=0, frames=1)
+    assert found["logic_uw"] == pytest.approx(VDD * 7, rel=2e-3)
+    found = supply.logic_figures(record([7e-6, 30e-6, 100e-6, 500e-6, 500e-6]), VDD, first=1, frames=1)
+    assert found["logic_uw"] == pytest.approx(VDD * 30, rel=2e-3)
+
+
+def test_window_longer_than_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        supply.logic_figures(record([10e-6] * 5)[:30000], VDD, first=0, frames=2)

@@ -10,13 +10,16 @@ def frame_starts(time, trk, vdd):
     return measure.crossings(time, trk, vdd / 2)
 
 
-def window_power(time, current, trk, vdd, first=1):
-    """Average power drawn over two frames from the start of tracking of frame `first` (counted
-    from 0) to that of frame first + 2, in uW; current flows out of the supply."""
+def window_power(time, current, trk, vdd, first=1, frames=2):
+    """Average power drawn over `frames` frames from the start of tracking of frame `first`
+    (counted from 0) to that of frame first + frames, in uW; current flows out of the supply."""
+    if frames < 1:
+        raise ValueError("the window needs at least one frame")
     starts = frame_starts(time, trk, vdd)
-    if len(starts) < first + 3:
-        raise measure.MeasureError(f"{len(starts)} starts of tracking; frames {first + 1} and {first + 2} need {first + 3}")
-    return vdd * measure.average(time, current, starts[first], starts[first + 2]) * 1e6
+    if len(starts) < first + frames + 1:
+        raise measure.MeasureError(f"{len(starts)} starts of tracking; frames {first + 1} to {first + frames} "
+                                   f"need {first + frames + 1}")
+    return vdd * measure.average(time, current, starts[first], starts[first + frames]) * 1e6
 
 
 def control_rises(time, trk, controls, vdd):
@@ -31,13 +34,13 @@ def control_rises(time, trk, controls, vdd):
     return worst
 
 
-def logic_figures(data, vdd, first=1):
-    """Logic power over two frames from frame `first` (counted from 0) and control rises, from the
-    logic run's record: i(VDDD), TRK, then the controls."""
+def logic_figures(data, vdd, first=1, frames=2):
+    """Logic power over `frames` frames from frame `first` (counted from 0) and control rises, from
+    the logic run's record: i(VDDD), TRK, then the controls."""
     if data.ndim != 2 or data.shape[1] != 2 * (2 + len(CONTROL_NAMES)):
         raise measure.MeasureError(f"logic record has shape {data.shape}")
     time = data[:, 0]
     current, trk = -data[:, 1], data[:, 3]
     controls = [data[:, 2 * k + 5] for k in range(len(CONTROL_NAMES))]
-    return dict(logic_uw=window_power(time, current, trk, vdd, first),
+    return dict(logic_uw=window_power(time, current, trk, vdd, first, frames),
                 control_max_rises=control_rises(time, trk, controls, vdd))

@@ -327,6 +327,73 @@ module logic_tb;
   end
 `endif
 
+  // MODEL FRAMES
+  // Conversions of the error-and-noise model, written by tools/model_cases.py. Each frame gets the
+  // model's decisions and its compensation-off flag, which is set a frame ahead because the pin is
+  // synchronised. ax and ay are compared in cycle 30 and DOUT once the next frame has started.
+  localparam int CASES_MAX = 256;
+  logic [10:0] case_bits[CASES_MAX];
+  logic        case_off[CASES_MAX];
+  logic [9:0]  case_code[CASES_MAX];
+  logic [5:0]  case_ax[CASES_MAX], case_ay[CASES_MAX];
+  int          cases = 0, frame_index = -1, model_failures = 0;
+  logic        replaying = 1'b0;
+
+  task automatic read_cases();
+    string path, line;
+    int file, count, off, code;
+    logic [10:0] bits;
+    logic [5:0]  x, y;
+
+    if (!$value$plusargs("model_frames=%s", path)) begin
+      fail("no model frames given (+model_frames=FILE)");
+      return;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      fail({"model frames: cannot open ", path});
+      return;
+    end
+    while ($fgets(line, file)) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      count = $sscanf(line, "%b %d %d %h %h", bits, off, code, x, y);
+      if (count != 5 || off > 1 || code > 1023 || cases == CASES_MAX) begin
+        fail({"model frames: unparsed line ", line});
+        continue;
+      end
+      case_bits[cases] = bits;
+      case_off[cases] = off[0];
+      case_code[cases] = code[9:0];
+      case_ax[cases] = x;
+      case_ay[cases] = y;
+      cases++;
+    end
+    $fclose(file);
+    if (cases == 0) fail("model frames: none read");
+  endtask
+
+  task automatic model_fail(string text);
+    model_failures++;
+    fail($sformatf("model frame %0d: %s", frame_index, text));
+  endtask
+
+  always @(posedge trk) begin
+    if (replaying) begin
+      #(PERIOD / 4);
+      if (frame_index >= 0 && dout !== case_code[frame_index])
+        model_fail($sformatf("dout %0d, the model's code %0d", dout, case_code[frame_index]));
+      frame_index++;
+      if (frame_index + 1 < cases) comp_off = case_off[frame_index + 1];
+    end
+  end
+
+  always @(negedge clk) begin
+    if (replaying && frame_index >= 0 && frame_index < cases && m_cycle == 30 && rst_n) begin
+      if (ax !== case_ax[frame_index] || ay !== case_ay[frame_index])
+        model_fail($sformatf("ax %b ay %b, the model's %b %b", ax, ay, case_ax[frame_index], case_ay[frame_index]));
+    end
+  end
+
   // COMPARATOR
   // A decision is given every falling edge and cleared after the rising edge, decision cycle
   // or not, so decisions outside the conversion must be ignored.
@@ -342,7 +409,9 @@ module logic_tb;
     int draw;
     #3000;
     draw = pick(0, 99);
-    case (pattern)
+    if (replaying && frame_index >= 0 && m_cycle >= 20 && m_cycle <= 30)
+      {outp, outn} = case_bits[frame_index][30 - m_cycle] ? 2'b10 : 2'b01;
+    else case (pattern)
       1: {outp, outn} = 2'b10;
       2: {outp, outn} = 2'b01;
       default: {outp, outn} = (draw < 45) ? 2'b10 : (draw < 90) ? 2'b01 : (draw < 95) ? 2'b11 : 2'b00;
@@ -377,7 +446,7 @@ module logic_tb;
   // COMPENSATION-OFF PIN
   always begin
     #(pick(1, 150) * PERIOD + pick(2000, 29000));
-    comp_off = ~comp_off;
+    if (!replaying) comp_off = ~comp_off;
   end
 
   // RESET SEQUENCE
@@ -422,6 +491,14 @@ module logic_tb;
     end
 
     #(8 * 32 * PERIOD);
+    read_cases();
+    if (cases > 0) begin
+      @(posedge trk);
+      comp_off = case_off[0];
+      replaying = 1'b1;
+      wait (frame_index == cases);
+      replaying = 1'b0;
+    end
     summary();
     $finish(0);
   end
@@ -447,6 +524,8 @@ module logic_tb;
     $display("first_frames_without_drdy = %0d", cover_first_no_drdy);
     $display("aux_steps_comp_off = %0d", cover_comp_off);
     $display("unresolved_decisions = %0d", cover_unresolved);
+    $display("model_frames = %0d", cases);
+    $display("model_frame_failures = %0d", model_failures);
     $display("failures = %0d", failures);
   endtask
 endmodule
