@@ -52,7 +52,7 @@ demo: logic
 	$(SIGNOFF) sim signoff/quesar.toml dc_codes --corner tt --out build/demo
 	@grep -v '^model: driver' build/demo/spec/dc_codes/tt/command.log
 
-# MISMATCH RECORDS too long for CI: the comparator's trip point over 30 fixed seeds at tt
+# MISMATCH RECORD too long for CI: the comparator's trip point over 30 fixed seeds at tt
 mismatch:
 	$(SIGNOFF) sim signoff/quesar.toml comp_offset --corner tt --samples 30 --out build/mismatch
 

@@ -74,8 +74,9 @@ set names = ( xdut.xms xdut.xcb xdut.xmb1 xdut.xmbd xdut.xmc xdut.xmtg xdut.xmnt
 + xdut.xmnb xdut.xmgt xdut.xmgc xdut.xmgd xdut.xmgk xdut.xi1n xdut.xi1p xdut.xi2n xdut.xi2p
 + xdut.xct2 xdut.xi3n xdut.xi3p xdut.xo1p xdut.xo2p xdut.xo1n xdut.xo2n xshr.xcx xshr.xmpre
 + xshr.xmd1n xshr.xmd1p xshr.xcd1 xshr.xmd2n xshr.xmd2p xshr.xcd2 xshr.xmsbn xshr.xmsbp
-+ xshr.xmen1 xshr.xmen2 xshr.xmep1 xshr.xmep2 xshr.xmenbn xshr.xmenbp xshr.xmsn xshr.xmsp )
-let stress = vector(42)
++ xshr.xmen1 xshr.xmen2 xshr.xmep1 xshr.xmep2 xshr.xmenbn xshr.xmenbp xshr.xmsn xshr.xmsp
++ xdut.xmgkb xdut.xck xdut.xcbp )
+let stress = vector(45)
 let stress[0] = across(vt, ng, vi)
 let stress[1] = peak(nt, nb)
 let stress[2] = across(nb, ng, vi)
@@ -118,6 +119,9 @@ let stress[38] = across(nenb, nen, zero)
 let stress[39] = across(nenb, nen, vd)
 let stress[40] = across(vt, nen, nx)
 let stress[41] = across(vt, nenb, nx)
+let stress[42] = across(nk, vtrkb, vd)
+let stress[43] = peak(nk, zero)
+let stress[44] = peak(nbp, zero)
 
 let max_terminal = 0
 let index = 0

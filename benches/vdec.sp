@@ -40,7 +40,9 @@ CPCD PCD 0 10f
 save VDEC VREF CHG PCD BRDY ARM DETEN VDD vdd#branch vddd#branch v(xdet.x1)
 + @n.xdet.xm1.nsg13_lv_nmos[vds] @n.xdet.xm1.nsg13_lv_nmos[vdss]
 + @n.xdet.xm2.nsg13_lv_nmos[vds] @n.xdet.xm2.nsg13_lv_nmos[vdss]
-tran 0.2n 730n
+* Steps of at most 1 ns: against 0.2 ns the offset moved by 0.02 mV (tt, no mismatch) at a quarter
+* of the CPU time, which the 60 mismatch samples of CI need.
+tran 0.2n 730n 0 1n
 let half = VDD[0] / 2
 let tsample = 100n + 20 * 31.25n
 let tarm = 100n + 31.25n

@@ -21,17 +21,22 @@ XMC VDD g t t sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.
 * kept weak because it shorts CB through MNS while the boost starts.
 XMTG g n t t sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; plate settles in 5.4 ns at ss_cold
 XMNT n g t t sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, see above
-XMNS n TRK b VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overpowers MNT at track start
+XMNS n TRK b VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; overpowers MNT at track start, narrow so that n falls gently into b
 XMNB n g b VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps N on the bottom plate above VDD - Vth
 
 * GATE PULL-DOWN
 * The gate starts from VIN + VDD, which no single device with its gate at VDD can take. MGT has
 * its gate on the top plate, which follows the switch gate down through MTG, so the stack splits
 * the drop: MGT keeps its own VGS, MGC the gate's excess over VDD, MGD what remains of VDD.
-XMGT g t m VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; switch off 0.26 ns after TRK at VIN = 0.2 V, ff_hot
+* XMGKB on TRKB restores k before trki falls at track start, so the channel charge of XMGD does
+* not pull k and the gate below ground, and the rising gate hardly charges k through XMGC. At
+* the sampling edge it turns off one gate delay before XMGD turns on.
+XMGT g t m VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u ; gate within 50 mV of VIN = 0.2 V 0.27 ns after TRK at ff_hot
 XMGC m VDD k VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode at VDD
-XMGD k trki VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sampling edge, 0.21 to 0.41 ns from TRK
+XMGD k trki VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sampling edge, gate within 0.4 V of VIN 0.10 to 0.28 ns after TRK
 XMGK k trki VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the cascode node at VDD in track
+XMGKB k TRKB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; on before XMGD turns off, and charges XCK before the gate rises
+XCK k VSS cap_cmim w=2.5u l=2.5u ; takes the kick of trki's rise through XMGD, and costs 20 to 50 ps of sampling edge
 
 * HOLD PHASES
 * The bottom plate is released once TRK or TRKB says track, and grounded only once TRKB is high
@@ -41,15 +46,16 @@ XMGK k trki VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 * does not float above VDD through the track.
 XI1N trki TRK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one fast gate from TRK to the sampling edge
 XI1P trki TRK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XI1N
-XI2N trk2 trki VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; grounding waits 0.63 ns at ss_cold, 0.33 ns at ff_hot
+XI2N trk2 trki VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; short for little channel charge onto trk2 as trki falls, and XCT2 sets the delay
 XI2P trk2 trki VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; rises after bdrv has fallen
-XCT2 trk2 VSS cap_cmim w=2u l=2u ; sets both trk2 delays and takes the kick from bdrv
+XCT2 trk2 VSS cap_cmim w=3.3u l=3.3u ; sets both trk2 delays and takes the kick from bdrv
 XI3N trkbn TRKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; buffers TRKB
-XI3P trkbn TRKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XI3N
-XO1P bp trkbn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; turns off first at track start
+XI3P trkbn TRKB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; slow rise, so XO1P and XO2N kick bp and bdrv less at track start
+XO1P bp trkbn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; turns off first at track start, small to put little charge on bp
+XCBP bp VSS cap_cmim w=1u l=1u ; takes the kick from XO1P as trkbn rises
 XO2P bdrv trk2 bp VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small channel charge on bp
 XO1N bdrv trk2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; release once trk2 rises
-XO2N bdrv trkbn VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow release: b stays grounded until XMB1 conducts
+XO2N bdrv trkbn VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; slow release keeps b grounded until XMB1 conducts, short for little channel charge onto bdrv
 
 * WIRE LOADS
 CWG g VSS 2f

@@ -1,9 +1,9 @@
 .subckt quesar_comp INP INN CLKC OUTP OUTN VDD VSS
 
 * TAIL AND INPUT PAIR
-XMT tail CLKC VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 53 uA per side at tt, pair at gm/ID 12
-XM1 x1 INP tail VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; 4 um2 each: offset sigma near 3 mV
-XM2 x2 INN tail VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMT tail CLKC VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; triode, about 63 uA per side at tt with the pair at gm/ID 14
+XM1 x1 INP tail VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u ; 8 um2 each, twice the area that gave 3.68 mV offset sigma
+XM2 x2 INN tail VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 
 * REGENERATION
 XM3 y1 y2 x1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum L: regeneration speed

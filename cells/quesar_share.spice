@@ -9,16 +9,16 @@ XCX X VSS cap_cmim w=7.7u l=7.7u
 XMPRE X TRKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; recharges CX within the 625 ns of tracking
 
 * enable: SHR and a delayed not-TRK, so the share switch never closes before the sampling switch opens
-* D1 and D2 carry small MIM loads: they set the delay and keep the kick from EN's edges off the
-* weak delay gates.
-XMD1N D1 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; delay: share closes 0.57 ns after the switch opens at ff_hot
-XMD1P D1 TRK VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMD1N
-XCD1 D1 VSS cap_cmim w=1.6u l=1.6u ; delay load
-XMD2N D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMD1N
-XMD2P D2 D1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMD1N
-XCD2 D2 VSS cap_cmim w=2u l=2u ; delay load, takes the kick from EN
+* D1 and D2 carry MIM loads, which set the delay and keep the kicks from the edges of TRK and EN
+* off the weak delay gates.
+XMD1N D1 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; short for little channel charge onto D1 as TRK falls, and the fall of D1 is not timed
+XMD1P D1 TRK VDD VDD sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; delay: share closes 0.58 ns after the switch opens at ff_hot
+XCD1 D1 VSS cap_cmim w=2.5u l=2.5u ; delay load, takes the kick from TRK
+XMD2N D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; strong enough for the 4u XCD2, which takes the kick from EN
+XMD2P D2 D1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; D2 rises at track start, which is not timed
+XCD2 D2 VSS cap_cmim w=4u l=4u ; delay load, takes the kick from EN
 XMSBN SB SHR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; small: slow SB edges kick EN less
-XMSBP SB SHR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMSBN
+XMSBP SB SHR VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMSBN
 
 * EN = NOR(SB, D2)
 * D2 drives the PMOS next to EN. SB turns the upper one off at the end of the share pulse, and EP

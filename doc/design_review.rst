@@ -51,7 +51,9 @@ named, its figures are in the README's results table.
      - serious
      - CDEC 12 pF; the budget is 723 uV with the quantization taken at the worst corner's
        gain.
-     - The model's noise terms are not built yet (listed in ``signoff/pending``).
+     - The ``model`` bench prints every error term in uV rms at every corner beside SNDR and
+       SFDR (comparator and detector noise as estimates from ``.noise``), with capacitor
+       mismatch drawn from the kit's model with a fixed seed.
    * - F6
      - DAC controls decoded after the flops could pulse the wrong half.
      - serious
@@ -90,9 +92,10 @@ named, its figures are in the README's results table.
      - The pre-charge-done row is judged on schematics, while extraction of the pre-charger and
        detector together could make it late.
      - serious
-     - Not built yet: both drawn blocks will go under one top cell with a configuration of
-       kind analog.
-     - Listed in ``signoff/pending`` (``layout_pcd_pair``).
+     - Both drawn blocks go under one top cell with the reservoir, in a configuration of kind
+       analog, and the main configuration simulates both blocks extracted.
+     - ``pcd_pair`` on the extracted pair at every corner (``signoff/quesar_pcd_pair.toml``);
+       ``pcd``, ``vdec`` and the whole-ADC benches on the extracted blocks.
    * - R4
      - A long reset at ff_hot let source leakage lift VDEC above VREF, so the first frame
        after reset raised PCD without charging.
@@ -161,9 +164,11 @@ we did about each:
      - The sampling switch's pull-down cascode saw 1.65 V on the sampling edge.
      - serious
      - A second cascode with its gate on the boost capacitor's top plate, so node k follows the
-       gate; several smaller faults found on the way were mended (``doc/failures/bootsw.md``).
+       gate; the weakly driven nodes of both cells take smaller kicks from fast edges
+       (``doc/failures/bootsw.md``).
      - ``bootsw`` bench, project row ``frontend_stress``: met at tt and ss_cold, open at ff_hot
-       (1.398 V against 1.32 V, listed in ``signoff/pending``).
+       with 1.354 V against 1.32 V after three attempts. The bench's own kit inverters reach
+       1.343 V, so the row is out of reach with this bench (``signoff/pending``).
    * - C7
      - Two pre-charger devices were longer than the kit's 10 um.
      - blocking for layout
@@ -203,5 +208,7 @@ we did about each:
        the sweep, each two inputs with compensation on and off in alternate frames, the power
        split into the analog supply of a whole-ADC run and the logic supply of a logic-only run,
        and every configuration run at once with all the cores, so that the longest whole-ADC
-       runs start first. Times per bench are in ``doc/simulation_time.md``.
+       runs start first. The whole-ADC runs drive the logic's clock from a pulse source, which
+       the RTL senses with its bridge alone: buffered clock edges had set most of their time
+       steps (``doc/failures/ci.md``). Times per bench are in ``doc/simulation_time.md``.
      - ``.ci/run`` prints its wall and CPU time.

@@ -44,6 +44,7 @@ class Design:
     top_center: float = 0.6
     driver_charge: dict = None   # charge beyond the plate per driver transition, {(A|B, size, set|clear): C}
     trip: tuple = None           # comparator trip point against DAC imbalance: ((imbalance, volts), ...)
+    mismatch: dict = None        # relative error of each DAC and aux capacitor, by element name (see _build)
 
     def total_top(self):
         total = 2 * sum(self.split) + self.monotonic_unit + self.top_parasitic
@@ -65,27 +66,48 @@ class Conversion:
     released: float = 0.0                        # reservoir after the share capacitor is released
 
 
+def element_names():
+    """Names of the DAC and aux capacitors that carry mismatch, with each one's nominal size as a
+    function of the design."""
+    names = {}
+    for side in SIDES:
+        for k in range(1, 9):
+            for half in "AB":
+                names[f"{half}{k}{side}"] = lambda design, k=k: design.split[k - 1]
+        names[f"M9{side}"] = lambda design: design.monotonic_unit
+        names[f"M10T{side}"] = lambda design: design.monotonic_pair[0]
+        names[f"M10B{side}"] = lambda design: design.monotonic_pair[1]
+        for j in range(len(AUX_CASES)):
+            for half in "AB":
+                names[f"XT{half}{j}{side}"] = lambda design, j=j: design.aux[j].top
+                names[f"XB{half}{j}{side}"] = lambda design, j=j: design.aux[j].bottom
+                names[f"XS{half}{j}{side}"] = lambda design, j=j: design.aux[j].shunt
+    return names
+
+
 def _build(design):
     net = Network()
+    errors = design.mismatch or {}
+    sized = lambda name, farads: farads * (1 + errors.get(name, 0.0))
     for side in SIDES:
         top = f"TOP{side}"
         for k, farads in enumerate(design.split, start=1):
             for half in "AB":
                 bottom = f"b{half}{k}{side}"
-                net.add(top, bottom, farads)
+                net.add(top, bottom, sized(f"{half}{k}{side}", farads))
                 net.add(bottom, "VSS", design.bottom_split[k - 1])
-        net.add(top, f"bM9{side}", design.monotonic_unit)
+        net.add(top, f"bM9{side}", sized(f"M9{side}", design.monotonic_unit))
         net.add(f"bM9{side}", "VSS", design.bottom_monotonic[0])
         first, second = design.monotonic_pair
-        net.add(top, f"mM10{side}", first)
-        net.add(f"mM10{side}", f"bM10{side}", second)
+        net.add(top, f"mM10{side}", sized(f"M10T{side}", first))
+        net.add(f"mM10{side}", f"bM10{side}", sized(f"M10B{side}", second))
         net.add(f"bM10{side}", "VSS", design.bottom_monotonic[1])
         for j, attenuator in enumerate(design.aux):
             for half in "AB":
                 middle, bottom = f"mX{half}{j}{side}", f"bX{half}{j}{side}"
-                net.add(top, middle, attenuator.top)
-                net.add(middle, bottom, attenuator.bottom)
-                net.add(middle, "VSS", attenuator.shunt)
+                net.add(top, middle, sized(f"XT{half}{j}{side}", attenuator.top))
+                net.add(middle, bottom, sized(f"XB{half}{j}{side}", attenuator.bottom))
+                net.add(middle, "VSS", sized(f"XS{half}{j}{side}", attenuator.shunt))
                 net.add(bottom, "VSS", design.bottom_aux)
         net.add(top, "VSS", design.top_parasitic)
         net.add(f"X{side}", "VSS", design.share + design.share_parasitic)
@@ -301,14 +323,23 @@ def with_aux(design, couplings, against):
     return replace(design, aux=tuple(aux), aux_against=tuple(against))
 
 
-def frames(design, sequence, first, after_droop, vref, common=0.6):
+def frames(design, sequence, first, after_droop, vref, common=0.6, noise=None):
     """Codes of consecutive frames: sequence holds (differential input, compensate) per frame, the
     first frame starts from VDEC `first`, each later one from after_droop(droop), where the droop is
-    VREF less the reservoir after the previous frame's reset draw."""
+    VREF less the reservoir after the previous frame's reset draw.
+
+    noise, if given, has three callables that each return one draw in volts: sampled (the held
+    differential input), decision (the comparator, at each decision) and reservoir (VDEC at the
+    sampling instant, from the detector)."""
     runs, samples = [], []
     vdec = first
     for vin, compensate in sequence:
-        run = convert(design, common + vin / 2, common - vin / 2, vdec, compensate)
+        decision = None
+        if noise is not None:
+            vin = vin + noise.sampled()
+            vdec = vdec + noise.reservoir()
+            decision = noise.decision
+        run = convert(design, common + vin / 2, common - vin / 2, vdec, compensate, noise=decision)
         runs.append(run)
         samples.append(vdec)
         vdec = after_droop(vref - run.vdec[-1])

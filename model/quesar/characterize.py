@@ -17,8 +17,10 @@ TRIP_CLOCKS = 24
 TRIP_RAMP = 1.0             # volts at the ramp sources, about 6 mV each way differential at the top plates
 SETTLE = 2e-9               # residue read this long before the comparator's clock edge
 # First guess of the transistor load on each top plate, used only to choose the forced decisions
-# of the characterisation frames, so that they end near the ADC's own final state.
-GUESS_TOP_LOAD = 16e-15
+# of the characterisation frames, so that they end near the ADC's own final state. The fit gives
+# about 31 fF at tt with the 16u comparator pair; with a guess 15 fF short, the frame at the end
+# of the range ended 15 mV from its final state, beyond the reach of the trip-point ramp.
+GUESS_TOP_LOAD = 30e-15
 
 
 def base_design(setup):

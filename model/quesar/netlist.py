@@ -87,3 +87,48 @@ def between(found):
     for a, b, farads in found:
         total[tuple(sorted((a, b)))] += farads
     return total
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def transistors(circuits, name):
+    """(instance, model, drain, gate, source) of each kit MOSFET placed in a subcircuit."""
+    found = []
+    for words in circuits[name][1]:
+        if words[0][0].upper() != "X":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional and positional[-1].lower() in MOS_MODELS and len(positional) == 5:
+            drain, gate, source = positional[:3]
+            found.append((words[0].lower(), positional[-1].lower(), drain, gate, source))
+    return found
+
+
+def find_devices(schematic, simulated, cell, names):
+    """Instance of `cell` in the simulated netlist (schematic or extracted) that stands for each
+    schematic device in `names`, found by its model and its drain, gate and source nets, drain and
+    source either way round. Extraction renumbers devices and draws fingers apart; fingers share
+    their nets, so the first match stands for the device."""
+    for label, circuits in (("schematic", schematic), ("simulated netlist", simulated)):
+        if cell not in circuits:
+            raise ValueError(f"{label} has no subcircuit {cell}")
+    drawn = {instance: (model, drain, gate, source)
+             for instance, model, drain, gate, source in transistors(schematic, cell)}
+    placed = transistors(simulated, cell)
+    chosen = {}
+    for name in names:
+        key = name.lower()
+        if key not in drawn:
+            raise ValueError(f"{cell}: no transistor {name} in the schematic")
+        model, drain, gate, source = drawn[key]
+        twins = [other for other, nets in drawn.items() if other != key and nets[0] == model
+                 and nets[2] == gate and {nets[1], nets[3]} == {drain, source}]
+        if twins:
+            raise ValueError(f"{cell}: {name} has the same nets as {', '.join(twins)}")
+        matches = [instance for instance, kind, d, g, s in placed
+                   if kind == model and g == gate and {d, s} == {drain, source}]
+        if not matches:
+            raise ValueError(f"{cell}: no {model} between {drain}, {gate} and {source} stands for {name}")
+        chosen[name] = matches[0]
+    return chosen

@@ -1,0 +1,137 @@
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import oppoint  # noqa: E402
+from quesar import adc, characterize, errors, measure, netlist, runner, spectrum, weights  # noqa: E402
+
+POINTS = 4096
+RATE = 1e6
+CYCLES = 1999                # 1999/4096 MHz, near Nyquist
+LEVEL_DBFS = -1.0
+FULL_SCALE = 1.6             # volts peak to peak, differential
+LSB = FULL_SCALE / 1024
+SEED = 7                     # the model's own draws: noise and capacitor mismatch
+DROOPS = (0.025, 0.035)      # about a converted frame's 30 mV; at 45 mV the deck lost its op at ss_cold
+DECKS = ROOT / "benches"
+
+
+def reservoir_deck(droop, simulated):
+    text = (DECKS / "vdec.sp").read_text()
+    if ".param droop=0.03" not in text:
+        raise runner.SimulationError("benches/vdec.sp: no '.param droop=0.03' line to set")
+    return oppoint.resolve(text.replace(".param droop=0.03", f".param droop={droop}"), simulated)
+
+
+def block_jobs(setup, base):
+    simulated = netlist.read(setup.netlists)
+    jobs = characterize.jobs(setup, base)
+    jobs += [(f"reservoir_{k}", reservoir_deck(droop, simulated), ()) for k, droop in enumerate(DROOPS)]
+    jobs += [("noise_comparator", oppoint.resolve((DECKS / "blocks" / "comp_noise.sp").read_text(), simulated), ()),
+             ("noise_detector", oppoint.resolve((DECKS / "blocks" / "det_noise.sp").read_text(), simulated), ())]
+    return jobs
+
+
+def vdec_after(droop, level, reference, slope):
+    return level + slope * (droop - reference)
+
+
+def reservoir_law(notes, outputs):
+    """VDEC at the sampling instant against the droop that its recharge made up: the clocked block's
+    level after a converted frame, moved by the slope of the two reservoir decks."""
+    offsets = [runner.figures(outputs[f"reservoir_{k}"])["offset_mv"] * 1e-3 for k in range(len(DROOPS))]
+    slope = (offsets[1] - offsets[0]) / (DROOPS[1] - DROOPS[0])
+    reservoir = notes["reservoir"]
+    return slope, partial(vdec_after, level=reservoir["after"], reference=reservoir["droop"], slope=slope)
+
+
+def record(model, sigmas, compensate, after_droop, first, vref):
+    """Codes of the coherent sine, with every noise source drawn from the fixed seed."""
+    amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
+    inputs = spectrum.sine_input(POINTS, CYCLES, amplitude)
+    noise = errors.Noise(np.random.default_rng(SEED), *sigmas) if sigmas else None
+    runs, _ = adc.frames(model, [(float(v), compensate) for v in inputs], first, after_droop, vref, noise=noise)
+    return np.array([run.code for run in runs], dtype=float)
+
+
+def main():
+    setup = runner.setup()
+    base = characterize.base_design(setup)
+    jobs = block_jobs(setup, base)
+    outputs = dict(zip([name for name, _, _ in jobs], runner.run_many(setup, jobs, 8)))
+    fitted, notes = characterize.fit(setup, base, outputs, setup.folder)
+    slope, after_droop = reservoir_law(notes, outputs)
+    first = notes["reservoir"]["after"]
+
+    # NOISE AND MISMATCH
+    comparator = runner.figures(outputs["noise_comparator"])["noise_estimate_worst_uv"] * 1e-6
+    detector = runner.figures(outputs["noise_detector"])["noise_estimate_uv"] * 1e-6
+    ktc = errors.ktc_sigma(setup.temp, fitted.total_top())
+    coefficient = errors.mim_coefficient(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    drawn = errors.mismatch(fitted, coefficient, np.random.default_rng(SEED + 1), setup.cap)
+    model = replace(fitted, mismatch=drawn)
+    sigmas = (ktc, comparator, detector)
+
+    # SPECTRA
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        on = pool.submit(record, model, sigmas, True, after_droop, first, setup.vref)
+        off = pool.submit(record, model, sigmas, False, after_droop, first, setup.vref)
+        codes_on, codes_off = on.result(), off.result()
+    for name, codes in (("codes_on.txt", codes_on), ("codes_off.txt", codes_off)):
+        np.savetxt(setup.folder / name, codes, fmt="%d")
+    with_comp = spectrum.analyse(codes_on, CYCLES)
+    without = spectrum.analyse(codes_off, CYCLES)
+
+    # ERROR BUDGET, referred to the differential input
+    amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
+    gain = notes["gain"]
+    signal_rms = math.sqrt(with_comp["signal_power"]) * LSB
+    terms = {
+        "quantization": LSB / math.sqrt(12),
+        "ktc": ktc,
+        "comparator": comparator / gain,
+        "detector": detector / setup.vref * amplitude / math.sqrt(2),
+        "distortion": signal_rms * 10 ** (-with_comp["thd_db"] / 20),
+        "total": signal_rms * 10 ** (-with_comp["sndr_db"] / 20),
+    }
+    ideal = weights.ideal(fitted, after_droop(notes["reservoir"]["droop"]))
+    unit = fitted.split[-1]
+    drawn_weights = [(-a.coupling if against else a.coupling) for a, against in zip(fitted.aux, fitted.aux_against)]
+    worst_weight = max(abs(i - d) for i, d in zip(ideal, drawn_weights)) / unit
+
+    print(f"model: held input gain {gain:.5f}, top-plate load {notes['top_load'] * 1e15:.2f} fF, "
+          f"VDEC at sampling {first * 1e3:.3f} mV after a {notes['reservoir']['droop'] * 1e3:.1f} mV droop, "
+          f"moving {slope:+.4f} mV per mV of droop")
+    print("model: aux weights in Cu, ideal at this corner / drawn: " + ", ".join(
+        f"{j}: {i / unit:+.3f} / {d / unit:+.3f}" for j, (i, d) in enumerate(zip(ideal, drawn_weights))))
+    print(f"model: noise sigmas, kT/C {ktc * 1e6:.1f} uV on the held input, comparator {comparator * 1e6:.1f} uV and "
+          f"detector {detector * 1e6:.1f} uV (both estimates from .noise), capacitor mismatch {coefficient * 100:.2f} % "
+          "over sqrt(um2) from the kit's model, seed fixed")
+    print("model: error terms in uV rms at the input (comparator and detector are estimates): " + ", ".join(
+        f"{name} {value * 1e6:.1f}" for name, value in terms.items()))
+    print(f"model: spectrum of {POINTS} points, input at bin {CYCLES} ({CYCLES * RATE / POINTS / 1e3:.1f} kHz), "
+          f"{LEVEL_DBFS:.0f} dBFS; largest spur at bin {with_comp['spur_bin']} with compensation, "
+          f"{without['spur_bin']} without")
+    found = {f"error_{name}_uv": value * 1e6 for name, value in terms.items()}
+    found |= dict(aux_weight_error_cu=worst_weight, thd_db=with_comp["thd_db"], sfdr_off_db=without["sfdr_db"],
+                  sndr_db=with_comp["sndr_db"], sfdr_db=with_comp["sfdr_db"],
+                  sfdr_gain_db=with_comp["sfdr_db"] - without["sfdr_db"])
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (runner.SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

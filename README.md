@@ -129,11 +129,13 @@ wall and CPU time. Design runs of one bench go through
   0.5 us after a 0.31 us ramp (0.31 us in the sweep and power runs), to keep CI's CPU time down;
   the bias starts within 0.04 us at every corner (`startup`).
 - The auxiliary DAC's drawn couplings are the model's ideal weights at tt from an earlier cut;
-  `dc_codes` prints each corner's ideal weights beside them. Choosing them from all three corners
-  comes with the model's spectra.
-- The pre-charger and detector are drawn, and their own configurations and the pair's simulate
-  the extracted netlists. The main configuration still simulates their schematics with estimated
-  wire loads (`signoff/pending`, extracted_in_main).
+  `dc_codes` and `model` print each corner's ideal weights beside them, and `model` the largest
+  difference (about 0.05 Cu since the comparator's input pair was doubled). They are not yet
+  chosen from all three corners.
+- In the whole-ADC benches the logic's clock comes from a pulse source with 100 ps edges through
+  100 ohm, which the RTL senses without a receiver. The clock reaches only the logic, which runs
+  as RTL there, and buffered edges had cost those runs most of their time steps
+  (`doc/failures/ci.md`). The logic-only run of the power bench keeps its kit clock buffer.
 
 ## Tester procedure
 

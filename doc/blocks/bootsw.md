@@ -35,15 +35,16 @@ The share cell (quesar_share) sits on the same top plate. Its 90 fF capacitor is
 | XMNB | 0.3u / 0.13u | holds n on the bottom plate in track |
 | XMGT | 2u / 0.13u, 2 fingers | switch off 0.26 ns after TRK at VIN = 0.2 V (ff_hot), where its gate is lowest |
 | XMGC | 1u / 0.13u | cascode at VDD |
-| XMGD | 1u / 0.13u | sets the sampling edge, switch off 0.21 ns (ff_hot) to 0.41 ns (ss_cold) after TRK |
+| XMGD | 1u / 0.13u | sets the sampling edge, gate within 0.4 V of VIN 0.10 ns (ff_hot) to 0.28 ns after TRK |
 | XMGK | 0.3u / 0.13u | holds the cascode node at VDD in track |
+| XMGKB, XCK | 0.45u / 0.13u PMOS on TRKB, 2.5u x 2.5u cap_cmim | k held at VDD before XMGD turns off, and the kick of trki's rise taken on k; 20 to 50 ps of sampling edge |
 | XI1N, XI1P | 1u and 2u / 0.13u | one fast gate from TRK to the sampling edge |
-| XI2N, XI2P, XCT2 | 0.15u / 0.5u, 0.3u / 0.13u, 2u x 2u cap_cmim | bottom plate grounded 0.33 ns (ff_hot) to 0.65 ns (ss_cold) after TRK, after the switch is off |
-| XI3N, XI3P | 0.3u and 0.6u / 0.13u | buffer TRKB |
-| XO1P, XO2P | 0.6u / 0.13u | NOR pull-up, small channel charge on the floating node bp |
-| XO1N, XO2N | 0.3u / 0.13u and 0.3u / 0.5u | release the plate, XO2N slowly at track start |
+| XI2N, XI2P, XCT2 | 0.15u / 0.25u, 0.3u / 0.13u, 3.3u x 3.3u cap_cmim | the capacitor sets the grounding delay, after the switch is off; the short XI2N puts little charge on trk2 |
+| XI3N, XI3P | 0.3u and 0.15u / 0.13u | buffer TRKB, slow rise so XO1P and XO2N kick bp and bdrv less |
+| XO1P, XO2P, XCBP | 0.3u and 0.6u / 0.13u, 1u x 1u cap_cmim | NOR pull-up, small channel charge on bp, and a MIM that takes the kick |
+| XO1N, XO2N | 0.3u / 0.13u and 0.15u / 0.25u | release the plate, XO2N slowly at track start |
 
-In the share cell the delay gates (0.15u / 0.5u) carry 1.6u and 2u square cap_cmim loads. They set the share delay (the share switch closes 0.57 ns after the sampling switch opens at ff_hot, 1.0 ns at ss_cold) and keep the kick from EN's edges off the weak nodes. The PMOS of the NOR that D2 drives is 0.3u, next to EN, so little of EN's swing reaches D2.
+In the share cell the delay gates carry 2.5u and 4u square cap_cmim loads. The slow edges that are timed (D1 falling through the 0.3u-long PMOS) set the share delay, so the share switch closes at least 0.58 ns after the sampling switch opens at ff_hot, 0.82 ns at tt and 1.27 ns at ss_cold. The edges that are not timed use short devices, which put little channel charge on D1 and D2, and the capacitors take the kicks from TRK and EN. The PMOS of the NOR that D2 drives is 0.6u, next to EN, so little of EN's swing reaches D2.
 
 Longer switch channels do not help the leakage in this kit: at ff_hot, Vgs = -0.2 V and Vds = 0.8 V, a 6u switch leaks 108 pA at L = 0.13u and 224 pA at L = 0.2u (one-off operating-point run on an earlier cut). The width was cut from 6u to 5u instead.
 
@@ -103,15 +104,17 @@ The project row frontend_stress holds `bootsw.max_terminal_v`, the largest volta
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| max_terminal_v | 1.303 V (XMNS) | 1.218 V (XMNS) | 1.398 V (XO2P) |
-| XMGC, XMGT | 1.235 V, 1.253 V | 1.117 V, 1.132 V | 1.345 V, 1.377 V |
-| XMS | 1.118 V | 1.053 V | 1.177 V |
-| kit inverters on TRK, TRKB, SHR | 1.234 V | 1.134 V | 1.343 V |
-| any terminal to the bulk | 1.97 V | 1.88 V | 2.04 V |
+| max_terminal_v | 1.278 V (XMNS) | 1.206 V (XMNS) | 1.354 V (XCK, node k) |
+| XMGC, XMGT | 1.207 V, 1.208 V | 1.094 V, 1.085 V | 1.323 V, 1.344 V |
+| XMS | 1.137 V | 1.070 V | 1.197 V |
+| kit inverters on TRK, TRKB, SHR | 1.235 V | 1.137 V | 1.343 V |
+| any terminal to the bulk | 1.98 V | 1.90 V | 2.06 V |
+
+These come from `signoff sim signoff/quesar.toml bootsw --corner CORNER` with the output in build/bs_tt, build/bs_ss_cold and build/bs_ff, with the final devices.
 
 Before the pull-down stack the cascode XMGC reached 1.65 V drain-source at tt and ss_cold and 1.61 V at ff_hot, and the floating node bp and the share cell's D2 put 1.5 V to 1.6 V on the NOR and delay devices at ff_hot (see the failure notes). At tt and ss_cold the row is met.
 
-At ff_hot the supply is itself 1.32 V, so every device that holds a rail across it in a steady state is at the limit, and each fast edge pushes a node a few tens of millivolts past a rail through gate-drain capacitance or channel charge. The worst is XO2P at the track start, where bp is lifted 45 mV above VDD while trk2 is pulled 33 mV below VSS. The kit's own inverter that drives TRK in the bench reaches 1.343 V by the same mechanism, and TRK's overshoot appears directly across XI1N and XMNS. The row is therefore missed at ff_hot by 78 mV, and we list it as open. XMGC and XMGT, the devices on the boosted gate, stay within 57 mV of VDD at ff_hot.
+At ff_hot the supply is itself 1.32 V, so every device that holds a rail across it in a steady state is at the limit, and each fast edge pushes a node a few tens of millivolts past a rail through gate-drain capacitance or channel charge. The kit's own inverter that drives TRK in the bench reaches 1.343 V by the same mechanism, and TRK's overshoot appears directly across XI1N and XMNS, so no design of these cells can meet 1.32 V with this bench. We cut the kicks on the weakly driven nodes (D1, D2, trk2, bp, bdrv and k) with shorter and smaller devices and small MIMs, which took the figure from 1.405 V to 1.354 V, 11 mV above the kit inverters. The row stays open at ff_hot with those figures and its three attempts in `signoff/pending`.
 
 The bulk is another matter. The NMOS devices on the boosted nodes (XMS, XMB1, XMNB, XMGT) and the n-well of the three PMOS on the top plate sit at up to VIN + VDD, 2.04 V above VSS at ff_hot. For the gates this is across an inverted channel at VIN, so the oxide sees about VDD. For the drains and the n-well it is a reverse-biased junction. The schematic uses the kit's sg13_lv_nmos with its bulk at VSS, so no isolated p-well is assumed. The row does not include the bulk.
 

@@ -50,3 +50,54 @@ pulse ended. The ends share near 1.0 V and 0.32 V, where one of the two devices 
 mid-scale both plates lag alike, so only inputs between them showed it. The switch devices are
 now 3u with two fingers, and the enable and its complement are driven harder; the same run gives
 -344.1 mV against -344.2 mV from the model.
+
+## Nodes kicked past the rails at ff_hot
+
+The bootsw bench read 1.405 V at ff_hot (`signoff sim signoff/quesar.toml bootsw --corner ff_hot`),
+against the 1.32 V of frontend_stress. No device carries more than VDD by design. Weakly driven
+nodes were kicked some tens of mV past a rail by fast edges, through the overlap and channel charge
+of the devices on them, and the figure adds the kick to the full swing. The kit inverters that drive
+TRK, TRKB and SHR overshoot in the same way (kit_driver_max_v 1.343 V), and XI1N and XI1P see that
+directly, so the row stays out of reach with this bench. We brought every node as close to that
+floor as we could:
+
+- D2 was pulled to -85 mV by EN at the end of the share pulse, and D1 to -70 mV by TRK. XCD2 is now
+  4u square with XMD2N at 0.3u / 0.25u, XCD1 2.5u square with XMD1P at 0.15u / 0.3u, and XMD1N is
+  0.13 um long. The share switch still closes at least 0.58 ns after the sampling switch opens at
+  ff_hot, and later than before at tt and ss_cold.
+- trk2 dipped 38 mV below ground from the channel charge of the 0.5 um XI2N. XI2N is now 0.25 um
+  long and XCT2 3.3u square, which grounds the plate no sooner after the gate edge than before.
+- bp and bdrv were lifted by 64 mV and 51 mV by XO1P and XO2N as trkbn rose in 60 ps. XI3P and XO2N
+  are now minimum width, XO2N is 0.25 um long, XO1P is 0.3u, and bp has a 1u square cap_cmim (XCBP).
+- k rose 65 mV over VDD through the overlap of XMGD on the sampling edge, and at track start the
+  channel charge of XMGD pulled k, m and the gate below ground while the top plate was high. k now
+  has a 2.5u square cap_cmim (XCK) and a second keeper, XMGKB, gated by TRKB, which is on before
+  XMGD turns off. XCK delays the sampling edge by 20 ps at ff_hot and 50 ps at ss_cold, evenly over
+  the input range.
+- n discharged into b at track start and lifted b and the top plate. XMNS is now 0.6u.
+
+A first version of this change (attempt 2) had XMBD at 2u. It held b at ff_hot, but its overlap with
+the falling bdrv pulled b to -0.17 V at ss_cold, and XMNS rose to 1.248 V there. XMBD is back at 1u,
+and XMGKB at 0.45u charges XCK before the gate rises, so the rising gate takes little charge from CB
+for it. At track start the plate now dips less than before at every corner (-0.13 V at ss_cold
+against -0.14 V). At the start of the hold it dips further than before (-0.21 V at ff_hot, -0.26 V
+at tt and -0.24 V at ss_cold, against -0.19 V, -0.23 V and -0.19 V), because it is grounded later.
+
+| Run | ff_hot | tt | ss_cold | Worst device at ff_hot |
+|---|---|---|---|---|
+| before | 1.405 V | 1.303 V | 1.217 V | xshr.xmd2p |
+| attempt 2 | 1.350 V | 1.304 V | 1.248 V | xdut.xmgd |
+| attempt 3 (in the cells) | 1.354 V | 1.278 V | 1.206 V | xdut.xmgd |
+
+At ff_hot the devices at 1.346 V or more are now XMGD (k, 1.354 V), XMEP2 (1.349 V), XO2P and XO1N
+(1.348 V) and XMGK (1.346 V). The functional figures of the same runs held or improved:
+
+| Corner | Track error | Settling | Least boost |
+|---|---|---|---|
+| ff_hot | 3.6 to 3.5 uV | 1.695 to 1.644 ns | 1.026 to 1.047 V |
+| tt | 0 to 0 uV | 2.269 to 2.170 ns | 0.958 to 0.976 V |
+| ss_cold | 0 to 0 uV | 3.876 to 3.610 ns | 0.872 to 0.889 V |
+
+The bench names its devices, and the three new ones (XCK, XCBP and XMGKB) were added to its list.
+With them the figure is the same 1.354 V at ff_hot, now taken on XCK, which sits on node k with
+XMGD (`signoff sim ... bootsw --corner ff_hot --out build/bs_ff`).

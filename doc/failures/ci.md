@@ -17,3 +17,18 @@ held every slot, and the power bench started only when one of them ended. Every 
 now runs with all the cores, and the sweep's four whole-ADC runs of two inputs go side by side.
 In the CI run of 2026-12-23 the spec check took 1486 s, and the whole CI 1521 s wall and
 166 min CPU.
+
+## Whole-ADC runs spent most of their time on the clock
+
+The whole-ADC runs cost 130 s to 150 s of CPU per simulated us, against about 35 s for a
+clocked front-end frame with the same analog blocks, and they took about 57 % of CI's CPU time.
+Their accepted time steps gathered at the clock edges, about 58 points within 2 ns of every
+edge even in tracking, when nothing but the clock moves. The cause was the clock path: the
+bench drove CLK through a kit buffer, and the logic wrapper sensed it through another. Once any
+XSPICE device is present, ngspice tightens its truncation-error tolerance for the whole circuit
+(trtol 7 to 1), and those fast, full-swing edges then set the step. The clock reaches only the
+logic, which runs as RTL in these runs, so the bench now drives CLK from a pulse source through
+100 ohm and the wrapper senses it with its bridge alone. The first 2.2 us of the dc_codes run at
+tt (run by hand from the signoff sim deck) went from 13,276 time points and 223 s to 7,204 and
+78 s, with every residue of its first frame the same within 0.3 uV. The other logic inputs keep
+their kit receivers.

@@ -14,4 +14,6 @@ The first resolve bench stopped with "timestep too small" at a CLKC edge 484 ns 
 
 ## Offset sigma over its bound
 
-comp_offset, run through `signoff sim` with 30 fixed-seed samples at tt and the clock running, gave a sigma of 3.68 mV against a 3 mV target. The ten seeds of the first cut (3.2 mV) had hidden it. The input pair has 4 um2 per device, and about 1.5 times that area would bring the sigma to 3 mV. The devices were not changed, because the DAC-driver work balances the kickback of the comparator as it stands, and the record (`make mismatch`, outside CI) stays above its target.
+The input pair was sized at 8u/0.5u (4 um2 per device) for a sigma near 3 mV from a Pelgrom estimate. comp_offset, run through `signoff sim` with 30 fixed-seed samples at tt and the clock running, gave 3.68 mV against the 3 mV target. The ten seeds of the first cut (3.2 mV) had hidden it. The estimate counted only the pair. The rest of the latch, most likely the minimum-length cross-coupled devices, adds an offset of its own that a larger pair does not reduce.
+
+We doubled the pair to 16u/0.5u (8 um2 per device) and kept the tail and the integration capacitors. The same 30 samples now give 2.97 mV (build/mismatch), which meets the target by only 0.03 mV. Comparing the two records, about 2.0 mV of the sigma does not come from the pair, so more pair area would gain little. The wider pair also resolves faster at every corner, nearly doubles the kickback and adds 0.5 uW at tt (see the block note).
