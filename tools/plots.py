@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from quesar import whole  # noqa: E402
+from quesar import spectrum, whole  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -58,6 +58,33 @@ def reservoir(run, vdd, out):
     figure.savefig(out)
 
 
+def spectra(runs, out, cycles=1999):
+    """The model's spectra with and without compensation at the corner of the lowest SNDR."""
+    found = {}
+    for corner in CORNERS:
+        folder = runs / "model" / corner
+        if (folder / "codes_on.txt").exists():
+            on, off = np.loadtxt(folder / "codes_on.txt"), np.loadtxt(folder / "codes_off.txt")
+            found[corner] = (spectrum.analyse(on, cycles)["sndr_db"], on, off)
+    if not found:
+        raise SystemExit(f"{runs / 'model'}: no model records")
+    corner = min(found, key=lambda name: found[name][0])
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for codes, label, width in ((found[corner][2], "COMP_OFF high", 0.6), (found[corner][1], "compensated", 0.8)):
+        record = codes - codes.mean()
+        power = np.abs(np.fft.rfft(record)) ** 2
+        power = power / power.max()
+        frequency = np.arange(len(power)) / len(record) * 1e3
+        axis.plot(frequency[1:], 10 * np.log10(power[1:] + 1e-20), linewidth=width, label=label)
+    axis.set_ylim(-120, 5)
+    axis.set_xlabel("frequency (kHz), 1 MS/s")
+    axis.set_ylabel("dB below the carrier")
+    axis.set_title(f"model, {corner}, 4096 points, -1 dBFS", fontsize=9)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="plots for the datasheet from a signoff run of signoff/quesar.toml")
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "quesar" / "spec"))
@@ -67,6 +94,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     codes(runs, out / "codes_vs_model.png")
     reservoir(runs / "dc_codes" / "tt" / "adc", 1.2, out / "vdec_frames_tt.png")
+    spectra(runs, out / "spectrum_model.png")
 
 
 if __name__ == "__main__":

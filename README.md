@@ -20,21 +20,21 @@ second weight of 8) absorbs the droop of the later steps.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-23, 22:53 UTC (`.ci/run` on a clean clone, 1521 s wall and 166 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-24, 01:24 UTC (`.ci/run` on a clean clone, 1436 s wall and 168 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
 `signoff/quesar.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole-ADC codes of four held inputs against the model (transistors) | at most 1.5 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| whole-ADC codes of four held inputs against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | whole-ADC codes of eight held inputs, compensation on and off, against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| SNDR, -1 dBFS near Nyquist (model) | at least 55 |  | dB |  |  |  | not measured |
-| SFDR gain of compensation over the compensation-off pin (model) | at least 8 |  | dB |  |  |  | not measured |
-| SFDR, -1 dBFS near Nyquist (model) | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 62.957 | ns | ss_cold | 40.686 | 62.957 | met on the schematic |
-| static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 1.8931 | mV | tt, sigma of 30 samples | 1.8931 | 1.8931 | met on the schematic |
-| total power, logic included (transistors) | at most 100 | 57.97 | uW | tt | 57.97 | 57.97 | met on the schematic |
-| beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.032813 | us | ss_cold | 0 | 0.032813 | met on the schematic |
+| SNDR, -1 dBFS near Nyquist (model) | at least 55 | 56.582 | dB | ss_cold | 56.582 | 56.966 | met on the schematic |
+| SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 12.312 | dB | ss_cold | 12.312 | 14.825 | met on the schematic |
+| SFDR, -1 dBFS near Nyquist (model) | at least 72 | 64.198 | dB | ss_cold | 64.198 | 67.246 | missed on the schematic (stretch) |
+| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.011 | ns | ss_cold | 40.8 | 63.011 | met on the schematic |
+| static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.0182 | mV | tt, sigma of 30 samples | 2.0182 | 2.0182 | met |
+| total power, logic included (transistors) | at most 100 | 58.69 | uW | tt | 58.69 | 58.69 | met on the schematic |
+| beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.12712 | us | ss_cold | 0.022001 | 0.12712 | met |
 | self-checking RTL bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset (RTL, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -43,21 +43,21 @@ Every figure below comes from the CI run of 2026-12-23, 22:53 UTC (`.ci/run` on 
 | on-chip-variation derate used by the flow (routed logic) | at least 5 | 5 | % | tt | 5 | 5 | met |
 | end inputs of dc_codes that read 0 or 1023 (review case R1: a clipped end hides gain and droop errors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | frames after the first one after reset that DRDY did not mark (review finding C8; the first frame charges the reservoir from empty and may go unmarked) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| VDEC after 2 us of reset from 1.25 V on a running pre-charger (review case R4) | at most 10 | 0.17583 | mV | ff_hot | 0.011849 | 0.17583 | met on the schematic |
-| net leakage into VDEC with the arrays, pre-charger and detector idle, the budget that keeps VDEC within 0.8 mV from pre-charge-done to sampling (review case F4) | at most 15 | 9.1966 | nA | ff_hot | 9.1966 | 9.1966 | met on the schematic |
+| VDEC after 2 us of reset from 1.25 V on a running pre-charger (review case R4) | at most 10 | 0.15749 | mV | ff_hot | 0.012123 | 0.15749 | met on the schematic |
+| net leakage into VDEC with the arrays, pre-charger and detector idle, the budget that keeps VDEC within 0.8 mV from pre-charge-done to sampling (review case F4) | at most 15 | 9.2067 | nA | ff_hot | 9.2067 | 9.2067 | met on the schematic |
 | CHG pulses in each frame of the pcd deck (review finding F2) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.006 | mV | ff_hot | 0.001 | 0.006 | met on the schematic |
+| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.013 | mV | ss_cold | 0 | 0.013 | met on the schematic |
 | rising edges of any DAC or aux control within one frame, logic at transistor level (review finding F6) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2158 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2158 | 2.2158 | met on the schematic |
-| least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 21.947 | mV | ss_cold | 21.947 | 46.919 | met on the schematic |
-| least VDS - VDSAT over the beta multiplier and its cascoded mirrors at ff, 1.08 V, 105 C (transistors) | at least 0 | 36.638 | mV | ff_hot vdd=1.08 | 36.638 | 36.638 | met on the schematic |
-| largest voltage across gate, drain and source of any device, or across any capacitor, of the sampling switch and share cell over track and hold frames at both ends and mid-scale (transistors) | at most 1.32 | 1.4051 | V | ff_hot | 1.2172 | 1.4051 | missed on the schematic |
+| static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2407 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2407 | 2.2407 | met |
+| least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 20.694 | mV | ss_cold | 20.694 | 44.911 | met |
+| least VDS - VDSAT over the beta multiplier and its cascoded mirrors at ff, 1.08 V, 105 C (transistors) | at least 0 | 36.776 | mV | ff_hot vdd=1.08 | 36.776 | 36.776 | met |
+| largest voltage across gate, drain and source of any device, or across any capacitor, of the sampling switch and share cell over track and hold frames at both ends and mid-scale (transistors) | at most 1.32 | 1.3539 | V | ff_hot | 1.2059 | 1.3539 | missed on the schematic |
 
 `signoff/quesar_pcd_pair.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.043 | ns | ss_cold | 40.77 | 63.043 | met |
+| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.074 | ns | ss_cold | 40.821 | 63.074 | met |
 
 `signoff/quesar_precharge.toml`:
 
@@ -78,9 +78,10 @@ Every figure below comes from the CI run of 2026-12-23, 22:53 UTC (`.ci/run` on 
 The first plot shows circuit code less model code for every frame that DRDY marked in
 `dc_codes` and `sweep`. The second shows VDEC over the five frames of the `dc_codes` run at tt:
 the reservoir charges from empty in the first tracking phase, droops by about 30 mV over each
-conversion and the reset of the plates, and is topped up to about 2 mV above VREF. Both are made
-by `tools/plots.py` from the same CI run; the table is written into this file by
-`tools/results.py`, which copies the table that `signoff run` wrote for each configuration
+conversion and the reset of the plates, and is topped up to about 8 mV above VREF by the extracted
+detector, which stops late. Both are made by `tools/plots.py` from the same CI run, as is the
+model's spectrum in `doc/datasheet.md`. The table is written into this file by `tools/results.py`,
+which copies the table that `signoff run` wrote for each configuration
 (`build/signoff/*/spec/table.md`). Per-corner figures are in `doc/datasheet.md`.
 
 ## Pins
@@ -106,6 +107,10 @@ transistor level (logic as RTL in ngspice's d_cosim) at the typical corner, and 
 frame's code beside the error-and-noise model's, with the model's parameters from its block runs:
 
     make demo
+
+The error-and-noise model's spectra, error terms and SFDR gain at one corner:
+
+    signoff sim signoff/quesar.toml model --corner tt
 
 The tests (unit tests of the measurement code, the RTL ramp test, the sizing tables, the layouts,
 and `signoff run` on every configuration in signoff/) are run by:

@@ -6,13 +6,39 @@ decisions. The DAC draws its charge from a 12 pF reservoir (VDEC) that a switche
 25 uA tops up to VREF during tracking; a crossing detector stops it. An auxiliary DAC of six
 attenuator values corrects steps 2 and 3 for the reservoir's droop.
 
-Every figure below comes from the CI run of 2026-12-23, 22:53 UTC (`.ci/run` on a clean clone,
-1521 s wall, 166 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
-The pre-charger and detector are drawn: their rows in their own configurations and the pair's
-(`quesar_precharge`, `quesar_xdet`, `quesar_pcd_pair`) simulate the extracted netlists; the main
-configuration simulates every block's schematic with estimated wire loads.
+Every figure below comes from the CI run of 2026-12-24, 01:24 UTC (`.ci/run` on a clean clone,
+1436 s wall, 168 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
+Each figure is marked as the model's, the schematic's or the extracted layout's. The pre-charger
+and detector are drawn and simulated extracted everywhere, the main configuration included; the
+other blocks are schematics with estimated wire loads.
 
-## Operation
+```
+ VINP ─[bootsw]─┬─ TOPP ─[share]─[cdac P + aux P]═╗          VREF ─────────────┐
+                │                                 ║ VDEC                       │
+ VINN ─[bootsw]─┼─ TOPN ─[share]─[cdac N + aux N]═╣◄── CDEC (cap_cmim, 12 pF)  │
+                │                                 ║      ▲ about 25 uA, switched│
+             [comp] StrongARM                     ║ [precharge] ◄─CHG─ [xdet] OTA + gates ─► PCD
+                │ OUTP/OUTN                       ║  beta mult. ─IB, BRDY─►  ▲ ARM, DETEN
+ CLK, RST_N, COMP_OFF ─► [quesar_ctrl] ───────────╨─ DX/DY/MX/MY, AX/AY, TRK, SHR, CLKC ─► DOUT[9:0], DRDY
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | analog supply, 1.08 to 1.32 V |
+| VDDD | supply | logic supply, same range as VDD |
+| VSS | supply | ground |
+| VREF | input | reference, 0.8 V; drawn from only while the detector compares |
+| VINP, VINN | input | differential input, common mode 0.6 V, 1.6 V peak-to-peak differential full scale |
+| CLK | input | 32 MHz clock |
+| RST_N | input | asynchronous reset, released synchronously; hold at least 10 us after VDD is up |
+| COMP_OFF | input | compensation off (aux DAC idle), taken at the start of each frame |
+| PCD | output | pre-charge done: the reservoir reached VREF in this tracking phase |
+| DOUT9..DOUT0 | output | conversion result, updated at cycle 0 |
+| DRDY | output | one-cycle pulse at cycle 0 marking DOUT valid |
+
+## Frame timing
 
 | phase | cycles | what happens |
 |---|---|---|
@@ -21,66 +47,97 @@ configuration simulates every block's schematic with estimated wire loads.
 | conversion | 20 to 30 | comparator decides at mid-cycle; the next rising edge captures and switches |
 | output | 0 of the next frame | DOUT updates, DRDY pulses if PCD rose during the frame's own tracking |
 
-The share capacitors scale the held input by about 0.86, so that the DAC's range covers the
-specification's 1.6 V full scale with margin: the ends of the range, +-0.784 V, read 22 to 26 and
-997 to 1001.
+The share capacitors scale the held input by about 0.86, so the DAC's range covers the 1.6 V full
+scale with margin: the ends of the range, +-0.784 V, read 15 to 19 and 1004 to 1008.
 
-## Conversion against the model (`dc_codes`, `sweep`)
+## Spectra and error budget (`model`, model)
+
+A coherent 4096-point record at bin 1999 (488.0 kHz) and -1 dBFS, with every noise source and a
+fixed draw of capacitor mismatch (`doc/blocks/model.md`).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 511, 512, 262, 999, 24 | not marked, 512, 263, 997, 26 | 511, 512, 261, 1001, 22 |
-| the same from the model | 511, 511, 262, 1000, 24 | 512, 512, 263, 997, 26 | 512, 512, 260, 1001, 21 |
-| largest code difference (codes_match, at most 1.5 LSB) | 1 | 0 | 1 |
-| largest residue difference before a decision, model taking the circuit's decisions | 0.69 mV | 0.51 mV | 0.86 mV |
+| SNDR (sndr, at least 55 dB) | 56.97 dB | 56.58 dB | 56.89 dB |
+| SFDR (stretch row sfdr, 72 dB) | 67.25 dB | 64.20 dB | 67.03 dB |
+| SFDR with COMP_OFF high | 52.42 dB | 51.89 dB | 53.55 dB |
+| SFDR gain (sfdr_gain, at least 8 dB) | 14.83 dB | 12.31 dB | 13.47 dB |
+| quantization, uV rms at the input | 451.1 | 451.1 | 451.1 |
+| kT/C | 114.8 | 97.2 | 134.6 |
+| comparator (estimate from `.noise`) | 157.6 | 111.6 | 222.5 |
+| detector, through VDEC (estimate from `.noise`) | 87.8 | 65.4 | 113.1 |
+| distortion | 340.1 | 430.9 | 320.2 |
+| total | 706.6 | 734.7 | 715.4 |
+
+The worst corner is ss_cold for all three rows. The largest spur is the third harmonic at tt and
+ss_cold, and at ff_hot a spur at bin 1019 with compensation and the third harmonic without it.
+
+![spectrum](plots/spectrum_model.png)
+
+## Conversion against the model (`dc_codes`, `sweep`, transistors)
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 511, 512, 258, 1007, 16 | not marked, 512, 259, 1004, 19 | 511, 512, 257, 1008, 15 |
+| the same from the model | 511, 511, 258, 1007, 17 | 511, 511, 260, 1004, 20 | 512, 512, 257, 1008, 15 |
+| largest code difference (codes_match, at most 1.5 LSB) | 1 | 1 | 1 |
+| largest residue difference before a decision, model taking the circuit's decisions | 0.68 mV | 0.52 mV | 0.85 mV |
 | eight inputs from -0.77 to +0.77 V, compensation on and off (converts_tt) | 1 LSB, residues within 0.55 mV | | |
-| held input gain (model's block frames) | 0.8601 | 0.8606 | 0.8594 |
-| change of the held input as the share switches open | +0.54 % | +0.43 % | +0.69 % |
-| VDEC at the sampling instant after a converted frame (circuit) | 802.25 mV | 801.27 to 801.45 mV | 804.90 to 804.96 mV |
+| held input gain (model's block frames) | 0.8623 | 0.8626 | 0.8619 |
+| change of the held input as the share switches open | +0.65 % | +0.60 % | +0.75 % |
+| transistor load on each top plate | 30.6 fF | 30.7 fF | 30.6 fF |
+| VDEC at the sampling instant after a converted frame (circuit) | 808.3 mV | 806.1 to 806.7 mV | 812.7 to 812.8 mV |
 
 At ss_cold the reservoir charged from 0 V does not reach VREF within the first tracking phase,
 so the first frame after reset is not marked by DRDY; every later frame is (frames_marked, 0 at
-every corner). No end input clips (no_clipping, 0 at every corner). `dc_codes` also prints the
-auxiliary weights that the model finds ideal at each corner beside the drawn ones: at tt
-0.213, -0.256, 0.148, -0.388, 0.065 and 0.245 Cu against 0.241, -0.241, 0.165, -0.346, 0.062 and
-0.233 Cu drawn.
+every corner). No end input clips (no_clipping, 0 at every corner).
 
-## Reservoir, pre-charger and detector (`pcd`, `vdec`, `startup`, `reset_vdec`, `leakage`)
+![codes against the model](plots/codes_vs_model.png)
+
+## Reservoir, pre-charger and detector (`pcd`, `vdec`, `startup`, `reset_vdec`, `leakage`, extracted blocks)
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| droop of the largest-droop frame before recharge | 31.0 mV | 30.7 mV | 30.9 mV |
-| overshoot of VDEC above VREF after the recharge | 5.5 mV | 5.1 mV | 7.4 mV |
-| detector delay, crossing to CHG low | 2.06 ns | 3.55 ns | 1.51 ns |
-| pre-charge-done after tracking starts, worst frame (schematic) | 49.96 ns | 62.96 ns | 42.50 ns |
-| the same on the extracted pre-charger, detector and reservoir (`quesar_pcd_pair`) | 49.90 ns | 63.04 ns | 42.58 ns |
-| VDEC at the sampling instants of three equal frames, spread | 0.001 mV | 0.005 mV | 0.006 mV |
+| droop of the largest-droop frame before recharge | 24.9 mV | 25.7 mV | 23.1 mV |
+| overshoot of VDEC above VREF after the recharge | 11.7 mV | 10.5 mV | 15.2 mV |
+| detector delay, crossing to CHG low | 5.06 ns | 8.03 ns | 3.73 ns |
+| pre-charge-done after tracking starts, worst frame | 49.89 ns | 63.01 ns | 42.55 ns |
+| the same on the pre-charger, detector and reservoir drawn under one cell (`quesar_pcd_pair`) | 49.90 ns | 63.04 ns | 42.58 ns |
+| VDEC at the sampling instants of three equal frames, spread | 0.001 mV | 0.013 mV | 0 mV |
 | CHG pulses in each frame | 1 | 1 | 1 |
-| sigma of VDEC - VREF, 30 fixed seeds | 1.89 mV | | 2.22 mV at 1.08 V |
-| bias start-up after VDD is up (schematic) | 0.007 us | 0.033 us | 0 us |
-| the same on the extracted pre-charger (`quesar_precharge`) | 0.033 us | 0.119 us | 0.014 us |
-| least VDS - VDSAT in the bias and its mirrors | 35.4 mV | 21.9 mV | 46.9 mV (36.6 mV at 1.08 V) |
-| VDEC after 2 us of reset from 1.25 V | 0.016 mV | 0.012 mV | 0.176 mV |
-| net leakage into VDEC, arrays and blocks idle | | | 9.20 nA |
+| sigma of VDEC - VREF, 30 fixed seeds | 2.02 mV | | 2.24 mV at 1.08 V |
+| bias start-up after VDD is up | 0.043 us | 0.127 us | 0.022 us |
+| least VDS - VDSAT in the bias and its mirrors | 32.7 mV | 20.7 mV | 44.9 mV (36.8 mV at 1.08 V) |
+| VDEC after 2 us of reset from 1.25 V | 0.015 mV | 0.012 mV | 0.157 mV |
+| net leakage into VDEC, arrays and blocks idle | | | 9.21 nA |
 
-The detector's crossing offset on the extracted detector alone (`quesar_xdet`) is 8.34, 6.54
-and 13.62 mV at tt, ss_cold and ff_hot against the project's 8 mV (2.30, 1.34 and 5.70 mV on the
-schematic); it is open in `signoff/pending` with three recorded attempts.
+The extracted detector stops later than its schematic, so VDEC ends 6.5 to 12.5 mV above VREF
+at the sampling instant in `pcd`. On the detector alone (`quesar_xdet`) the crossing offset is
+8.34, 6.54 and 13.62 mV extracted against 2.30, 1.34 and 5.70 mV on the schematic. The model takes
+VDEC at the sampling instant from the same extracted blocks, so this is a gain error of the
+converter, not a difference between circuit and model. The detector's own row, crossing_offset (8 mV), is open in
+`signoff/pending` with three recorded attempts.
 
-## Power (`power`, tt)
+![VDEC over the frames of the tt run](plots/vdec_frames_tt.png)
+
+## Power (`power`, tt, transistors)
 
 | figure | value |
 |---|---|
-| total, frames 2 and 3 after reset | 57.97 uW |
-| analog supply, whole-ADC run | 25.68 uW |
-| logic supply, logic alone as kit cells at transistor level (Yosys netlist, no clock tree) | 32.29 uW |
+| total | 58.69 uW |
+| analog supply, whole-ADC run, frames 2 and 3 after reset | 26.87 uW |
+| logic supply, logic alone as kit cells at transistor level, one frame (Yosys netlist, no clock tree) | 31.82 uW |
 | rising edges of any DAC or aux control per frame | 1 |
 
-## Sampling front end (`bootsw`)
+The comparator takes about 4.4 uW at tt with its doubled input pair (comp_resolve, a design run
+named in `doc/blocks/comp.md`), the detector about 10 uW (`vdec`, 9.8 to 10.6 uW over the first three tt samples).
+
+## Sampling front end (`bootsw`, transistors)
 
 The largest voltage across any two terminals of a device of the sampling switch and share cell
-is 1.303 V at tt and 1.217 V at ss_cold, within 1.32 V, and 1.405 V at ff_hot, which is open in
-`signoff/pending` with its reason.
+is 1.278 V at tt and 1.206 V at ss_cold, within 1.32 V, and 1.354 V at ff_hot. At ff_hot the
+bench's own kit inverters reach 1.343 V, so the row is out of reach with this bench and stays open
+in `signoff/pending` with three attempts. The switch settles within 2.17 ns at tt, 3.61 ns at
+ss_cold and 1.64 ns at ff_hot.
 
 ## Area
 
@@ -88,27 +145,30 @@ Drawn blocks (signoff's figures of the CI run): pre-charger 9472 um2, detector 6
 pre-charger, detector and reservoir under one top cell 28986 um2. The arrays, comparator,
 sampling switches and the logic are not drawn.
 
-## Blocks
-
-Each block has its own note with its sizing and its block benches in `doc/blocks/`. Design
-failures met on the way are in `doc/failures/`, the review's findings with the run that covers
-each in `doc/design_review.rst`, the crossing corners in `doc/corners.md`, and the run times in
-`doc/simulation_time.md`.
+![pre-charger](plots/layout_precharge.png)
+![detector](plots/layout_xdet.png)
 
 ## Tester procedure
 
-DOUT is valid on the cycle-0 edge at which DRDY is high. A frame whose reservoir did not reach
-VREF in its own tracking phase is not marked, so after reset the first marked code may come from
-the second frame (at ss_cold it does). COMP_OFF high switches the auxiliary DAC off for whole
-frames, so a test can record a spectrum with and without the compensation and compare their
-SFDR. PCD high during tracking shows that the pre-charger and detector finished; a tester counts
-PCD pulses against frames, and a frame without its PCD pulse skipped its recharge and is not
-marked by DRDY.
+- DOUT is valid on the cycle-0 edge at which DRDY is high. After reset the first marked code may
+  come from the second frame, because a frame whose reservoir did not reach VREF in its own
+  tracking phase is not marked (at ss_cold the first frame is not).
+- SFDR gain: record a coherent spectrum (for example 4096 samples of a sine near Nyquist at
+  -1 dBFS) with COMP_OFF low, then the same record with COMP_OFF high. COMP_OFF is taken at the
+  start of a frame, so drop the first frame after each change. The SFDR gain is the SFDR with
+  COMP_OFF low less the SFDR with it high; the model gives 12.3 to 14.8 dB.
+- PCD against frames: count PCD pulses and DRDY pulses over a record. Every frame after the first
+  one after reset has one PCD pulse during its tracking phase and one DRDY pulse.
+- A missing PCD means the reservoir did not reach VREF in that tracking phase (a droop too large
+  or a bias that has not started). The frame's code is not marked by DRDY and must be discarded;
+  a recurring miss points at the supply or at VREF.
 
 ## Known limits of this cut
 
-- The model has no noise or spectra yet, so the sndr, sfdr_gain and sfdr rows are not judged.
-- The auxiliary DAC's drawn weights are an earlier cut's ideal values at tt; the choice from all
-  three corners comes with the model's spectra.
-- The main configuration simulates the schematics of the drawn blocks (extracted_in_main).
+- The auxiliary DAC's drawn weights are an earlier cut's ideal values at tt; they were not chosen
+  again after the comparator's input pair was doubled, and the model's ideal weights now differ
+  by up to 0.076 Cu (ss_cold). This is part of the distortion above.
+- The model draws no INL or DNL plot.
 - The power row uses the logic's Yosys netlist, without a clock tree (power_routed).
+- The eight aux cases are converted by the sweep, but no row holds the measured steps against the
+  model yet (aux_cases_rtl).

@@ -1,51 +1,42 @@
 # Simulation time
 
 Review finding F8 asks for one timed whole-ADC run at tt and for CI's wall time. The figures
-below are from design runs of 2026-12-23 on this machine (8 cores, AMD EPYC), one bench at one
-corner through `signoff sim signoff/quesar.toml BENCH --corner X -j 1`, with up to eleven
-ngspice runs side by side; each ngspice run is one thread (signoff's start-up file sets
-`num_threads=1`). CPU time is user time from `/usr/bin/time`; the per-run times are ngspice's
-own `rusage time` (elapsed) of a run that had a core to itself most of the time.
+below are from design runs of 2026-12-24 on this machine (8 cores, AMD EPYC), one bench at one
+corner through `signoff sim signoff/quesar.toml BENCH --corner X`, often beside other runs; each
+ngspice run is one thread (signoff's start-up file sets `num_threads=1`). Run times are ngspice's
+own "Total analysis time" of a run that had a core to itself most of the time, and bench CPU times
+are user time from `/usr/bin/time` around `signoff sim`.
 
-One whole-ADC run with the logic as RTL in d_cosim (about 640 PSP transistors and the kit
-inverters that carry the RTL's outputs) covers the VDD ramp (0.31 us), the reset (0.5 us from
-all nodes at 0 V, or 0.31 us in the sweep and power runs) and one frame of 1 us per held input.
+One whole-ADC run with the logic as RTL in d_cosim (the PSP transistors of the analog blocks,
+266 of them in the extracted pre-charger and detector, and the kit inverters that carry the RTL's
+outputs) covers the VDD ramp (0.31 us), the reset (0.5 us from all nodes at 0 V, or 0.31 us in the sweep
+and power runs) and one frame of 1 us per held input.
 
 | run | simulated | time | per simulated us |
 |---|---|---|---|
-| `dc_codes` whole-ADC run at tt: ramp, 0.5 us reset, five frames | 5.95 us | 797 s | 134 s |
-| `power` whole-ADC run at tt: ramp, 0.31 us reset, three frames | 3.77 us | 477 s | 127 s |
-| one frame at tt, by difference of the two | 1 us | about 150 s | 150 s |
-| `sweep` whole-ADC run at tt: ramp, 0.31 us reset, four frames (one of four) | 4.66 us | 692 s to 708 s | 150 s |
-| `dc_codes` whole-ADC run at ss_cold / ff_hot | 5.95 us | 792 s / 809 s | 133 s / 136 s |
-| logic alone as kit cells at transistor level (`power`), two frames | 2.27 us | about 820 s | 360 s |
-| one clocked front-end block frame for the model, with its charging phase and trip ramp | | 123 s | |
+| `dc_codes` whole-ADC run at tt, extracted pre-charger and detector (build/dc_tt) | 5.95 us | 434 s | 73 s |
+| the same at ff_hot (build/dc_ff in a copy of the tree) | 5.95 us | 431 s | 72 s |
+| the same at ss_cold with the schematics of those two blocks (build/dc_ss in a copy) | 5.95 us | 308 s | 52 s |
+| the first 2.2 us of the tt run, clock through a kit buffer and a receiver (earlier cut, by hand) | 2.2 us | 223 s | 101 s |
+| the same, clock from a pulse source into the bridge | 2.2 us | 78 s | 35 s |
+| one clocked front-end block frame for the model, charging phase and trip ramp (ss_cold) | 3.6 us | 141 s | |
+| `vdec` deck, one mismatch sample, extracted blocks, steps of at most 1 ns / 0.2 ns | 0.73 us | 5.7 s / 23.9 s | |
 
-| bench at one corner | wall | CPU |
-|---|---|---|
-| `dc_codes` at tt (two block frames, driver block, whole-ADC run) | 832 s | 1040 s |
-| `dc_codes` at ss_cold / ff_hot | 829 s / 849 s | 1005 s / 1003 s |
-| `sweep` at tt (two block frames, driver block, four whole-ADC runs side by side) | 746 s | 2869 s |
-| `power` at tt (whole-ADC run beside the logic-only run) | 829 s | 1305 s |
-| `vdec`, 30 fixed-seed samples at 1.2 V and 30 at 1.08 V | 376 s | 372 s |
-| `pcd` at tt | 184 s | 184 s |
-| `bootsw` / `startup` / `reset_vdec` at tt | 63 s / 15 s / 17 s | 61 s / 15 s / 17 s |
-| `logic_flow` (OpenROAD, one thread) | 247 s | 339 s |
-| `signoff run signoff/quesar_pcd_pair.toml -j 3` (extracted pair, three corners) | 298 s | 823 s |
-| `signoff run signoff/quesar_precharge.toml -j 1` | 39 s | 40 s |
+Device evaluation sets the cost: the time follows the transistor count and the number of time
+points. Before the clock change a whole-ADC run at tt took 797 s for the same 5.95 us
+(134 s per us), most of it at the clock edges (`doc/failures/ci.md`).
 
-These runs were made before the model took a third block frame per corner (about 123 s more
-CPU for each `dc_codes` corner and for `sweep`). Device evaluation sets the cost: the time
-follows the transistor count and the number of time points, which the clock edges set (about
-7,100 accepted points per simulated us at tt). The RTL in d_cosim adds little; the logic as kit
-cells at transistor level costs more than the whole analog part.
+| bench at one corner | CPU |
+|---|---|
+| `model` at ss_cold: three block frames, driver block, two reservoir decks, two `.noise` decks, two 4096-point records | 598 s |
+| `comp_offset`, 30 fixed-seed samples at tt (`make mismatch`, outside CI) | about 12 min |
 
 ## CI
 
 `.ci/run` prints its own wall time and the CPU time of every process that it waited for. The CI
-run of 2026-12-23, 22:53 UTC, on a clean clone with an empty HOME on this machine (8 cores), with
-the third block frame in: 1521 s wall, 165 min 28 s user and 57 s system time. The four
-configurations run at once, each with all eight cores; signoff's spec check took 1486 s for
-`signoff/quesar.toml` (its nine long whole-ADC and logic runs side by side), 766 s for the
-extracted pair, 58 s for the detector and 46 s for the pre-charger. CI was not run on a machine
-with two cores; by its CPU time alone it would need at least about 83 minutes there.
+run of 2026-12-24, 01:24 UTC, on a clean clone with an empty HOME on this machine (8 cores):
+1436 s wall, 167 min 12 s user and 53 s system time. The four configurations run at once, each
+with all eight cores; signoff's spec check took 1383 s for `signoff/quesar.toml`. The run of
+2026-12-23 took 1521 s and 166 min with the schematics of the drawn blocks, no model bench, and
+its whole-ADC runs at about 134 s per simulated us. CI was not run on a machine with two cores;
+by its CPU time alone it would need at least about 84 minutes there.

@@ -1,0 +1,72 @@
+# Error-and-noise model (model bench)
+
+The model converts each held input by charge conservation over the DAC's capacitors and the
+reservoir, step by step, as "SAR ADC with a DAC-compensated discrete-time reference driver"
+(Section II) describes the charge sharing with CDEC. Its design comes from the cells' own
+capacitors and from block simulations that the bench runs at the corner it is judged at:
+
+- three clocked front-end frames with the real reservoir, pre-charger and detector (the held
+  input's gain, offset and common mode, the top plates' transistor load and its curvature, the
+  change of the held input as the share switches open, the comparator's trip point against the
+  DAC's imbalance, and VDEC at the sampling instant after a converted frame);
+- a driver block that integrates the charge each driver size draws from VDEC per transition;
+- two reservoir decks (the `vdec` deck after 25 mV and 35 mV of droop), whose difference gives
+  the change of VDEC at the sampling instant with the droop of the frame before, the detector's
+  overshoot term;
+- `comp_noise` and `det_noise`, two `.noise` decks.
+
+These are the same block runs that `dc_codes` and `sweep` take their model from, so the model
+that meets codes_match is the one whose spectra are judged.
+
+## Noise and mismatch
+
+| source | how it enters | where its size comes from |
+|---|---|---|
+| kT/C | drawn on each held differential input | 2kT/C of one top plate's total capacitance at the corner's temperature |
+| comparator | drawn at every decision, at the top plates | `comp_noise`: input-referred density from `.noise` on a frozen copy, weighted by the integration window (estimate) |
+| detector | drawn on VDEC at every sampling instant | `det_noise`: output noise of the amplifier at its crossing from `.noise`, over its low-frequency gain (estimate) |
+| capacitor mismatch | one fixed draw for every DAC and aux capacitor | the kit's cap_cmim mismatch model, 1 % over the square root of the area in um2 |
+
+ngspice has no periodic noise analysis, so the two `.noise` figures are estimates and are printed
+as such. The rppd loads of the detector make their noise in `.noise`: an 11 kohm rppd alone gave
+13.4 nV/rtHz against 13.5 nV/rtHz for 4kTR at 27 C (one-off deck on the tt header). Every draw
+comes from a fixed seed, and the record with compensation and the one with COMP_OFF high take
+the same draws.
+
+## Spectra
+
+Each record is 4096 conversions of a sine at bin 1999 (488.0 kHz at 1 MS/s) and -1 dBFS of the
+1.6 V full scale, in successive frames, so VDEC at each sampling instant follows the droop of the
+frame before. The FFT is coherent and unwindowed (`model/quesar/spectrum.py`). sfdr_gain_db is
+the SFDR with compensation less the SFDR with COMP_OFF high at the same corner and seed. The bench
+also prints each error term in uV rms referred to the input. Quantization is 1 LSB over the root
+of 12. The comparator term is referred through the held input's gain, and the detector term
+scales with the signal. Distortion comes from the record's harmonics and the total from its SNDR.
+
+Design runs with the final cells (`signoff sim signoff/quesar.toml model --corner X`, folders
+build/model_tt, build/model_ss and build/model_ff):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR | 56.97 dB | 56.57 dB | 56.90 dB |
+| SFDR | 67.28 dB | 64.21 dB | 66.91 dB |
+| SFDR with COMP_OFF high | 52.43 dB | 51.89 dB | 53.57 dB |
+| SFDR gain | 14.85 dB | 12.32 dB | 13.34 dB |
+| kT/C, uV rms | 114.8 | 97.2 | 134.6 |
+| comparator, uV rms at the input (estimate) | 157.6 | 111.6 | 222.5 |
+| detector, uV rms at the input (estimate) | 87.8 | 65.4 | 113.1 |
+| distortion, uV rms | 339.7 | 431.0 | 318.2 |
+| total, uV rms | 706.5 | 735.5 | 714.8 |
+| largest drawn aux weight less the corner's ideal | 0.050 Cu | 0.076 Cu | 0.048 Cu |
+
+The largest spur is the third harmonic (bin 1901) in every record. With compensation the
+harmonics sit near -64 dBc at ss_cold and -67 dBc elsewhere, short of the 72 dB stretch row. The
+drawn aux weights were chosen at tt for the earlier comparator; with the doubled input pair the
+ideal weights moved by up to 0.076 Cu, which is part of that distortion.
+
+## Not modelled
+
+- The aux weights are not yet chosen from the droop of all three corners; the bench prints each
+  corner's ideal weights beside the drawn ones.
+- INL and DNL are not drawn from the model.
+- The detector's noise is taken at its static crossing, not on the ramp of a recharge.
