@@ -36,6 +36,10 @@ CPCD PCD 0 10f
 .nodeset v(XPRE.ng)=0.3 v(XPRE.nc)=0.6 v(XPRE.su)=0 v(XPRE.rdy)=1 v(BRDY)=1
 
 .option method=gear reltol=1e-4
+* At ss_cold the operating point with the extracted blocks failed and the transient fallback
+* dropped the .ic on VDEC, so the run charged VDEC from 0 V. A 1 Tohm shunt on every node lets
+* it converge; at 0.8 V it draws under 1 pA, against nanoamperes of leakage on VDEC.
+.option rshunt=1e12
 .control
 save VDEC VREF CHG PCD BRDY ARM DETEN VDD vdd#branch vddd#branch v(xdet.x1)
 + @n.xdet.xm1.nsg13_lv_nmos[vds] @n.xdet.xm1.nsg13_lv_nmos[vdss]

@@ -20,7 +20,7 @@ second weight of 8) absorbs the droop of the later steps.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-24, 01:24 UTC (`.ci/run` on a clean clone, 1436 s wall and 168 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-24, 02:05 UTC (`.ci/run` on a clean clone, 1486 s wall and 173 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
 `signoff/quesar.toml`:
 
@@ -28,10 +28,10 @@ Every figure below comes from the CI run of 2026-12-24, 01:24 UTC (`.ci/run` on 
 |---|---|---|---|---|---|---|---|
 | whole-ADC codes of four held inputs against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | whole-ADC codes of eight held inputs, compensation on and off, against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| SNDR, -1 dBFS near Nyquist (model) | at least 55 | 56.582 | dB | ss_cold | 56.582 | 56.966 | met on the schematic |
-| SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 12.312 | dB | ss_cold | 12.312 | 14.825 | met on the schematic |
-| SFDR, -1 dBFS near Nyquist (model) | at least 72 | 64.198 | dB | ss_cold | 64.198 | 67.246 | missed on the schematic (stretch) |
-| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.011 | ns | ss_cold | 40.8 | 63.011 | met on the schematic |
+| SNDR, -1 dBFS near Nyquist (model) | at least 55 | 56.282 | dB | ff_hot | 56.282 | 56.858 | met on the schematic |
+| SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 12.547 | dB | ff_hot | 12.547 | 14.335 | met on the schematic |
+| SFDR, -1 dBFS near Nyquist (model) | at least 72 | 65.485 | dB | ss_cold | 65.485 | 66.744 | missed on the schematic (stretch) |
+| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.001 | ns | ss_cold | 40.814 | 63.001 | met on the schematic |
 | static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.0182 | mV | tt, sigma of 30 samples | 2.0182 | 2.0182 | met |
 | total power, logic included (transistors) | at most 100 | 58.69 | uW | tt | 58.69 | 58.69 | met on the schematic |
 | beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.12712 | us | ss_cold | 0.022001 | 0.12712 | met |
@@ -46,7 +46,7 @@ Every figure below comes from the CI run of 2026-12-24, 01:24 UTC (`.ci/run` on 
 | VDEC after 2 us of reset from 1.25 V on a running pre-charger (review case R4) | at most 10 | 0.15749 | mV | ff_hot | 0.012123 | 0.15749 | met on the schematic |
 | net leakage into VDEC with the arrays, pre-charger and detector idle, the budget that keeps VDEC within 0.8 mV from pre-charge-done to sampling (review case F4) | at most 15 | 9.2067 | nA | ff_hot | 9.2067 | 9.2067 | met on the schematic |
 | CHG pulses in each frame of the pcd deck (review finding F2) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.013 | mV | ss_cold | 0 | 0.013 | met on the schematic |
+| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.015 | mV | ss_cold | 0.001 | 0.015 | met on the schematic |
 | rising edges of any DAC or aux control within one frame, logic at transistor level (review finding F6) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2407 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2407 | 2.2407 | met |
 | least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 20.694 | mV | ss_cold | 20.694 | 44.911 | met |
@@ -57,7 +57,7 @@ Every figure below comes from the CI run of 2026-12-24, 01:24 UTC (`.ci/run` on 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.074 | ns | ss_cold | 40.821 | 63.074 | met |
+| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.061 | ns | ss_cold | 40.835 | 63.061 | met |
 
 `signoff/quesar_precharge.toml`:
 
@@ -132,11 +132,7 @@ wall and CPU time. Design runs of one bench go through
   (review finding F2 in `doc/design_review.rst`). No row holds the current.
 - The datasheet asks for 10 us of reset after VDD is up. The whole-ADC benches hold reset for
   0.5 us after a 0.31 us ramp (0.31 us in the sweep and power runs), to keep CI's CPU time down;
-  the bias starts within 0.04 us at every corner (`startup`).
-- The auxiliary DAC's drawn couplings are the model's ideal weights at tt from an earlier cut;
-  `dc_codes` and `model` print each corner's ideal weights beside them, and `model` the largest
-  difference (about 0.05 Cu since the comparator's input pair was doubled). They are not yet
-  chosen from all three corners.
+  the bias starts within 0.13 us at every corner (`startup`, extracted pre-charger).
 - In the whole-ADC benches the logic's clock comes from a pulse source with 100 ps edges through
   100 ohm, which the RTL senses without a receiver. The clock reaches only the logic, which runs
   as RTL there, and buffered edges had cost those runs most of their time steps

@@ -16,28 +16,33 @@ reads it.
 
 ## Results
 
-Each line is one `signoff sim` run on the schematic, made while closing the corners.
+The lines for the pre-charger, detector, sampling switch and comparator are `signoff sim` runs of
+2026-12-24 with the final cells, the pre-charger and detector extracted (output in
+build/x26_BENCH_CORNER and build/x27_vdec_CORNER, `_low` for 1.08 V). The other lines are runs on
+the schematic made while closing the corners, before those blocks changed.
 
 | block | bench | crossing | figure | result |
 |---|---|---|---|---|
-| pre-charger | startup | ss_cold | start 0.033 us, bias saturation margin 21.9 mV | works |
-| pre-charger | startup | ff_hot at 1.08 V | 0 us, 36.6 mV | works, kept as row `bias_saturated_ff_low` |
-| pre-charger | startup | ss_cold_bcs | 0.020 us, 16.2 mV | works after mending, see below |
-| pre-charger | startup | ff_hot_wcs | 0.003 us, 37.0 mV | works |
-| pre-charger | startup | ff_hot_wcs at 1.08 V | 0 us, 27.6 mV | works |
-| detector | vdec | ss_cold | offset 1.43 mV | works |
-| detector | vdec | ff_hot at 1.08 V | offset 8.56 mV, sigma 2.22 mV over 30 seeds | works, kept as row `vdec_offset_ff_low` |
-| detector | vdec | ss_cold_bcs | 4.30 mV, delay 3.27 ns | works |
-| detector | vdec | ff_hot_wcs | 1.34 mV | works |
-| detector | vdec | ff_hot_wcs at 1.08 V | 3.87 mV, load drop 293 mV, pair margin 73 mV | works |
-| sampling switch | bootsw | ss_cold | largest terminal voltage 1.218 V, settles in 3.9 ns | works |
-| sampling switch | bootsw | ff_hot at 1.08 V | 1.149 V, 2.4 ns | works |
-| sampling switch | bootsw | ss_cold_bcs | 1.218 V, 3.9 ns | works |
-| sampling switch | bootsw | ff_hot_wcs | 1.396 V, 1.9 ns | tracks; misses `frontend_stress` as ff_hot does (listed) |
-| comparator | comp_resolve | ss_cold | worst decision 5.52 ns, none wrong | works |
-| comparator | comp_resolve | ff_hot at 1.08 V | 2.63 ns, none wrong | works |
-| comparator | comp_resolve | ss_cold_bcs | 4.84 ns, none wrong | works |
-| comparator | comp_resolve | ff_hot_wcs | 2.63 ns, none wrong | works |
+| pre-charger | startup | ss_cold | start 0.127 us, bias saturation margin 20.7 mV | works |
+| pre-charger | startup | ff_hot at 1.08 V | 0.012 us, 36.8 mV | works, kept as row `bias_saturated_ff_low` |
+| pre-charger | startup | ss_cold_bcs | 0.099 us, 21.8 mV | works after mending, see below |
+| pre-charger | startup | ff_hot_wcs | 0.040 us, 35.2 mV | works |
+| pre-charger | startup | ff_hot_wcs at 1.08 V | 0.028 us, 27.7 mV | works |
+| detector | vdec | ss_cold | offset 6.95 mV, delay 7.92 ns | works after mending, see below |
+| detector | vdec | ff_hot at 1.08 V | 17.16 mV, delay 4.54 ns, pair margin 78 mV (sigma over 30 seeds in CI: 2.24 mV) | works, kept as row `vdec_offset_ff_low` |
+| detector | vdec | ss_cold_bcs | 11.58 mV, delay 6.93 ns | works |
+| detector | vdec | ff_hot_wcs | 7.50 mV, delay 3.93 ns | works |
+| detector | vdec | ff_hot_wcs at 1.08 V | 10.35 mV, load drop 291 mV, pair margin 71 mV | works |
+| sampling switch | bootsw | ss_cold | largest terminal voltage 1.206 V, settles in 3.61 ns | works |
+| sampling switch | bootsw | ff_hot at 1.08 V | 1.158 V, 2.33 ns | works |
+| sampling switch | bootsw | ss_cold_bcs | 1.195 V, 3.52 ns | works |
+| sampling switch | bootsw | ff_hot_wcs | 1.350 V, 1.88 ns | tracks; misses `frontend_stress` as ff_hot does (listed) |
+| sampling switch | bootsw | ff_hot_wcs at 1.08 V | 1.196 V, 2.58 ns | works |
+| comparator | comp_resolve | ss_cold | worst decision 4.52 ns, none wrong | works |
+| comparator | comp_resolve | ff_hot at 1.08 V | 2.44 ns, none wrong | works |
+| comparator | comp_resolve | ss_cold_bcs | 4.01 ns, none wrong | works |
+| comparator | comp_resolve | ff_hot_wcs | 2.36 ns, none wrong | works |
+| comparator | comp_resolve | ff_hot_wcs at 1.08 V | 2.73 ns, none wrong | works |
 | DAC drivers | driver_ron | ss_cold, ss_cold_bcs | PMOS to NMOS resistance per width 6.09 | works |
 | DAC drivers | driver_ron | ff_hot, ff_hot_wcs | 3.94 | works |
 | DAC drivers | driver_ron | ff_hot at 1.08 V, ff_hot_wcs at 1.08 V | 3.13 | works |
@@ -56,6 +61,12 @@ at each corner.
 At ss_cold_bcs the beta multiplier's NMOS cascode MN4 fell 13.5 mV short of saturation. MN4 was
 made three times MN3 and the PMOS bias resistor smaller, which gives 16.2 mV of margin there. The
 case cannot be kept as a row of the main configuration, whose corners are the locked ones.
+
+At ss_cold the `vdec` deck's operating point failed with the extracted blocks, and ngspice's
+transient fallback dropped the deck's initial VDEC, so the run charged the reservoir from 0 V and
+never raised PCD. A 1 Tohm shunt on every node (`.option rshunt=1e12`) lets the operating point
+converge; it leaves the other crossings unchanged to four digits (tt 8.7607 mV before and after).
+The model bench runs the same deck at every corner.
 
 ## Not run at the crossings
 

@@ -6,8 +6,8 @@ decisions. The DAC draws its charge from a 12 pF reservoir (VDEC) that a switche
 25 uA tops up to VREF during tracking; a crossing detector stops it. An auxiliary DAC of six
 attenuator values corrects steps 2 and 3 for the reservoir's droop.
 
-Every figure below comes from the CI run of 2026-12-24, 01:24 UTC (`.ci/run` on a clean clone,
-1436 s wall, 168 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
+Every figure below comes from the CI run of 2026-12-24, 02:05 UTC (`.ci/run` on a clean clone,
+1486 s wall, 173 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
 Each figure is marked as the model's, the schematic's or the extracted layout's. The pre-charger
 and detector are drawn and simulated extracted everywhere, the main configuration included; the
 other blocks are schematics with estimated wire loads.
@@ -57,19 +57,22 @@ fixed draw of capacitor mismatch (`doc/blocks/model.md`).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR (sndr, at least 55 dB) | 56.97 dB | 56.58 dB | 56.89 dB |
-| SFDR (stretch row sfdr, 72 dB) | 67.25 dB | 64.20 dB | 67.03 dB |
-| SFDR with COMP_OFF high | 52.42 dB | 51.89 dB | 53.55 dB |
-| SFDR gain (sfdr_gain, at least 8 dB) | 14.83 dB | 12.31 dB | 13.47 dB |
+| SNDR (sndr, at least 55 dB) | 56.86 dB | 56.59 dB | 56.28 dB |
+| SFDR (stretch row sfdr, 72 dB) | 66.74 dB | 65.49 dB | 65.78 dB |
+| SFDR with COMP_OFF high | 52.41 dB | 51.73 dB | 53.23 dB |
+| SFDR gain (sfdr_gain, at least 8 dB) | 14.34 dB | 13.76 dB | 12.55 dB |
 | quantization, uV rms at the input | 451.1 | 451.1 | 451.1 |
 | kT/C | 114.8 | 97.2 | 134.6 |
 | comparator (estimate from `.noise`) | 157.6 | 111.6 | 222.5 |
 | detector, through VDEC (estimate from `.noise`) | 87.8 | 65.4 | 113.1 |
-| distortion | 340.1 | 430.9 | 320.2 |
-| total | 706.6 | 734.7 | 715.4 |
+| distortion | 306.6 | 363.9 | 353.0 |
+| total | 715.7 | 734.3 | 767.1 |
 
-The worst corner is ss_cold for all three rows. The largest spur is the third harmonic at tt and
-ss_cold, and at ff_hot a spur at bin 1019 with compensation and the third harmonic without it.
+The worst corner is ff_hot for SNDR and the SFDR gain and ss_cold for SFDR. With compensation the
+largest spur at every corner is the 21st harmonic, which folds to bin 1019 (250 kHz); a
+code-dependent step error makes such high harmonics. Without it the third harmonic (bin 1901) is
+the largest. The auxiliary couplings are the midpoints of the three corners' ideal weights
+(`tools/aux_weights.py`), at most 0.032 Cu from the ideal ones at any corner.
 
 ![spectrum](plots/spectrum_model.png)
 
@@ -77,12 +80,12 @@ ss_cold, and at ff_hot a spur at bin 1019 with compensation and the third harmon
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 511, 512, 258, 1007, 16 | not marked, 512, 259, 1004, 19 | 511, 512, 257, 1008, 15 |
-| the same from the model | 511, 511, 258, 1007, 17 | 511, 511, 260, 1004, 20 | 512, 512, 257, 1008, 15 |
+| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 511, 512, 258, 1007, 16 | not marked, 512, 259, 1004, 19 | 511, 512, 258, 1008, 15 |
+| the same from the model | 511, 511, 258, 1007, 17 | 511, 511, 260, 1004, 20 | 511, 511, 257, 1008, 15 |
 | largest code difference (codes_match, at most 1.5 LSB) | 1 | 1 | 1 |
-| largest residue difference before a decision, model taking the circuit's decisions | 0.68 mV | 0.52 mV | 0.85 mV |
+| largest residue difference before a decision, model taking the circuit's decisions | 0.68 mV | 0.53 mV | 0.85 mV |
 | eight inputs from -0.77 to +0.77 V, compensation on and off (converts_tt) | 1 LSB, residues within 0.55 mV | | |
-| held input gain (model's block frames) | 0.8623 | 0.8626 | 0.8619 |
+| held input gain (model's block frames) | 0.8623 | 0.8626 | 0.8618 |
 | change of the held input as the share switches open | +0.65 % | +0.60 % | +0.75 % |
 | transistor load on each top plate | 30.6 fF | 30.7 fF | 30.6 fF |
 | VDEC at the sampling instant after a converted frame (circuit) | 808.3 mV | 806.1 to 806.7 mV | 812.7 to 812.8 mV |
@@ -100,9 +103,9 @@ every corner). No end input clips (no_clipping, 0 at every corner).
 | droop of the largest-droop frame before recharge | 24.9 mV | 25.7 mV | 23.1 mV |
 | overshoot of VDEC above VREF after the recharge | 11.7 mV | 10.5 mV | 15.2 mV |
 | detector delay, crossing to CHG low | 5.06 ns | 8.03 ns | 3.73 ns |
-| pre-charge-done after tracking starts, worst frame | 49.89 ns | 63.01 ns | 42.55 ns |
-| the same on the pre-charger, detector and reservoir drawn under one cell (`quesar_pcd_pair`) | 49.90 ns | 63.04 ns | 42.58 ns |
-| VDEC at the sampling instants of three equal frames, spread | 0.001 mV | 0.013 mV | 0 mV |
+| pre-charge-done after tracking starts, worst frame | 49.88 ns | 63.00 ns | 42.55 ns |
+| the same on the pre-charger, detector and reservoir drawn under one cell (`quesar_pcd_pair`) | 49.91 ns | 63.06 ns | 42.58 ns |
+| VDEC at the sampling instants of three equal frames, spread | 0.001 mV | 0.015 mV | 0.003 mV |
 | CHG pulses in each frame | 1 | 1 | 1 |
 | sigma of VDEC - VREF, 30 fixed seeds | 2.02 mV | | 2.24 mV at 1.08 V |
 | bias start-up after VDD is up | 0.043 us | 0.127 us | 0.022 us |
@@ -156,7 +159,7 @@ sampling switches and the logic are not drawn.
 - SFDR gain: record a coherent spectrum (for example 4096 samples of a sine near Nyquist at
   -1 dBFS) with COMP_OFF low, then the same record with COMP_OFF high. COMP_OFF is taken at the
   start of a frame, so drop the first frame after each change. The SFDR gain is the SFDR with
-  COMP_OFF low less the SFDR with it high; the model gives 12.3 to 14.8 dB.
+  COMP_OFF low less the SFDR with it high; the model gives 12.5 to 14.3 dB.
 - PCD against frames: count PCD pulses and DRDY pulses over a record. Every frame after the first
   one after reset has one PCD pulse during its tracking phase and one DRDY pulse.
 - A missing PCD means the reservoir did not reach VREF in that tracking phase (a droop too large
@@ -165,9 +168,9 @@ sampling switches and the logic are not drawn.
 
 ## Known limits of this cut
 
-- The auxiliary DAC's drawn weights are an earlier cut's ideal values at tt; they were not chosen
-  again after the comparator's input pair was doubled, and the model's ideal weights now differ
-  by up to 0.076 Cu (ss_cold). This is part of the distortion above.
+- Values 0 and 2 of the auxiliary DAC need 0.165 to 0.229 Cu and 0.104 to 0.163 Cu over the
+  corners, so one drawn coupling leaves up to 0.032 Cu at the worst corner, part of the
+  distortion above. SFDR stays short of the 72 dB stretch row.
 - The model draws no INL or DNL plot.
 - The power row uses the logic's Yosys netlist, without a clock tree (power_routed).
 - The eight aux cases are converted by the sweep, but no row holds the measured steps against the

@@ -133,7 +133,8 @@ The bcs passives give about 10 % less capacitance, so CB is smaller and the boos
 
 ## Open points
 
-- frontend_stress is missed at ff_hot and ff_hot_wcs by the rail overshoot of the logic nodes (1.398 V). Meeting it at a 1.32 V supply needs edges slow enough that no node passes a rail, including the pins driven by kit cells.
+- frontend_stress is missed at ff_hot (1.354 V) by the rail overshoot of the logic nodes. Meeting it at a 1.32 V supply needs edges slow enough that no node passes a rail, including the pins driven by kit cells, which reach 1.343 V in the bench.
+- At ss_cold the bench's operating point does not converge (gmin and source stepping fail) and ngspice falls back to a transient operating point, which signoff notes. The same happened with the cells before the changes of attempt 3 (`signoff sim` at ss_cold on that tree). The first frame starts 100 ns into the run and every figure is taken from the five frames, but a node that floats at the start is not excluded.
 - The leakage margin at ff_hot is 27 %, and the comparator's own gate current (up to 50 pA per input in reset at ff_hot) drains the same plate.
 - The share settles to 0.1 mV in 11.8 ns of the 15.6 ns pulse at ss_cold and mid-scale. A wider transmission gate would add charge injection on the plate.
 - The disturbance that the start of tracking puts on VIN (the bottom plate is charged from it) was not measured. It settles long before sampling but is seen by the driver.

@@ -43,30 +43,30 @@ also prints each error term in uV rms referred to the input. Quantization is 1 L
 of 12. The comparator term is referred through the held input's gain, and the detector term
 scales with the signal. Distortion comes from the record's harmonics and the total from its SNDR.
 
-Design runs with the final cells (`signoff sim signoff/quesar.toml model --corner X`, folders
-build/model_tt, build/model_ss and build/model_ff):
+From the CI run of 2026-12-24, 02:05 UTC (`signoff run`, bench `model` at each corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR | 56.97 dB | 56.57 dB | 56.90 dB |
-| SFDR | 67.28 dB | 64.21 dB | 66.91 dB |
-| SFDR with COMP_OFF high | 52.43 dB | 51.89 dB | 53.57 dB |
-| SFDR gain | 14.85 dB | 12.32 dB | 13.34 dB |
+| SNDR | 56.86 dB | 56.59 dB | 56.28 dB |
+| SFDR | 66.74 dB | 65.49 dB | 65.78 dB |
+| SFDR with COMP_OFF high | 52.41 dB | 51.73 dB | 53.23 dB |
+| SFDR gain | 14.34 dB | 13.76 dB | 12.55 dB |
 | kT/C, uV rms | 114.8 | 97.2 | 134.6 |
 | comparator, uV rms at the input (estimate) | 157.6 | 111.6 | 222.5 |
 | detector, uV rms at the input (estimate) | 87.8 | 65.4 | 113.1 |
-| distortion, uV rms | 339.7 | 431.0 | 318.2 |
-| total, uV rms | 706.5 | 735.5 | 714.8 |
-| largest drawn aux weight less the corner's ideal | 0.050 Cu | 0.076 Cu | 0.048 Cu |
+| distortion (harmonics 2 to 9), uV rms | 306.6 | 363.9 | 353.0 |
+| total, uV rms | 715.7 | 734.3 | 767.1 |
+| largest drawn aux weight less the corner's ideal | 0.004 Cu | 0.032 Cu | 0.032 Cu |
 
-The largest spur is the third harmonic (bin 1901) in every record. With compensation the
-harmonics sit near -64 dBc at ss_cold and -67 dBc elsewhere, short of the 72 dB stretch row. The
-drawn aux weights were chosen at tt for the earlier comparator; with the doubled input pair the
-ideal weights moved by up to 0.076 Cu, which is part of that distortion.
+With compensation the largest spur is the 21st harmonic, which folds to bin 1019, 65 dB to 67 dB below the
+carrier; such high harmonics come from a step error that depends on the code. Without
+compensation it is the third harmonic (bin 1901), 52 dB to 53 dB below. Values 0 and 2 of the
+auxiliary DAC, the cases where b2 agrees with b1, need 0.165 to 0.229 Cu and 0.104 to 0.163 Cu over
+the corners. `tools/aux_weights.py` draws the midpoint of each value's ideal weights over the
+three corners from a run of this bench, which leaves at most 0.032 Cu at the worst corner.
 
 ## Not modelled
 
-- The aux weights are not yet chosen from the droop of all three corners; the bench prints each
-  corner's ideal weights beside the drawn ones.
+- The spread of values 0 and 2 over the corners is not explained yet.
 - INL and DNL are not drawn from the model.
 - The detector's noise is taken at its static crossing, not on the ramp of a recharge.

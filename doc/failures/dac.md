@@ -28,3 +28,16 @@ The A-plate pull-downs sit with VDEC across them and their gates at 0 V between 
 and sampling. At ff_hot they leaked 15.6 nA a side, and VDEC drifted 1.8 mV over the float. The
 stack that balances the drivers also cuts this: the `leakage` bench, which now holds both arrays,
 gives 9.2 nA at ff_hot (10.2 nA at ff_hot and 1.08 V) against the 15 nA budget.
+
+## Auxiliary weights left behind by the comparator
+
+The auxiliary couplings were the model's ideal weights at tt for the first comparator. Doubling
+its input pair added about 11 fF of transistor load to each top plate, which moves every step, and
+the model bench then found the drawn couplings up to 0.050 Cu from the ideal ones at tt and
+0.076 Cu at ss_cold (CI run of 2026-12-24, 01:24 UTC). Values 0 and 2, the cases where the next
+decision agrees with the last, also differ most between corners (0.165 to 0.229 Cu and 0.104 to
+0.163 Cu). `tools/aux_weights.py` now takes each value's ideal weights from the model bench at
+all three corners and draws the midpoint, which leaves at most 0.032 Cu at the worst corner. At
+ss_cold the distortion term fell from 431 uV to 364 uV, SFDR rose from 64.2 dB to 65.5 dB and the
+SFDR gain from 12.3 dB to 13.8 dB (`signoff sim signoff/quesar.toml model --corner ss_cold`,
+build/model_ss2).
