@@ -19,6 +19,11 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
          "OUTP": "4f", "OUTN": "4f", "CHG": "3f", "ARM": "4f", "DETEN": "4f", "DIS": "4f", "IB": "5f",
          "VREF": "10f"}
 
+# Largest time step. In the quiet stretches of tracking the default of 1 ns set the count of
+# points; 4 ns moved a clocked block frame's residues by at most 2 uV and took 17 % off its CPU
+# time (ss_cold, by hand from the signoff sim deck).
+MAX_STEP = 4e-9
+
 
 def _pwl(spans):
     """PWL text of a logic level that is high over each (start, stop) span, in units of {vdd}."""
@@ -162,7 +167,7 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
         "",
         ".control",
         "save v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC)",
-        f"tran 1n {stop:.6e} uic",
+        f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
         "wrdata front.txt v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC)",
         ".endc",
         ".end",

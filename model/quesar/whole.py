@@ -1,6 +1,7 @@
 import numpy as np
 
 from . import measure
+from .frontdeck import MAX_STEP
 from .runner import ROOT, SimulationError
 from .table import WEIGHTS, OFFSET
 
@@ -87,7 +88,7 @@ def deck(sequence, reset, cmode=0.6):
         "",
         ".control",
         f"save {saves} i(VDD)",
-        f"tran 1n {stop:.6e} uic",
+        f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
         f"wrdata frames.txt {saves} i(VDD)",
         "rusage time",
         ".endc",
