@@ -210,5 +210,6 @@ we did about each:
        and every configuration run at once with all the cores, so that the longest whole-ADC
        runs start first. The whole-ADC runs drive the logic's clock from a pulse source, which
        the RTL senses with its bridge alone: buffered clock edges had set most of their time
-       steps (``doc/failures/ci.md``). Times per bench are in ``doc/simulation_time.md``.
+       steps, and the block frames and whole-ADC runs take steps of at most 4 ns
+       (``doc/failures/ci.md``). Times per bench are in ``doc/simulation_time.md``.
      - ``.ci/run`` prints its wall and CPU time.

@@ -20,7 +20,7 @@ second weight of 8) absorbs the droop of the later steps.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-24, 02:05 UTC (`.ci/run` on a clean clone, 1486 s wall and 173 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-24, 03:20 UTC (`.ci/run` on a clean clone, 1496 s wall and 171 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
 `signoff/quesar.toml`:
 
@@ -28,12 +28,12 @@ Every figure below comes from the CI run of 2026-12-24, 02:05 UTC (`.ci/run` on 
 |---|---|---|---|---|---|---|---|
 | whole-ADC codes of four held inputs against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | whole-ADC codes of eight held inputs, compensation on and off, against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| SNDR, -1 dBFS near Nyquist (model) | at least 55 | 56.282 | dB | ff_hot | 56.282 | 56.858 | met on the schematic |
-| SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 12.547 | dB | ff_hot | 12.547 | 14.335 | met on the schematic |
-| SFDR, -1 dBFS near Nyquist (model) | at least 72 | 65.485 | dB | ss_cold | 65.485 | 66.744 | missed on the schematic (stretch) |
+| SNDR, -1 dBFS near Nyquist (model) | at least 55 | 56.518 | dB | ff_hot | 56.518 | 56.866 | met on the schematic |
+| SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 13.632 | dB | ff_hot | 13.632 | 14.45 | met on the schematic |
+| SFDR, -1 dBFS near Nyquist (model) | at least 72 | 65.558 | dB | ss_cold | 65.558 | 66.846 | missed on the schematic (stretch) |
 | pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.001 | ns | ss_cold | 40.814 | 63.001 | met on the schematic |
-| static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.0182 | mV | tt, sigma of 30 samples | 2.0182 | 2.0182 | met |
-| total power, logic included (transistors) | at most 100 | 58.69 | uW | tt | 58.69 | 58.69 | met on the schematic |
+| static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.0177 | mV | tt, sigma of 30 samples | 2.0177 | 2.0177 | met |
+| total power, logic included (transistors) | at most 100 | 58.71 | uW | tt | 58.71 | 58.71 | met on the schematic |
 | beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.12712 | us | ss_cold | 0.022001 | 0.12712 | met |
 | self-checking RTL bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset (RTL, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -48,7 +48,7 @@ Every figure below comes from the CI run of 2026-12-24, 02:05 UTC (`.ci/run` on 
 | CHG pulses in each frame of the pcd deck (review finding F2) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.015 | mV | ss_cold | 0.001 | 0.015 | met on the schematic |
 | rising edges of any DAC or aux control within one frame, logic at transistor level (review finding F6) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2407 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2407 | 2.2407 | met |
+| static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2401 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2401 | 2.2401 | met |
 | least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 20.694 | mV | ss_cold | 20.694 | 44.911 | met |
 | least VDS - VDSAT over the beta multiplier and its cascoded mirrors at ff, 1.08 V, 105 C (transistors) | at least 0 | 36.776 | mV | ff_hot vdd=1.08 | 36.776 | 36.776 | met |
 | largest voltage across gate, drain and source of any device, or across any capacitor, of the sampling switch and share cell over track and hold frames at both ends and mid-scale (transistors) | at most 1.32 | 1.3539 | V | ff_hot | 1.2059 | 1.3539 | missed on the schematic |

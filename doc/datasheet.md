@@ -6,8 +6,8 @@ decisions. The DAC draws its charge from a 12 pF reservoir (VDEC) that a switche
 25 uA tops up to VREF during tracking; a crossing detector stops it. An auxiliary DAC of six
 attenuator values corrects steps 2 and 3 for the reservoir's droop.
 
-Every figure below comes from the CI run of 2026-12-24, 02:05 UTC (`.ci/run` on a clean clone,
-1486 s wall, 173 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
+Every figure below comes from the CI run of 2026-12-24, 03:20 UTC (`.ci/run` on a clean clone,
+1496 s wall, 171 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
 Each figure is marked as the model's, the schematic's or the extracted layout's. The pre-charger
 and detector are drawn and simulated extracted everywhere, the main configuration included; the
 other blocks are schematics with estimated wire loads.
@@ -57,22 +57,23 @@ fixed draw of capacitor mismatch (`doc/blocks/model.md`).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR (sndr, at least 55 dB) | 56.86 dB | 56.59 dB | 56.28 dB |
-| SFDR (stretch row sfdr, 72 dB) | 66.74 dB | 65.49 dB | 65.78 dB |
-| SFDR with COMP_OFF high | 52.41 dB | 51.73 dB | 53.23 dB |
-| SFDR gain (sfdr_gain, at least 8 dB) | 14.34 dB | 13.76 dB | 12.55 dB |
+| SNDR (sndr, at least 55 dB) | 56.87 dB | 56.59 dB | 56.52 dB |
+| SFDR (stretch row sfdr, 72 dB) | 66.85 dB | 65.56 dB | 66.30 dB |
+| SFDR with COMP_OFF high | 52.40 dB | 51.62 dB | 52.67 dB |
+| SFDR gain (sfdr_gain, at least 8 dB) | 14.45 dB | 13.94 dB | 13.63 dB |
 | quantization, uV rms at the input | 451.1 | 451.1 | 451.1 |
 | kT/C | 114.8 | 97.2 | 134.6 |
 | comparator (estimate from `.noise`) | 157.6 | 111.6 | 222.5 |
 | detector, through VDEC (estimate from `.noise`) | 87.8 | 65.4 | 113.1 |
-| distortion | 306.6 | 363.9 | 353.0 |
-| total | 715.7 | 734.3 | 767.1 |
+| distortion | 305.9 | 367.7 | 338.4 |
+| total | 715.0 | 734.7 | 746.3 |
 
 The worst corner is ff_hot for SNDR and the SFDR gain and ss_cold for SFDR. With compensation the
 largest spur at every corner is the 21st harmonic, which folds to bin 1019 (250 kHz); a
 code-dependent step error makes such high harmonics. Without it the third harmonic (bin 1901) is
 the largest. The auxiliary couplings are the midpoints of the three corners' ideal weights
-(`tools/aux_weights.py`), at most 0.032 Cu from the ideal ones at any corner.
+(`tools/aux_weights.py`, from the CI run of 01:24 UTC), at most 0.036 Cu from the ideal ones at any
+corner.
 
 ![spectrum](plots/spectrum_model.png)
 
@@ -80,14 +81,14 @@ the largest. The auxiliary couplings are the midpoints of the three corners' ide
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 511, 512, 258, 1007, 16 | not marked, 512, 259, 1004, 19 | 511, 512, 258, 1008, 15 |
-| the same from the model | 511, 511, 258, 1007, 17 | 511, 511, 260, 1004, 20 | 511, 511, 257, 1008, 15 |
+| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 512, 511, 258, 1007, 16 | not marked, 511, 259, 1004, 19 | 511, 512, 258, 1008, 15 |
+| the same from the model | 511, 511, 258, 1007, 17 | 511, 511, 260, 1004, 20 | 511, 511, 258, 1008, 15 |
 | largest code difference (codes_match, at most 1.5 LSB) | 1 | 1 | 1 |
-| largest residue difference before a decision, model taking the circuit's decisions | 0.68 mV | 0.53 mV | 0.85 mV |
+| largest residue difference before a decision, model taking the circuit's decisions | 0.68 mV | 0.53 mV | 0.84 mV |
 | eight inputs from -0.77 to +0.77 V, compensation on and off (converts_tt) | 1 LSB, residues within 0.55 mV | | |
 | held input gain (model's block frames) | 0.8623 | 0.8626 | 0.8618 |
-| change of the held input as the share switches open | +0.65 % | +0.60 % | +0.75 % |
-| transistor load on each top plate | 30.6 fF | 30.7 fF | 30.6 fF |
+| change of the held input as the share switches open | +0.65 % | +0.61 % | +0.75 % |
+| transistor load on each top plate | 30.6 fF | 30.8 fF | 30.6 fF |
 | VDEC at the sampling instant after a converted frame (circuit) | 808.3 mV | 806.1 to 806.7 mV | 812.7 to 812.8 mV |
 
 At ss_cold the reservoir charged from 0 V does not reach VREF within the first tracking phase,
@@ -126,8 +127,8 @@ converter, not a difference between circuit and model. The detector's own row, c
 
 | figure | value |
 |---|---|
-| total | 58.69 uW |
-| analog supply, whole-ADC run, frames 2 and 3 after reset | 26.87 uW |
+| total | 58.71 uW |
+| analog supply, whole-ADC run, frames 2 and 3 after reset | 26.88 uW |
 | logic supply, logic alone as kit cells at transistor level, one frame (Yosys netlist, no clock tree) | 31.82 uW |
 | rising edges of any DAC or aux control per frame | 1 |
 
@@ -159,7 +160,7 @@ sampling switches and the logic are not drawn.
 - SFDR gain: record a coherent spectrum (for example 4096 samples of a sine near Nyquist at
   -1 dBFS) with COMP_OFF low, then the same record with COMP_OFF high. COMP_OFF is taken at the
   start of a frame, so drop the first frame after each change. The SFDR gain is the SFDR with
-  COMP_OFF low less the SFDR with it high; the model gives 12.5 to 14.3 dB.
+  COMP_OFF low less the SFDR with it high; the model gives 13.6 to 14.5 dB.
 - PCD against frames: count PCD pulses and DRDY pulses over a record. Every frame after the first
   one after reset has one PCD pulse during its tracking phase and one DRDY pulse.
 - A missing PCD means the reservoir did not reach VREF in that tracking phase (a droop too large
@@ -169,7 +170,7 @@ sampling switches and the logic are not drawn.
 ## Known limits of this cut
 
 - Values 0 and 2 of the auxiliary DAC need 0.165 to 0.229 Cu and 0.104 to 0.163 Cu over the
-  corners, so one drawn coupling leaves up to 0.032 Cu at the worst corner, part of the
+  corners, so one drawn coupling leaves up to 0.036 Cu at the worst corner, part of the
   distortion above. SFDR stays short of the 72 dB stretch row.
 - The model draws no INL or DNL plot.
 - The power row uses the logic's Yosys netlist, without a clock tree (power_routed).

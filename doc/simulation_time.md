@@ -34,11 +34,13 @@ points. Before the clock change a whole-ADC run at tt took 797 s for the same 5.
 ## CI
 
 `.ci/run` prints its own wall time and the CPU time of every process that it waited for. The CI
-run of 2026-12-24, 02:05 UTC, on a clean clone with an empty HOME on this machine (8 cores):
-1486 s wall, 172 min 16 s user and 53 s system time. The run before it on the same day, with the
-earlier auxiliary couplings, took 1436 s and 168 min. The four configurations run at once, each
-with all eight cores; signoff's spec check took 1434 s for `signoff/quesar.toml`. The run of
-2026-12-23 took 1521 s and 166 min with the schematics of the drawn blocks, no model bench, and its
-whole-ADC runs at about 134 s per simulated us. The CPU time is within 7 minutes of CI's 3-hour
-budget, so a new CI bench needs time taken from another. CI was not run on a machine with two
-cores; by its CPU time alone it would need at least about 87 minutes there.
+run of 2026-12-24, 03:20 UTC, on a clean clone with an empty HOME on this machine (8 cores):
+1496 s wall, 169 min 49 s user and 52 s system time, with the block frames and whole-ADC runs at
+a 4 ns step limit. The three runs before it on the same day took 168, 173 and 183 min with the
+default 1 ns limit, for nearly the same work; the spread comes from some 40 ngspice runs sharing
+8 cores (`doc/failures/ci.md`). The four configurations run at once, each with all eight cores;
+signoff's spec check took 1441 s for `signoff/quesar.toml`. The run of 2026-12-23 took 1521 s and
+166 min with the schematics of the drawn blocks, no model bench, and whole-ADC runs at about
+134 s per simulated us. The CPU time stays within about 10 minutes of CI's 3-hour budget, so a
+new CI bench needs time taken from another. CI was not run on a machine with two cores; by its
+CPU time alone it would need at least about 86 minutes there.

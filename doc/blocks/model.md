@@ -43,27 +43,28 @@ also prints each error term in uV rms referred to the input. Quantization is 1 L
 of 12. The comparator term is referred through the held input's gain, and the detector term
 scales with the signal. Distortion comes from the record's harmonics and the total from its SNDR.
 
-From the CI run of 2026-12-24, 02:05 UTC (`signoff run`, bench `model` at each corner):
+From the CI run of 2026-12-24, 03:20 UTC (`signoff run`, bench `model` at each corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR | 56.86 dB | 56.59 dB | 56.28 dB |
-| SFDR | 66.74 dB | 65.49 dB | 65.78 dB |
-| SFDR with COMP_OFF high | 52.41 dB | 51.73 dB | 53.23 dB |
-| SFDR gain | 14.34 dB | 13.76 dB | 12.55 dB |
+| SNDR | 56.87 dB | 56.59 dB | 56.52 dB |
+| SFDR | 66.85 dB | 65.56 dB | 66.30 dB |
+| SFDR with COMP_OFF high | 52.40 dB | 51.62 dB | 52.67 dB |
+| SFDR gain | 14.45 dB | 13.94 dB | 13.63 dB |
 | kT/C, uV rms | 114.8 | 97.2 | 134.6 |
 | comparator, uV rms at the input (estimate) | 157.6 | 111.6 | 222.5 |
 | detector, uV rms at the input (estimate) | 87.8 | 65.4 | 113.1 |
-| distortion (harmonics 2 to 9), uV rms | 306.6 | 363.9 | 353.0 |
-| total, uV rms | 715.7 | 734.3 | 767.1 |
-| largest drawn aux weight less the corner's ideal | 0.004 Cu | 0.032 Cu | 0.032 Cu |
+| distortion (harmonics 2 to 9), uV rms | 305.9 | 367.7 | 338.4 |
+| total, uV rms | 715.0 | 734.7 | 746.3 |
+| largest drawn aux weight less the corner's ideal | 0.004 Cu | 0.036 Cu | 0.032 Cu |
 
 With compensation the largest spur is the 21st harmonic, which folds to bin 1019, 65 dB to 67 dB below the
 carrier; such high harmonics come from a step error that depends on the code. Without
 compensation it is the third harmonic (bin 1901), 52 dB to 53 dB below. Values 0 and 2 of the
 auxiliary DAC, the cases where b2 agrees with b1, need 0.165 to 0.229 Cu and 0.104 to 0.163 Cu over
 the corners. `tools/aux_weights.py` draws the midpoint of each value's ideal weights over the
-three corners from a run of this bench, which leaves at most 0.032 Cu at the worst corner.
+three corners from a run of this bench (CI run of 01:24 UTC), which left at most 0.032 Cu at the
+worst corner in that run and 0.036 Cu in this one.
 
 ## Not modelled
 

@@ -32,3 +32,13 @@ logic, which runs as RTL in these runs, so the bench now drives CLK from a pulse
 tt (run by hand from the signoff sim deck) went from 13,276 time points and 223 s to 7,204 and
 78 s, with every residue of its first frame the same within 0.3 uV. The other logic inputs keep
 their kit receivers.
+
+## CPU time over the budget
+
+Three CI runs of the same day on a clean clone took 168, 173 and 183 min of CPU for nearly the
+same work (the last with the vdec deck's shunt option, which does not slow a vdec run: 5.4 s
+against 5.9 s alone). The model bench runs the same three clocked block frames as `dc_codes` at
+every corner, and under CI's load of some 40 ngspice runs on 8 cores a block frame of 141 s of CPU
+took 650 s to 700 s of wall time, so the total moves by several percent from run to run. The block
+frames and the whole-ADC runs now take steps of at most 4 ns instead of the default 1 ns, which
+thins the quiet stretches of tracking. The run that followed took 171 min (1496 s wall).
