@@ -130,8 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (runner.SimulationError, measure.MeasureError, ValueError) as error:
-        print(f"dc_codes: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.command(main, "dc_codes")

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import oppoint  # noqa: E402
-from quesar import adc, characterize, errors, measure, netlist, runner, spectrum, weights  # noqa: E402
+from quesar import adc, characterize, errors, netlist, runner, spectrum, weights  # noqa: E402
 
 POINTS = 4096
 RATE = 1e6
@@ -130,8 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (runner.SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.command(main, "model")

@@ -65,8 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (runner.SimulationError, ValueError, OSError) as error:
-        print(f"oppoint: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.command(main, "oppoint")

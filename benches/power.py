@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "logic"))
 import frames  # noqa: E402
-from quesar import characterize, measure, netlist, runner, supply, whole  # noqa: E402
+from quesar import characterize, netlist, runner, supply, whole  # noqa: E402
 from quesar.table import reconstruct  # noqa: E402
 
 INPUT = 0.2                  # held input near a quarter of full scale from mid-scale
@@ -150,8 +150,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (runner.SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    runner.command(main, "power")

@@ -1,9 +1,12 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -90,3 +93,13 @@ def run_many(setup, jobs, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, setup, name, body, includes) for name, body, includes in jobs]
         return [future.result() for future in futures]
+
+
+def command(main, label):
+    """Run a command bench: a simulation, measurement or file that fails ends it with a one-line
+    message and exit status 1, which signoff takes as a run that gave no value."""
+    try:
+        main()
+    except (SimulationError, MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        sys.exit(1)
