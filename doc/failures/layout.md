@@ -45,3 +45,11 @@ On the extracted pair at tt and ff_hot, VDEC stood 0.2 V to 0.4 V above VREF in 
 ## Operating point of the crossing bench (quesar_xdet, spec)
 
 At ss_cold the operating point of xdet_crossing failed on the extracted detector, ngspice fell back to a transient operating point and lost the initial VDEC of 0.77 V, so VDEC started near 0 V and never crossed VREF. The deck now gives nodesets for the detector's idle state (DETEN and ARM low), and the operating point converges at every corner.
+
+## Start-up fault no longer reached the simulated netlist
+
+The planted start-up fault patched the pre-charger's schematic only. Once the main configuration
+simulated the drawn pre-charger, the patched schematic no longer reached any bench, and the fault
+would have gone uncaught. The patch now wires the injector's gate to VSS in the schematic and in
+the layout script alike (LVS still matches), and the fault entry rebuilds the layout. In a design
+run the startup bench at ss_cold then read 13.6 us against the 10 us row, and CI caught it.

@@ -71,3 +71,13 @@ linear and square-law top-plate load to the first step of three clocked frames (
 0.784 V) at each corner. On the same tt runs the largest residue difference fell from 1.68 mV to
 0.55 mV over the sweep and from 1.57 mV to 0.69 mV over dc_codes (0.54 % release, 19.3 fF,
 -23 fF/V2); every code is within 1 LSB. The third frame costs one more block run per corner.
+
+## Trip-point ramp out of reach after the comparator grew
+
+The block frames force the decisions that the model predicts with a first guess of the top-plate
+transistor load, so that each frame ends near the ADC's own final state and the trip-point ramp
+(about 6 mV each way) crosses the trip point. Once the comparator's input pair was doubled, the
+fitted load went from about 19 fF to 31 fF, the frame at +0.784 V ended 15 mV from its final
+state, and every decision along the ramp was P higher, so the model bench and `dc_codes` stopped
+at tt. The guess is now 30 fF. It still depends on the cells: a larger change of the top plates'
+load needs the guess moved with it.

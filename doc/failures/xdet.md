@@ -27,3 +27,14 @@ The second stage's input sits one load drop below VDD, and its PMOS diode loads 
 ## Turn-off charge grows with the pair
 
 The 40u pair pushes more charge into VDEC at turn-off, and more when fast and hot (about 30 fC at ss_cold, 70 fC at ff108). The compensation capacitor from en to VDEC is now about 60 fF, sized for ff108 where VDEC ends highest, and overcompensates by about 2 mV at ss_cold.
+
+## VDEC deck charged from 0 V at ss_cold on the extracted blocks
+
+With the pre-charger and detector extracted, the `vdec` deck's operating point failed at ss_cold
+(gmin and source stepping both failed). ngspice then took a transient operating point, which
+dropped the deck's initial VDEC, so the run charged the reservoir from 0 V, VDEC peaked at
+748 mV and PCD never rose. The model bench's reservoir deck at 45 mV of droop failed the same way.
+The deck now sets `.option rshunt=1e12`, a 1 Tohm shunt on every node that draws under 1 pA at
+0.8 V; its operating point converges at every corner and crossing, and the other crossings gave
+the same figures to four digits (tt offset 8.7607 mV before and after). The model bench uses 25
+and 35 mV of droop.
