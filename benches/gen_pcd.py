@@ -140,7 +140,8 @@ def main():
         "",
         ".control",
         "save v(VDEC) v(PCD) v(CHG) v(TRK) v(VREF) v(VDD)",
-        f"tran 1n {stop:.6e} uic",
+        "* steps of at most 4 ns, as in the model's block frames: most of a frame is quiet tracking",
+        f"tran 1n {stop:.6e} 0 4n uic",
         "let half = maximum(v(VDD)) / 2",
     ]
     for index in range(len(frames) - WARM):

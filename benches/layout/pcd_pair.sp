@@ -110,7 +110,8 @@ CLPCD PCD 0 10f
 
 .control
 save v(VDEC) v(PCD) v(CHG) v(TRK) v(VREF) v(VDD)
-tran 1n 9.062500e-06 uic
+* steps of at most 4 ns, as in the model's block frames: most of a frame is quiet tracking
+tran 1n 9.062500e-06 0 4n uic
 let half = maximum(v(VDD)) / 2
 meas tran pcd0 when v(PCD)=$&half rise=1 from=3.062500e-06 to=3.687500e-06
 meas tran chg0 when v(CHG)=$&half rise=1 from=3.062500e-06 to=3.687500e-06
