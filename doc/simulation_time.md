@@ -41,6 +41,7 @@ default 1 ns limit, for nearly the same work; the spread comes from some 40 ngsp
 8 cores (`doc/failures/ci.md`). The four configurations run at once, each with all eight cores;
 signoff's spec check took 1441 s for `signoff/quesar.toml`. The run of 2026-12-23 took 1521 s and
 166 min with the schematics of the drawn blocks, no model bench, and whole-ADC runs at about
-134 s per simulated us. The CPU time stays within about 10 minutes of CI's 3-hour budget, so a
-new CI bench needs time taken from another. CI was not run on a machine with two cores; by its
-CPU time alone it would need at least about 86 minutes there.
+134 s per simulated us. The two CI runs after it, with the same work, took 180.3 min (1574 s
+wall) and 186.7 min (1615 s wall, 04:15 UTC): CI's CPU time is now at or over its 3-hour budget,
+which is open (`doc/failures/ci.md`). CI was not run on a machine with two cores; by its
+CPU time alone it would need at least about 94 minutes there.

@@ -41,4 +41,10 @@ against 5.9 s alone). The model bench runs the same three clocked block frames a
 every corner, and under CI's load of some 40 ngspice runs on 8 cores a block frame of 141 s of CPU
 took 650 s to 700 s of wall time, so the total moves by several percent from run to run. The block
 frames and the whole-ADC runs now take steps of at most 4 ns instead of the default 1 ns, which
-thins the quiet stretches of tracking. The run that followed took 171 min (1496 s wall).
+thins the quiet stretches of tracking. The run that followed took 171 min (1496 s wall). Two
+more runs of the same day, with no change to the circuits or the simulated work beyond one shared
+exit handler and the same 4 ns limit on the pcd decks, took 180.3 min (1574 s) and 186.7 min
+(1615 s), so the CI run of 2026-12-24 04:15 UTC is over the 3-hour budget by about 7 minutes while
+its wall time stays under 30 minutes. This is still open. The duplicated work is the largest
+lever: `model`, `dc_codes` and `sweep` each run the same three clocked block frames at their
+corners (21 frames of about 141 s of CPU), and benches share no results.
