@@ -3,9 +3,11 @@ SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Every core for each configuration: the whole-ADC benches of signoff/quesar.toml must all start at
-# once, for the longest of them sets the wall time; the shorter runs fill the cores around them.
+# Every core for the main configuration: its command benches start first and share one pool of
+# simulation slots, a slot a core (model/quesar/slots.py). The drawn blocks' configurations are
+# short and run two benches at a time beside it.
 JOBS := $(shell nproc)
+BLOCK_JOBS := 2
 
 .PHONY: all tables logic layout pcd cases check signoff test demo mismatch clean
 
@@ -39,7 +41,8 @@ check: all
 # every configuration at once; each prints its own verdict, and any failure fails the target
 signoff: logic layout
 	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config -j $(JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  jobs=$(BLOCK_JOBS); test $$config = signoff/quesar.toml && jobs=$(JOBS); \
+	  $(SIGNOFF) run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \

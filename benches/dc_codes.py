@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from quesar import adc, characterize, measure, runner, weights, whole  # noqa: E402
+from quesar.table import aux_value  # noqa: E402
 
 # mid-scale twice (the first frame charges the reservoir from empty), quarter-scale, both ends
 DC_SEQUENCE = ((0.0, False), (0.0, False), (-0.4, False), (0.784, False), (-0.784, False))
@@ -27,13 +28,39 @@ def runs(sweep):
     return found
 
 
+def aux_steps(residue):
+    """Steps 2 and 3 in LSB, as fractions of step 1 (256 LSB): the steps that the auxiliary DAC
+    corrects."""
+    steps = [abs(residue[k] - residue[k - 1]) for k in (1, 2, 3)]
+    return [steps[k] / steps[0] * 256 for k in (1, 2)]
+
+
 def step_error(circuit, model):
-    """Largest difference, in LSB, between circuit and model of steps 2 and 3 as fractions of
-    step 1: the steps that the auxiliary DAC corrects."""
-    steps_circuit = [abs(circuit[k] - circuit[k - 1]) for k in (1, 2, 3)]
-    steps_model = [abs(model[k] - model[k - 1]) for k in (1, 2, 3)]
-    return max(abs(steps_circuit[k] / steps_circuit[0] - steps_model[k] / steps_model[0]) * 256
-               for k in (1, 2))
+    """Largest difference, in LSB, between circuit and model of steps 2 and 3."""
+    return max(abs(a - b) for a, b in zip(aux_steps(circuit), aux_steps(model)))
+
+
+def case_of(bits):
+    """The b1 b2 b3 case of a frame, which sets the auxiliary values of steps 2 and 3."""
+    return "".join(str(bit) for bit in bits[:3])
+
+
+def corrections(rows):
+    """What each aux value adds to its step, circuit and model: the step with compensation less the
+    step without, for the same input and b1 b2 b3 case (the sweep converts each input both ways)."""
+    found = {}
+    for on in (r for r in rows if r["compensation"]):
+        for off in (r for r in rows if not r["compensation"] and r["input"] == on["input"] and r["case"] == on["case"]):
+            bits = [int(b) for b in on["case"]]
+            for step in (2, 3):
+                value = aux_value(step, bits)
+                pair = [on["steps"][kind][step - 2] - off["steps"][kind][step - 2] for kind in ("circuit", "model")]
+                found.setdefault((value, step), []).append(pair)
+    table = []
+    for (value, step), pairs in sorted(found.items()):
+        circuit, model = (sum(pair[k] for pair in pairs) / len(pairs) for k in (0, 1))
+        table.append((value, step, circuit, model, len(pairs)))
+    return table
 
 
 def compare(fitted, notes, vref, sequence, circuit):
@@ -52,6 +79,8 @@ def compare(fitted, notes, vref, sequence, circuit):
             forced = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, model_vdec[frame], not off, forced=bits)
             row["residue_error"] = max(abs(a - b) for a, b in zip(residue, forced.residue))
             row["step_error"] = step_error(residue, forced.residue)
+            row["case"] = case_of(bits)
+            row["steps"] = dict(circuit=aux_steps(residue), model=aux_steps(forced.residue))
         rows.append(row)
     return rows
 
@@ -68,12 +97,13 @@ def main():
     chosen = runs(args.sweep)
     if not whole.COSIM.exists():
         raise SystemExit(f"{whole.COSIM} is missing: run 'make logic' first")
-    jobs = characterize.jobs(setup, base)
-    jobs += [(name, whole.deck(sequence, reset), ()) for name, sequence, reset in chosen]
+    # the whole-ADC runs are the long ones: submitted first, and first to a free slot
+    jobs = [(name, whole.deck(sequence, reset), ()) for name, sequence, reset in chosen]
+    jobs += characterize.jobs(setup, base)
     if args.reuse:
         texts = [(setup.folder / name / "run.log").read_text() for name, _, _ in jobs]
     else:
-        texts = runner.run_many(setup, jobs, args.jobs)
+        texts = runner.run_many(setup, jobs, args.jobs, first={name for name, _, _ in chosen})
     outputs = dict(zip([name for name, _, _ in jobs], texts))
 
     fitted, notes = characterize.fit(setup, base, outputs, setup.folder)
@@ -124,7 +154,20 @@ def main():
         json.dumps(dict(corner=setup.corner, runs=summary), indent=1))
     print(f"max_error_lsb = {measure.worst_difference([(r['circuit'], r['model']) for r in marked]):.3f}")
     print(f"residue_error_mv = {max(r['residue_error'] for r in marked) * 1e3:.3f}")
+    for case in sorted({row["case"] for row in marked}):
+        for row in (r for r in marked if r["case"] == case):
+            mode = "on" if row["compensation"] else "off"
+            circuit, model = row["steps"]["circuit"], row["steps"]["model"]
+            print(f"case b1b2b3 {case}, input {row['input']:+.4f} V, comp {mode}: steps 2 and 3 circuit "
+                  f"{circuit[0]:.3f} {circuit[1]:.3f} LSB, model {model[0]:.3f} {model[1]:.3f} LSB")
+    table = corrections(marked)
+    for value, step, circuit, model, count in table:
+        print(f"aux value {value} in step {step}: correction circuit {circuit:+.3f} LSB, model {model:+.3f} LSB "
+              f"({count} inputs)")
+    if table:
+        print(f"aux_correction_error_lsb = {max(abs(circuit - model) for _, _, circuit, model, _ in table):.3f}")
     print(f"aux_step_error_lsb = {max(r['step_error'] for r in marked):.3f}")
+    print(f"aux_cases = {len({r['case'] for r in marked if r['compensation']})}")
     print(f"clipped = {sum(1 for r in marked if r['circuit'] in (0, 1023))}")
     print(f"unmarked_frames = {unmarked}")
 

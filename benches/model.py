@@ -1,5 +1,6 @@
 import math
 import os
+import pickle
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import oppoint  # noqa: E402
-from quesar import adc, characterize, errors, netlist, runner, spectrum, weights  # noqa: E402
+from quesar import adc, characterize, errors, netlist, runner, slots, spectrum, weights  # noqa: E402
 
 POINTS = 4096
 RATE = 1e6
@@ -55,11 +56,14 @@ def reservoir_law(notes, outputs):
 
 
 def record(model, sigmas, compensate, after_droop, first, vref):
-    """Codes of the coherent sine, with every noise source drawn from the fixed seed."""
+    """Codes of the coherent sine, with every noise source drawn from the fixed seed. The record
+    runs in one of the simulation slots, as a deck does."""
     amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
     inputs = spectrum.sine_input(POINTS, CYCLES, amplitude)
     noise = errors.Noise(np.random.default_rng(SEED), *sigmas) if sigmas else None
-    runs, _ = adc.frames(model, [(float(v), compensate) for v in inputs], first, after_droop, vref, noise=noise)
+    with slots.slot():
+        runs, _ = adc.frames(model, [(float(v), compensate) for v in inputs], first, after_droop, vref,
+                             noise=noise)
     return np.array([run.code for run in runs], dtype=float)
 
 
@@ -88,6 +92,9 @@ def main():
         codes_on, codes_off = on.result(), off.result()
     for name, codes in (("codes_on.txt", codes_on), ("codes_off.txt", codes_off)):
         np.savetxt(setup.folder / name, codes, fmt="%d")
+    # the fitted design with its mismatch draw, for the static linearity plot made outside CI
+    with open(setup.folder / "model.pickle", "wb") as out:
+        pickle.dump(dict(corner=setup.corner, model=model, vdec=first, vref=setup.vref), out)
     with_comp = spectrum.analyse(codes_on, CYCLES)
     without = spectrum.analyse(codes_off, CYCLES)
 

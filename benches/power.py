@@ -128,7 +128,7 @@ def main():
     per_area = {"sg13_lv_nmos": found["nmos_gate_f_per_m2"], "sg13_lv_pmos": found["pmos_gate_f_per_m2"]}
     loads = gate_loads(ROOT / "cells", per_area)
     runner.run_many(setup, [("adc", whole.deck([(INPUT, False)] * FRAMES, whole.SHORT_RESET), ()),
-                            ("logic", logic_deck(scenario, loads), ())], 2)
+                            ("logic", logic_deck(scenario, loads), ())], 2, first={"adc", "logic"})
 
     # analog supply of the whole-ADC run, logic as RTL
     data = np.loadtxt(setup.folder / "adc" / "frames.txt")

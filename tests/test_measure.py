@@ -148,3 +148,25 @@ def test_step_error_finds_the_third_step_worst():
     long = [0.3, -0.1, 0.1, 0.0 - 1.5 * 0.4 / 256, 0.05]
     assert dc_codes.step_error(long, ideal) == pytest.approx(1.5, abs=0.01)
     assert dc_codes.step_error(ideal, long) == pytest.approx(1.5, abs=0.01)
+
+
+def test_aux_steps_and_case():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import dc_codes
+    # step 1 of 0.4 V is 256 LSB, so step 2 of 0.2 V is 128 LSB and step 3 of 0.1 V is 64 LSB
+    assert dc_codes.aux_steps([0.3, -0.1, 0.1, 0.0, 0.05]) == pytest.approx([128.0, 64.0])
+    assert dc_codes.case_of([1, 0, 1, 1, 0, 0, 0, 0, 0, 0, 1]) == "101"
+    assert dc_codes.case_of([0, 1, 1, 0]) == "011"
+
+
+def test_corrections_pair_on_and_off_frames():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import dc_codes
+    rows = [dict(compensation=True, input=-0.55, case="001", steps=dict(circuit=[128.5, 64.2], model=[128.7, 64.3])),
+            dict(compensation=False, input=-0.55, case="001", steps=dict(circuit=[127.9, 65.7], model=[128.0, 65.8])),
+            dict(compensation=False, input=0.55, case="110", steps=dict(circuit=[1.0, 1.0], model=[1.0, 1.0]))]
+    table = dc_codes.corrections(rows)
+    # case 001: step 2 uses value 0 (b2 == b1), step 3 value 3 (b2 == b1, b3 != b2)
+    assert [entry[:2] for entry in table] == [(0, 2), (3, 3)]
+    assert table[0][2:] == pytest.approx((0.6, 0.7, 1))
+    assert table[1][2:] == pytest.approx((-1.5, -1.5, 1))

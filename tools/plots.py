@@ -1,6 +1,8 @@
 import argparse
 import json
+import pickle
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +13,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from quesar import spectrum, whole  # noqa: E402
+from quesar import adc, linearity, spectrum, whole  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -85,6 +87,42 @@ def spectra(runs, out, cycles=1999):
     figure.savefig(out)
 
 
+def static_codes(path, per_lsb=16):
+    """Codes of a slow ramp through the fitted model of one corner, VDEC as after a converted frame,
+    compensation on, no noise."""
+    with open(path, "rb") as source:
+        found = pickle.load(source)
+    model, vdec = found["model"], found["vdec"]
+    full = 2 * found["vref"]
+    inputs = np.linspace(-full / 2 * 1.01, full / 2 * 1.01, int(1024 * 1.01 * per_lsb))
+    return found["corner"], [adc.convert(model, 0.6 + v / 2, 0.6 - v / 2, vdec).code for v in inputs]
+
+
+def static_linearity(runs, out):
+    """DNL and INL of the model at each corner, with its seeded capacitor mismatch."""
+    paths = [runs / "model" / corner / "model.pickle" for corner in CORNERS]
+    paths = [path for path in paths if path.exists()]
+    if not paths:
+        raise SystemExit(f"{runs / 'model'}: no fitted model")
+    with ProcessPoolExecutor(max_workers=len(paths)) as pool:
+        found = dict(pool.map(static_codes, paths))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
+    for corner, codes in found.items():
+        dnl, inl = linearity.histogram(codes)
+        levels = np.arange(1, 1023)
+        top.plot(levels, dnl, linewidth=0.6, label=f"{corner}, worst {linearity.worst(dnl):+.2f}")
+        bottom.plot(levels, inl, linewidth=0.8, label=f"{corner}, worst {linearity.worst(inl):+.2f}")
+        print(f"{corner}: DNL {linearity.worst(dnl):+.3f} LSB, INL {linearity.worst(inl):+.3f} LSB")
+    top.set_ylabel("DNL (LSB)")
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    top.set_title("model, static ramp of 16 points per LSB, capacitor mismatch seed fixed", fontsize=9)
+    top.legend(fontsize=7, ncol=3)
+    bottom.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="plots for the datasheet from a signoff run of signoff/quesar.toml")
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "quesar" / "spec"))
@@ -95,6 +133,7 @@ def main():
     codes(runs, out / "codes_vs_model.png")
     reservoir(runs / "dc_codes" / "tt" / "adc", 1.2, out / "vdec_frames_tt.png")
     spectra(runs, out / "spectrum_model.png")
+    static_linearity(runs, out / "linearity_model.png")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
-quesar pre-charge-done after the largest droop, then both ends and mid-scale
-* The frames of the pcd deck, with the pre-charger, the detector and the reservoir drawn under one top cell.
+quesar pre-charge-done after the largest droop, drawn pair
+* The first five frames of the pcd deck, with the pre-charger, the detector and the reservoir drawn
+* under one top cell. The run ends one cycle after the third largest-droop frame samples: the end
+* and mid-scale frames that follow in the sources are run in the pcd deck only.
 * Frames after 2 that charge the reservoir from empty: +0.000 V, bits 01111111100; +0.000 V, bits 01111111100; +0.000 V, bits 01111111100; +0.784 V, bits 11110110111; -0.784 V, bits 00001001000; +0.000 V, bits 01111111100
 .include $ROOT/cells/quesar_cdac.spice
 .include $ROOT/cells/quesar_auxdac.spice
@@ -111,7 +113,7 @@ CLPCD PCD 0 10f
 .control
 save v(VDEC) v(PCD) v(CHG) v(TRK) v(VREF) v(VDD)
 * steps of at most 4 ns, as in the model's block frames: most of a frame is quiet tracking
-tran 1n 9.062500e-06 0 4n uic
+tran 1n 5.718750e-06 0 4n uic
 let half = maximum(v(VDD)) / 2
 meas tran pcd0 when v(PCD)=$&half rise=1 from=3.062500e-06 to=3.687500e-06
 meas tran chg0 when v(CHG)=$&half rise=1 from=3.062500e-06 to=3.687500e-06
@@ -176,69 +178,6 @@ echo "frame2_delay_ns = $&delay2"
 echo "frame2_vdec_offset_mv = $&offset2"
 let pulses2 = 1 + (abs(chglast2 - chg2) gt 1e-12)
 echo "chg_pulses = $&pulses2"
-meas tran pcd3 when v(PCD)=$&half rise=1 from=6.062500e-06 to=6.687500e-06
-meas tran chg3 when v(CHG)=$&half rise=1 from=6.062500e-06 to=6.687500e-06
-meas tran chglast3 when v(CHG)=$&half rise=last from=6.062500e-06 to=6.687500e-06
-meas tran cross3 when v(VDEC)=v(VREF) rise=1 from=6.062500e-06 to=6.687500e-06
-meas tran stop3 when v(CHG)=$&half fall=last from=6.062500e-06 to=6.687500e-06
-meas tran top3 max v(VDEC) from=6.062500e-06 to=6.687500e-06
-meas tran low3 min v(VDEC) from=6.062500e-06 to=6.687500e-06
-meas tran held3 find v(VDEC) at=6.687500e-06
-meas tran ref3 find v(VREF) at=6.687500e-06
-let done3 = (pcd3 - 6.062500e-06) * 1e9
-let over3 = (top3 - ref3) * 1e3
-let delay3 = (stop3 - cross3) * 1e9
-let droop3 = (ref3 - low3) * 1e3
-let offset3 = (held3 - ref3) * 1e3
-echo "t_done_ns = $&done3"
-echo "frame3_droop_mv = $&droop3"
-echo "frame3_overshoot_mv = $&over3"
-echo "frame3_delay_ns = $&delay3"
-echo "frame3_vdec_offset_mv = $&offset3"
-let pulses3 = 1 + (abs(chglast3 - chg3) gt 1e-12)
-echo "chg_pulses = $&pulses3"
-meas tran pcd4 when v(PCD)=$&half rise=1 from=7.062500e-06 to=7.687500e-06
-meas tran chg4 when v(CHG)=$&half rise=1 from=7.062500e-06 to=7.687500e-06
-meas tran chglast4 when v(CHG)=$&half rise=last from=7.062500e-06 to=7.687500e-06
-meas tran cross4 when v(VDEC)=v(VREF) rise=1 from=7.062500e-06 to=7.687500e-06
-meas tran stop4 when v(CHG)=$&half fall=last from=7.062500e-06 to=7.687500e-06
-meas tran top4 max v(VDEC) from=7.062500e-06 to=7.687500e-06
-meas tran low4 min v(VDEC) from=7.062500e-06 to=7.687500e-06
-meas tran held4 find v(VDEC) at=7.687500e-06
-meas tran ref4 find v(VREF) at=7.687500e-06
-let done4 = (pcd4 - 7.062500e-06) * 1e9
-let over4 = (top4 - ref4) * 1e3
-let delay4 = (stop4 - cross4) * 1e9
-let droop4 = (ref4 - low4) * 1e3
-let offset4 = (held4 - ref4) * 1e3
-echo "t_done_ns = $&done4"
-echo "frame4_droop_mv = $&droop4"
-echo "frame4_overshoot_mv = $&over4"
-echo "frame4_delay_ns = $&delay4"
-echo "frame4_vdec_offset_mv = $&offset4"
-let pulses4 = 1 + (abs(chglast4 - chg4) gt 1e-12)
-echo "chg_pulses = $&pulses4"
-meas tran pcd5 when v(PCD)=$&half rise=1 from=8.062500e-06 to=8.687500e-06
-meas tran chg5 when v(CHG)=$&half rise=1 from=8.062500e-06 to=8.687500e-06
-meas tran chglast5 when v(CHG)=$&half rise=last from=8.062500e-06 to=8.687500e-06
-meas tran cross5 when v(VDEC)=v(VREF) rise=1 from=8.062500e-06 to=8.687500e-06
-meas tran stop5 when v(CHG)=$&half fall=last from=8.062500e-06 to=8.687500e-06
-meas tran top5 max v(VDEC) from=8.062500e-06 to=8.687500e-06
-meas tran low5 min v(VDEC) from=8.062500e-06 to=8.687500e-06
-meas tran held5 find v(VDEC) at=8.687500e-06
-meas tran ref5 find v(VREF) at=8.687500e-06
-let done5 = (pcd5 - 8.062500e-06) * 1e9
-let over5 = (top5 - ref5) * 1e3
-let delay5 = (stop5 - cross5) * 1e9
-let droop5 = (ref5 - low5) * 1e3
-let offset5 = (held5 - ref5) * 1e3
-echo "t_done_ns = $&done5"
-echo "frame5_droop_mv = $&droop5"
-echo "frame5_overshoot_mv = $&over5"
-echo "frame5_delay_ns = $&delay5"
-echo "frame5_vdec_offset_mv = $&offset5"
-let pulses5 = 1 + (abs(chglast5 - chg5) gt 1e-12)
-echo "chg_pulses = $&pulses5"
 compose repeated values $&held0 $&held1 $&held2
 let spread = (maximum(repeated) - minimum(repeated)) * 1e3
 echo "repeat_spread_mv = $&spread"

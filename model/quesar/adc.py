@@ -193,6 +193,9 @@ def _top_charge(design, volts):
     return design.top_curvature * (volts - design.top_center) ** 3 / 3
 
 
+SETTLED = 1e-9               # volts: fixed-point passes stop once no floating top plate moves more
+
+
 def _settle(net, design, owner, fixed, drawn=0.0, passes=4):
     """Settle the network, taking the VDEC island's extra driver charge and each floating top
     plate's nonlinear load into account (a few fixed-point passes)."""
@@ -201,9 +204,14 @@ def _settle(net, design, owner, fixed, drawn=0.0, passes=4):
     injected = {}
     if drawn:
         injected["VDEC"] = -drawn
+    previous = None
     for _ in range(passes if design.top_curvature and floating else 1):
         net.voltage = dict(before)
         net.settle(owner, fixed, injected)
+        now = [net.voltage[top] for top in floating]
+        if previous is not None and max(abs(a - b) for a, b in zip(now, previous)) < SETTLED:
+            break
+        previous = now
         for top in floating:
             injected[top] = -(_top_charge(design, net.voltage[top]) - _top_charge(design, before[top]))
     return net.voltage

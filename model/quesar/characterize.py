@@ -14,7 +14,7 @@ from .runner import SimulationError, figures
 FRONT_INPUTS = (0.784, 0.002, 0.4)
 MID = 1                     # index of the mid-scale input, whose run also reads the reservoir
 TRIP_CLOCKS = 24
-TRIP_RAMP = 1.0             # volts at the ramp sources, about 6 mV each way differential at the top plates
+TRIP_RAMP = (-1.0, 1.0)     # volts at the ramp sources, about 6 mV each way differential at the top plates
 SETTLE = 2e-9               # residue read this long before the comparator's clock edge
 # First guess of the transistor load on each top plate, used only to choose the forced decisions
 # of the characterisation frames, so that they end near the ADC's own final state. The fit gives

@@ -90,11 +90,11 @@ def schedule(bits, aux_against, compensate=True, clocked=True, extra=0, again=Fa
 
 
 def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked=True,
-         extra=0, ramp=0.0, stop=None, again=False, charged=False):
+         extra=0, ramp=(0.0, 0.0), stop=None, again=False, charged=False):
     """The front end of one side pair with its real reservoir, clocked as in the ADC, for one frame
     whose decisions are forced. Every control comes from a kit inverter, as the logic's pins do.
 
-    With `extra` clocks after the last decision, a differential ramp from -ramp to +ramp volts
+    With `extra` clocks after the last decision, a differential ramp from ramp[0] to ramp[1] volts
     (source level) is coupled into the top plates through bench capacitors over those clocks, so
     that the decisions show the comparator's trip point in the frame's final DAC state. With
     `again`, a second tracking phase follows up to its sampling instant."""
@@ -153,8 +153,9 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
     lines += [f"CW{name} {name} 0 {value}" for name, value in LOADS.items()]
     if extra:
         begin, end = start + 31 * CYCLE, stop_time(extra, start)
-        points = lambda sign: (f"0 0 {begin + 1e-9:.6e} 0 {begin + 5e-9:.6e} {-sign * ramp:.6f} "
-                               f"{end:.6e} {sign * ramp:.6f}")
+        low, high = ramp
+        points = lambda sign: (f"0 0 {begin + 1e-9:.6e} 0 {begin + 5e-9:.6e} {sign * low:.6f} "
+                               f"{end:.6e} {sign * high:.6f}")
         lines += [
             "",
             "* TRIP-POINT RAMP, bench only",

@@ -1,11 +1,14 @@
 import os
 import re
+import signal
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import slots
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -51,18 +54,38 @@ def setup():
                  seed=int(seed) if seed else None)
 
 
-def run(setup, name, body, extra_includes=(), timeout=3600):
-    """Run a deck body (title line first) in its own folder under the bench's run folder."""
+def _ngspice(folder, timeout, first):
+    """ngspice on run.sp in `folder` once a slot is free; its exit code and output. The CPU time of
+    the run and the wait for its slot go to cpu.txt beside it."""
+    log = folder / "run.log"
+    with slots.slot(first) as waited, open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu.txt").write_text(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}\n"
+                                    f"slot_wait_s = {waited:.1f}\n")
+    output = log.read_text()
+    if process.returncode == -signal.SIGKILL:
+        output += f"\nsimulation interrupted: killed after the time-out of {timeout} s\n"
+    return process.returncode, output
+
+
+def run(setup, name, body, extra_includes=(), timeout=3600, first=False):
+    """Run a deck body (title line first) in its own folder under the bench's run folder. A
+    `first` run is one of the long ones, which take a free slot before the others."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     title, _, rest = body.partition("\n")
     includes = setup.includes() + "".join(f".include {path}\n" for path in extra_includes)
     rest = rest.replace("$ROOT", str(ROOT))
     (folder / "run.sp").write_text(f"{title}\n{includes}.option method=gear reltol=1e-4\n{rest}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=timeout)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
+    returncode, output = _ngspice(folder, timeout, first)
     # The Icarus shim reports a "time reversal" whenever ngspice rejects a step after the Verilog
     # side has advanced. The Verilog side keeps its state, so these are counted, not failures.
     reversals = len(REVERSAL.findall(output))
@@ -71,8 +94,8 @@ def run(setup, name, body, extra_includes=(), timeout=3600):
     problems = [line for line in output.splitlines()
                 if re.search(r"\berror\b|failed|simulation interrupted|timestep too small", line, re.I)
                 and not REVERSAL.search(line)]
-    if result.returncode or problems:
-        raise SimulationError(f"{folder}/run.sp: ngspice {result.returncode}: " + " | ".join(problems[:4]))
+    if returncode or problems:
+        raise SimulationError(f"{folder}/run.sp: ngspice {returncode}: " + " | ".join(problems[:4]))
     return output
 
 
@@ -88,10 +111,12 @@ def figures(output):
     return found
 
 
-def run_many(setup, jobs, workers):
-    """Run (name, body, includes) jobs, at most `workers` at once, in order of submission."""
+def run_many(setup, jobs, workers, first=()):
+    """Run (name, body, includes) jobs, at most `workers` at once and each in a machine-wide slot,
+    in order of submission; the jobs named in `first` are long runs, which take slots first."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, setup, name, body, includes) for name, body, includes in jobs]
+        futures = [pool.submit(run, setup, name, body, includes, first=name in first)
+                   for name, body, includes in jobs]
         return [future.result() for future in futures]
 
 

@@ -88,6 +88,10 @@ def deck(sequence, reset, cmode=0.6):
         "",
         ".control",
         f"save {saves} i(VDD)",
+        # ngspice cuts trtol from 7 to 1 once an XSPICE device is present. At 3 the whole-ADC runs
+        # take about a fifth less CPU, with residues within 25 uV of those at 1; at 7 the dc_codes
+        # run at ff_hot stopped with "timestep too small" (doc/simulation_time.md).
+        "set xtrtol=3",
         f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
         f"wrdata frames.txt {saves} i(VDD)",
         "rusage time",

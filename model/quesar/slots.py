@@ -1,0 +1,80 @@
+"""One machine-wide pool of simulation slots for the project's command benches.
+
+signoff runs up to -j benches at once, and each command bench runs several ngspice decks of its
+own, so without a pool some forty single-threaded simulations shared eight cores in CI. A run
+then cost 45 % more CPU time than alone and 24 % more than with one run a core (a clocked block
+deck run 1, 8 and 32 times at once on this machine, doc/simulation_time.md). Every simulation of a
+command bench, and the model's long Python records, first takes one of as many slots as the
+process may use cores, held as an exclusive lock on a file, so that the kernel frees it even when
+a bench is killed.
+
+A long run (a whole-ADC run or the logic at transistor level) is marked `first`: while one waits,
+the others wait behind it, so that the longest runs do not start last and set the wall time.
+"""
+import fcntl
+import os
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+POLL = 0.25                 # seconds between tries for a free slot
+
+
+def folder():
+    return Path(os.environ.get("TMPDIR") or "/tmp") / f"quesar-slots-{os.getuid()}"
+
+
+def count():
+    """Slots: QUESAR_SLOTS if set, else the cores that this process may run on."""
+    text = os.environ.get("QUESAR_SLOTS")
+    if text:
+        value = int(text)
+        if value < 1:
+            raise ValueError(f"QUESAR_SLOTS={text}: at least one slot is needed")
+        return value
+    return len(os.sched_getaffinity(0))
+
+
+def _first_waits(queue):
+    """True while a first run waits: it holds the queue file's lock shared."""
+    try:
+        fcntl.flock(queue, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    fcntl.flock(queue, fcntl.LOCK_UN)
+    return False
+
+
+def _take(place, slots):
+    for index in range(slots):
+        handle = open(place / f"slot{index}.lock", "a+")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextmanager
+def slot(first=False):
+    """Hold one slot for the body; yields the seconds spent waiting for it."""
+    place = folder()
+    place.mkdir(parents=True, exist_ok=True)
+    slots = count()
+    start = time.monotonic()
+    with open(place / "first.lock", "a+") as queue:
+        if first:
+            fcntl.flock(queue, fcntl.LOCK_SH)
+        while True:
+            handle = None if (not first and _first_waits(queue)) else _take(place, slots)
+            if handle:
+                break
+            time.sleep(POLL)
+        if first:
+            fcntl.flock(queue, fcntl.LOCK_UN)
+    try:
+        yield time.monotonic() - start
+    finally:
+        handle.close()

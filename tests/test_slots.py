@@ -1,0 +1,74 @@
+"""The machine-wide simulation slots: never more holders than slots, long runs served first, and a
+bad slot count refused."""
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+from quesar import slots  # noqa: E402
+
+
+@pytest.fixture
+def pool(tmp_path, monkeypatch):
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    monkeypatch.setenv("QUESAR_SLOTS", "2")
+
+
+def test_never_more_holders_than_slots(pool):
+    holding, most, lock = [0], [0], threading.Lock()
+
+    def job():
+        with slots.slot():
+            with lock:
+                holding[0] += 1
+                most[0] = max(most[0], holding[0])
+            time.sleep(0.3)
+            with lock:
+                holding[0] -= 1
+
+    threads = [threading.Thread(target=job) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+
+
+def test_long_run_served_before_waiting_short_ones(pool, monkeypatch):
+    monkeypatch.setenv("QUESAR_SLOTS", "1")
+    order = []
+
+    def job(name, first, delay):
+        time.sleep(delay)
+        with slots.slot(first):
+            order.append(name)
+            time.sleep(0.3)
+
+    threads = [threading.Thread(target=job, args=("holder", False, 0))]
+    threads += [threading.Thread(target=job, args=(f"short{k}", False, 0.05)) for k in range(3)]
+    threads.append(threading.Thread(target=job, args=("long", True, 0.1)))
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert order[0] == "holder" and order[1] == "long"
+    assert sorted(order[2:]) == ["short0", "short1", "short2"]
+
+
+def test_slot_freed_when_body_fails(pool, monkeypatch):
+    monkeypatch.setenv("QUESAR_SLOTS", "1")
+    with pytest.raises(RuntimeError):
+        with slots.slot():
+            raise RuntimeError("deck failed")
+    with slots.slot() as waited:
+        assert waited < 1.0
+
+
+def test_bad_slot_count_refused(pool, monkeypatch):
+    monkeypatch.setenv("QUESAR_SLOTS", "0")
+    with pytest.raises(ValueError):
+        with slots.slot():
+            pass
