@@ -199,15 +199,16 @@ SETTLED = 1e-9               # volts: fixed-point passes stop once no floating t
 def _settle(net, design, owner, fixed, drawn=0.0, passes=4):
     """Settle the network, taking the VDEC island's extra driver charge and each floating top
     plate's nonlinear load into account (a few fixed-point passes)."""
-    before = dict(net.voltage)
+    before = {top: net.voltage[top] for top in (f"TOP{side}" for side in SIDES)}
     floating = [f"TOP{side}" for side in SIDES if owner.get(f"TOP{side}", f"TOP{side}") == f"TOP{side}"]
     injected = {}
     if drawn:
         injected["VDEC"] = -drawn
+    # every pass starts from the same charges, so the equations are built once
+    prepared = net.prepare(owner, fixed)
     previous = None
     for _ in range(passes if design.top_curvature and floating else 1):
-        net.voltage = dict(before)
-        net.settle(owner, fixed, injected)
+        net.apply(prepared, injected)
         now = [net.voltage[top] for top in floating]
         if previous is not None and max(abs(a - b) for a, b in zip(now, previous)) < SETTLED:
             break

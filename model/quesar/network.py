@@ -32,12 +32,12 @@ class Network:
                             np.concatenate((farads, farads)))
         return self._arrays
 
-    def settle(self, owner, fixed, injected=None):
-        """Move to a new connection state.
+    def prepare(self, owner, fixed):
+        """The charge equations of a new connection state, from the voltages before the change.
 
         owner maps every node to the island it now belongs to (a node that is absent is an island
         of its own); fixed maps islands held by a source to their voltage. Each other island keeps
-        the charge that its plates held just before the change, plus what `injected` adds to it.
+        the charge that its plates held just before the change.
         """
         names, near, far, farads = self._indexed()
         island = [owner.get(node, node) for node in names]
@@ -57,14 +57,24 @@ class Network:
         matrix = np.zeros((size, size))
         matrix[np.arange(size), np.arange(size)] = np.bincount(rows[counted], farads[counted], minlength=size)
         np.add.at(matrix, (rows[to_free], columns[to_free]), -farads[to_free])
-        for name, extra in (injected or {}).items():
-            if name in index:
-                charge[index[name]] += extra
+        return island, index, matrix, charge, dict(fixed)
 
-        solved = np.linalg.solve(matrix, charge) if size else []
+    def apply(self, prepared, injected=None):
+        """Solve a prepared state, with `injected` charge added to some islands, and set every node."""
+        island, index, matrix, charge, fixed = prepared
+        if injected:
+            charge = charge.copy()
+            for name, extra in injected.items():
+                if name in index:
+                    charge[index[name]] += extra
+        solved = np.linalg.solve(matrix, charge) if index else []
         level = dict(fixed)
         level.update({name: solved[k] for name, k in index.items()})
-        for node, name in zip(names, island):
+        for node, name in zip(self._indexed()[0], island):
             self.voltage[node] = level[name]
         self.voltage["VSS"] = 0.0
         return self.voltage
+
+    def settle(self, owner, fixed, injected=None):
+        """Move to a new connection state; see prepare and apply."""
+        return self.apply(self.prepare(owner, fixed), injected)

@@ -48,3 +48,24 @@ exit handler and the same 4 ns limit on the pcd decks, took 180.3 min (1574 s) a
 its wall time stays under 30 minutes. This is still open. The duplicated work is the largest
 lever: `model`, `dc_codes` and `sweep` each run the same three clocked block frames at their
 corners (21 frames of about 141 s of CPU), and benches share no results.
+
+## Whole-ADC run stopped at trtol 7
+
+ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit once an
+XSPICE device is present, and the d_cosim logic is one. With `set xtrtol=7` the `dc_codes` run at
+ff_hot stopped at 3.84 us with "timestep too small". At 1, 2, 3 and 4 the same deck ran through in
+444, 391, 354 and 362 s of CPU (four runs side by side), with the same codes and residues within
+20 uV of the run at 1. The whole-ADC runs now set xtrtol to 3. Six more whole-ADC decks at 3
+(`dc_codes` at tt and ss_cold, the four `sweep` runs and the `power` run) gave the codes of the CI
+run of 03:20 UTC with residues within 25 uV. The one exception is the first mid-scale frame at
+tt, whose input sits on a decision threshold: it read 511 instead of 512, and the model reads 511.
+
+## Oversubscribed cores
+
+signoff ran the main configuration's benches eight at a time, and each command bench ran up to
+eight simulations of its own, so up to some forty single-threaded ngspice runs shared eight
+cores, beside the three smaller configurations. The same clocked block deck (its first 1.5 us)
+took 14.8 s of CPU alone, 17.3 s each with eight copies at once, and 21.3 s each with 32 copies
+at once. Every simulation of a command bench now first takes one of eight machine-wide slots
+(`model/quesar/slots.py`), so those runs never exceed the cores; the whole-ADC and logic runs take
+a free slot before the block runs. The three small configurations run two benches at a time.

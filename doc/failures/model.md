@@ -81,3 +81,24 @@ fitted load went from about 19 fF to 31 fF, the frame at +0.784 V ended 15 mV fr
 state, and every decision along the ramp was P higher, so the model bench and `dc_codes` stopped
 at tt. The guess is now 30 fF. It still depends on the cells: a larger change of the top plates'
 load needs the guess moved with it.
+
+## The trip point found depends on the ramp's length at ff_hot
+
+To cut CPU time the trip-point ramp was shortened from 24 clocks (6 mV below to 6 mV above the
+frame's final state) to 16 clocks at the same slope (3 mV below to 5 mV above). At tt and ss_cold
+every trip point moved by less than 10 uV. At ff_hot the two frames at the imbalanced end states
+moved by +0.34 mV and +0.43 mV (from -0.111 and -0.130 mV to +0.229 and +0.298 mV), while the
+mid-scale one moved by 0.03 mV. On the longer ramp the crossing came after 11 to 17 evaluations
+of N decisions, on the shorter one after 5 to 11.
+
+Cause, as far as these runs show: at the imbalanced states the comparator's kickback moves the
+two top plates unequally at every evaluation (review finding C1), so the trip it shows depends on
+how many evaluations came before the crossing. The measured residue takes the differential part
+into account, but not the drift of the common mode.
+
+`dc_codes` at all three corners gave the same codes with either ramp and residue differences
+within 0.02 mV (design runs of 2026-12-24), and the model's SNDR at ff_hot fell from 56.52 dB to
+56.26 dB. The shorter ramp took 17 % fewer time points but only about 5 % less CPU per block frame
+under the same load, because the ramp's points are cheap. We went back to the 24-clock ramp, so
+the model is unchanged. The effect stays a known uncertainty of about 0.4 mV in the model's trip
+point at ff_hot.
