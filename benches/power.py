@@ -1,4 +1,7 @@
+import os
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -7,13 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "logic"))
 import frames  # noqa: E402
-from quesar import characterize, netlist, runner, supply, whole  # noqa: E402
+from quesar import characterize, netlist, runner, slots, supply, whole  # noqa: E402
 from quesar.table import reconstruct  # noqa: E402
 
 INPUT = 0.2                  # held input near a quarter of full scale from mid-scale
 FRAMES = 3                   # the first charges the reservoir from empty; power is taken over the other two
 PCD_CYCLE = 3                # pre-charge-done in the logic run, about 50 ns after ARM as in the pcd bench
-LOGIC = ROOT / "build" / "logic" / "quesar_ctrl.spice"
+LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+FLOW_CORES = 2               # logic/flow/run.sh runs OpenROAD on at most two threads
 GATE_DECK = """quesar gate capacitance per area of sg13_lv devices at half the supply
 VG G 0 {vdd/2}
 XMN 0 G 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -76,12 +80,38 @@ def gate_loads(cells, per_area, bench_load=10e-15):
     return loads
 
 
-def logic_deck(scenario, loads):
+def routed_netlist(setup):
+    """The logic as placed and routed by the OpenROAD flow, with its clock tree, port buffers and
+    each net's extracted capacitance, as a SPICE netlist of kit cells. The bench runs the flow in
+    its own folder, since benches share no results."""
+    work = setup.folder / "flow"
+    with slots.slot(first=True), slots.slot(first=True):
+        done = subprocess.run(["bash", str(ROOT / "logic" / "flow" / "run.sh"), str(work)], capture_output=True,
+                              text=True, env=os.environ | {"NUM_CORES": str(FLOW_CORES)})
+    (setup.folder / "flow.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise runner.SimulationError(f"the OpenROAD flow stopped: {done.stderr.strip().splitlines()[-1:]}")
+    results = work / "results" / "ihp-sg13g2" / "quesar_ctrl" / "base"
+    json = setup.folder / "quesar_ctrl_routed.json"
+    out = setup.folder / "quesar_ctrl_routed.spice"
+    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
+    for command in (["yosys", "-q", "-p", f"read_liberty -lib {liberty}; read_verilog {results / '6_final.v'}; "
+                     f"hierarchy -top quesar_ctrl; write_json {json}"],
+                    [sys.executable, str(ROOT / "logic" / "spice_netlist.py"), "--json", str(json), "--out", str(out),
+                     "--spef", str(results / "6_final.spef"),
+                     "--title", "quesar_ctrl as placed and routed by the OpenROAD flow"]):
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode:
+            raise runner.SimulationError(f"{command[0]} stopped: {(done.stdout + done.stderr).strip()[-300:]}")
+    return out
+
+
+def logic_deck(scenario, loads, logic):
     stimulus = frames.sources(scenario)
     ports = " ".join(frames.INPUTS + frames.OUTPUTS)
     lines = [
-        "quesar logic alone at transistor level, with the whole-ADC run's decisions",
-        f".include {LOGIC}",
+        "quesar logic alone at transistor level, routed, with the whole-ADC run's decisions",
+        f".include {logic}",
         "",
         "* SUPPLIES AND CLOCK",
         "VDDD VDDD 0 {vdd}",
@@ -111,8 +141,8 @@ def logic_deck(scenario, loads):
 
 def main():
     setup = runner.setup()
-    if not LOGIC.exists() or not whole.COSIM.exists():
-        raise runner.SimulationError("the logic netlists are missing: run 'make logic' first")
+    if not whole.COSIM.exists():
+        raise runner.SimulationError("the d_cosim logic is missing: run 'make logic' first")
 
     # The logic alone runs beside the whole-ADC run, so it takes its decisions from the netlist
     # model for the same input; the whole-ADC run's own code is printed beside them.
@@ -120,15 +150,19 @@ def main():
     bits = characterize.forced_bits(base, INPUT, setup.vref)
     decisions = "".join("P" if bit else "N" for bit in bits)
     # The logic has no reservoir to fill and repeats the same frame, so one frame after reset is
-    # its window; at about 360 s of CPU per simulated us, a second frame cost six minutes of CI.
-    # The frame's own code reaches DOUT at the start of the next frame, outside the window: ten
-    # pins into 10 fF are about 0.15 pJ against some 32 pJ of logic energy in a frame.
+    # its window; routed, it costs about 600 s of CPU per simulated us. The frame's own code
+    # reaches DOUT at the start of the next frame, outside the window: ten pins into 10 fF are
+    # about 0.15 pJ against some 50 pJ of logic energy in a frame.
     scenario = frames.Scenario(frames=[frames.Frame(decisions, comp_off=False, pcd_cycle=PCD_CYCLE)])
-    found = runner.figures(runner.run(setup, "gate", GATE_DECK))
-    per_area = {"sg13_lv_nmos": found["nmos_gate_f_per_m2"], "sg13_lv_pmos": found["pmos_gate_f_per_m2"]}
-    loads = gate_loads(ROOT / "cells", per_area)
-    runner.run_many(setup, [("adc", whole.deck([(INPUT, False)] * FRAMES, whole.SHORT_RESET), ()),
-                            ("logic", logic_deck(scenario, loads), ())], 2, first={"adc", "logic"})
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        analog = pool.submit(runner.run, setup, "adc", whole.deck([(INPUT, False)] * FRAMES, whole.SHORT_RESET),
+                             first=True)
+        logic = routed_netlist(setup)
+        found = runner.figures(runner.run(setup, "gate", GATE_DECK, first=True))
+        per_area = {"sg13_lv_nmos": found["nmos_gate_f_per_m2"], "sg13_lv_pmos": found["pmos_gate_f_per_m2"]}
+        loads = gate_loads(ROOT / "cells", per_area)
+        runner.run(setup, "logic", logic_deck(scenario, loads, logic), first=True)
+        analog.result()
 
     # analog supply of the whole-ADC run, logic as RTL
     data = np.loadtxt(setup.folder / "adc" / "frames.txt")

@@ -86,8 +86,10 @@ named, its figures are in the README's results table.
      - serious
      - The aux value of each case, its polarity and its cell line are one table
        (``AUX_AGAINST`` in the RTL, value j on ``AUXAj``/``AUXBj``), which the model reads.
-     - Still open: the eight cases are not yet simulated with the RTL driving the transistor
-       arrays (listed in ``signoff/pending``).
+     - ``sweep`` at tt converts an input in each of the eight cases with the RTL driving the
+       transistor arrays. It prints steps 2 and 3 and each aux value's correction beside the
+       model's, and the project rows aux_cases (all eight converted) and aux_steps (largest step
+       difference, at most 0.5 LSB) hold them.
    * - R3
      - The pre-charge-done row is judged on schematics, while extraction of the pre-charger and
        detector together could make it late.
@@ -211,5 +213,8 @@ we did about each:
        runs start first. The whole-ADC runs drive the logic's clock from a pulse source, which
        the RTL senses with its bridge alone: buffered clock edges had set most of their time
        steps, and the block frames and whole-ADC runs take steps of at most 4 ns
-       (``doc/failures/ci.md``). Times per bench are in ``doc/simulation_time.md``.
+       (``doc/failures/ci.md``). The whole-ADC runs keep ngspice's truncation tolerance at 3
+       rather than the 1 it sets for XSPICE circuits, and every simulation of a command bench
+       takes one of as many machine-wide slots as there are cores, so that the cores are never
+       oversubscribed. Times per bench are in ``doc/simulation_time.md``.
      - ``.ci/run`` prints its wall and CPU time.

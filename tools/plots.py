@@ -89,12 +89,13 @@ def spectra(runs, out, cycles=1999):
 
 def static_codes(path, per_lsb=16):
     """Codes of a slow ramp through the fitted model of one corner, VDEC as after a converted frame,
-    compensation on, no noise."""
+    compensation on, no noise. The share capacitors leave the DAC's range about 3 % wider than the
+    1.6 V full scale, so the ramp spans 6 % more to reach both end codes."""
     with open(path, "rb") as source:
         found = pickle.load(source)
     model, vdec = found["model"], found["vdec"]
-    full = 2 * found["vref"]
-    inputs = np.linspace(-full / 2 * 1.01, full / 2 * 1.01, int(1024 * 1.01 * per_lsb))
+    span = 2 * found["vref"] * 1.06
+    inputs = np.linspace(-span / 2, span / 2, int(1024 * 1.06 * per_lsb))
     return found["corner"], [adc.convert(model, 0.6 + v / 2, 0.6 - v / 2, vdec).code for v in inputs]
 
 
@@ -112,7 +113,9 @@ def static_linearity(runs, out):
         levels = np.arange(1, 1023)
         top.plot(levels, dnl, linewidth=0.6, label=f"{corner}, worst {linearity.worst(dnl):+.2f}")
         bottom.plot(levels, inl, linewidth=0.8, label=f"{corner}, worst {linearity.worst(inl):+.2f}")
-        print(f"{corner}: DNL {linearity.worst(dnl):+.3f} LSB, INL {linearity.worst(inl):+.3f} LSB")
+        missing = [int(code) for code in levels[dnl <= -1 + 1e-9]]
+        print(f"{corner}: DNL {dnl.min():+.3f} to {dnl.max():+.3f} LSB, INL {inl.min():+.3f} to {inl.max():+.3f} LSB, "
+              f"missing codes {missing}")
     top.set_ylabel("DNL (LSB)")
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")

@@ -2,7 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-work=$root/build/logic/flow
+work=${1:-$root/build/logic/flow}
 config=$root/logic/flow/config.mk
 
 # abc hangs under a dumb terminal with a long TMPDIR

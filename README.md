@@ -20,7 +20,7 @@ second weight of 8) absorbs the droop of the later steps.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-24, 03:20 UTC (`.ci/run` on a clean clone, 1496 s wall and 171 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-24, 06:55 UTC (`.ci/run` on a clean clone, 1469 s wall and 143 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
 `signoff/quesar.toml`:
 
@@ -31,9 +31,9 @@ Every figure below comes from the CI run of 2026-12-24, 03:20 UTC (`.ci/run` on 
 | SNDR, -1 dBFS near Nyquist (model) | at least 55 | 56.518 | dB | ff_hot | 56.518 | 56.866 | met on the schematic |
 | SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 13.632 | dB | ff_hot | 13.632 | 14.45 | met on the schematic |
 | SFDR, -1 dBFS near Nyquist (model) | at least 72 | 65.558 | dB | ss_cold | 65.558 | 66.846 | missed on the schematic (stretch) |
-| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.001 | ns | ss_cold | 40.814 | 63.001 | met on the schematic |
+| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.005 | ns | ss_cold | 40.815 | 63.005 | met on the schematic |
 | static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.0177 | mV | tt, sigma of 30 samples | 2.0177 | 2.0177 | met |
-| total power, logic included (transistors) | at most 100 | 58.71 | uW | tt | 58.71 | 58.71 | met on the schematic |
+| total power, logic included (transistors) | at most 100 | 58.69 | uW | tt | 58.69 | 58.69 | met on the schematic |
 | beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.12712 | us | ss_cold | 0.022001 | 0.12712 | met |
 | self-checking RTL bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset (RTL, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -46,7 +46,9 @@ Every figure below comes from the CI run of 2026-12-24, 03:20 UTC (`.ci/run` on 
 | VDEC after 2 us of reset from 1.25 V on a running pre-charger (review case R4) | at most 10 | 0.15749 | mV | ff_hot | 0.012123 | 0.15749 | met on the schematic |
 | net leakage into VDEC with the arrays, pre-charger and detector idle, the budget that keeps VDEC within 0.8 mV from pre-charge-done to sampling (review case F4) | at most 15 | 9.2067 | nA | ff_hot | 9.2067 | 9.2067 | met on the schematic |
 | CHG pulses in each frame of the pcd deck (review finding F2) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.015 | mV | ss_cold | 0.001 | 0.015 | met on the schematic |
+| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.009 | mV | ss_cold | 0.001 | 0.009 | met on the schematic |
+| b1 b2 b3 cases converted with compensation by the RTL on the transistor CDAC and aux arrays (review case R2) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| largest difference of steps 2 and 3 between the whole ADC and the model over the sweep's frames, with the model taking the circuit's decisions (review case R2) | at most 0.5 | 0.241 | LSB | tt | 0.241 | 0.241 | met on the schematic |
 | rising edges of any DAC or aux control within one frame, logic at transistor level (review finding F6) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2401 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2401 | 2.2401 | met |
 | least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 20.694 | mV | ss_cold | 20.694 | 44.911 | met |
@@ -57,7 +59,7 @@ Every figure below comes from the CI run of 2026-12-24, 03:20 UTC (`.ci/run` on 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.061 | ns | ss_cold | 40.835 | 63.061 | met |
+| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.049 | ns | ss_cold | 42.565 | 63.049 | met |
 
 `signoff/quesar_precharge.toml`:
 
@@ -124,6 +126,21 @@ met or not built yet is listed, with its reason, in `signoff/pending`, which CI 
 wall and CPU time. Design runs of one bench go through
 `signoff sim signoff/quesar.toml BENCH --corner X`; the crossings of `doc/corners.md` through
 `benches/crossings.toml`.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. CI passes
+only if the check named below turns from pass to fail on that copy.
+
+| fault | slip | caught by |
+|---|---|---|
+| startup_injector_gate | the start-up injector's gate wired to VSS, in the schematic and the layout script | row startup, main configuration |
+| aux_value1_shunt | aux value 1's shunt capacitors drawn at value 4's size | row sfdr_gain of the model bench at ff_hot, run by `signoff sim` on a clean and a faulted copy |
+| layout_short_source | the pre-charger's output source drawn one finger short | LVS of quesar_precharge |
+| aux_step3_swapped | the two comparisons that pick step 3's aux value exchanged in the RTL | logic_bench |
+
+The model fault runs at one corner because the model bench costs some eight minutes of CPU a
+corner. A `fails = "spec:..."` entry would rerun it at all three.
 
 ## Where this departs from the specification's text
 

@@ -6,8 +6,8 @@ decisions. The DAC draws its charge from a 12 pF reservoir (VDEC) that a switche
 25 uA tops up to VREF during tracking; a crossing detector stops it. An auxiliary DAC of six
 attenuator values corrects steps 2 and 3 for the reservoir's droop.
 
-Every figure below comes from the CI run of 2026-12-24, 03:20 UTC (`.ci/run` on a clean clone,
-1496 s wall, 171 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
+Every figure below comes from the CI run of 2026-12-24, 06:55 UTC (`.ci/run` on a clean clone,
+1469 s wall, 143 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
 Each figure is marked as the model's, the schematic's or the extracted layout's. The pre-charger
 and detector are drawn and simulated extracted everywhere, the main configuration included; the
 other blocks are schematics with estimated wire loads.
@@ -81,21 +81,57 @@ corner.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 512, 511, 258, 1007, 16 | not marked, 511, 259, 1004, 19 | 511, 512, 258, 1008, 15 |
+| code at 0, 0, -0.4, +0.784, -0.784 V in successive frames after reset (circuit) | 511, 512, 258, 1007, 16 | not marked, 511, 259, 1004, 19 | 511, 512, 258, 1008, 15 |
 | the same from the model | 511, 511, 258, 1007, 17 | 511, 511, 260, 1004, 20 | 511, 511, 258, 1008, 15 |
 | largest code difference (codes_match, at most 1.5 LSB) | 1 | 1 | 1 |
-| largest residue difference before a decision, model taking the circuit's decisions | 0.68 mV | 0.53 mV | 0.84 mV |
-| eight inputs from -0.77 to +0.77 V, compensation on and off (converts_tt) | 1 LSB, residues within 0.55 mV | | |
+| largest residue difference before a decision, model taking the circuit's decisions | 0.66 mV | 0.51 mV | 0.85 mV |
+| eight inputs from -0.77 to +0.77 V, compensation on and off (converts_tt) | 1 LSB, residues within 0.53 mV | | |
 | held input gain (model's block frames) | 0.8623 | 0.8626 | 0.8618 |
 | change of the held input as the share switches open | +0.65 % | +0.61 % | +0.75 % |
 | transistor load on each top plate | 30.6 fF | 30.8 fF | 30.6 fF |
 | VDEC at the sampling instant after a converted frame (circuit) | 808.3 mV | 806.1 to 806.7 mV | 812.7 to 812.8 mV |
+| the same in the model | 808.2 mV | 806.6 mV | 812.6 mV |
 
 At ss_cold the reservoir charged from 0 V does not reach VREF within the first tracking phase,
 so the first frame after reset is not marked by DRDY; every later frame is (frames_marked, 0 at
 every corner). No end input clips (no_clipping, 0 at every corner).
 
 ![codes against the model](plots/codes_vs_model.png)
+
+## Auxiliary DAC on transistors (`sweep`, tt)
+
+The sweep's eight inputs fall one in each b1 b2 b3 case, and each is converted with compensation
+on and then off, with the RTL driving the transistor CDAC and aux arrays. The correction of an
+aux value is its step with compensation less the same step without, in LSB (step 1 is 256 LSB).
+The model takes the circuit's decisions, so both sides switch the same plates.
+
+| aux value | step | cases | correction, circuit | correction, model |
+|---|---|---|---|---|
+| 0 | 2 | b2 = b1 (four inputs) | +0.615 LSB | +0.627 LSB |
+| 1 | 2 | b2 != b1 (four inputs) | -0.970 LSB | -0.982 LSB |
+| 2 | 3 | b2 = b1, b3 = b2 | +0.298 LSB | +0.302 LSB |
+| 3 | 3 | b2 = b1, b3 != b2 | -1.479 LSB | -1.509 LSB |
+| 4 | 3 | b2 != b1, b3 = b2 | +0.270 LSB | +0.272 LSB |
+| 5 | 3 | b2 != b1, b3 != b2 | +0.855 LSB | +0.867 LSB |
+
+All eight cases were converted (aux_cases, 8), every correction is within 0.03 LSB of the model,
+and steps 2 and 3 themselves are within 0.24 LSB of the model's (aux_steps, at most 0.5 LSB).
+
+## Static linearity (model)
+
+![DNL and INL](plots/linearity_model.png)
+
+DNL and INL of the model at each corner, with its fixed draw of capacitor mismatch, from a slow
+ramp of 16 points per LSB with compensation on and VDEC as after a converted frame
+(`tools/plots.py`, from the fitted designs that the model bench of the CI run saved). INL spans
+-2.04 to +2.10 LSB over the corners (ss_cold), DNL -1.00 to +0.85 LSB, and the model misses code
+126 at every corner and code 897 at tt and ss_cold. The steps sit at the b1 b2 b3 case boundaries, every 128
+codes. The aux DAC adds one fixed correction per case to an error that grows smoothly with the
+code, so it halves the INL but leaves a step at each boundary. At tt the best-fit INL is 0.41 LSB
+rms with compensation and 0.98 LSB rms with COMP_OFF high, whose DNL stays within -0.38 and
++0.23 LSB. Without the mismatch draw no code is missing but the DNL still reaches -0.94 LSB
+(design runs of the same fitted model, 2026-12-24). The specification sets no limit on DNL or
+missing codes.
 
 ## Reservoir, pre-charger and detector (`pcd`, `vdec`, `startup`, `reset_vdec`, `leakage`, extracted blocks)
 
@@ -105,8 +141,8 @@ every corner). No end input clips (no_clipping, 0 at every corner).
 | overshoot of VDEC above VREF after the recharge | 11.7 mV | 10.5 mV | 15.2 mV |
 | detector delay, crossing to CHG low | 5.06 ns | 8.03 ns | 3.73 ns |
 | pre-charge-done after tracking starts, worst frame | 49.88 ns | 63.00 ns | 42.55 ns |
-| the same on the pre-charger, detector and reservoir drawn under one cell (`quesar_pcd_pair`) | 49.91 ns | 63.06 ns | 42.58 ns |
-| VDEC at the sampling instants of three equal frames, spread | 0.001 mV | 0.015 mV | 0.003 mV |
+| the same on the pre-charger, detector and reservoir drawn under one cell (`quesar_pcd_pair`, largest-droop frames) | 49.92 ns | 63.05 ns | 42.59 ns |
+| VDEC at the sampling instants of three equal frames, spread | 0.001 mV | 0.009 mV | 0.001 mV |
 | CHG pulses in each frame | 1 | 1 | 1 |
 | sigma of VDEC - VREF, 30 fixed seeds | 2.02 mV | | 2.24 mV at 1.08 V |
 | bias start-up after VDD is up | 0.043 us | 0.127 us | 0.022 us |
@@ -127,8 +163,8 @@ converter, not a difference between circuit and model. The detector's own row, c
 
 | figure | value |
 |---|---|
-| total | 58.71 uW |
-| analog supply, whole-ADC run, frames 2 and 3 after reset | 26.88 uW |
+| total | 58.69 uW |
+| analog supply, whole-ADC run, frames 2 and 3 after reset | 26.87 uW |
 | logic supply, logic alone as kit cells at transistor level, one frame (Yosys netlist, no clock tree) | 31.82 uW |
 | rising edges of any DAC or aux control per frame | 1 |
 
@@ -172,7 +208,7 @@ sampling switches and the logic are not drawn.
 - Values 0 and 2 of the auxiliary DAC need 0.165 to 0.229 Cu and 0.104 to 0.163 Cu over the
   corners, so one drawn coupling leaves up to 0.036 Cu at the worst corner, part of the
   distortion above. SFDR stays short of the 72 dB stretch row.
-- The model draws no INL or DNL plot.
-- The power row uses the logic's Yosys netlist, without a clock tree (power_routed).
-- The eight aux cases are converted by the sweep, but no row holds the measured steps against the
-  model yet (aux_cases_rtl).
+- The model misses codes at the case boundaries (static linearity above).
+- The power row uses the logic's Yosys netlist, without a clock tree (power_routed). The routed
+  netlist drew 48.9 uW at tt in a design run (`doc/blocks/logic.md`), which would put the total
+  near 76 uW.

@@ -17,6 +17,7 @@ and power runs) and one frame of 1 us per held input.
 | `dc_codes` whole-ADC run at tt, extracted pre-charger and detector (build/dc_tt) | 5.95 us | 434 s | 73 s |
 | the same at ff_hot (build/dc_ff in a copy of the tree) | 5.95 us | 431 s | 72 s |
 | the same at ss_cold with the schematics of those two blocks (build/dc_ss in a copy) | 5.95 us | 308 s | 52 s |
+| the same deck at ff_hot with xtrtol 1 and 3, user time of four decks run side by side by hand | 5.95 us | 444 s / 354 s | 75 s / 59 s |
 | the first 2.2 us of the tt run, clock through a kit buffer and a receiver (earlier cut, by hand) | 2.2 us | 223 s | 101 s |
 | the same, clock from a pulse source into the bridge | 2.2 us | 78 s | 35 s |
 | one clocked front-end block frame for the model, charging phase and trip ramp (ss_cold) | 3.6 us | 141 s | |
@@ -33,15 +34,33 @@ points. Before the clock change a whole-ADC run at tt took 797 s for the same 5.
 
 ## CI
 
-`.ci/run` prints its own wall time and the CPU time of every process that it waited for. The CI
-run of 2026-12-24, 03:20 UTC, on a clean clone with an empty HOME on this machine (8 cores):
-1496 s wall, 169 min 49 s user and 52 s system time, with the block frames and whole-ADC runs at
-a 4 ns step limit. The three runs before it on the same day took 168, 173 and 183 min with the
-default 1 ns limit, for nearly the same work; the spread comes from some 40 ngspice runs sharing
-8 cores (`doc/failures/ci.md`). The four configurations run at once, each with all eight cores;
-signoff's spec check took 1441 s for `signoff/quesar.toml`. The run of 2026-12-23 took 1521 s and
-166 min with the schematics of the drawn blocks, no model bench, and whole-ADC runs at about
-134 s per simulated us. The two CI runs after it, with the same work, took 180.3 min (1574 s
-wall) and 186.7 min (1615 s wall, 04:15 UTC): CI's CPU time is now at or over its 3-hour budget,
-which is open (`doc/failures/ci.md`). CI was not run on a machine with two cores; by its
-CPU time alone it would need at least about 94 minutes there.
+`.ci/run` prints its own wall time, the CPU time of every process that it waited for, and the CPU
+time of the command benches' simulations, which each run writes to a `cpu.txt` beside it
+(`tools/cpu.py`). The CI run of 2026-12-24, 06:55 UTC, on a clean clone with an empty HOME on this
+machine (8 cores): 1469 s wall, 142 min 22 s user and 56 s system time. signoff's spec check of
+`signoff/quesar.toml` took 1180 s and its three planted faults 264 s.
+
+| command bench | runs | CPU of its simulations |
+|---|---|---|
+| dc_codes, three corners | 15 | 36.4 min |
+| sweep, tt | 8 | 27.5 min |
+| model, three corners, with its two 4096-point records each | 24 | 19.8 min |
+| power, tt | 3 | 10.8 min |
+| vdec, 30 samples at tt and 30 at ff, 1.08 V | 60 | 5.4 min |
+| startup | 4 | 0.9 min |
+
+These 101 minutes are of the main configuration's own runs. The rest of the 143 minutes are the
+deck benches that signoff runs itself (pcd, bootsw, reset_vdec, leakage), the OpenROAD flow, the
+model fault's two runs of the model bench at ff_hot, the three drawn blocks' configurations, and
+the build and unit tests. Three changes since the CI run of 04:15 UTC (186.7 min, 1615 s) brought
+the time down:
+
+- Every simulation of a command bench takes one of eight machine-wide slots, so some forty
+  single-threaded runs no longer share eight cores (`doc/failures/ci.md`).
+- The whole-ADC runs keep ngspice's truncation tolerance at 3 instead of 1, about a fifth less CPU
+  each.
+- The drawn pair's pcd deck ends after its largest-droop frames (5.7 us instead of 9.1 us), and the
+  three drawn blocks' configurations run two benches at a time.
+
+The model fault and the aux rows came in the same change. CI was not run on a machine with two
+cores; by its CPU time alone it would need at least about 72 minutes there.

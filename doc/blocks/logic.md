@@ -138,7 +138,7 @@ Clock to output at tt, from clk at the pin to the output at VDD/2. The routed co
 ## Open points
 
 - The routed logic draws 48.9 uW at tt, above the 35 uW that the architecture gives logic and clock. The Yosys netlist, with no clock tree, no port buffers and no wire, draws 31.9 uW, so about 17 uW comes from those. We do not know the rest of the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1, a denser placement in the same core, and fewer flops on the free clock.
-- The Yosys netlist has no clock tree and no hold repair. One clock gate drives the 33 control flops with a 1 ns edge, and its capture of decisions works only because the counter moved to the falling edge. It also draws less power than the routed netlist, so the power bench should use build/logic/quesar_ctrl_routed.spice once the flow has run.
+- The Yosys netlist has no clock tree and no hold repair. One clock gate drives the 33 control flops with a 1 ns edge, and its capture of decisions works only because the counter moved to the falling edge. It also draws less power than the routed netlist, so the power bench runs the flow in its own folder and simulates the routed netlist, with its clock tree, port buffers and extracted wire capacitance (48.55 uW of logic at tt, `power` in a design run of 2026-12-24).
 - dout takes the code from the control flops at the same edge that clears them, across two gated clocks. In the routed netlist the flow's timing covers this at both corners. In the Yosys netlist it holds only because the dout gate drives 10 flops and the control gate 33, so the dout clock comes first.
 - At transistor level the logic costs 1207 s of CPU per simulated microsecond as the Yosys netlist at reltol = 1e-4 (314 s at 1e-3), and the routed one cost 617 s at 1e-3. Both are well above the 40 to 120 s that the design review expected for the whole ADC. The d_cosim wrapper costs 26 to 38 s per microsecond at 1e-4, almost all of it in its 56 kit cells.
 - The decisions are timed in the flow from a 0.25 ns minimum input delay after the rising edge. quesar_comp's latch holds a decision for half a cycle, so this is a margin the comparator gives, not one it needs.

@@ -15,6 +15,9 @@ capacitors and from block simulations that the bench runs at the corner it is ju
   overshoot term;
 - `comp_noise` and `det_noise`, two `.noise` decks.
 
+Every one of these runs, and each 4096-point record, takes one of the machine-wide simulation
+slots (`model/quesar/slots.py`), as the other command benches' runs do.
+
 These are the same block runs that `dc_codes` and `sweep` take their model from, so the model
 that meets codes_match is the one whose spectra are judged.
 
@@ -43,7 +46,7 @@ also prints each error term in uV rms referred to the input. Quantization is 1 L
 of 12. The comparator term is referred through the held input's gain, and the detector term
 scales with the signal. Distortion comes from the record's harmonics and the total from its SNDR.
 
-From the CI run of 2026-12-24, 03:20 UTC (`signoff run`, bench `model` at each corner):
+From the CI run of 2026-12-24, 06:55 UTC (`signoff run`, bench `model` at each corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -66,8 +69,27 @@ the corners. `tools/aux_weights.py` draws the midpoint of each value's ideal wei
 three corners from a run of this bench (CI run of 01:24 UTC), which left at most 0.032 Cu at the
 worst corner in that run and 0.036 Cu in this one.
 
+## Static linearity
+
+The bench saves its fitted design with the mismatch draw (`model.pickle` in its run folder), and
+`tools/plots.py` converts a slow ramp through it, outside CI, for the datasheet's DNL and INL plot.
+In the CI run of 06:55 UTC the INL spans -2.04 to +2.10 LSB over the corners and the model misses
+code 126 at every corner and code 897 at tt and ss_cold. The steps come at the b1 b2 b3 case
+boundaries, where the aux correction changes by up to 1.8 LSB from one case to the next while the
+droop error it cancels changes smoothly. At tt with COMP_OFF high the DNL stays within -0.38 and
++0.23 LSB and the INL is 0.98 LSB rms about its best-fit line, against 0.41 LSB rms with
+compensation. Without the mismatch draw the DNL still reaches -0.94 LSB at those boundaries.
+
+## Aux values on transistors
+
+`sweep` converts each of its eight inputs with compensation on and then off, so the step with
+compensation less the same step without gives each aux value's correction in the whole ADC. In
+the CI run of 06:55 UTC every value's correction was within 0.03 LSB of the model's (the datasheet
+lists them), and steps 2 and 3 were within 0.24 LSB (row aux_steps).
+
 ## Not modelled
 
 - The spread of values 0 and 2 over the corners is not explained yet.
-- INL and DNL are not drawn from the model.
+- Why the step at a case boundary exceeds the droop error there has not been analysed, and no
+  row bounds DNL or missing codes.
 - The detector's noise is taken at its static crossing, not on the ramp of a recharge.
