@@ -20,7 +20,7 @@ second weight of 8) absorbs the droop of the later steps.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-24, 06:55 UTC (`.ci/run` on a clean clone, 1469 s wall and 143 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-24, 07:44 UTC (`.ci/run` on a clean clone, 1790 s wall and 132 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
 `signoff/quesar.toml`:
 
@@ -33,7 +33,7 @@ Every figure below comes from the CI run of 2026-12-24, 06:55 UTC (`.ci/run` on 
 | SFDR, -1 dBFS near Nyquist (model) | at least 72 | 65.558 | dB | ss_cold | 65.558 | 66.846 | missed on the schematic (stretch) |
 | pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.005 | ns | ss_cold | 40.815 | 63.005 | met on the schematic |
 | static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.0177 | mV | tt, sigma of 30 samples | 2.0177 | 2.0177 | met |
-| total power, logic included (transistors) | at most 100 | 58.69 | uW | tt | 58.69 | 58.69 | met on the schematic |
+| total power, logic included (transistors) | at most 100 | 75.41 | uW | tt | 75.41 | 75.41 | met on the schematic |
 | beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.12712 | us | ss_cold | 0.022001 | 0.12712 | met |
 | self-checking RTL bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset (RTL, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |

@@ -6,8 +6,10 @@ decisions. The DAC draws its charge from a 12 pF reservoir (VDEC) that a switche
 25 uA tops up to VREF during tracking; a crossing detector stops it. An auxiliary DAC of six
 attenuator values corrects steps 2 and 3 for the reservoir's droop.
 
-Every figure below comes from the CI run of 2026-12-24, 06:55 UTC (`.ci/run` on a clean clone,
-1469 s wall, 143 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
+Every figure below comes from the CI run of 2026-12-24, 07:44 UTC (`.ci/run` on a clean clone,
+1790 s wall, 132 min CPU on 8 cores) unless it says otherwise, and names the bench that made it.
+The run of 06:55 UTC, before the power bench moved to the routed logic, gave the same figures
+except power.
 Each figure is marked as the model's, the schematic's or the extracted layout's. The pre-charger
 and detector are drawn and simulated extracted everywhere, the main configuration included; the
 other blocks are schematics with estimated wire loads.
@@ -163,9 +165,9 @@ converter, not a difference between circuit and model. The detector's own row, c
 
 | figure | value |
 |---|---|
-| total | 58.69 uW |
+| total | 75.41 uW |
 | analog supply, whole-ADC run, frames 2 and 3 after reset | 26.87 uW |
-| logic supply, logic alone as kit cells at transistor level, one frame (Yosys netlist, no clock tree) | 31.82 uW |
+| logic supply, logic alone as kit cells at transistor level, one frame (routed netlist with its clock tree, port buffers and extracted wire capacitance) | 48.55 uW |
 | rising edges of any DAC or aux control per frame | 1 |
 
 The comparator takes about 4.4 uW at tt with its doubled input pair (comp_resolve, a design run
@@ -209,6 +211,5 @@ sampling switches and the logic are not drawn.
   corners, so one drawn coupling leaves up to 0.036 Cu at the worst corner, part of the
   distortion above. SFDR stays short of the 72 dB stretch row.
 - The model misses codes at the case boundaries (static linearity above).
-- The power row uses the logic's Yosys netlist, without a clock tree (power_routed). The routed
-  netlist drew 48.9 uW at tt in a design run (`doc/blocks/logic.md`), which would put the total
-  near 76 uW.
+- The routed logic draws 48.55 uW, above the 35 uW that the plan gave logic and clock
+  (`doc/blocks/logic.md`). The total stays within the 100 uW row.

@@ -36,24 +36,32 @@ points. Before the clock change a whole-ADC run at tt took 797 s for the same 5.
 
 `.ci/run` prints its own wall time, the CPU time of every process that it waited for, and the CPU
 time of the command benches' simulations, which each run writes to a `cpu.txt` beside it
-(`tools/cpu.py`). The CI run of 2026-12-24, 06:55 UTC, on a clean clone with an empty HOME on this
-machine (8 cores): 1469 s wall, 142 min 22 s user and 56 s system time. signoff's spec check of
-`signoff/quesar.toml` took 1180 s and its three planted faults 264 s.
+(`tools/cpu.py`). The CI run of 2026-12-24, 07:44 UTC, on a clean clone with an empty HOME on this
+machine (8 cores): 1790 s wall, 131 min 18 s user and 60 s system time. signoff's spec check of
+`signoff/quesar.toml` took 1516 s and its three planted faults 244 s.
 
 | command bench | runs | CPU of its simulations |
 |---|---|---|
-| dc_codes, three corners | 15 | 36.4 min |
-| sweep, tt | 8 | 27.5 min |
-| model, three corners, with its two 4096-point records each | 24 | 19.8 min |
-| power, tt | 3 | 10.8 min |
-| vdec, 30 samples at tt and 30 at ff, 1.08 V | 60 | 5.4 min |
+| dc_codes, three corners | 15 | 31.7 min |
+| sweep, tt | 8 | 23.0 min |
+| model, three corners, with its two 4096-point records each | 24 | 16.7 min |
+| power, tt (the OpenROAD flow it runs is not counted here) | 3 | 13.4 min |
+| vdec, 30 samples at tt and 30 at ff, 1.08 V | 60 | 5.0 min |
 | startup | 4 | 0.9 min |
 
-These 101 minutes are of the main configuration's own runs. The rest of the 143 minutes are the
-deck benches that signoff runs itself (pcd, bootsw, reset_vdec, leakage), the OpenROAD flow, the
-model fault's two runs of the model bench at ff_hot, the three drawn blocks' configurations, and
-the build and unit tests. Three changes since the CI run of 04:15 UTC (186.7 min, 1615 s) brought
-the time down:
+The rest of the CPU time goes to the deck benches that signoff runs itself (pcd, bootsw,
+reset_vdec, leakage), the two OpenROAD flows (logic_flow, and the power bench's own), the model
+fault's two runs of the model bench at ff_hot, the drawn blocks' configurations, and the build and
+unit tests.
+
+The wall time is within 30 minutes by only 10 s. The power bench sets it: it runs the OpenROAD
+flow before its routed logic deck (about 620 s of CPU), and under CI's load that chain took most
+of the spec check's 1516 s. The run of 06:55 UTC, with the Yosys netlist in the power bench and
+otherwise the same work, took 1469 s wall and 143 min of CPU (1180 s for the spec check). Starting
+the flow at the very beginning of CI, or a shorter routed window, would restore the margin; neither
+has been tried.
+
+Three changes since the CI run of 04:15 UTC (186.7 min, 1615 s) brought the CPU time down:
 
 - Every simulation of a command bench takes one of eight machine-wide slots, so some forty
   single-threaded runs no longer share eight cores (`doc/failures/ci.md`).
@@ -62,5 +70,5 @@ the time down:
 - The drawn pair's pcd deck ends after its largest-droop frames (5.7 us instead of 9.1 us), and the
   three drawn blocks' configurations run two benches at a time.
 
-The model fault and the aux rows came in the same change. CI was not run on a machine with two
-cores; by its CPU time alone it would need at least about 72 minutes there.
+CI was not run on a machine with two cores; by its CPU time alone it would need at least about 66
+minutes there.

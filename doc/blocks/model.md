@@ -46,7 +46,7 @@ also prints each error term in uV rms referred to the input. Quantization is 1 L
 of 12. The comparator term is referred through the held input's gain, and the detector term
 scales with the signal. Distortion comes from the record's harmonics and the total from its SNDR.
 
-From the CI run of 2026-12-24, 06:55 UTC (`signoff run`, bench `model` at each corner):
+From the CI run of 2026-12-24, 07:44 UTC (`signoff run`, bench `model` at each corner):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -73,7 +73,7 @@ worst corner in that run and 0.036 Cu in this one.
 
 The bench saves its fitted design with the mismatch draw (`model.pickle` in its run folder), and
 `tools/plots.py` converts a slow ramp through it, outside CI, for the datasheet's DNL and INL plot.
-In the CI run of 06:55 UTC the INL spans -2.04 to +2.10 LSB over the corners and the model misses
+In the CI run of 07:44 UTC the INL spans -2.04 to +2.10 LSB over the corners and the model misses
 code 126 at every corner and code 897 at tt and ss_cold. The steps come at the b1 b2 b3 case
 boundaries, where the aux correction changes by up to 1.8 LSB from one case to the next while the
 droop error it cancels changes smoothly. At tt with COMP_OFF high the DNL stays within -0.38 and
@@ -84,7 +84,7 @@ compensation. Without the mismatch draw the DNL still reaches -0.94 LSB at those
 
 `sweep` converts each of its eight inputs with compensation on and then off, so the step with
 compensation less the same step without gives each aux value's correction in the whole ADC. In
-the CI run of 06:55 UTC every value's correction was within 0.03 LSB of the model's (the datasheet
+the CI run of 07:44 UTC every value's correction was within 0.03 LSB of the model's (the datasheet
 lists them), and steps 2 and 3 were within 0.24 LSB (row aux_steps).
 
 ## Not modelled

@@ -69,3 +69,12 @@ took 14.8 s of CPU alone, 17.3 s each with eight copies at once, and 21.3 s each
 at once. Every simulation of a command bench now first takes one of eight machine-wide slots
 (`model/quesar/slots.py`), so those runs never exceed the cores; the whole-ADC and logic runs take
 a free slot before the block runs. The three small configurations run two benches at a time.
+
+## Wall time at the limit with the routed logic
+
+Once the power bench ran the OpenROAD flow and then simulated the routed logic at transistor
+level, CI took 1790 s wall (CI run of 2026-12-24, 07:44 UTC), 10 s inside its 30 minutes, against
+1469 s in the run before with the Yosys netlist. Its CPU time fell from 143 to 132 minutes in the
+same change, so the cause is the length of one chain, not load: the flow (two slots) and then the
+routed logic deck, about 620 s of CPU, behind the other benches' runs. Not fixed yet. The flow
+could start first, before the whole-ADC runs take every slot.
