@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Every core for the main configuration: its command benches start first and share one pool of
-# simulation slots, a slot a core (model/quesar/slots.py). The drawn blocks' configurations are
+# simulation slots, a slot a core (benches/quesar_sim/slots.py). The drawn blocks' configurations are
 # short and run two benches at a time beside it.
 JOBS := $(shell nproc)
 BLOCK_JOBS := 2

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from quesar import adc, characterize, measure, runner, weights, whole  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from quesar import adc, measure, weights  # noqa: E402
+from quesar_sim import characterize, runner, whole  # noqa: E402
 from quesar.table import aux_value  # noqa: E402
 
 # mid-scale twice (the first frame charges the reservoir from empty), quarter-scale, both ends

@@ -6,7 +6,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from quesar import adc, design, table  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from quesar import adc, table  # noqa: E402
+from quesar_sim import design  # noqa: E402
 
 CYCLE = 31.25e-9
 FRAME = 32 * CYCLE

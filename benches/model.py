@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import oppoint  # noqa: E402
-from quesar import adc, characterize, errors, netlist, runner, slots, spectrum, weights  # noqa: E402
+from quesar import adc, errors, spectrum, weights  # noqa: E402
+from quesar_sim import characterize, netlist, runner, slots  # noqa: E402
 
 POINTS = 4096
 RATE = 1e6

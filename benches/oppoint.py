@@ -14,7 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from quesar import netlist, runner  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from quesar_sim import netlist, runner  # noqa: E402
 
 PROBE = re.compile(r"@n\.(x\w+)\.(x\w+)\.(nsg13_\w+)\[", re.IGNORECASE)
 CELL_INCLUDE = re.compile(r"^\.include\s+(\$ROOT/)?cells/\S+\s*$", re.IGNORECASE | re.MULTILINE)

@@ -8,9 +8,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "logic"))
 import frames  # noqa: E402
-from quesar import characterize, netlist, runner, slots, supply, whole  # noqa: E402
+from quesar import supply  # noqa: E402
+from quesar_sim import characterize, netlist, runner, slots, whole  # noqa: E402
 from quesar.table import reconstruct  # noqa: E402
 
 INPUT = 0.2                  # held input near a quarter of full scale from mid-scale

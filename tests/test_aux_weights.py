@@ -6,10 +6,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import aux_weights  # noqa: E402
 from dataclasses import replace  # noqa: E402
 
-from quesar import design, netlist  # noqa: E402
+from quesar_sim import design, netlist  # noqa: E402
 
 LOG = ("model: aux weights in Cu, ideal at this corner / drawn: 0: {0} / +0.241, 1: -0.259 / -0.241, "
        "2: +0.136 / +0.165, 3: -0.396 / -0.346, 4: +0.066 / +0.062, 5: +0.244 / +0.233\n")

@@ -4,7 +4,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from quesar import characterize, drivedeck, measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from quesar import measure  # noqa: E402
+from quesar_sim import characterize, drivedeck  # noqa: E402
 
 VDD = 1.2
 

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from quesar import adc, errors  # noqa: E402
-from quesar.netlist import AREA  # noqa: E402
+from quesar.errors import AREA  # noqa: E402
 
 KIT_LINES = """.param mm_ok=1
 .param cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'

@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from quesar import measure, whole  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from quesar import measure  # noqa: E402
+from quesar_sim import whole  # noqa: E402
 
 
 def ramp_pulse(t, start, stop, high=1.2, edge=1e-10):
@@ -130,7 +132,6 @@ def test_bits_follow_the_residue_and_the_code():
 
 
 def test_step_error_sees_a_wrong_aux_step():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import dc_codes
     ideal = [0.3, -0.1, 0.1, 0.0, 0.05]
     assert dc_codes.step_error(ideal, ideal) == pytest.approx(0.0)
@@ -141,7 +142,6 @@ def test_step_error_sees_a_wrong_aux_step():
 
 
 def test_step_error_finds_the_third_step_worst():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import dc_codes
     ideal = [0.3, -0.1, 0.1, 0.0, 0.05]
     # step 3 is 1.5 LSB long, step 2 exact
@@ -151,7 +151,6 @@ def test_step_error_finds_the_third_step_worst():
 
 
 def test_aux_steps_and_case():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import dc_codes
     # step 1 of 0.4 V is 256 LSB, so step 2 of 0.2 V is 128 LSB and step 3 of 0.1 V is 64 LSB
     assert dc_codes.aux_steps([0.3, -0.1, 0.1, 0.0, 0.05]) == pytest.approx([128.0, 64.0])
@@ -160,7 +159,6 @@ def test_aux_steps_and_case():
 
 
 def test_corrections_pair_on_and_off_frames():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import dc_codes
     rows = [dict(compensation=True, input=-0.55, case="001", steps=dict(circuit=[128.5, 64.2], model=[128.7, 64.3])),
             dict(compensation=False, input=-0.55, case="001", steps=dict(circuit=[127.9, 65.7], model=[128.0, 65.8])),

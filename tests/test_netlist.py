@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from quesar import netlist  # noqa: E402
+from quesar_sim import netlist  # noqa: E402
 import oppoint  # noqa: E402
 
 SCHEMATIC = """

@@ -16,7 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from quesar import design, netlist  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from quesar_sim import design, netlist  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CELL = ROOT / "cells" / "quesar_auxdac.spice"

@@ -16,7 +16,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from quesar import adc, characterize, design  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from quesar import adc  # noqa: E402
+from quesar_sim import characterize, design  # noqa: E402
 from quesar.table import aux_value  # noqa: E402
 
 OUT = ROOT / "tests" / "cases" / "logic" / "model_frames.txt"

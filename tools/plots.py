@@ -13,7 +13,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from quesar import adc, linearity, spectrum, whole  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from quesar import adc, linearity, spectrum  # noqa: E402
+from quesar_sim import whole  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .adc import element_names
-from .netlist import AREA
 
 BOLTZMANN = 1.380649e-23
+AREA = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}   # cap_cmim per um2, from the kit's corners
 MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 
 

@@ -1,9 +1,10 @@
 import numpy as np
 
-from . import measure
+from quesar import measure
+from quesar.table import OFFSET, WEIGHTS
+
 from .frontdeck import MAX_STEP
 from .runner import ROOT, SimulationError
-from .table import WEIGHTS, OFFSET
 
 COSIM = ROOT / "build" / "logic" / "quesar_ctrl_cosim.spice"
 CYCLE = 31.25e-9

@@ -2,9 +2,10 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
+from quesar.errors import AREA
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 EDGE = 40e-18          # cap_cmim edge capacitance per um
-AREA = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}   # per um2, from the kit's corners
 
 
 def number(text):

@@ -1,4 +1,4 @@
-from .measure import MeasureError
+from quesar.measure import MeasureError
 
 # driver sizes of the arrays: (wn, wp, plate units, plate wire load)
 SIZES = {

@@ -1,7 +1,8 @@
 import re
 from pathlib import Path
 
-from .adc import Attenuator, Design
+from quesar.adc import Attenuator, Design
+
 from .netlist import between, capacitors, read
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -2,7 +2,9 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import adc, design, drivedeck, frontdeck, measure
+from quesar import adc, measure
+
+from . import design, drivedeck, frontdeck
 from .runner import SimulationError, figures
 
 # An end of the range, mid-scale and a point between, each in a frame whose reservoir was charged

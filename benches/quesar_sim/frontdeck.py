@@ -1,4 +1,4 @@
-from .table import aux_value
+from quesar.table import aux_value
 
 CYCLE = 31.25e-9
 HALF = CYCLE / 2

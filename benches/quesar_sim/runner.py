@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from quesar.measure import MeasureError
+
 from . import slots
-from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

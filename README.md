@@ -172,8 +172,8 @@ PCD pulses against frames to check that no frame skipped its recharge.
 | rtl/ | conversion control in SystemVerilog and its testbenches |
 | logic/ | synthesis to sg13g2 cells, the SPICE netlist writer, the d_cosim wrapper, the flow |
 | layout/ | the gdstk script that draws the pre-charger, the detector and the pair |
-| model/ | the error-and-noise model (Python) and the decks of the block runs it takes its parameters from |
-| benches/ | signoff decks and command benches; benches/blocks/ holds each block's own benches |
+| model/ | the error-and-noise model (Python): charge network, conversion, noise and mismatch, spectra, linearity |
+| benches/ | signoff decks and command benches; benches/blocks/ holds each block's own benches, benches/quesar_sim/ the simulation pool, runner, netlist reader and the deck generators of the block runs the model takes its parameters from |
 | tools/ | the gm/ID and delay tables (`make tables`) and the datasheet plots |
 | doc/ | datasheet, block notes, design failures, corners and crossings, the review table |
 | signoff/ | the configurations, the locked limits and the pending list |

@@ -16,7 +16,7 @@ capacitors and from block simulations that the bench runs at the corner it is ju
 - `comp_noise` and `det_noise`, two `.noise` decks.
 
 Every one of these runs, and each 4096-point record, takes one of the machine-wide simulation
-slots (`model/quesar/slots.py`), as the other command benches' runs do.
+slots (`benches/quesar_sim/slots.py`), as the other command benches' runs do.
 
 These are the same block runs that `dc_codes` and `sweep` take their model from, so the model
 that meets codes_match is the one whose spectra are judged.

@@ -67,7 +67,7 @@ eight simulations of its own, so up to some forty single-threaded ngspice runs s
 cores, beside the three smaller configurations. The same clocked block deck (its first 1.5 us)
 took 14.8 s of CPU alone, 17.3 s each with eight copies at once, and 21.3 s each with 32 copies
 at once. Every simulation of a command bench now first takes one of eight machine-wide slots
-(`model/quesar/slots.py`), so those runs never exceed the cores; the whole-ADC and logic runs take
+(`benches/quesar_sim/slots.py`), so those runs never exceed the cores; the whole-ADC and logic runs take
 a free slot before the block runs. The three small configurations run two benches at a time.
 
 ## Wall time at the limit with the routed logic
