@@ -1,7 +1,7 @@
 import numpy as np
 
 from quesar import measure
-from quesar.table import OFFSET, WEIGHTS
+from quesar.table import reconstruct
 
 from .frontdeck import MAX_STEP
 from .runner import ROOT, SimulationError
@@ -102,14 +102,16 @@ def deck(sequence, reset, cmode=0.6):
     return "\n".join(lines) + "\n"
 
 
-def bits_from(residue, code):
+def bits_from(residue, code, cases=None):
     """Decisions of a frame from its residues (a P-higher decision moves the residue down) and
-    its published code, which gives the last one."""
+    its published code, which gives the last one; cases is the reconstruction the code was built
+    with (None: binary weights)."""
     bits = [int(residue[k + 1] < residue[k]) for k in range(10)]
-    last = code + OFFSET - sum(w * b for w, b in zip(WEIGHTS, bits))
-    if last not in (0, 1):
+    fits = [last for last in (0, 1) if reconstruct(bits + [last], cases) == code]
+    if not fits:
         raise measure.MeasureError(f"code {code} does not follow from the residues' decisions {bits}")
-    return bits + [last]
+    # at a clipped end both last decisions give the code
+    return bits + [fits[-1] if len(fits) == 1 or residue[10] > 0 else fits[0]]
 
 
 def decode(time, columns, vdd, frames, reset):
