@@ -77,7 +77,7 @@ def compare(fitted, notes, vref, sequence, circuit):
                    model=model_runs[frame].code, vdec_circuit=circuit["samples"][frame],
                    vdec_model=model_vdec[frame])
         if code is not None:
-            bits = whole.bits_from(residue, code, None if off else fitted.cases)
+            bits = whole.bits_from(residue, code)
             forced = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, model_vdec[frame], not off, forced=bits)
             row["residue_error"] = max(abs(a - b) for a, b in zip(residue, forced.residue))
             row["step_error"] = step_error(residue, forced.residue)

@@ -1,19 +1,13 @@
 import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
-from quesar.table import reconstruct  # noqa: E402
-from quesar_sim import design  # noqa: E402
 
 PERIOD = 31.25e-9
 HALF = PERIOD / 2
 EDGE = 50e-12               # source rise and fall time
 RELEASE = 100e-9            # rst_n rises between the edges at 78 and 109 ns
 SETUP = 3e-9                # comparator decision after the falling edge
+WEIGHTS = [512, 256, 128, 64, 32, 16, 8, 8, 4, 2, 1]
 
 OUTPUTS = (["trk", "trkb", "arm", "deten", "shr", "clkc", "dis"]
            + [f"dx{b}" for b in range(7, -1, -1)] + [f"dy{b}" for b in range(7, -1, -1)]
@@ -121,9 +115,9 @@ def sources(scenario):
 
 
 # REFERENCE MODEL
-def code_of(bits, comp_off):
-    """DOUT of a frame's decisions: binary weights with compensation off, the RTL's case table with it on."""
-    return reconstruct(bits, None if comp_off else design.case_table())
+def code_of(bits):
+    total = sum(weight * bit for weight, bit in zip(WEIGHTS, bits)) - 4
+    return min(max(total, 0), 1023)
 
 
 def expected(scenario):
@@ -169,7 +163,7 @@ def expected(scenario):
                 cycle = (cycle + 1) % 32
                 if cycle == 0:
                     frame_index += 1
-                    dout = code_of(x, frame_comp)
+                    dout = code_of(x)
                     drdy = pcd_seen
                     frame_comp = comp_late
                     x, y, ax, ay = [0] * 11, [0] * 10, [0] * 6, [0] * 6

@@ -8,10 +8,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
-from quesar_sim import design  # noqa: E402
-
 OUT = ROOT / "build" / "logic" / "tb"
 ROUTED = "build/logic/flow/results/ihp-sg13g2/quesar_ctrl/base/6_final.v"
 MODEL_FRAMES = ROOT / "tests" / "cases" / "logic" / "model_frames.txt"
@@ -49,20 +45,10 @@ def command(name):
         files += [str(CELL_MODELS / "sg13g2_udp.v"), str(CELL_MODELS / "sg13g2_stdcell.v")]
     binary = folder / f"{bench}.vvp"
     compile_line = ["iverilog", "-g2012", "-o", str(binary), "-s", bench] + flags + files
-    run_line = ["vvp", "-n", str(binary), f"+case_table={write_case_table(folder)}"]
+    run_line = ["vvp", "-n", str(binary)]
     if bench == "logic_tb":
         run_line.append(f"+model_frames={MODEL_FRAMES}")
     return folder, compile_line, run_line
-
-
-def write_case_table(folder):
-    """The RTL's case table for the testbenches, base and weights of b4..b10 in 1/32 LSB, one case a line."""
-    table = design.case_table()
-    path = folder / "case_table.txt"
-    lines = ["# written by logic/run_tb.py from the CASE TABLE of rtl/quesar_ctrl.sv"]
-    lines += [" ".join(str(value) for value in (base,) + weights) for base, weights in zip(table.base, table.weights)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def closing_value(lines, figure):

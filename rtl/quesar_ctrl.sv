@@ -215,51 +215,14 @@ module quesar_ctrl #(
       end
     end
 
-  // CASE TABLE
-  // written by tools/reconstruction.py from the model's runs at tt, ss_cold, ff_hot; do not edit
-  function automatic logic [99:0] case_row(input logic [2:0] index);
-    case (index)
-      3'd0:    case_row = {16'd420, 12'd2072, 12'd1036, 12'd518, 12'd259, 12'd258, 12'd129, 12'd65};
-      3'd1:    case_row = {16'd4531, 12'd2044, 12'd1022, 12'd511, 12'd256, 12'd256, 12'd128, 12'd64};
-      3'd2:    case_row = {16'd8628, 12'd2025, 12'd1013, 12'd506, 12'd253, 12'd254, 12'd127, 12'd63};
-      3'd3:    case_row = {16'd12728, 12'd2016, 12'd1008, 12'd504, 12'd252, 12'd252, 12'd126, 12'd63};
-      3'd4:    case_row = {16'd16800, 12'd2017, 12'd1009, 12'd504, 12'd252, 12'd252, 12'd126, 12'd63};
-      3'd5:    case_row = {16'd20872, 12'd2027, 12'd1013, 12'd507, 12'd253, 12'd254, 12'd127, 12'd63};
-      3'd6:    case_row = {16'd24929, 12'd2043, 12'd1022, 12'd511, 12'd255, 12'd256, 12'd128, 12'd64};
-      default: case_row = {16'd28970, 12'd2072, 12'd1036, 12'd518, 12'd259, 12'd258, 12'd129, 12'd65};
-    endcase
-  endfunction
-
   // RECONSTRUCTION
-  // Binary weights 512, 256, 128, 64, 32, 16, 8, 8, 4, 2, 1 less an offset of 4 with compensation
-  // off. With it on, the reservoir's droop leaves steps 4 to 10 off their binary size by an amount
-  // that follows the b1 b2 b3 case, so each case has its own base and weights of b4..b10 in 1/32
-  // LSB, and the sum is rounded to 10 bits. Every base carries 16 LSB more, taken off after the
-  // rounding, so that the sum stays unsigned. frame_comp_off changes at the same edge that loads
-  // dout, so the code is built with the setting of the frame just converted.
-  logic [10:0] weighted, lifted;
-  logic [9:0]  binary_code, case_code, code;
-  logic [99:0] row;
-  logic [6:0]  cased;
-  logic [15:0] corrected;
+  // Weights 512, 256, 128, 64, 32, 16, 8, 8, 4, 2, 1 less an offset of 4, clipped to 10 bits.
+  logic [10:0] weighted;
+  logic [9:0]  code;
 
-  assign weighted    = {1'b0, dx[7:1], 3'b000} + {7'd0, dx[0], 3'b000} + {8'd0, mx, bit11};
-  assign binary_code = (weighted < 11'd4)    ? 10'd0 :
-                       (weighted > 11'd1027) ? 10'd1023 : 10'(weighted - 11'd4);
-
-  assign row   = case_row(dx[7:5]);
-  assign cased = {dx[4:0], mx};    // b4..b10
-
-  always_comb begin
-    corrected = row[99:84] + (bit11 ? 16'd32 : 16'd0);
-    for (int k = 0; k < 7; k++)
-      if (cased[6 - k]) corrected += {4'd0, row[83 - 12 * k -: 12]};
-  end
-
-  assign lifted    = corrected[15:5];
-  assign case_code = (lifted < 11'd16)   ? 10'd0 :
-                     (lifted > 11'd1039) ? 10'd1023 : 10'(lifted - 11'd16);
-  assign code      = frame_comp_off ? binary_code : case_code;
+  assign weighted = {1'b0, dx[7:1], 3'b000} + {7'd0, dx[0], 3'b000} + {8'd0, mx, bit11};
+  assign code     = (weighted < 11'd4)    ? 10'd0 :
+                    (weighted > 11'd1027) ? 10'd1023 : 10'(weighted - 11'd4);
 
   always_ff @(posedge dout_clk or negedge run_n)
     if (!run_n) dout <= '0;

@@ -2,7 +2,6 @@ import re
 from pathlib import Path
 
 from quesar.adc import Attenuator, Design
-from quesar.table import CASED, FRACTION, LIFT, CaseTable
 
 from .netlist import between, capacitors, read
 
@@ -17,21 +16,6 @@ def aux_against(rtl=ROOT / "rtl" / "quesar_ctrl.sv"):
         raise ValueError(f"{rtl}: no AUX_AGAINST = 6'b... parameter")
     bits = match.group(1).replace("_", "")
     return tuple(bit == "1" for bit in reversed(bits))
-
-
-def case_table(rtl=ROOT / "rtl" / "quesar_ctrl.sv"):
-    """The reconstruction table of the RTL's CASE TABLE function, cases 0 to 7 in order."""
-    rows = re.findall(r"^\s*(?:3'd(\d)|default)\s*:\s*case_row\s*=\s*\{([^}]*)\};", rtl.read_text(), re.MULTILINE)
-    if [index for index, _ in rows] != [str(k) for k in range(7)] + [""]:
-        raise ValueError(f"{rtl}: the case table does not list cases 0 to 6 and a default")
-    base, weights = [], []
-    for _, fields in rows:
-        values = re.findall(r"^\s*(\d+)'d(\d+)\s*$", fields.replace(",", "\n"), re.MULTILINE)
-        if len(values) != 1 + len(CASED) or len(fields.split(",")) != 1 + len(CASED):
-            raise ValueError(f"{rtl}: a case row holds {len(fields.split(','))} fields, not {1 + len(CASED)}")
-        base.append(int(values[0][1]) - LIFT * FRACTION)
-        weights.append(tuple(int(value) for _, value in values[1:]))
-    return CaseTable(base=tuple(base), weights=tuple(weights))
 
 
 def cell_paths(netlists=None):
@@ -89,5 +73,4 @@ def from_netlist(corner_cap="typ", netlists=None, top_mos=0.0, share_mos=0.0, mi
         share_parasitic=share_mos,
         cdec=reservoir("VDEC", "VSS"),
         aux_against=aux_against(rtl),
-        cases=case_table(rtl),
     )

@@ -1,7 +1,7 @@
 import numpy as np
 
 from quesar import measure
-from quesar.table import reconstruct
+from quesar.table import OFFSET, WEIGHTS
 
 from .frontdeck import MAX_STEP
 from .runner import ROOT, SimulationError
@@ -102,16 +102,14 @@ def deck(sequence, reset, cmode=0.6):
     return "\n".join(lines) + "\n"
 
 
-def bits_from(residue, code, cases=None):
+def bits_from(residue, code):
     """Decisions of a frame from its residues (a P-higher decision moves the residue down) and
-    its published code, which gives the last one; cases is the reconstruction the code was built
-    with (None: binary weights)."""
+    its published code, which gives the last one."""
     bits = [int(residue[k + 1] < residue[k]) for k in range(10)]
-    fits = [last for last in (0, 1) if reconstruct(bits + [last], cases) == code]
-    if not fits:
+    last = code + OFFSET - sum(w * b for w, b in zip(WEIGHTS, bits))
+    if last not in (0, 1):
         raise measure.MeasureError(f"code {code} does not follow from the residues' decisions {bits}")
-    # at a clipped end both last decisions give the code
-    return bits + [fits[-1] if len(fits) == 1 or residue[10] > 0 else fits[0]]
+    return bits + [last]
 
 
 def decode(time, columns, vdd, frames, reset):

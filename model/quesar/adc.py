@@ -45,7 +45,6 @@ class Design:
     driver_charge: dict = None   # charge beyond the plate per driver transition, {(A|B, size, set|clear): C}
     trip: tuple = None           # comparator trip point against DAC imbalance: ((imbalance, volts), ...)
     mismatch: dict = None        # relative error of each DAC and aux capacitor, by element name (see _build)
-    cases: object = None         # CaseTable of the reconstruction with compensation on; binary weights without
 
     def total_top(self):
         total = 2 * sum(self.split) + self.monotonic_unit + self.top_parasitic
@@ -64,7 +63,6 @@ class Conversion:
     vdec: list = field(default_factory=list)    # reservoir at sampling, after each step, after the reset draw
     residue: list = field(default_factory=list)  # differential top-plate voltage at each decision
     imbalance: list = field(default_factory=list)  # DAC imbalance seen by the comparator at each decision
-    trips: list = field(default_factory=list)      # comparator trip point at each decision
     released: float = 0.0                        # reservoir after the share capacitor is released
 
 
@@ -269,9 +267,7 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
         result.imbalance.append(level)
         residue = net.voltage["TOPP"] - net.voltage["TOPN"]
         result.residue.append(read if step == 1 and read is not None else residue)
-        trip = trip_point(design, level)
-        result.trips.append(trip)
-        compared = residue - trip
+        compared = residue - trip_point(design, level)
         if noise is not None:
             compared += noise()
         if forced is not None and step <= len(forced):
@@ -298,7 +294,7 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
         drawn = sum(driver_charge(design, plate, "set") for plate, _ in moved)
         _settle(net, design, owner, fixed, drawn)
         result.vdec.append(net.voltage["VDEC"])
-    result.code = reconstruct(result.bits, design.cases if compensate else None)
+    result.code = reconstruct(result.bits)
 
     # cycle 0: every plate returns to rest while the top plates track again
     for side in SIDES:

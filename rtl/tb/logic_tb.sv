@@ -98,47 +98,6 @@ module logic_tb;
     return (sum < 0) ? 10'd0 : (sum > 1023) ? 10'd1023 : 10'(sum);
   endfunction
 
-  // With compensation on: the case table's base and weights of b4..b10 in 1/32 LSB, rounded down
-  int case_base[8];
-  int case_weight[8][7];
-
-  function automatic logic [9:0] reconstruct_case(logic [11:1] bits);
-    int index = 4 * int'(bits[1]) + 2 * int'(bits[2]) + int'(bits[3]);
-    int sum = case_base[index] + 32 * int'(bits[11]);
-    for (int k = 4; k <= 10; k++) sum += case_weight[index][k - 4] * int'(bits[k]);
-    sum = (sum < 0) ? -1 : sum / 32;
-    return (sum < 0) ? 10'd0 : (sum > 1023) ? 10'd1023 : 10'(sum);
-  endfunction
-
-  task automatic read_table();
-    string path, line;
-    int file, count, index = 0, base;
-    int w[7];
-
-    if (!$value$plusargs("case_table=%s", path)) begin
-      fail("no case table given (+case_table=FILE)");
-      return;
-    end
-    file = $fopen(path, "r");
-    if (file == 0) begin
-      fail({"case table: cannot open ", path});
-      return;
-    end
-    while ($fgets(line, file)) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      count = $sscanf(line, "%d %d %d %d %d %d %d %d", base, w[0], w[1], w[2], w[3], w[4], w[5], w[6]);
-      if (count != 8 || index == 8) begin
-        fail({"case table: unparsed line ", line});
-        continue;
-      end
-      case_base[index] = base;
-      for (int k = 0; k < 7; k++) case_weight[index][k] = w[k];
-      index++;
-    end
-    $fclose(file);
-    if (index != 8) fail($sformatf("case table: %0d cases read, not 8", index));
-  endtask
-
   task automatic model_reset();
     m_sync0 = 1'b0; m_sync1 = 1'b0;
     m_frame_comp = 1'b0;
@@ -158,7 +117,6 @@ module logic_tb;
   initial begin
     model_reset();
     foreach (cover_aux[j, d]) cover_aux[j][d] = 0;
-    read_table();
   end
 
   always @(negedge rst_n) begin
@@ -227,7 +185,7 @@ module logic_tb;
             if (m_first && !m_pcd2) cover_first_no_drdy++;
           end
           m_first = !m_started;
-          m_dout = m_frame_comp ? reconstruct(m_x) : reconstruct_case(m_x);
+          m_dout = reconstruct(m_x);
           if (m_started && m_x == '1) cover_clip_high++;
           if (m_started && m_x[9:1] == '0) cover_clip_low++;
           m_drdy = m_pcd2;
