@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS := $(shell nproc)
 BLOCK_JOBS := 2
 
-.PHONY: all tables logic layout pcd cases check signoff test demo mismatch clean
+.PHONY: all tables logic layout pcd cases check signoff test demo boundary mismatch clean
 
 all: tables logic layout
 
@@ -54,6 +54,11 @@ test: check signoff
 demo: logic
 	$(SIGNOFF) sim signoff/quesar.toml dc_codes --corner tt --out build/demo
 	@grep -v '^model: driver' build/demo/spec/dc_codes/tt/command.log
+
+# BOUNDARY RECORD too long for CI: whole-ADC codes about four b1 b2 b3 case boundaries at tt
+boundary: logic layout
+	$(SIGNOFF) sim signoff/quesar.toml boundary --corner tt --out build/boundary
+	@grep -E 'circuit / model|about|max_error' build/boundary/spec/boundary/tt/command.log
 
 # MISMATCH RECORD too long for CI: the comparator's trip point over 30 fixed seeds at tt
 mismatch:

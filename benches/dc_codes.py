@@ -14,6 +14,12 @@ from quesar.table import aux_value  # noqa: E402
 # mid-scale twice (the first frame charges the reservoir from empty), quarter-scale, both ends
 DC_SEQUENCE = ((0.0, False), (0.0, False), (-0.4, False), (0.784, False), (-0.784, False))
 SWEEP_INPUTS = tuple(float(v) for v in np.round(np.linspace(-0.77, 0.77, 8), 4))
+# Boundary runs, outside CI: four inputs over two LSB about the codes that the model once missed and
+# about two more b1 b2 b3 case boundaries, each run led by a mid-scale frame that charges the reservoir.
+BOUNDARY_CODES = (126, 897)
+BOUNDARY_CASES = (3, 5)     # the first code of cases 011 and 101
+BOUNDARY_OFFSETS = (-0.75, -0.25, 0.25, 0.75)
+INPUT_LSB = 1.6 / 1024
 
 
 def runs(sweep):
@@ -30,31 +36,62 @@ def runs(sweep):
     return found
 
 
+def lowest(predicate, low=-0.85, high=0.85, steps=40):
+    """Lowest held input at which a predicate that is monotonic in the input turns true."""
+    if predicate(low) or not predicate(high):
+        raise ValueError("the predicate does not turn true between the ends of the search")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (low, middle) if predicate(middle) else (middle, high)
+    return (low + high) / 2
+
+
+def boundary_points(fitted, vdec):
+    """Groups of held inputs about each boundary code's centre in the model, and about the model's
+    input at which each boundary case begins."""
+    def code(vin):
+        return adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, vdec).code
+
+    def case(vin):
+        return int(case_of(adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, vdec).bits), 2)
+
+    centres = [("code", target, (lowest(lambda v: code(v) >= target) + lowest(lambda v: code(v) > target)) / 2)
+               for target in BOUNDARY_CODES]
+    centres += [("case", target, lowest(lambda v: case(v) >= target)) for target in BOUNDARY_CASES]
+    return [(kind, target, [round(centre + offset * INPUT_LSB, 6) for offset in BOUNDARY_OFFSETS])
+            for kind, target, centre in centres]
+
+
 def aux_steps(residue):
-    """Steps 2 and 3 in LSB, as fractions of step 1 (256 LSB): the steps that the auxiliary DAC
+    """Steps 2, 3 and 4 in LSB, as fractions of step 1 (256 LSB): the steps that the auxiliary DAC
     corrects."""
-    steps = [abs(residue[k] - residue[k - 1]) for k in (1, 2, 3)]
-    return [steps[k] / steps[0] * 256 for k in (1, 2)]
+    steps = [abs(residue[k] - residue[k - 1]) for k in (1, 2, 3, 4)]
+    return [steps[k] / steps[0] * 256 for k in (1, 2, 3)]
 
 
 def step_error(circuit, model):
-    """Largest difference, in LSB, between circuit and model of steps 2 and 3."""
+    """Largest difference, in LSB, between circuit and model of steps 2, 3 and 4."""
     return max(abs(a - b) for a, b in zip(aux_steps(circuit), aux_steps(model)))
 
 
 def case_of(bits):
-    """The b1 b2 b3 case of a frame, which sets the auxiliary values of steps 2 and 3."""
+    """The b1 b2 b3 case of a frame, which sets the auxiliary values of steps 2 and 3; with b4 it sets
+    that of step 4."""
     return "".join(str(bit) for bit in bits[:3])
+
+
+def prefix_of(bits):
+    return "".join(str(bit) for bit in bits[:4])
 
 
 def corrections(rows):
     """What each aux value adds to its step, circuit and model: the step with compensation less the
-    step without, for the same input and b1 b2 b3 case (the sweep converts each input both ways)."""
+    step without, for the same input and b1..b4 (the sweep converts each input both ways)."""
     found = {}
     for on in (r for r in rows if r["compensation"]):
-        for off in (r for r in rows if not r["compensation"] and r["input"] == on["input"] and r["case"] == on["case"]):
-            bits = [int(b) for b in on["case"]]
-            for step in (2, 3):
+        for off in (r for r in rows if not r["compensation"] and r["input"] == on["input"] and r["prefix"] == on["prefix"]):
+            bits = [int(b) for b in on["prefix"]]
+            for step in (2, 3, 4):
                 value = aux_value(step, bits)
                 pair = [on["steps"][kind][step - 2] - off["steps"][kind][step - 2] for kind in ("circuit", "model")]
                 found.setdefault((value, step), []).append(pair)
@@ -82,33 +119,48 @@ def compare(fitted, notes, vref, sequence, circuit):
             row["residue_error"] = max(abs(a - b) for a, b in zip(residue, forced.residue))
             row["step_error"] = step_error(residue, forced.residue)
             row["case"] = case_of(bits)
+            row["prefix"] = prefix_of(bits)
             row["steps"] = dict(circuit=aux_steps(residue), model=aux_steps(forced.residue))
         rows.append(row)
     return rows
 
 
+def read_or_run(setup, jobs, args, first):
+    if args.reuse:
+        return [(setup.folder / name / "run.log").read_text() for name, _, _ in jobs]
+    return runner.run_many(setup, jobs, args.jobs, first=first)
+
+
 def main():
     parser = argparse.ArgumentParser(description="whole-ADC codes of held inputs against the model")
     parser.add_argument("--sweep", action="store_true", help="eight inputs, compensation on and off")
+    parser.add_argument("--boundary", action="store_true", help="inputs about the case boundaries, outside CI")
     parser.add_argument("--jobs", type=int, default=8, help="simulations at once")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in the bench's folder")
     args = parser.parse_args()
 
     setup = runner.setup()
     base = characterize.base_design(setup)
-    chosen = runs(args.sweep)
     if not whole.COSIM.exists():
         raise SystemExit(f"{whole.COSIM} is missing: run 'make logic' first")
-    # the whole-ADC runs are the long ones: submitted first, and first to a free slot
-    jobs = [(name, whole.deck(sequence, reset), ()) for name, sequence, reset in chosen]
-    jobs += characterize.jobs(setup, base)
-    if args.reuse:
-        texts = [(setup.folder / name / "run.log").read_text() for name, _, _ in jobs]
+    characterised = characterize.jobs(setup, base)
+    if args.boundary:
+        # the inputs follow from the fitted model, so its block runs go first
+        texts = read_or_run(setup, characterised, args, ())
+        fitted, notes = characterize.fit(setup, base, dict(zip([name for name, _, _ in characterised], texts)),
+                                         setup.folder)
+        groups = boundary_points(fitted, notes["reservoir"]["after"])
+        chosen = [(f"adc_boundary_{index}", ((0.0, False),) + tuple((vin, False) for vin in points), whole.SHORT_RESET)
+                  for index, (_, _, points) in enumerate(groups)]
+        jobs = [(name, whole.deck(sequence, reset), ()) for name, sequence, reset in chosen]
+        read_or_run(setup, jobs, args, {name for name, _, _ in chosen})
     else:
-        texts = runner.run_many(setup, jobs, args.jobs, first={name for name, _, _ in chosen})
-    outputs = dict(zip([name for name, _, _ in jobs], texts))
-
-    fitted, notes = characterize.fit(setup, base, outputs, setup.folder)
+        chosen = runs(args.sweep)
+        # the whole-ADC runs are the long ones: submitted first, and first to a free slot
+        jobs = [(name, whole.deck(sequence, reset), ()) for name, sequence, reset in chosen] + characterised
+        texts = read_or_run(setup, jobs, args, {name for name, _, _ in chosen})
+        outputs = dict(zip([name for name, _, _ in jobs], texts))
+        fitted, notes = characterize.fit(setup, base, outputs, setup.folder)
     print(f"model: held input gain {notes['gain']:.5f}, offset {notes['offset'] * 1e3:.3f} mV, common mode "
           f"{notes['common']:.4f} V, changed by {notes['release'] * 100:+.3f}% as the share opens; top-plate "
           f"transistor load {notes['top_load'] * 1e15:.2f} fF and {notes['curvature'] * 1e15:.1f} fF/V2 about the "
@@ -152,16 +204,27 @@ def main():
     if first:
         print(f"note: {len(first)} first frame(s) after reset not marked, the reservoir charged from empty "
               "did not reach VREF within that tracking phase")
-    (setup.folder / ("sweep.json" if args.sweep else "dc_codes.json")).write_text(
-        json.dumps(dict(corner=setup.corner, runs=summary), indent=1))
+    label = "sweep" if args.sweep else "boundary" if args.boundary else "dc_codes"
+    (setup.folder / f"{label}.json").write_text(json.dumps(dict(corner=setup.corner, runs=summary), indent=1))
+    if args.boundary:
+        for (kind, target, _), (name, _, _), run in zip(groups, chosen, summary):
+            frames = run["frames"][1:]
+            circuit = [row["circuit"] for row in frames]
+            model = [row["model"] for row in frames]
+            seen = sorted({code for code in circuit if code is not None})
+            skipped = [code for low, high in zip(seen, seen[1:]) for code in range(low + 1, high)]
+            about = f"code {target}" if kind == "code" else f"the start of case {target:03b}"
+            print(f"{name}, about {about}: circuit {circuit}, model {model}; codes skipped between the circuit's "
+                  f"codes: {skipped or 'none'}")
     print(f"max_error_lsb = {measure.worst_difference([(r['circuit'], r['model']) for r in marked]):.3f}")
     print(f"residue_error_mv = {max(r['residue_error'] for r in marked) * 1e3:.3f}")
     for case in sorted({row["case"] for row in marked}):
         for row in (r for r in marked if r["case"] == case):
             mode = "on" if row["compensation"] else "off"
             circuit, model = row["steps"]["circuit"], row["steps"]["model"]
-            print(f"case b1b2b3 {case}, input {row['input']:+.4f} V, comp {mode}: steps 2 and 3 circuit "
-                  f"{circuit[0]:.3f} {circuit[1]:.3f} LSB, model {model[0]:.3f} {model[1]:.3f} LSB")
+            print(f"case b1..b4 {row['prefix']}, input {row['input']:+.4f} V, comp {mode}: steps 2, 3 and 4 circuit "
+                  + " ".join(f"{step:.3f}" for step in circuit) + " LSB, model "
+                  + " ".join(f"{step:.3f}" for step in model) + " LSB")
     table = corrections(marked)
     for value, step, circuit, model, count in table:
         print(f"aux value {value} in step {step}: correction circuit {circuit:+.3f} LSB, model {model:+.3f} LSB "

@@ -29,7 +29,8 @@ def patterns(model):
 def controls(frames, against):
     """Switching times of every DAC and aux flop: (name, [(time, level)])."""
     names = [f"DX{k}" for k in range(8)] + [f"DY{k}" for k in range(8)]
-    names += ["MX1", "MX0", "MY1", "MY0"] + [f"AX{j}" for j in range(6)] + [f"AY{j}" for j in range(6)]
+    names += ["MX1", "MX0", "MY1", "MY0"] + [f"AX{j}" for j in range(len(table.AUX_CASES))]
+    names += [f"AY{j}" for j in range(len(table.AUX_CASES))]
     events = {name: [] for name in names}
     for index, (_, bits) in enumerate(frames):
         start = START + index * FRAME
@@ -121,8 +122,8 @@ def main():
         lines.append(f"XB{name} {name} S{name} VDD 0 sg13g2_buf_1")
     dx = " ".join(f"DX{k}" for k in range(7, -1, -1))
     dy = " ".join(f"DY{k}" for k in range(7, -1, -1))
-    ax = " ".join(f"AX{k}" for k in range(5, -1, -1))
-    ay = " ".join(f"AY{k}" for k in range(5, -1, -1))
+    ax = " ".join(f"AX{k}" for k in reversed(range(len(table.AUX_CASES))))
+    ay = " ".join(f"AY{k}" for k in reversed(range(len(table.AUX_CASES))))
     lines += [
         "",
         "* SAMPLING, DAC AND RESERVOIR",

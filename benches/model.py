@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import oppoint  # noqa: E402
-from quesar import adc, errors, spectrum, weights  # noqa: E402
+from quesar import adc, errors, linearity, spectrum, weights  # noqa: E402
 from quesar_sim import characterize, netlist, runner, slots  # noqa: E402
 
 POINTS = 4096
@@ -23,6 +23,10 @@ LEVEL_DBFS = -1.0
 FULL_SCALE = 1.6             # volts peak to peak, differential
 LSB = FULL_SCALE / 1024
 SEED = 7                     # the model's own draws: noise and capacitor mismatch
+SEEDS = tuple(range(101, 121))   # capacitor mismatch draws of the seed study, noise as in the main record
+HARMONICS = 50               # distortion term: harmonics 2 to 50
+RAMP_PER_LSB = 16
+RAMP_SPAN = 1.06             # the DAC's range is about 3 % wider than full scale, so the ramp overdrives both ends
 DROOPS = (0.025, 0.035)      # about a converted frame's 30 mV; at 45 mV the deck lost its op at ss_cold
 DECKS = ROOT / "benches"
 
@@ -68,6 +72,19 @@ def record(model, sigmas, compensate, after_droop, first, vref):
     return np.array([run.code for run in runs], dtype=float)
 
 
+def seed_record(fitted, coefficient, cap, sigmas, after_droop, first, vref, seed):
+    """SNDR and SFDR with compensation of one capacitor mismatch draw."""
+    drawn = errors.mismatch(fitted, coefficient, np.random.default_rng(seed), cap)
+    found = spectrum.analyse(record(replace(fitted, mismatch=drawn), sigmas, True, after_droop, first, vref), CYCLES)
+    return found["sndr_db"], found["sfdr_db"]
+
+
+def ramp_codes(model, vdec, inputs):
+    """Codes of part of a slow ramp, compensation on, no noise, in one simulation slot."""
+    with slots.slot():
+        return [adc.convert(model, 0.6 + v / 2, 0.6 - v / 2, vdec).code for v in inputs]
+
+
 def main():
     setup = runner.setup()
     base = characterize.base_design(setup)
@@ -81,19 +98,27 @@ def main():
     comparator = runner.figures(outputs["noise_comparator"])["noise_estimate_worst_uv"] * 1e-6
     detector = runner.figures(outputs["noise_detector"])["noise_estimate_uv"] * 1e-6
     ktc = errors.ktc_sigma(setup.temp, fitted.total_top())
+    share = errors.share_sigma(setup.temp, fitted.share + fitted.share_parasitic, fitted.total_top(), notes["gain"])
     coefficient = errors.mim_coefficient(os.environ.get("PDK_ROOT", "/opt/pdk"))
     drawn = errors.mismatch(fitted, coefficient, np.random.default_rng(SEED + 1), setup.cap)
     model = replace(fitted, mismatch=drawn)
-    sigmas = (ktc, comparator, detector)
+    sigmas = (math.hypot(ktc, share), comparator, detector)
 
-    # SPECTRA
-    with ProcessPoolExecutor(max_workers=2) as pool:
+    # SPECTRA, SEED STUDY AND STATIC RAMP
+    half = setup.vref * RAMP_SPAN
+    ramp = np.linspace(-half, half, int(1024 * RAMP_SPAN * RAMP_PER_LSB))
+    with ProcessPoolExecutor(max_workers=slots.count()) as pool:
         on = pool.submit(record, model, sigmas, True, after_droop, first, setup.vref)
         off = pool.submit(record, model, sigmas, False, after_droop, first, setup.vref)
+        seeds = [pool.submit(seed_record, fitted, coefficient, setup.cap, sigmas, after_droop, first, setup.vref, seed)
+                 for seed in SEEDS]
+        parts = [pool.submit(ramp_codes, model, first, part) for part in np.array_split(ramp, slots.count())]
         codes_on, codes_off = on.result(), off.result()
-    for name, codes in (("codes_on.txt", codes_on), ("codes_off.txt", codes_off)):
+        seed_results = [future.result() for future in seeds]
+        static = [code for part in parts for code in part.result()]
+    for name, codes in (("codes_on.txt", codes_on), ("codes_off.txt", codes_off), ("static_codes.txt", static)):
         np.savetxt(setup.folder / name, codes, fmt="%d")
-    # the fitted design with its mismatch draw, for the static linearity plot made outside CI
+    # the fitted design with its mismatch draw, for the case table that tools/reconstruction.py chooses
     with open(setup.folder / "model.pickle", "wb") as out:
         pickle.dump(dict(corner=setup.corner, model=model, vdec=first, vref=setup.vref), out)
     with_comp = spectrum.analyse(codes_on, CYCLES)
@@ -103,14 +128,22 @@ def main():
     amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
     gain = notes["gain"]
     signal_rms = math.sqrt(with_comp["signal_power"]) * LSB
+    middle = adc.convert(fitted, 0.6, 0.6, first)
+    circuit_lsb = abs(middle.residue[1] - middle.residue[0]) / 256 / gain
+    distortion = spectrum.analyse(codes_on, CYCLES, HARMONICS)
     terms = {
-        "quantization": LSB / math.sqrt(12),
+        "quantization": errors.quantization(circuit_lsb),
         "ktc": ktc,
+        "share": share,
         "comparator": comparator / gain,
         "detector": detector / setup.vref * amplitude / math.sqrt(2),
-        "distortion": signal_rms * 10 ** (-with_comp["thd_db"] / 20),
-        "total": signal_rms * 10 ** (-with_comp["sndr_db"] / 20),
+        "distortion": signal_rms * 10 ** (-distortion["thd_db"] / 20),
     }
+    terms["sum"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    terms["total"] = signal_rms * 10 ** (-with_comp["sndr_db"] / 20)
+    sndr_seeds = [sndr for sndr, _ in seed_results]
+    sfdr_seeds = [sfdr for _, sfdr in seed_results]
+    dnl, inl = linearity.histogram(static)
     ideal = weights.ideal(fitted, after_droop(notes["reservoir"]["droop"]))
     unit = fitted.split[-1]
     drawn_weights = [(-a.coupling if against else a.coupling) for a, against in zip(fitted.aux, fitted.aux_against)]
@@ -121,18 +154,30 @@ def main():
           f"moving {slope:+.4f} mV per mV of droop")
     print("model: aux weights in Cu, ideal at this corner / drawn: " + ", ".join(
         f"{j}: {i / unit:+.3f} / {d / unit:+.3f}" for j, (i, d) in enumerate(zip(ideal, drawn_weights))))
-    print(f"model: noise sigmas, kT/C {ktc * 1e6:.1f} uV on the held input, comparator {comparator * 1e6:.1f} uV and "
+    print(f"model: noise sigmas, kT/C {ktc * 1e6:.1f} uV and share capacitors {share * 1e6:.1f} uV on the held input, "
+          f"comparator {comparator * 1e6:.1f} uV and "
           f"detector {detector * 1e6:.1f} uV (both estimates from .noise), capacitor mismatch {coefficient * 100:.2f} % "
           "over sqrt(um2) from the kit's model, seed fixed")
-    print("model: error terms in uV rms at the input (comparator and detector are estimates): " + ", ".join(
-        f"{name} {value * 1e6:.1f}" for name, value in terms.items()))
+    print(f"model: full scale of the circuit {1024 * circuit_lsb:.4f} V differential, which sets the quantization term")
+    print(f"model: error terms in uV rms at the input (comparator and detector are estimates, distortion is harmonics "
+          f"2 to {HARMONICS}, sum in quadrature beside the record's total): " + ", ".join(
+              f"{name} {value * 1e6:.1f}" for name, value in terms.items()))
+    print(f"model: {len(SEEDS)} capacitor mismatch draws (seeds {SEEDS[0]} to {SEEDS[-1]}), compensation on: "
+          f"SNDR {min(sndr_seeds):.2f} to {max(sndr_seeds):.2f} dB, SFDR {min(sfdr_seeds):.2f} to {max(sfdr_seeds):.2f} dB")
+    missing = [int(code) for code in np.nonzero(dnl <= -1 + 1e-9)[0] + 1]
+    print(f"model: static ramp of {RAMP_PER_LSB} points per LSB with the main record's mismatch draw, no noise: DNL "
+          f"{dnl.min():+.3f} to {dnl.max():+.3f} LSB, INL {inl.min():+.3f} to {inl.max():+.3f} LSB, "
+          f"missing codes {missing or 'none'}")
     print(f"model: spectrum of {POINTS} points, input at bin {CYCLES} ({CYCLES * RATE / POINTS / 1e3:.1f} kHz), "
           f"{LEVEL_DBFS:.0f} dBFS; largest spur at bin {with_comp['spur_bin']} with compensation, "
           f"{without['spur_bin']} without")
     found = {f"error_{name}_uv": value * 1e6 for name, value in terms.items()}
     found |= dict(aux_weight_error_cu=worst_weight, thd_db=with_comp["thd_db"], sfdr_off_db=without["sfdr_db"],
                   sndr_db=with_comp["sndr_db"], sfdr_db=with_comp["sfdr_db"],
-                  sfdr_gain_db=with_comp["sfdr_db"] - without["sfdr_db"])
+                  sfdr_gain_db=with_comp["sfdr_db"] - without["sfdr_db"],
+                  sndr_seed_worst_db=min(sndr_seeds), sndr_seed_median_db=float(np.median(sndr_seeds)),
+                  sfdr_seed_worst_db=min(sfdr_seeds), sfdr_seed_median_db=float(np.median(sfdr_seeds)),
+                  inl_lsb=float(np.max(np.abs(inl))), dnl_min_lsb=float(dnl.min()), missing_codes=len(missing))
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
 

@@ -1,4 +1,5 @@
-.subckt quesar_auxdac TOP VDEC VDD VSS TRK TRKB AUXA5 AUXA4 AUXA3 AUXA2 AUXA1 AUXA0 AUXB5 AUXB4 AUXB3 AUXB2 AUXB1 AUXB0
+.subckt quesar_auxdac TOP VDEC VDD VSS TRK TRKB AUXA13 AUXA12 AUXA11 AUXA10 AUXA9 AUXA8 AUXA7 AUXA6 AUXA5 AUXA4 AUXA3 AUXA2 AUXA1 AUXA0
++ AUXB13 AUXB12 AUXB11 AUXB10 AUXB9 AUXB8 AUXB7 AUXB6 AUXB5 AUXB4 AUXB3 AUXB2 AUXB1 AUXB0
 
 * Each value is an attenuator: Cu from the top plate to a middle node, 2 Cu from the middle
 * node to the driven plate, and a shunt to VSS that sets the coupling Cu*2Cu/(3Cu + shunt).
@@ -115,6 +116,150 @@ XMRB5 MB5 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XDB5 AUXB5 PB5 VDD VDEC VSS quesar_drive_b
 CWMB5 MB5 VSS 0.2f
 CWPB5 PB5 VSS 0.3f
+
+* value 6: step 4, b2 = b1, b3 = b2, b4 = b3, 0.115 Cu, with the binary step
+XCA6T TOP MA6 cap_cmim w=1.14u l=1.15u
+XCA6B0 MA6 PA6 cap_cmim w=1.14u l=1.15u
+XCA6B1 MA6 PA6 cap_cmim w=1.14u l=1.15u
+XCA6S MA6 VSS cap_cmim w=4.475u l=4.475u
+XMRA6 MA6 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA6 AUXA6 PA6 VDEC VSS quesar_drive_a
+CWMA6 MA6 VSS 0.2f
+CWPA6 PA6 VSS 0.3f
+XCB6T TOP MB6 cap_cmim w=1.14u l=1.15u
+XCB6B0 MB6 PB6 cap_cmim w=1.14u l=1.15u
+XCB6B1 MB6 PB6 cap_cmim w=1.14u l=1.15u
+XCB6S MB6 VSS cap_cmim w=4.475u l=4.475u
+XMRB6 MB6 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB6 AUXB6 PB6 VDD VDEC VSS quesar_drive_b
+CWMB6 MB6 VSS 0.2f
+CWPB6 PB6 VSS 0.3f
+
+* value 7: step 4, b2 = b1, b3 = b2, b4 != b3, 0.306 Cu, against the binary step
+XCA7T TOP MA7 cap_cmim w=1.14u l=1.15u
+XCA7B0 MA7 PA7 cap_cmim w=1.14u l=1.15u
+XCA7B1 MA7 PA7 cap_cmim w=1.14u l=1.15u
+XCA7S MA7 VSS cap_cmim w=2.170u l=2.170u
+XMRA7 MA7 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA7 AUXA7 PA7 VDEC VSS quesar_drive_a
+CWMA7 MA7 VSS 0.2f
+CWPA7 PA7 VSS 0.3f
+XCB7T TOP MB7 cap_cmim w=1.14u l=1.15u
+XCB7B0 MB7 PB7 cap_cmim w=1.14u l=1.15u
+XCB7B1 MB7 PB7 cap_cmim w=1.14u l=1.15u
+XCB7S MB7 VSS cap_cmim w=2.170u l=2.170u
+XMRB7 MB7 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB7 AUXB7 PB7 VDD VDEC VSS quesar_drive_b
+CWMB7 MB7 VSS 0.2f
+CWPB7 PB7 VSS 0.3f
+
+* value 8: step 4, b2 = b1, b3 != b2, b4 = b3, 0.149 Cu, against the binary step
+XCA8T TOP MA8 cap_cmim w=1.14u l=1.15u
+XCA8B0 MA8 PA8 cap_cmim w=1.14u l=1.15u
+XCA8B1 MA8 PA8 cap_cmim w=1.14u l=1.15u
+XCA8S MA8 VSS cap_cmim w=3.795u l=3.795u
+XMRA8 MA8 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA8 AUXA8 PA8 VDEC VSS quesar_drive_a
+CWMA8 MA8 VSS 0.2f
+CWPA8 PA8 VSS 0.3f
+XCB8T TOP MB8 cap_cmim w=1.14u l=1.15u
+XCB8B0 MB8 PB8 cap_cmim w=1.14u l=1.15u
+XCB8B1 MB8 PB8 cap_cmim w=1.14u l=1.15u
+XCB8S MB8 VSS cap_cmim w=3.795u l=3.795u
+XMRB8 MB8 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB8 AUXB8 PB8 VDD VDEC VSS quesar_drive_b
+CWMB8 MB8 VSS 0.2f
+CWPB8 PB8 VSS 0.3f
+
+* value 9: step 4, b2 = b1, b3 != b2, b4 != b3, 0.156 Cu, with the binary step
+XCA9T TOP MA9 cap_cmim w=1.14u l=1.15u
+XCA9B0 MA9 PA9 cap_cmim w=1.14u l=1.15u
+XCA9B1 MA9 PA9 cap_cmim w=1.14u l=1.15u
+XCA9S MA9 VSS cap_cmim w=3.680u l=3.680u
+XMRA9 MA9 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA9 AUXA9 PA9 VDEC VSS quesar_drive_a
+CWMA9 MA9 VSS 0.2f
+CWPA9 PA9 VSS 0.3f
+XCB9T TOP MB9 cap_cmim w=1.14u l=1.15u
+XCB9B0 MB9 PB9 cap_cmim w=1.14u l=1.15u
+XCB9B1 MB9 PB9 cap_cmim w=1.14u l=1.15u
+XCB9S MB9 VSS cap_cmim w=3.680u l=3.680u
+XMRB9 MB9 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB9 AUXB9 PB9 VDD VDEC VSS quesar_drive_b
+CWMB9 MB9 VSS 0.2f
+CWPB9 PB9 VSS 0.3f
+
+* value 10: step 4, b2 != b1, b3 = b2, b4 = b3, 0.078 Cu, with the binary step
+XCA10T TOP MA10 cap_cmim w=1.14u l=1.15u
+XCA10B0 MA10 PA10 cap_cmim w=1.14u l=1.15u
+XCA10B1 MA10 PA10 cap_cmim w=1.14u l=1.15u
+XCA10S MA10 VSS cap_cmim w=5.630u l=5.630u
+XMRA10 MA10 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA10 AUXA10 PA10 VDEC VSS quesar_drive_a
+CWMA10 MA10 VSS 0.2f
+CWPA10 PA10 VSS 0.3f
+XCB10T TOP MB10 cap_cmim w=1.14u l=1.15u
+XCB10B0 MB10 PB10 cap_cmim w=1.14u l=1.15u
+XCB10B1 MB10 PB10 cap_cmim w=1.14u l=1.15u
+XCB10S MB10 VSS cap_cmim w=5.630u l=5.630u
+XMRB10 MB10 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB10 AUXB10 PB10 VDD VDEC VSS quesar_drive_b
+CWMB10 MB10 VSS 0.2f
+CWPB10 PB10 VSS 0.3f
+
+* value 11: step 4, b2 != b1, b3 = b2, b4 != b3, 0.139 Cu, with the binary step
+XCA11T TOP MA11 cap_cmim w=1.14u l=1.15u
+XCA11B0 MA11 PA11 cap_cmim w=1.14u l=1.15u
+XCA11B1 MA11 PA11 cap_cmim w=1.14u l=1.15u
+XCA11S MA11 VSS cap_cmim w=3.970u l=3.970u
+XMRA11 MA11 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA11 AUXA11 PA11 VDEC VSS quesar_drive_a
+CWMA11 MA11 VSS 0.2f
+CWPA11 PA11 VSS 0.3f
+XCB11T TOP MB11 cap_cmim w=1.14u l=1.15u
+XCB11B0 MB11 PB11 cap_cmim w=1.14u l=1.15u
+XCB11B1 MB11 PB11 cap_cmim w=1.14u l=1.15u
+XCB11S MB11 VSS cap_cmim w=3.970u l=3.970u
+XMRB11 MB11 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB11 AUXB11 PB11 VDD VDEC VSS quesar_drive_b
+CWMB11 MB11 VSS 0.2f
+CWPB11 PB11 VSS 0.3f
+
+* value 12: step 4, b2 != b1, b3 != b2, b4 = b3, 0.164 Cu, with the binary step
+XCA12T TOP MA12 cap_cmim w=1.14u l=1.15u
+XCA12B0 MA12 PA12 cap_cmim w=1.14u l=1.15u
+XCA12B1 MA12 PA12 cap_cmim w=1.14u l=1.15u
+XCA12S MA12 VSS cap_cmim w=3.560u l=3.560u
+XMRA12 MA12 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA12 AUXA12 PA12 VDEC VSS quesar_drive_a
+CWMA12 MA12 VSS 0.2f
+CWPA12 PA12 VSS 0.3f
+XCB12T TOP MB12 cap_cmim w=1.14u l=1.15u
+XCB12B0 MB12 PB12 cap_cmim w=1.14u l=1.15u
+XCB12B1 MB12 PB12 cap_cmim w=1.14u l=1.15u
+XCB12S MB12 VSS cap_cmim w=3.560u l=3.560u
+XMRB12 MB12 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB12 AUXB12 PB12 VDD VDEC VSS quesar_drive_b
+CWMB12 MB12 VSS 0.2f
+CWPB12 PB12 VSS 0.3f
+
+* value 13: step 4, b2 != b1, b3 != b2, b4 != b3, 0.020 Cu, against the binary step
+XCA13T TOP MA13 cap_cmim w=1.14u l=1.15u
+XCA13B0 MA13 PA13 cap_cmim w=1.14u l=1.15u
+XCA13B1 MA13 PA13 cap_cmim w=1.14u l=1.15u
+XCA13S MA13 VSS cap_cmim w=11.730u l=11.730u
+XMRA13 MA13 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDA13 AUXA13 PA13 VDEC VSS quesar_drive_a
+CWMA13 MA13 VSS 0.2f
+CWPA13 PA13 VSS 0.3f
+XCB13T TOP MB13 cap_cmim w=1.14u l=1.15u
+XCB13B0 MB13 PB13 cap_cmim w=1.14u l=1.15u
+XCB13B1 MB13 PB13 cap_cmim w=1.14u l=1.15u
+XCB13S MB13 VSS cap_cmim w=11.730u l=11.730u
+XMRB13 MB13 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDB13 AUXB13 PB13 VDD VDEC VSS quesar_drive_b
+CWMB13 MB13 VSS 0.2f
+CWPB13 PB13 VSS 0.3f
 
 * top-plate run through the auxiliary array
 CWTOP TOP VSS 4f

@@ -1,9 +1,11 @@
 .subckt quesar_share TOP SHR TRK TRKB VDD VSS
 
-* Share capacitor: about 0.15 CT (90 fF). Charged to VDD while tracking and shared with the top plate
+* Share capacitor: about 0.22 CT (137 fF). Charged to VDD while tracking and shared with the top plate
 * just after sampling, it scales the held input by CT / (CT + CX) so that the 1.6 V full scale
-* fits inside the DAC's range; it is released again before the first DAC step.
-XCX X VSS cap_cmim w=7.7u l=7.7u
+* fits inside the DAC's range; it is released again before the first DAC step. The sixteen
+* attenuators of step 4's compensation add about 16 Cu to each top plate and shrink the DAC's
+* range by 5 %, so CX grew from 7.7u to keep the ends at codes 12 and 1011 for +-0.784 V.
+XCX X VSS cap_cmim w=9.45u l=9.45u
 
 * precharge to VDD while tracking
 XMPRE X TRKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; recharges CX within the 625 ns of tracking
@@ -34,8 +36,8 @@ XMENBP ENB EN VDD VDD sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u p
 * Transmission gate. A plate held 0.2 V below the common mode shares near 0.48 V, where neither
 * device is strong at ss_cold: with 1u devices that side had not settled by the end of the pulse
 * and the -0.4 V input read 1.5 % large.
-XMSN TOP EN X VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.51p ad=0.78p ps=4.02u pd=6.52u ; three times the 1u that missed the pulse at ss_cold
-XMSP TOP ENB X VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=0.51p ad=0.78p ps=4.02u pd=6.52u ; as XMSN
+XMSN TOP EN X VSS sg13_lv_nmos w=4.5u l=0.13u ng=3 as=0.9p ad=0.9p ps=7.6u pd=7.6u ; 4.5 times the 1u that missed the pulse at ss_cold, 1.5 times the 3u that settled a 90 fF CX
+XMSP TOP ENB X VDD sg13_lv_pmos w=4.5u l=0.13u ng=3 as=0.9p ad=0.9p ps=7.6u pd=7.6u ; as XMSN
 
 * wire loads
 CWX X VSS 2f

@@ -1,6 +1,10 @@
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from quesar.table import aux_value  # noqa: E402
 
 PERIOD = 31.25e-9
 HALF = PERIOD / 2
@@ -12,11 +16,11 @@ WEIGHTS = [512, 256, 128, 64, 32, 16, 8, 8, 4, 2, 1]
 OUTPUTS = (["trk", "trkb", "arm", "deten", "shr", "clkc", "dis"]
            + [f"dx{b}" for b in range(7, -1, -1)] + [f"dy{b}" for b in range(7, -1, -1)]
            + ["mx1", "mx0", "my1", "my0"]
-           + [f"ax{b}" for b in range(5, -1, -1)] + [f"ay{b}" for b in range(5, -1, -1)]
+           + [f"ax{b}" for b in range(13, -1, -1)] + [f"ay{b}" for b in range(13, -1, -1)]
            + [f"dout{b}" for b in range(9, -1, -1)] + ["drdy"])
 INPUTS = ["clk", "rst_n", "comp_off", "outp", "outn", "pcd"]
 CONTROLS = ([f"dx{b}" for b in range(8)] + [f"dy{b}" for b in range(8)] + ["mx1", "mx0", "my1", "my0"]
-            + [f"ax{b}" for b in range(6)] + [f"ay{b}" for b in range(6)] + ["trk", "trkb", "arm", "deten"])
+            + [f"ax{b}" for b in range(14)] + [f"ay{b}" for b in range(14)] + ["trk", "trkb", "arm", "deten"])
 
 
 @dataclass
@@ -29,7 +33,7 @@ class Frame:
 def rtl_aux_against():
     """The AUX_AGAINST default of the RTL, the one place it is set."""
     text = (Path(__file__).resolve().parent.parent / "rtl" / "quesar_ctrl.sv").read_text()
-    match = re.search(r"AUX_AGAINST\s*=\s*6'b([01_]+)", text)
+    match = re.search(r"AUX_AGAINST\s*=\s*14'b([01_]+)", text)
     if not match:
         raise SystemExit("AUX_AGAINST default not found in rtl/quesar_ctrl.sv")
     return int(match.group(1).replace("_", ""), 2)
@@ -131,8 +135,8 @@ def expected(scenario):
     pcd_meta = pcd_seen = 0
     x = [0] * 11
     y = [0] * 10
-    ax = [0] * 6
-    ay = [0] * 6
+    ax = [0] * 14
+    ay = [0] * 14
     dout = drdy = 0
 
     def value_at(events, time):
@@ -166,7 +170,7 @@ def expected(scenario):
                     dout = code_of(x)
                     drdy = pcd_seen
                     frame_comp = comp_late
-                    x, y, ax, ay = [0] * 11, [0] * 10, [0] * 6, [0] * 6
+                    x, y, ax, ay = [0] * 11, [0] * 10, [0] * 14, [0] * 14
                     started = True
                 if cycle == 20:
                     pcd_meta = value_at(pcd_list, before)
@@ -180,8 +184,8 @@ def expected(scenario):
                     x[k - 1] = p
                     if k <= 10:
                         y[k - 1] = q
-                    if k in (2, 3) and not frame_comp:
-                        j = int(p != x[0]) if k == 2 else 2 + 2 * int(x[1] != x[0]) + int(p != x[1])
+                    if k in (2, 3, 4) and not frame_comp:
+                        j = aux_value(k, x)
                         against = (scenario.aux_against >> j) & 1
                         if p:
                             (ay if against else ax)[j] = 1
@@ -201,7 +205,7 @@ def expected(scenario):
                     levels_now[f"dx{8 - k}"] = x[k - 1]
                     levels_now[f"dy{8 - k}"] = y[k - 1]
                 levels_now.update(mx1=x[8], mx0=x[9], my1=y[8], my0=y[9])
-                for j in range(6):
+                for j in range(14):
                     levels_now[f"ax{j}"] = ax[j]
                     levels_now[f"ay{j}"] = ay[j]
                 for b in range(10):

@@ -152,19 +152,22 @@ def test_step_error_finds_the_third_step_worst():
 
 def test_aux_steps_and_case():
     import dc_codes
-    # step 1 of 0.4 V is 256 LSB, so step 2 of 0.2 V is 128 LSB and step 3 of 0.1 V is 64 LSB
-    assert dc_codes.aux_steps([0.3, -0.1, 0.1, 0.0, 0.05]) == pytest.approx([128.0, 64.0])
+    # step 1 of 0.4 V is 256 LSB, so steps 2 to 4 of 0.2, 0.1 and 0.05 V are 128, 64 and 32 LSB
+    assert dc_codes.aux_steps([0.3, -0.1, 0.1, 0.0, 0.05]) == pytest.approx([128.0, 64.0, 32.0])
     assert dc_codes.case_of([1, 0, 1, 1, 0, 0, 0, 0, 0, 0, 1]) == "101"
     assert dc_codes.case_of([0, 1, 1, 0]) == "011"
+    assert dc_codes.prefix_of([0, 1, 1, 0, 1, 1]) == "0110"
 
 
 def test_corrections_pair_on_and_off_frames():
     import dc_codes
-    rows = [dict(compensation=True, input=-0.55, case="001", steps=dict(circuit=[128.5, 64.2], model=[128.7, 64.3])),
-            dict(compensation=False, input=-0.55, case="001", steps=dict(circuit=[127.9, 65.7], model=[128.0, 65.8])),
-            dict(compensation=False, input=0.55, case="110", steps=dict(circuit=[1.0, 1.0], model=[1.0, 1.0]))]
+    rows = [dict(compensation=True, input=-0.55, prefix="0010", steps=dict(circuit=[128.5, 64.2, 32.1], model=[128.7, 64.3, 32.0])),
+            dict(compensation=False, input=-0.55, prefix="0010", steps=dict(circuit=[127.9, 65.7, 32.9], model=[128.0, 65.8, 32.8])),
+            dict(compensation=False, input=0.55, prefix="1100", steps=dict(circuit=[1.0, 1.0, 1.0], model=[1.0, 1.0, 1.0]))]
     table = dc_codes.corrections(rows)
-    # case 001: step 2 uses value 0 (b2 == b1), step 3 value 3 (b2 == b1, b3 != b2)
-    assert [entry[:2] for entry in table] == [(0, 2), (3, 3)]
+    # b1..b4 0010: step 2 uses value 0 (b2 == b1), step 3 value 3 (b2 == b1, b3 != b2), step 4 value 9
+    # (b2 == b1, b3 != b2, b4 != b3)
+    assert [entry[:2] for entry in table] == [(0, 2), (3, 3), (9, 4)]
     assert table[0][2:] == pytest.approx((0.6, 0.7, 1))
     assert table[1][2:] == pytest.approx((-1.5, -1.5, 1))
+    assert table[2][2:] == pytest.approx((-0.8, -0.8, 1))

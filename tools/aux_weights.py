@@ -17,14 +17,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+from quesar.table import AUX_CASES  # noqa: E402
 from quesar_sim import design, netlist  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CELL = ROOT / "cells" / "quesar_auxdac.spice"
 GRID = 0.005            # um, the drawing grid of a MIM side
 SMALLEST = 1.14         # um, the smallest legal cap_cmim side
+VALUES = len(AUX_CASES)
 LINE = re.compile(r"model: aux weights in Cu, ideal at this corner / drawn: (.*)$", re.MULTILINE)
-PAIR = re.compile(r"(\d): ([-+][0-9.]+) / ([-+][0-9.]+)")
+PAIR = re.compile(r"(\d+): ([-+][0-9.]+) / ([-+][0-9.]+)")
 
 
 def ideal_weights(runs):
@@ -36,8 +38,8 @@ def ideal_weights(runs):
         if not match:
             raise SystemExit(f"{path}: no line of aux weights")
         pairs = PAIR.findall(match.group(1))
-        if [int(j) for j, _, _ in pairs] != list(range(6)):
-            raise SystemExit(f"{path}: aux weights not read for values 0 to 5")
+        if [int(j) for j, _, _ in pairs] != list(range(VALUES)):
+            raise SystemExit(f"{path}: aux weights not read for values 0 to {VALUES - 1}")
         found[corner] = [float(ideal) for _, ideal, _ in pairs]
     return found
 
@@ -45,7 +47,7 @@ def ideal_weights(runs):
 def choose(found):
     """Midpoint of each value's ideal weights over the corners, and the half-range left over."""
     chosen = []
-    for j in range(6):
+    for j in range(VALUES):
         values = [found[corner][j] for corner in CORNERS]
         low, high = min(values), max(values)
         if low * high <= 0:

@@ -4,8 +4,10 @@
 
 converts a set of held inputs with the model at the typical capacitor corner (no simulation, the
 cells' own capacitors with the characterisation's first guess of the top-plate transistor load)
-and writes tests/cases/logic/model_frames.txt. logic_tb drives the comparator outputs with each
-frame's decisions and the compensation-off pin with its flag, and checks ax, ay and DOUT.
+and writes tests/cases/logic/model_frames.txt: inputs across the range with compensation on and
+off in turn, then a pair of inputs on either side of every b1 b2 b3 case boundary, each with
+compensation on and off. logic_tb drives the comparator outputs with each frame's decisions and
+the compensation-off pin with its flag, and checks ax, ay and DOUT.
 """
 import argparse
 import sys
@@ -26,13 +28,14 @@ VREF = 0.8
 COMMON = 0.6
 # both ends a little past full scale, so that DOUT clips, and 46 inputs between
 INPUTS = tuple(float(v) for v in np.round(np.linspace(-0.82, 0.82, 48), 5))
+BESIDE = 0.4e-3             # volts either side of a case boundary, about a quarter of an LSB
 
 
 def aux_masks(bits, against):
-    """ax and ay as the model switches them: value j of step 2 or 3 on the side that the decision
+    """ax and ay as the model switches them: value j of step 2, 3 or 4 on the side that the decision
     raised, or on the other side when the value switches against its step."""
     ax = ay = 0
-    for step in (2, 3):
+    for step in (2, 3, 4):
         value = aux_value(step, bits)
         raised_p = bool(bits[step - 1]) != against[value]
         if raised_p:
@@ -42,13 +45,43 @@ def aux_masks(bits, against):
     return ax, ay
 
 
+def case_of(model, vin):
+    bits = adc.convert(model, COMMON + vin / 2, COMMON - vin / 2, VREF).bits
+    return 4 * bits[0] + 2 * bits[1] + bits[2]
+
+
+def boundaries(model, steps=40):
+    """Held inputs at which the b1 b2 b3 case changes, found by halving between the inputs of a
+    coarse scan."""
+    scan = np.linspace(-0.8, 0.8, 65)
+    cases = [case_of(model, vin) for vin in scan]
+    found = []
+    for low, high, first, second in zip(scan, scan[1:], cases, cases[1:]):
+        if first == second:
+            continue
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if case_of(model, middle) == first:
+                low = middle
+            else:
+                high = middle
+        found.append(round(float((low + high) / 2), 6))
+    if len(found) != 7:
+        raise SystemExit(f"{len(found)} case boundaries found, not 7")
+    return found
+
+
+def frame(model, vin, comp_off):
+    run = adc.convert(model, COMMON + vin / 2, COMMON - vin / 2, VREF, compensate=not comp_off)
+    ax, ay = (0, 0) if comp_off else aux_masks(run.bits, model.aux_against)
+    return (vin, run.bits, comp_off, run.code, ax, ay)
+
+
 def frames(model):
-    rows = []
-    for index, vin in enumerate(INPUTS):
-        comp_off = index % 2 == 1
-        run = adc.convert(model, COMMON + vin / 2, COMMON - vin / 2, VREF, compensate=not comp_off)
-        ax, ay = (0, 0) if comp_off else aux_masks(run.bits, model.aux_against)
-        rows.append((vin, run.bits, comp_off, run.code, ax, ay))
+    rows = [frame(model, vin, index % 2 == 1) for index, vin in enumerate(INPUTS)]
+    for boundary in boundaries(model):
+        for vin in (boundary - BESIDE, boundary + BESIDE):
+            rows += [frame(model, round(vin, 6), comp_off) for comp_off in (False, True)]
     return rows
 
 
@@ -63,9 +96,9 @@ def main():
         "# decisions b1..b11 (1: P higher), comp_off, expected DOUT, ax, ay (hex), held input in volts",
     ]
     for vin, bits, comp_off, code, ax, ay in frames(model):
-        lines.append(f"{''.join(map(str, bits))} {int(comp_off)} {code} {ax:02x} {ay:02x} {vin:+.5f}")
+        lines.append(f"{''.join(map(str, bits))} {int(comp_off)} {code} {ax:04x} {ay:04x} {vin:+.6f}")
     args.out.write_text("\n".join(lines) + "\n")
-    print(f"wrote {args.out}: {len(INPUTS)} frames")
+    print(f"wrote {args.out}: {len(lines) - 2} frames")
 
 
 if __name__ == "__main__":

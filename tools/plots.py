@@ -1,8 +1,6 @@
 import argparse
 import json
-import pickle
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -14,7 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-from quesar import adc, linearity, spectrum  # noqa: E402
+from quesar import linearity, spectrum  # noqa: E402
 from quesar_sim import whole  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -89,26 +87,16 @@ def spectra(runs, out, cycles=1999):
     figure.savefig(out)
 
 
-def static_codes(path, per_lsb=16):
-    """Codes of a slow ramp through the fitted model of one corner, VDEC as after a converted frame,
-    compensation on, no noise. The share capacitors leave the DAC's range about 3 % wider than the
-    1.6 V full scale, so the ramp spans 6 % more to reach both end codes."""
-    with open(path, "rb") as source:
-        found = pickle.load(source)
-    model, vdec = found["model"], found["vdec"]
-    span = 2 * found["vref"] * 1.06
-    inputs = np.linspace(-span / 2, span / 2, int(1024 * 1.06 * per_lsb))
-    return found["corner"], [adc.convert(model, 0.6 + v / 2, 0.6 - v / 2, vdec).code for v in inputs]
-
-
 def static_linearity(runs, out):
-    """DNL and INL of the model at each corner, with its seeded capacitor mismatch."""
-    paths = [runs / "model" / corner / "model.pickle" for corner in CORNERS]
-    paths = [path for path in paths if path.exists()]
-    if not paths:
-        raise SystemExit(f"{runs / 'model'}: no fitted model")
-    with ProcessPoolExecutor(max_workers=len(paths)) as pool:
-        found = dict(pool.map(static_codes, paths))
+    """DNL and INL of the model at each corner from the static ramp that the model bench converts
+    (16 points per LSB, compensation on, no noise, the main record's capacitor mismatch draw)."""
+    found = {}
+    for corner in CORNERS:
+        path = runs / "model" / corner / "static_codes.txt"
+        if path.exists():
+            found[corner] = np.loadtxt(path).astype(int)
+    if not found:
+        raise SystemExit(f"{runs / 'model'}: no static ramp")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True)
     for corner, codes in found.items():
         dnl, inl = linearity.histogram(codes)

@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 from quesar.adc import Attenuator, Design
+from quesar.table import AUX_CASES
 
 from .netlist import between, capacitors, read
 
@@ -11,10 +12,11 @@ CELLS = ("quesar_cdac", "quesar_auxdac", "quesar_share", "quesar_cdec", "quesar_
 
 def aux_against(rtl=ROOT / "rtl" / "quesar_ctrl.sv"):
     """The AUX_AGAINST parameter of the RTL, value 0 first."""
-    match = re.search(r"AUX_AGAINST\s*=\s*6'b([01_]{6,})", rtl.read_text())
-    if not match:
-        raise ValueError(f"{rtl}: no AUX_AGAINST = 6'b... parameter")
-    bits = match.group(1).replace("_", "")
+    count = len(AUX_CASES)
+    match = re.search(rf"AUX_AGAINST\s*=\s*{count}'b([01_]+)", rtl.read_text())
+    bits = match.group(1).replace("_", "") if match else ""
+    if len(bits) != count:
+        raise ValueError(f"{rtl}: no AUX_AGAINST = {count}'b... parameter of {count} bits")
     return tuple(bit == "1" for bit in reversed(bits))
 
 
@@ -53,7 +55,7 @@ def from_netlist(corner_cap="typ", netlists=None, top_mos=0.0, share_mos=0.0, mi
 
     aux = pairs("quesar_auxdac")
     attenuators = []
-    for j in range(6):
+    for j in range(len(AUX_CASES)):
         attenuators.append(Attenuator(aux("TOP", f"MA{j}"), aux(f"MA{j}", f"PA{j}"),
                                       aux(f"MA{j}", "VSS") + middle_mos))
 

@@ -36,7 +36,7 @@ class Design:
     share_level: float
     share_parasitic: float
     cdec: float
-    aux_against: tuple = (False, True, False, False, False, False)
+    aux_against: tuple = (False, True, False, False, False, False) + (False,) * 8
     comparator_offset: float = 0.0
     front: tuple = None          # simulated (gain, offset, common mode) of the held input, read before the share ends
     release: float = 0.0         # relative change of the held input as the share switches open (their channel charge)

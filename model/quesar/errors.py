@@ -17,6 +17,23 @@ def ktc_sigma(temp_c, top_farads):
     return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / top_farads)
 
 
+def share_sigma(temp_c, share_farads, top_farads, gain):
+    """Differential noise at the input from the share capacitors: each samples kT/C on its own
+    node when its precharge switch opens, and that charge spreads over the top plate it joins. It
+    enters after sampling, so it is referred to the input through the held input's gain."""
+    if share_farads <= 0 or top_farads <= 0 or gain <= 0:
+        raise ValueError("share and top-plate capacitance and the gain must be positive")
+    charge = math.sqrt(BOLTZMANN * (temp_c + 273.15) * share_farads)
+    return math.sqrt(2) * charge / (top_farads + share_farads) / gain
+
+
+def quantization(lsb_volts):
+    """Quantization noise of an LSB referred to the input."""
+    if lsb_volts <= 0:
+        raise ValueError("the LSB must be positive")
+    return lsb_volts / math.sqrt(12)
+
+
 def mim_coefficient(pdk_root):
     """Relative sigma of a cap_cmim times the square root of its area in um2, as the kit's mismatch
     model draws it: scale = 1 + (agauss(1, c) - 1) / sqrt(area)."""

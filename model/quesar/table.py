@@ -8,23 +8,26 @@ STEPS = (256, 128, 64, 32, 16, 8, 4, 4, 2, 1)
 SPLIT_UNITS = (64, 32, 16, 8, 4, 2, 1, 1)
 MONOTONIC_UNITS = (1.0, 0.5)
 
-# auxiliary values: (step, b2 differs from b1, b3 differs from b2)
+# auxiliary values: (step, b2 differs from b1, b3 differs from b2, b4 differs from b3); a value
+# corrects its step for one pattern of the decisions before it and the one that sets the step
 AUX_CASES = (
-    (2, False, None),
-    (2, True, None),
-    (3, False, False),
-    (3, False, True),
-    (3, True, False),
-    (3, True, True),
-)
+    (2, False, None, None),
+    (2, True, None, None),
+    (3, False, False, None),
+    (3, False, True, None),
+    (3, True, False, None),
+    (3, True, True, None),
+) + tuple((4, second, third, fourth) for second in (False, True) for third in (False, True) for fourth in (False, True))
 
 
 def aux_value(step, bits):
-    """Index of the auxiliary value switched with a step, from the raw bits b1..b3 (0 or 1)."""
+    """Index of the auxiliary value switched with a step, from the raw bits b1..b4 (0 or 1)."""
     if step == 2:
         return int(bits[1] != bits[0])
     if step == 3:
         return 2 + 2 * int(bits[1] != bits[0]) + int(bits[2] != bits[1])
+    if step == 4:
+        return 6 + 4 * int(bits[1] != bits[0]) + 2 * int(bits[2] != bits[1]) + int(bits[3] != bits[2])
     return None
 
 

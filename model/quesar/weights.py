@@ -5,10 +5,11 @@ FLOOR = 1e-4
 
 
 def _pattern(case):
-    step, second_differs, third_differs = case
-    bits = [1, 0 if second_differs else 1]
-    if step == 3:
-        bits.append(1 - bits[1] if third_differs else bits[1])
+    """Decisions up to a value's step that call for it, the rest 1."""
+    step = case[0]
+    bits = [1]
+    for differs in case[1:step]:
+        bits.append(1 - bits[-1] if differs else bits[-1])
     return bits + [1] * (11 - len(bits))
 
 

@@ -6,23 +6,28 @@ module logic_tb;
   localparam int HALF    = PERIOD / 2;
   localparam int FRAMES  = 2000;
   localparam int SHOWN   = 20;           // mismatches printed in full
-  localparam int OUTPUTS = 50;
+  localparam int OUTPUTS = 66;
+  localparam int AUX     = 14;           // aux values
+
+  // bit of each output in the outputs vector
+  localparam int DOUT = 1, AY = 11, AX = 25, MY = 39, MX = 41, DY = 43, DX = 51;
+  localparam int DIS = 59, CLKC = 60, SHR = 61, DETEN = 62, ARM = 63, TRKB = 64, TRK = 65;
 
   logic clk = 1'b0, rst_n = 1'b0, comp_off = 1'b0, outp = 1'b0, outn = 1'b0, pcd = 1'b0;
   logic trk, trkb, arm, deten, shr, clkc, dis, drdy;
   logic [7:0] dx, dy;
   logic [1:0] mx, my;
-  logic [5:0] ax, ay;
+  logic [AUX-1:0] ax, ay;
   logic [9:0] dout;
 
   // DESIGN UNDER TEST
 `ifdef GATE_LEVEL
-  localparam logic [5:0] AGAINST = `AUX_AGAINST_VALUE;
+  localparam logic [AUX-1:0] AGAINST = `AUX_AGAINST_VALUE;
   quesar_ctrl dut (.*);
 `else
-  localparam logic [5:0] AGAINST_ALT = 6'b101101;
-  logic [5:0] AGAINST;
-  logic [5:0] ax_alt, ay_alt;
+  localparam logic [AUX-1:0] AGAINST_ALT = 14'b01111001110101;
+  logic [AUX-1:0] AGAINST;
+  logic [AUX-1:0] ax_alt, ay_alt;
   logic [OUTPUTS-1:0] outputs_alt;
 
   quesar_ctrl dut (.*);
@@ -30,12 +35,12 @@ module logic_tb;
   // A second instance with other aux directions, checked on ax and ay and against the first elsewhere
   quesar_ctrl #(.AUX_AGAINST(AGAINST_ALT)) dut_alt (
     .clk, .rst_n, .comp_off, .outp, .outn, .pcd,
-    .trk(outputs_alt[49]), .trkb(outputs_alt[48]), .arm(outputs_alt[47]), .deten(outputs_alt[46]),
-    .shr(outputs_alt[45]), .clkc(outputs_alt[44]), .dis(outputs_alt[43]),
-    .dx(outputs_alt[42:35]), .dy(outputs_alt[34:27]), .mx(outputs_alt[26:25]), .my(outputs_alt[24:23]),
-    .ax(ax_alt), .ay(ay_alt), .dout(outputs_alt[10:1]), .drdy(outputs_alt[0]));
+    .trk(outputs_alt[TRK]), .trkb(outputs_alt[TRKB]), .arm(outputs_alt[ARM]), .deten(outputs_alt[DETEN]),
+    .shr(outputs_alt[SHR]), .clkc(outputs_alt[CLKC]), .dis(outputs_alt[DIS]),
+    .dx(outputs_alt[DX+7:DX]), .dy(outputs_alt[DY+7:DY]), .mx(outputs_alt[MX+1:MX]), .my(outputs_alt[MY+1:MY]),
+    .ax(ax_alt), .ay(ay_alt), .dout(outputs_alt[DOUT+9:DOUT]), .drdy(outputs_alt[0]));
 
-  assign outputs_alt[22:11] = {ax_alt, ay_alt};
+  assign outputs_alt[AX+AUX-1:AY] = {ax_alt, ay_alt};
   initial AGAINST = dut.AUX_AGAINST;
 `endif
 
@@ -43,20 +48,20 @@ module logic_tb;
   assign outputs = {trk, trkb, arm, deten, shr, clkc, dis, dx, dy, mx, my, ax, ay, dout, drdy};
 
   function automatic string output_name(int i);
-    if (i == 49) return "trk";
-    if (i == 48) return "trkb";
-    if (i == 47) return "arm";
-    if (i == 46) return "deten";
-    if (i == 45) return "shr";
-    if (i == 44) return "clkc";
-    if (i == 43) return "dis";
-    if (i >= 35) return $sformatf("dx[%0d]", i - 35);
-    if (i >= 27) return $sformatf("dy[%0d]", i - 27);
-    if (i >= 25) return $sformatf("mx[%0d]", i - 25);
-    if (i >= 23) return $sformatf("my[%0d]", i - 23);
-    if (i >= 17) return $sformatf("ax[%0d]", i - 17);
-    if (i >= 11) return $sformatf("ay[%0d]", i - 11);
-    if (i >= 1)  return $sformatf("dout[%0d]", i - 1);
+    if (i == TRK)   return "trk";
+    if (i == TRKB)  return "trkb";
+    if (i == ARM)   return "arm";
+    if (i == DETEN) return "deten";
+    if (i == SHR)   return "shr";
+    if (i == CLKC)  return "clkc";
+    if (i == DIS)   return "dis";
+    if (i >= DX)    return $sformatf("dx[%0d]", i - DX);
+    if (i >= DY)    return $sformatf("dy[%0d]", i - DY);
+    if (i >= MX)    return $sformatf("mx[%0d]", i - MX);
+    if (i >= MY)    return $sformatf("my[%0d]", i - MY);
+    if (i >= AX)    return $sformatf("ax[%0d]", i - AX);
+    if (i >= AY)    return $sformatf("ay[%0d]", i - AY);
+    if (i >= DOUT)  return $sformatf("dout[%0d]", i - DOUT);
     return "drdy";
   endfunction
 
@@ -81,12 +86,12 @@ module logic_tb;
   logic        m_pcd1, m_pcd2;
   logic [11:1] m_x;
   logic [10:1] m_y;
-  logic [5:0]  m_ax, m_ay, m_ax_alt, m_ay_alt;
+  logic [AUX-1:0] m_ax, m_ay, m_ax_alt, m_ay_alt;
   logic [9:0]  m_dout;
   logic        m_drdy;
 
   // coverage
-  int cover_aux[6][2];
+  int cover_aux[AUX][2];
   int cover_comp_off = 0, cover_drdy = 0, cover_no_drdy = 0, cover_unresolved = 0;
   int cover_first_drdy = 0, cover_first_no_drdy = 0, cover_clip_low = 0, cover_clip_high = 0;
   int cover_resets = 0;
@@ -109,7 +114,8 @@ module logic_tb;
     m_dout = '0; m_drdy = 1'b0;
   endtask
 
-  task automatic set_aux(int j, logic p, logic n, logic [5:0] against, inout logic [5:0] x, inout logic [5:0] y);
+  task automatic set_aux(int j, logic p, logic n, logic [AUX-1:0] against, inout logic [AUX-1:0] x,
+                        inout logic [AUX-1:0] y);
     if (p) begin if (against[j]) y[j] = 1'b1; else x[j] = 1'b1; end
     if (n) begin if (against[j]) x[j] = 1'b1; else y[j] = 1'b1; end
   endtask
@@ -138,17 +144,17 @@ module logic_tb;
   // deten rises twice in the first frame after reset: at its cycle 0 and again at cycle 31
   task automatic check_counts(bit first_frame);
     for (int i = 0; i < OUTPUTS; i++) begin
-      if (i == 46 && first_frame) begin
+      if (i == DETEN && first_frame) begin
         if (rises[i] != 2 || falls[i] != 1)
           fail($sformatf("deten rose %0d and fell %0d times in the first frame", rises[i], falls[i]));
-      end else if (i == 44) begin
+      end else if (i == CLKC) begin
         if (rises[i] != 11 || falls[i] != 11)
           fail($sformatf("clkc pulsed %0d/%0d times in a frame, expected 11", rises[i], falls[i]));
       end else if (rises[i] > 1 || falls[i] > 1) begin
         fail($sformatf("%s rose %0d and fell %0d times in one frame", output_name(i), rises[i], falls[i]));
       end
     end
-    if (rises[45] != 1) fail("shr did not pulse once in a frame");
+    if (rises[SHR] != 1) fail("shr did not pulse once in a frame");
 `ifndef GATE_LEVEL
     if (control_edges != 12) fail($sformatf("control flops saw %0d clock edges in a frame, expected 12", control_edges));
     if (dout_edges != 1) fail($sformatf("dout saw %0d clock edges in a frame, expected 1", dout_edges));
@@ -206,8 +212,10 @@ module logic_tb;
           if (p == n) cover_unresolved++;
           m_x[k] = p;
           if (k <= 10) m_y[k] = n;
-          if (k == 2 || k == 3) begin
-            j = (k == 2) ? int'(p != m_x[1]) : 2 + 2 * int'(m_x[2] != m_x[1]) + int'(p != m_x[2]);
+          if (k >= 2 && k <= 4) begin
+            if (k == 2) j = int'(p != m_x[1]);
+            else if (k == 3) j = 2 + 2 * int'(m_x[2] != m_x[1]) + int'(p != m_x[2]);
+            else j = 6 + 4 * int'(m_x[2] != m_x[1]) + 2 * int'(m_x[3] != m_x[2]) + int'(p != m_x[3]);
             if (!m_frame_comp) begin
               set_aux(j, p, n, AGAINST, m_ax, m_ay);
 `ifndef GATE_LEVEL
@@ -226,14 +234,14 @@ module logic_tb;
     end
   end
 
-  function automatic logic [OUTPUTS-1:0] expected(bit second_half, logic [5:0] x_aux, logic [5:0] y_aux);
+  function automatic logic [OUTPUTS-1:0] expected(bit second_half, logic [AUX-1:0] x_aux, logic [AUX-1:0] y_aux);
     logic       tr, ar, de, sh, ck;
     logic [7:0] x_split, y_split;
     logic [1:0] x_mono, y_mono;
     int         c = m_cycle;
 
     if (!m_started)
-      return {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, !m_sync1, 43'd0};
+      return {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, !m_sync1, 59'd0};
     tr = (c <= 19);
     ar = (c >= 1 && c <= 19);
     de = (c <= 19 || c == 31);
@@ -258,12 +266,12 @@ module logic_tb;
         fail($sformatf("%s is %b, expected %b (cycle %0d, %s half)", output_name(i), outputs[i], want[i],
                        m_cycle, second_half ? "second" : "first"));
 `ifndef GATE_LEVEL
-    for (int j = 0; j < 6; j++) begin
+    for (int j = 0; j < AUX; j++) begin
       if (ax_alt[j] !== m_ax_alt[j]) fail($sformatf("ax[%0d] of the second instance is %b", j, ax_alt[j]));
       if (ay_alt[j] !== m_ay_alt[j]) fail($sformatf("ay[%0d] of the second instance is %b", j, ay_alt[j]));
     end
     for (int i = 0; i < OUTPUTS; i++)
-      if ((i > 22 || i < 11) && outputs_alt[i] !== outputs[i])
+      if ((i >= AX + AUX || i < AY) && outputs_alt[i] !== outputs[i])
         fail($sformatf("%s of the second instance differs", output_name(i)));
 `endif
   endtask
@@ -287,8 +295,8 @@ module logic_tb;
     at_reset = ($time == reset_time) || !rst_n;
     for (int i = 0; i < OUTPUTS; i++)
       if (outputs[i] !== previous_outputs[i] && $time > 0) begin
-        if (i == 44) ok = outputs[i] ? at_fall : (at_rise || at_reset);
-        else if (i == 45) ok = outputs[i] ? at_rise : (at_fall || at_reset);
+        if (i == CLKC) ok = outputs[i] ? at_fall : (at_rise || at_reset);
+        else if (i == SHR) ok = outputs[i] ? at_rise : (at_fall || at_reset);
         else ok = at_rise || at_reset;
         if (!ok) fail($sformatf("%s changed to %b between clock edges", output_name(i), outputs[i]));
         if (!at_reset) begin
@@ -335,7 +343,7 @@ module logic_tb;
   logic [10:0] case_bits[CASES_MAX];
   logic        case_off[CASES_MAX];
   logic [9:0]  case_code[CASES_MAX];
-  logic [5:0]  case_ax[CASES_MAX], case_ay[CASES_MAX];
+  logic [AUX-1:0] case_ax[CASES_MAX], case_ay[CASES_MAX];
   int          cases = 0, frame_index = -1, model_failures = 0;
   logic        replaying = 1'b0;
 
@@ -343,7 +351,7 @@ module logic_tb;
     string path, line;
     int file, count, off, code;
     logic [10:0] bits;
-    logic [5:0]  x, y;
+    logic [AUX-1:0] x, y;
 
     if (!$value$plusargs("model_frames=%s", path)) begin
       fail("no model frames given (+model_frames=FILE)");
@@ -504,7 +512,7 @@ module logic_tb;
   end
 
   task automatic summary();
-    for (int j = 0; j < 6; j++) begin
+    for (int j = 0; j < AUX; j++) begin
       if (cover_aux[j][0] == 0) fail($sformatf("coverage: aux value %0d never switched with P higher", j));
       if (cover_aux[j][1] == 0) fail($sformatf("coverage: aux value %0d never switched with N higher", j));
     end
