@@ -80,7 +80,7 @@ def main():
     drawn = design.from_netlist("typ")
     unit = drawn.split[-1]
     text = CELL.read_text()
-    wires = re.findall(r"^CWMA(\d) MA\d VSS (\S+)", text, re.MULTILINE)
+    wires = re.findall(r"^CWMA(\d+) MA\d+ VSS (\S+)", text, re.MULTILINE)
     wire = {int(j): netlist.number(value) for j, value in wires}
     sides = []
     print("value  chosen Cu  worst-corner residue Cu  shunt side um")
