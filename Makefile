@@ -3,10 +3,13 @@ SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Every core for the main configuration: its command benches start first and share one pool of
-# simulation slots, a slot a core (benches/quesar_sim/slots.py). The drawn blocks' configurations are
-# short and run two benches at a time beside it.
-JOBS := $(shell nproc)
+# signoff starts a configuration's runs in the order of its rows, -j at a time, and the locked rows
+# put the power bench's run 41st, behind the 30 vdec samples. Its OpenROAD flow and routed logic deck
+# are the longest chain of CI, so the main configuration starts all 47 runs of the locked rows at once.
+# The command benches then queue for the machine-wide simulation slots, a slot a core, where the
+# power chain goes first (benches/quesar_sim/slots.py). The decks that signoff runs itself and the
+# logic_flow bench take no slot. The drawn blocks' configurations run two benches at a time beside it.
+MAIN_JOBS := 48
 BLOCK_JOBS := 2
 
 .PHONY: all tables logic layout pcd cases check signoff test demo mismatch clean
@@ -41,7 +44,7 @@ check: all
 # every configuration at once; each prints its own verdict, and any failure fails the target
 signoff: logic layout
 	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
-	  jobs=$(BLOCK_JOBS); test $$config = signoff/quesar.toml && jobs=$(JOBS); \
+	  jobs=$(BLOCK_JOBS); test $$config = signoff/quesar.toml && jobs=$(MAIN_JOBS); \
 	  $(SIGNOFF) run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -1,5 +1,5 @@
-"""The machine-wide simulation slots: never more holders than slots, long runs served first, and a
-bad slot count refused."""
+"""The machine-wide simulation slots: never more holders than slots, the longest chain and then the
+long runs served first, and a bad slot count refused."""
 import sys
 import threading
 import time
@@ -57,6 +57,29 @@ def test_long_run_served_before_waiting_short_ones(pool, monkeypatch):
         thread.join()
     assert order[0] == "holder" and order[1] == "long"
     assert sorted(order[2:]) == ["short0", "short1", "short2"]
+
+
+def test_chain_served_before_waiting_long_and_short_ones(pool, monkeypatch):
+    monkeypatch.setenv("QUESAR_SLOTS", "1")
+    order = []
+
+    def job(name, first, lead, delay):
+        time.sleep(delay)
+        with slots.slot(first, lead):
+            order.append(name)
+            time.sleep(0.3)
+
+    threads = [threading.Thread(target=job, args=("holder", False, False, 0))]
+    threads += [threading.Thread(target=job, args=(f"short{k}", False, False, 0.05)) for k in range(2)]
+    threads += [threading.Thread(target=job, args=(f"long{k}", True, False, 0.05)) for k in range(2)]
+    threads.append(threading.Thread(target=job, args=("chain", False, True, 0.1)))
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert order[:2] == ["holder", "chain"]
+    assert sorted(order[2:4]) == ["long0", "long1"]
+    assert sorted(order[4:]) == ["short0", "short1"]
 
 
 def test_slot_freed_when_body_fails(pool, monkeypatch):

@@ -55,11 +55,11 @@ def setup():
                  seed=int(seed) if seed else None)
 
 
-def _ngspice(folder, timeout, first):
+def _ngspice(folder, timeout, first, lead=False):
     """ngspice on run.sp in `folder` once a slot is free; its exit code and output. The CPU time of
     the run and the wait for its slot go to cpu.txt beside it."""
     log = folder / "run.log"
-    with slots.slot(first) as waited, open(log, "w") as out:
+    with slots.slot(first, lead) as waited, open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
                                    stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout, process.kill)
@@ -77,16 +77,17 @@ def _ngspice(folder, timeout, first):
     return process.returncode, output
 
 
-def run(setup, name, body, extra_includes=(), timeout=3600, first=False):
+def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=False):
     """Run a deck body (title line first) in its own folder under the bench's run folder. A
-    `first` run is one of the long ones, which take a free slot before the others."""
+    `first` run is one of the long ones, which take a free slot before the others, and a `lead`
+    run one of the longest chain, which goes before those."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     title, _, rest = body.partition("\n")
     includes = setup.includes() + "".join(f".include {path}\n" for path in extra_includes)
     rest = rest.replace("$ROOT", str(ROOT))
     (folder / "run.sp").write_text(f"{title}\n{includes}.option method=gear reltol=1e-4\n{rest}")
-    returncode, output = _ngspice(folder, timeout, first)
+    returncode, output = _ngspice(folder, timeout, first, lead)
     # The Icarus shim reports a "time reversal" whenever ngspice rejects a step after the Verilog
     # side has advanced. The Verilog side keeps its state, so these are counted, not failures.
     reversals = len(REVERSAL.findall(output))

@@ -9,7 +9,10 @@ process may use cores, held as an exclusive lock on a file, so that the kernel f
 a bench is killed.
 
 A long run (a whole-ADC run or the logic at transistor level) is marked `first`: while one waits,
-the others wait behind it, so that the longest runs do not start last and set the wall time.
+the others wait behind it, so that the longest runs do not start last and set the wall time. A run
+of the longest chain (the power bench's OpenROAD flow and then its routed logic deck) is marked
+`lead` and goes ahead of the first runs in the same way, because every wait of it adds to CI's wall
+time.
 """
 import fcntl
 import os
@@ -35,8 +38,8 @@ def count():
     return len(os.sched_getaffinity(0))
 
 
-def _first_waits(queue):
-    """True while a first run waits: it holds the queue file's lock shared."""
+def _waiting(queue):
+    """True while a run of the queue's rank waits: it holds the queue file's lock shared."""
     try:
         fcntl.flock(queue, fcntl.LOCK_EX | fcntl.LOCK_NB)
     except BlockingIOError:
@@ -58,22 +61,24 @@ def _take(place, slots):
 
 
 @contextmanager
-def slot(first=False):
+def slot(first=False, lead=False):
     """Hold one slot for the body; yields the seconds spent waiting for it."""
     place = folder()
     place.mkdir(parents=True, exist_ok=True)
     slots = count()
     start = time.monotonic()
-    with open(place / "first.lock", "a+") as queue:
-        if first:
-            fcntl.flock(queue, fcntl.LOCK_SH)
+    with open(place / "first.lock", "a+") as firsts, open(place / "lead.lock", "a+") as leads:
+        own = leads if lead else firsts if first else None
+        ahead = [] if lead else [leads] if first else [leads, firsts]
+        if own:
+            fcntl.flock(own, fcntl.LOCK_SH)
         while True:
-            handle = None if (not first and _first_waits(queue)) else _take(place, slots)
+            handle = None if any(_waiting(queue) for queue in ahead) else _take(place, slots)
             if handle:
                 break
             time.sleep(POLL)
-        if first:
-            fcntl.flock(queue, fcntl.LOCK_UN)
+        if own:
+            fcntl.flock(own, fcntl.LOCK_UN)
     try:
         yield time.monotonic() - start
     finally:
