@@ -18,7 +18,6 @@ from quesar.table import reconstruct  # noqa: E402
 INPUT = 0.2                  # held input near a quarter of full scale from mid-scale
 FRAMES = 3                   # the first charges the reservoir from empty; power is taken over the other two
 PCD_CYCLE = 3                # pre-charge-done in the logic run, about 50 ns after ARM as in the pcd bench
-LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 FLOW_CORES = 2               # logic/flow/run.sh runs OpenROAD on at most two threads
 GATE_DECK = """quesar gate capacitance per area of sg13_lv devices at half the supply
 VG G 0 {vdd/2}
@@ -86,26 +85,19 @@ def routed_netlist(setup):
     """The logic as placed and routed by the OpenROAD flow, with its clock tree, port buffers and
     each net's extracted capacitance, as a SPICE netlist of kit cells. The bench runs the flow in
     its own folder, since benches share no results."""
-    work = setup.folder / "flow"
+    build = setup.folder.resolve()
     with slots.slot(first=True), slots.slot(first=True):
-        done = subprocess.run(["bash", str(ROOT / "logic" / "flow" / "run.sh"), str(work)], capture_output=True,
-                              text=True, env=os.environ | {"NUM_CORES": str(FLOW_CORES)})
+        done = subprocess.run(["bash", str(ROOT / "logic" / "flow" / "run.sh"), str(build / "flow")],
+                              capture_output=True, text=True, env=os.environ | {"NUM_CORES": str(FLOW_CORES)})
     (setup.folder / "flow.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise runner.SimulationError(f"the OpenROAD flow stopped: {done.stderr.strip().splitlines()[-1:]}")
-    results = work / "results" / "ihp-sg13g2" / "quesar_ctrl" / "base"
-    json = setup.folder / "quesar_ctrl_routed.json"
-    out = setup.folder / "quesar_ctrl_routed.spice"
-    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
-    for command in (["yosys", "-q", "-p", f"read_liberty -lib {liberty}; read_verilog {results / '6_final.v'}; "
-                     f"hierarchy -top quesar_ctrl; write_json {json}"],
-                    [sys.executable, str(ROOT / "logic" / "spice_netlist.py"), "--json", str(json), "--out", str(out),
-                     "--spef", str(results / "6_final.spef"),
-                     "--title", "quesar_ctrl as placed and routed by the OpenROAD flow"]):
-        done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode:
-            raise runner.SimulationError(f"{command[0]} stopped: {(done.stdout + done.stderr).strip()[-300:]}")
-    return out
+    done = subprocess.run(["make", "-f", str(ROOT / "logic" / "logic.mk"), "routed", f"BUILD={build}",
+                           f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True)
+    (setup.folder / "routed.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise runner.SimulationError(f"the routed netlist was not written: {(done.stdout + done.stderr).strip()[-300:]}")
+    return build / "quesar_ctrl_routed.spice"
 
 
 def logic_deck(scenario, loads, logic):

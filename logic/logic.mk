@@ -58,7 +58,7 @@ decks:
 
 # OPENROAD FLOW
 flow:
-	@$(ROOT)/logic/flow/run.sh
+	@$(ROOT)/logic/flow/run.sh $(BUILD)/flow
 
 # the routed netlist with its clock tree, port buffers and wire capacitance, as SPICE
 routed: $(BUILD)/quesar_ctrl_routed.spice
