@@ -19,6 +19,7 @@ INPUT = 0.2                  # held input near a quarter of full scale from mid-
 FRAMES = 3                   # the first charges the reservoir from empty; power is taken over the other two
 PCD_CYCLE = 3                # pre-charge-done in the logic run, about 50 ns after ARM as in the pcd bench
 FLOW_CORES = 2               # logic/flow/run.sh runs OpenROAD on at most two threads
+TRK_DELAY = 5e-9             # TRK passes half the supply about 0.9 ns after the clock source's edge
 GATE_DECK = """quesar gate capacitance per area of sg13_lv devices at half the supply
 VG G 0 {vdd/2}
 XMN 0 G 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -86,7 +87,7 @@ def routed_netlist(setup):
     each net's extracted capacitance, as a SPICE netlist of kit cells. The bench runs the flow in
     its own folder, since benches share no results."""
     build = setup.folder.resolve()
-    with slots.slot(first=True), slots.slot(first=True):
+    with slots.slot(lead=True), slots.slot(lead=True):
         done = subprocess.run(["bash", str(ROOT / "logic" / "flow" / "run.sh"), str(build / "flow")],
                               capture_output=True, text=True, env=os.environ | {"NUM_CORES": str(FLOW_CORES)})
     (setup.folder / "flow.log").write_text(done.stdout + done.stderr)
@@ -100,12 +101,14 @@ def routed_netlist(setup):
     return build / "quesar_ctrl_routed.spice"
 
 
-def logic_deck(scenario, loads, logic):
+def logic_deck(scenario, loads, logic, stop):
     stimulus = frames.sources(scenario)
     ports = " ".join(frames.INPUTS + frames.OUTPUTS)
     lines = [
         "quesar logic alone at transistor level, routed, with the whole-ADC run's decisions",
         f".include {logic}",
+        "* KLU is kept to transient runs such as this one, because it breaks .noise.",
+        ".option klu",
         "",
         "* SUPPLIES AND CLOCK",
         "VDDD VDDD 0 {vdd}",
@@ -125,7 +128,7 @@ def logic_deck(scenario, loads, logic):
         "* The logic's supply current is only averaged, so the default tolerance serves and cuts the run fourfold.",
         "option reltol=1e-3",
         "save i(VDDD) " + " ".join(f"v({name})" for name in saved),
-        f"tran 1n {scenario.stop:.6e}",
+        f"tran 1n {stop:.6e}",
         "wrdata logic.txt i(VDDD) " + " ".join(f"v({name})" for name in saved),
         ".endc",
         ".end",
@@ -144,18 +147,22 @@ def main():
     bits = characterize.forced_bits(base, INPUT, setup.vref)
     decisions = "".join("P" if bit else "N" for bit in bits)
     # The logic has no reservoir to fill and repeats the same frame, so one frame after reset is
-    # its window; routed, it costs about 600 s of CPU per simulated us. The frame's own code
-    # reaches DOUT at the start of the next frame, outside the window: ten pins into 10 fF are
-    # about 0.15 pJ against some 50 pJ of logic energy in a frame.
-    scenario = frames.Scenario(frames=[frames.Frame(decisions, comp_off=False, pcd_cycle=PCD_CYCLE)])
+    # its window; routed, it costs about 500 s of CPU per simulated us. The run holds one rising
+    # clock edge in reset, which is asynchronous, and ends once TRK has risen for the next frame
+    # and closed the window. The frame's own code reaches DOUT at the start of the next frame,
+    # outside the window: ten pins into 10 fF are about 0.15 pJ against some 50 pJ of logic
+    # energy in a frame.
+    scenario = frames.Scenario(frames=[frames.Frame(decisions, comp_off=False, pcd_cycle=PCD_CYCLE)],
+                               release=frames.RELEASE - 2 * frames.PERIOD)
+    stop = scenario.start(len(scenario.frames), 0) + TRK_DELAY
     with ThreadPoolExecutor(max_workers=1) as pool:
         analog = pool.submit(runner.run, setup, "adc", whole.deck([(INPUT, False)] * FRAMES, whole.SHORT_RESET),
                              first=True)
         logic = routed_netlist(setup)
-        found = runner.figures(runner.run(setup, "gate", GATE_DECK, first=True))
+        found = runner.figures(runner.run(setup, "gate", GATE_DECK, lead=True))
         per_area = {"sg13_lv_nmos": found["nmos_gate_f_per_m2"], "sg13_lv_pmos": found["pmos_gate_f_per_m2"]}
         loads = gate_loads(ROOT / "cells", per_area)
-        runner.run(setup, "logic", logic_deck(scenario, loads, logic), first=True)
+        runner.run(setup, "logic", logic_deck(scenario, loads, logic, stop), lead=True)
         analog.result()
 
     # analog supply of the whole-ADC run, logic as RTL

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -43,7 +44,17 @@ class Scenario:
         Frame("NPNPNPNPNPN", comp_off=False, pcd_cycle=15),
     ])
     aux_against: int = field(default_factory=lambda: rtl_aux_against())
-    first_edge: int = 5       # third rising edge after RELEASE
+    release: float = RELEASE  # rst_n rises here, between two rising edges
+
+    def __post_init__(self):
+        gap = (self.release - HALF) % PERIOD
+        if self.release <= 0 or min(gap, PERIOD - gap) < 2e-9:
+            raise ValueError(f"rst_n must rise between two rising clock edges, not at {self.release * 1e9:.3f} ns")
+
+    @property
+    def first_edge(self):
+        """Third rising edge after the release: two load the reset synchroniser, and cycle 0 starts at the next."""
+        return math.floor((self.release - HALF) / PERIOD) + 3
 
     def edge(self, n):
         return HALF + n * PERIOD
@@ -106,7 +117,7 @@ def pcd_events(scenario):
 def sources(scenario):
     outp, outn = comparator_events(scenario)
     return {
-        "rst_n": pwl(levels([(RELEASE, 1)])),
+        "rst_n": pwl(levels([(scenario.release, 1)])),
         "comp_off": pwl(comp_off_events(scenario)),
         "outp": pwl(outp),
         "outn": pwl(outn),
@@ -150,7 +161,7 @@ def expected(scenario):
     for n in range(last_edge):
         time = scenario.edge(n)
         before = time - 1e-12
-        reset = before < RELEASE
+        reset = before < scenario.release
         run = sync[1]
         # comp_off goes through two falling-edge flops
         comp_late = value_at(comp_events, time - HALF - PERIOD - 1e-12)

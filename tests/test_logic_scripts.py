@@ -153,3 +153,28 @@ def test_run_log_figures():
         spice_test.read_figures(text, ["vdd_v", "supply_current"])
     with pytest.raises(ValueError):
         spice_test.read_figures(text + "vdd_v = 1.2\n", ["vdd_v"])
+
+
+# SCENARIO TIMING
+def test_frame_starts_on_the_third_rising_edge_after_the_release():
+    import frames
+    assert frames.Scenario().first_edge == 5
+    assert frames.Scenario().start(0, 0) == pytest.approx(171.875e-9)
+    early = frames.Scenario(release=frames.RELEASE - 2 * frames.PERIOD)
+    assert early.first_edge == 3
+    assert early.start(1, 0) == pytest.approx(1109.375e-9)
+    assert "3.750000e-08 {vdd*0}" in frames.sources(early)["rst_n"]
+
+
+@pytest.mark.parametrize("release", [0.0, 78.125e-9, 79.125e-9])
+def test_release_on_a_clock_edge_is_refused(release):
+    import frames
+    with pytest.raises(ValueError):
+        frames.Scenario(release=release)
+
+
+def test_reset_ends_at_the_release_in_the_expected_levels():
+    import frames
+    early = frames.Scenario(release=frames.RELEASE - 2 * frames.PERIOD)
+    first = next(moment for moment, levels in frames.expected(early) if levels["trk"])
+    assert first == pytest.approx(early.start(0, 0) + 0.25 * frames.PERIOD)
