@@ -41,7 +41,8 @@ def deck(sequence, reset, cmode=0.6):
         raise ValueError("ramp and reset must end on a clock period, half a cycle after a rising edge")
     release = RAMP + reset
     start = first_frame(reset)
-    stop = start + len(sequence) * FRAME + 2 * CYCLE
+    # the last code is read half a cycle after DRDY marks it, at cycle 0 of the frame after
+    stop = start + len(sequence) * FRAME + CYCLE
     moves = [start + k * FRAME + 2 * CYCLE for k in range(1, len(sequence))]
     modes = [start + k * FRAME - 8 * CYCLE for k in range(1, len(sequence))]
     inputs = [vin for vin, _ in sequence]
