@@ -149,7 +149,9 @@ corner. A `fails = "spec:..."` entry would rerun it at all three.
   (review finding F2 in `doc/design_review.rst`). No row holds the current.
 - The datasheet asks for 10 us of reset after VDD is up. The whole-ADC benches hold reset for
   0.5 us after a 0.31 us ramp (0.31 us in the sweep and power runs), to keep CI's CPU time down;
-  the bias starts within 0.13 us at every corner (`startup`, extracted pre-charger).
+  the bias starts within 0.13 us at every corner (`startup`, extracted pre-charger). The power
+  bench's logic-only run, whose supply is up from the start, holds its asynchronous reset over
+  one clock edge (37.5 ns).
 - In the whole-ADC benches the logic's clock comes from a pulse source with 100 ps edges through
   100 ohm, which the RTL senses without a receiver. The clock reaches only the logic, which runs
   as RTL there, and buffered edges had cost those runs most of their time steps

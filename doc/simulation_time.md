@@ -10,7 +10,8 @@ are user time from `/usr/bin/time` around `signoff sim`.
 One whole-ADC run with the logic as RTL in d_cosim (the PSP transistors of the analog blocks,
 266 of them in the extracted pre-charger and detector, and the kit inverters that carry the RTL's
 outputs) covers the VDD ramp (0.31 us), the reset (0.5 us from all nodes at 0 V, or 0.31 us in the sweep
-and power runs) and one frame of 1 us per held input.
+and power runs), one frame of 1 us per held input, and one cycle after the last frame in which
+the last code is read (two cycles in the runs of the table below).
 
 | run | simulated | time | per simulated us |
 |---|---|---|---|
@@ -57,9 +58,64 @@ unit tests.
 The wall time is within 30 minutes by only 10 s. The power bench sets it: it runs the OpenROAD
 flow before its routed logic deck (about 620 s of CPU), and under CI's load that chain took most
 of the spec check's 1516 s. The run of 06:55 UTC, with the Yosys netlist in the power bench and
-otherwise the same work, took 1469 s wall and 143 min of CPU (1180 s for the spec check). Starting
-the flow at the very beginning of CI, or a shorter routed window, would restore the margin; neither
-has been tried.
+otherwise the same work, took 1469 s wall and 143 min of CPU (1180 s for the spec check).
+
+A later clean-clone CI run on 8 cores took 2162 s wall and 171.5 min of CPU. Its run folders show
+why. signoff starts the runs of a configuration in the order of its rows, at most `-j` at once,
+and the locked rows put the power bench's run 41st, behind the 30 vdec samples. With `-j 8` that
+run waited 886 s for a worker and then took 968 s (257 s of flow, 709 s of CPU in the routed logic
+deck). Three changes followed, and CI has not been run with them yet:
+
+- The main configuration runs with `-j 48`, so all 47 runs of the locked rows start at once. The
+  simulation slots, one a core, still bound the command benches' load.
+- The power bench's flow and logic deck take their slots at a new `lead` rank, ahead of the
+  whole-ADC runs, since every wait of that chain adds to the wall time.
+- The routed logic deck runs with KLU and simulates 151 ns less (next section).
+
+## Power bench
+
+Both runs are `signoff sim signoff/quesar.toml power --corner tt -j 2` of 2026-12-24 with
+`QUESAR_SLOTS=2`, on this machine while other work ran on it. The run before the change (the tree
+of commit 552bf89) started at 15:37 UTC and the run after it at 15:53 UTC. The logic deck of the
+first ran at a load average of about 4 to 5, that of the second at about 9, so its CPU time reads
+high. The time points are free of that effect.
+
+| | before | after |
+|---|---|---|
+| analog_uw | 26.87 | 26.87 |
+| logic_uw | 48.55 (48.5472 unrounded) | 48.55 (48.5478 unrounded) |
+| total_uw | 75.41 | 75.41 |
+| control_max_rises | 1 | 1 |
+| logic deck: simulated time | 1266 ns | 1114 ns |
+| logic deck: solver | Sparse | KLU |
+| logic deck: time points | 4665 | 4160 |
+| logic deck: CPU | 650.4 s | 541.2 s |
+| whole-ADC run: simulated time | 3766 ns | 3734 ns |
+| whole-ADC run: time points | 11326 | 11084 |
+| whole-ADC run: CPU | 211.0 s | 251.7 s |
+| bench, user and system time | 1200 s | 1098 s |
+
+The logic deck used to hold reset over three rising clock edges (release at 100 ns) and ran on
+for three cycles after TRK had closed its window. The reset of the logic is asynchronous, so the
+deck now releases it after one edge (37.5 ns), which moves the frame 62.5 ns earlier, and ends
+5 ns after the clock edge that starts the next frame (TRK passes half the supply 0.9 ns after it).
+The whole-ADC run's waveforms are the same to the last digit up to its new end.
+
+## Simulated time that no figure reads
+
+We looked through the command benches' decks for simulated time that no figure reads.
+
+| deck | stretch | action |
+|---|---|---|
+| whole-ADC runs (dc_codes, sweep, power) | two cycles after the last frame, whose code is read half a cycle after DRDY | cut to one cycle, 2 % of the time points of the power bench's whole-ADC run |
+| routed logic deck (power) | two extra clock edges in reset and 89 ns after the window | cut |
+| dc_codes whole-ADC run | 0.5 us of reset against 0.31 us in the sweep | kept, because the first frame after a start from 0 V is part of what dc_codes checks |
+| sweep | its four runs each repeat the ramp and reset, 0.70 us of 4.73 us | kept, so that the runs go side by side |
+| clocked block frames (dc_codes, sweep, model) | 0.3 us between the end of the VDD ramp and the charging phase | kept: the bias starts there, and no run has shown the figures without it |
+| trip-ramp block frames, reservoir decks, driver deck | 1 ns to 5 ns after the last read | nothing to cut |
+
+The largest remaining lever is the same three clocked block frames that `model`, `dc_codes` and
+`sweep` each run at their corners (CI failures, section CPU time over the budget).
 
 Three changes since the CI run of 04:15 UTC (186.7 min, 1615 s) brought the CPU time down:
 

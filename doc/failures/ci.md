@@ -76,5 +76,14 @@ Once the power bench ran the OpenROAD flow and then simulated the routed logic a
 level, CI took 1790 s wall (CI run of 2026-12-24, 07:44 UTC), 10 s inside its 30 minutes, against
 1469 s in the run before with the Yosys netlist. Its CPU time fell from 143 to 132 minutes in the
 same change, so the cause is the length of one chain, not load: the flow (two slots) and then the
-routed logic deck, about 620 s of CPU, behind the other benches' runs. Not fixed yet. The flow
-could start first, before the whole-ADC runs take every slot.
+routed logic deck, about 620 s of CPU, behind the other benches' runs.
+
+A later clean-clone CI run took 2162 s. Neither the bench order in `signoff/quesar.toml` nor a
+bench's `minutes` sets when a run starts: signoff starts the runs of a configuration in the order
+of its rows, at most `-j` at once, and the locked rows put the power run 41st, behind the 30 vdec
+samples. With `-j 8` it waited 886 s for a worker before its 968 s. The main configuration now runs
+with `-j 48`, which starts all 47 runs of the locked rows at once, and the machine-wide slots still
+hold the command benches to one simulation a core. The power bench's flow and logic deck take
+their slots at a `lead` rank ahead of the whole-ADC runs, because every wait of that chain adds to
+the wall time, and a flow that holds one slot while it waits for its second leaves that slot idle.
+The logic deck also runs with KLU over 151 ns less. CI has not been run since these changes.
