@@ -3,12 +3,11 @@ SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# signoff starts a configuration's runs in the order of its rows, -j at a time, and the locked rows
-# put the power bench's run 41st, behind the 30 vdec samples. Its OpenROAD flow and routed logic deck
-# are the longest chain of CI, so the main configuration starts all 47 runs of the locked rows at once.
-# The command benches then queue for the machine-wide simulation slots, a slot a core, where the
-# power chain goes first (benches/quesar_sim/slots.py). The decks that signoff runs itself and the
-# logic_flow bench take no slot. The drawn blocks' configurations run two benches at a time beside it.
+# signoff starts a configuration's runs in row order, -j at a time, and the locked rows put the power
+# run (the OpenROAD flow and then the routed logic deck, CI's longest chain) 41st. So the main
+# configuration starts all 47 runs of its locked rows at once, and the simulation slots, a slot a core
+# with the power chain first, bound the command benches' load (benches/quesar_sim/slots.py). Only
+# signoff's own decks and logic_flow take no slot. The drawn blocks run two benches at a time beside it.
 MAIN_JOBS := 48
 BLOCK_JOBS := 2
 
