@@ -64,13 +64,14 @@ A later clean-clone CI run on 8 cores took 2162 s wall and 171.5 min of CPU. Its
 why. signoff starts the runs of a configuration in the order of its rows, at most `-j` at once,
 and the locked rows put the power bench's run 41st, behind the 30 vdec samples. With `-j 8` that
 run waited 886 s for a worker and then took 968 s (257 s of flow, 709 s of CPU in the routed logic
-deck). Three changes followed, and CI has not been run with them yet:
+deck). Four changes followed, and CI has not been run with them yet:
 
 - The main configuration runs with `-j 48`, so all 47 runs of the locked rows start at once. The
   simulation slots, one a core, still bound the command benches' load.
 - The power bench's flow and logic deck take their slots at a new `lead` rank, ahead of the
   whole-ADC runs, since every wait of that chain adds to the wall time.
 - The routed logic deck runs with KLU and simulates 151 ns less (next section).
+- The whole-ADC runs end one cycle after their last frame instead of two.
 
 ## Power bench
 
@@ -95,11 +96,26 @@ high. The time points are free of that effect.
 | whole-ADC run: CPU | 211.0 s | 251.7 s |
 | bench, user and system time | 1200 s | 1098 s |
 
+To compare like with like, the two logic decks were taken from those run folders, their record
+replaced by one averaged supply current, and run again two at a time as deck benches of a scratch
+configuration under build/ (`signoff sim` at tt, `-j 2`). The CPU times are ngspice's "Total
+analysis time".
+
+| logic deck | simulated | solver | CPU | run |
+|---|---|---|---|---|
+| before | 1266 ns | Sparse | 701.0 s | 16:17 UTC |
+| after | 1114 ns | KLU | 519.7 s | 16:17 UTC |
+| shorter window alone | 1114 ns | Sparse | 601.2 s | 16:31 UTC |
+| after, again | 1114 ns | KLU | 509.1 s | 16:31 UTC |
+
 The logic deck used to hold reset over three rising clock edges (release at 100 ns) and ran on
 for three cycles after TRK had closed its window. The reset of the logic is asynchronous, so the
 deck now releases it after one edge (37.5 ns), which moves the frame 62.5 ns earlier, and ends
 5 ns after the clock edge that starts the next frame (TRK passes half the supply 0.9 ns after it).
-The whole-ADC run's waveforms are the same to the last digit up to its new end.
+Run side by side, the shorter window takes 14 % off the deck's CPU time and KLU another 15 %,
+26 % in all. The supply current averaged over the whole shorter run is the same with either
+solver to seven digits. The whole-ADC run's waveforms are the same to the last digit up to its
+new end.
 
 ## Simulated time that no figure reads
 
