@@ -3,10 +3,12 @@ SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Every core for the main configuration: its command benches start first and share one pool of
-# simulation slots, a slot a core (benches/quesar_sim/slots.py). The drawn blocks' configurations are
-# short and run two benches at a time beside it.
-JOBS := $(shell nproc)
+# signoff starts a configuration's runs in row order, -j at a time, and the locked rows put the power
+# run (the OpenROAD flow and then the routed logic deck, CI's longest chain) 41st. So the main
+# configuration starts all 47 runs of its locked rows at once, and the simulation slots, a slot a core
+# with the power chain first, bound the command benches' load (benches/quesar_sim/slots.py). Only
+# signoff's own decks and logic_flow take no slot. The drawn blocks run two benches at a time beside it.
+MAIN_JOBS := 48
 BLOCK_JOBS := 2
 
 .PHONY: all tables logic layout pcd cases check signoff test demo boundary mismatch clean
@@ -41,7 +43,7 @@ check: all
 # every configuration at once; each prints its own verdict, and any failure fails the target
 signoff: logic layout
 	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
-	  jobs=$(BLOCK_JOBS); test $$config = signoff/quesar.toml && jobs=$(JOBS); \
+	  jobs=$(BLOCK_JOBS); test $$config = signoff/quesar.toml && jobs=$(MAIN_JOBS); \
 	  $(SIGNOFF) run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -18,8 +18,8 @@ from quesar.table import reconstruct  # noqa: E402
 INPUT = 0.2                  # held input near a quarter of full scale from mid-scale
 FRAMES = 3                   # the first charges the reservoir from empty; power is taken over the other two
 PCD_CYCLE = 3                # pre-charge-done in the logic run, about 50 ns after ARM as in the pcd bench
-LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 FLOW_CORES = 2               # logic/flow/run.sh runs OpenROAD on at most two threads
+TRK_DELAY = 5e-9             # TRK passes half the supply about 0.9 ns after the clock source's edge
 GATE_DECK = """quesar gate capacitance per area of sg13_lv devices at half the supply
 VG G 0 {vdd/2}
 XMN 0 G 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -86,34 +86,29 @@ def routed_netlist(setup):
     """The logic as placed and routed by the OpenROAD flow, with its clock tree, port buffers and
     each net's extracted capacitance, as a SPICE netlist of kit cells. The bench runs the flow in
     its own folder, since benches share no results."""
-    work = setup.folder / "flow"
-    with slots.slot(first=True), slots.slot(first=True):
-        done = subprocess.run(["bash", str(ROOT / "logic" / "flow" / "run.sh"), str(work)], capture_output=True,
-                              text=True, env=os.environ | {"NUM_CORES": str(FLOW_CORES)})
+    build = setup.folder.resolve()
+    with slots.slot(lead=True), slots.slot(lead=True):
+        done = subprocess.run(["bash", str(ROOT / "logic" / "flow" / "run.sh"), str(build / "flow")],
+                              capture_output=True, text=True, env=os.environ | {"NUM_CORES": str(FLOW_CORES)})
     (setup.folder / "flow.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise runner.SimulationError(f"the OpenROAD flow stopped: {done.stderr.strip().splitlines()[-1:]}")
-    results = work / "results" / "ihp-sg13g2" / "quesar_ctrl" / "base"
-    json = setup.folder / "quesar_ctrl_routed.json"
-    out = setup.folder / "quesar_ctrl_routed.spice"
-    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
-    for command in (["yosys", "-q", "-p", f"read_liberty -lib {liberty}; read_verilog {results / '6_final.v'}; "
-                     f"hierarchy -top quesar_ctrl; write_json {json}"],
-                    [sys.executable, str(ROOT / "logic" / "spice_netlist.py"), "--json", str(json), "--out", str(out),
-                     "--spef", str(results / "6_final.spef"),
-                     "--title", "quesar_ctrl as placed and routed by the OpenROAD flow"]):
-        done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode:
-            raise runner.SimulationError(f"{command[0]} stopped: {(done.stdout + done.stderr).strip()[-300:]}")
-    return out
+    done = subprocess.run(["make", "-f", str(ROOT / "logic" / "logic.mk"), "routed", f"BUILD={build}",
+                           f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True)
+    (setup.folder / "routed.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise runner.SimulationError(f"the routed netlist was not written: {(done.stdout + done.stderr).strip()[-300:]}")
+    return build / "quesar_ctrl_routed.spice"
 
 
-def logic_deck(scenario, loads, logic):
+def logic_deck(scenario, loads, logic, stop):
     stimulus = frames.sources(scenario)
     ports = " ".join(frames.INPUTS + frames.OUTPUTS)
     lines = [
         "quesar logic alone at transistor level, routed, with the whole-ADC run's decisions",
         f".include {logic}",
+        "* KLU is kept to transient runs such as this one, because it breaks .noise.",
+        ".option klu",
         "",
         "* SUPPLIES AND CLOCK",
         "VDDD VDDD 0 {vdd}",
@@ -133,7 +128,7 @@ def logic_deck(scenario, loads, logic):
         "* The logic's supply current is only averaged, so the default tolerance serves and cuts the run fourfold.",
         "option reltol=1e-3",
         "save i(VDDD) " + " ".join(f"v({name})" for name in saved),
-        f"tran 1n {scenario.stop:.6e}",
+        f"tran 1n {stop:.6e}",
         "wrdata logic.txt i(VDDD) " + " ".join(f"v({name})" for name in saved),
         ".endc",
         ".end",
@@ -152,18 +147,22 @@ def main():
     bits = characterize.forced_bits(base, INPUT, setup.vref)
     decisions = "".join("P" if bit else "N" for bit in bits)
     # The logic has no reservoir to fill and repeats the same frame, so one frame after reset is
-    # its window; routed, it costs about 600 s of CPU per simulated us. The frame's own code
-    # reaches DOUT at the start of the next frame, outside the window: ten pins into 10 fF are
-    # about 0.15 pJ against some 50 pJ of logic energy in a frame.
-    scenario = frames.Scenario(frames=[frames.Frame(decisions, comp_off=False, pcd_cycle=PCD_CYCLE)])
+    # its window; routed, it costs about 500 s of CPU per simulated us. The run holds one rising
+    # clock edge in reset, which is asynchronous, and ends once TRK has risen for the next frame
+    # and closed the window. The frame's own code reaches DOUT at the start of the next frame,
+    # outside the window: ten pins into 10 fF are about 0.15 pJ against some 50 pJ of logic
+    # energy in a frame.
+    scenario = frames.Scenario(frames=[frames.Frame(decisions, comp_off=False, pcd_cycle=PCD_CYCLE)],
+                               release=frames.RELEASE - 2 * frames.PERIOD)
+    stop = scenario.start(len(scenario.frames), 0) + TRK_DELAY
     with ThreadPoolExecutor(max_workers=1) as pool:
         analog = pool.submit(runner.run, setup, "adc", whole.deck([(INPUT, False)] * FRAMES, whole.SHORT_RESET),
                              first=True)
         logic = routed_netlist(setup)
-        found = runner.figures(runner.run(setup, "gate", GATE_DECK, first=True))
+        found = runner.figures(runner.run(setup, "gate", GATE_DECK, lead=True))
         per_area = {"sg13_lv_nmos": found["nmos_gate_f_per_m2"], "sg13_lv_pmos": found["pmos_gate_f_per_m2"]}
         loads = gate_loads(ROOT / "cells", per_area)
-        runner.run(setup, "logic", logic_deck(scenario, loads, logic), first=True)
+        runner.run(setup, "logic", logic_deck(scenario, loads, logic, stop), lead=True)
         analog.result()
 
     # analog supply of the whole-ADC run, logic as RTL
