@@ -102,3 +102,28 @@ within 0.02 mV (design runs of 2026-12-24), and the model's SNDR at ff_hot fell 
 under the same load, because the ramp's points are cheap. We went back to the 24-clock ramp, so
 the model is unchanged. The effect stays a known uncertainty of about 0.4 mV in the model's trip
 point at ff_hot.
+
+## Case reconstruction weights that cost SNDR
+
+To correct the droop left after step 3 we first tried reconstruction weights of b4..b10 that
+follow the b1 b2 b3 case, in 1/32 LSB, fitted to the level that each frame's decisions stand for on
+a slow ramp through the model at each corner and taken at the midpoint of the three corners. Each
+case's base was then moved by up to half an LSB to the position with no missing code. On the static
+ramps it brought the INL from about 2 LSB to 1.0 to 1.2 LSB with no missing code, but in the model
+bench's own record it lowered SNDR by about 0.5 dB (median of ten mismatch draws at tt, 56.23 dB
+against 56.75 dB) and left SFDR where it was (66.57 dB against 66.47 dB). The converter resolves one
+LSB with its eleven decisions, so rounding a fractional level to ten bits adds a second
+quantization. Integer weights avoid that but gave back INL of about 2 LSB and missing codes. The
+change was reverted and step 4 was compensated in the DAC instead, which raised SNDR by 1 to 2 dB.
+These runs were `signoff sim signoff/quesar.toml model` at each corner on 2026-12-24 between
+15:15 and 16:10 UTC, with scripts outside the project that read the bench's fitted models.
+
+## Input range lost to the step-4 attenuators
+
+The sixteen attenuators of step 4's compensation put about 16 Cu more on each top plate (598 fF to
+631 fF with the model's first guess of the transistor load), which shrinks every DAC step by 5 %
+while the held input stays nearly the same. The end-of-range characterisation frame then left a
+final residue of 13.8 mV and its trip-point ramp never crossed; in the model, +-0.784 V clipped at
+0 and 1023. The share capacitor grew from 7.7u to 9.45u square (92 fF to 137 fF with its wire),
+which puts +-0.784 V back at codes 12 and 1011, and its transmission gate from 3u to 4.5u so that
+the larger capacitor settles in the same time.
