@@ -116,7 +116,28 @@ Before the pull-down stack the cascode XMGC reached 1.65 V drain-source at tt an
 
 At ff_hot the supply is itself 1.32 V, so every device that holds a rail across it in a steady state is at the limit, and each fast edge pushes a node a few tens of millivolts past a rail through gate-drain capacitance or channel charge. The kit's own inverter that drives TRK in the bench reaches 1.343 V by the same mechanism, and TRK's overshoot appears directly across XI1N and XMNS, so no design of these cells can meet 1.32 V with this bench. We cut the kicks on the weakly driven nodes (D1, D2, trk2, bp, bdrv and k) with shorter and smaller devices and small MIMs, which took the figure from 1.405 V to 1.354 V, 11 mV above the kit inverters. The row stays open at ff_hot with those figures and its three attempts in `signoff/pending`.
 
-The bulk is another matter. The NMOS devices on the boosted nodes (XMS, XMB1, XMNB, XMGT) and the n-well of the three PMOS on the top plate sit at up to VIN + VDD, 2.04 V above VSS at ff_hot. For the gates this is across an inverted channel at VIN, so the oxide sees about VDD. For the drains and the n-well it is a reverse-biased junction. The schematic uses the kit's sg13_lv_nmos with its bulk at VSS, so no isolated p-well is assumed. The row does not include the bulk.
+### Against the kit's rating
+
+The 1.32 V of frontend_stress is the supply's ceiling, not what the devices are rated for, and the figure it judges is the peak of a switching edge (at ff_hot node k is above 1.32 V for at most 141 ps an edge and SHR for at most 172 ps, from the waveforms read in the review of 2026-12-24). The project row frontend_rating holds the same `bootsw` run to the kit's own limits:
+
+| limit | value | where the kit gives it |
+|---|---|---|
+| drain to source | 1.5 V | header of the lv MOS model parameters ("Maximum drain-source voltage") |
+| gate to source, gate to drain | 1.6 V | VGS_MAX and VGD_MAX of the lv MOS model parameters (VDS_MAX there is also 1.6 V) |
+| across a cap_cmim | 1.6 V | none: the SG13G2 Process Specification (Rev. 1.2, section 2.12, MIM Capacitor) gives only the breakdown voltage BVMIM, at least 15 V, so we hold the capacitors to the MOS gate limit |
+
+For every device the bench takes the largest drain-source voltage and the larger of the gate-source and gate-drain voltages over the run, and for every capacitor the voltage across its plates. It prints the largest of each and rating_margin_v, the least margin to its limit over all devices, which the row holds at 0 or more.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| max_vds_v | 1.237 V | 1.145 V | 1.354 V |
+| max_vgs_vgd_v | 1.278 V | 1.206 V | 1.349 V |
+| max_capacitor_v | 1.237 V | 1.119 V | 1.354 V |
+| rating_margin_v (tightest device) | 0.263 V (XI1N) | 0.355 V (XI1N) | 0.146 V (XMGD) |
+
+These come from `signoff sim signoff/quesar.toml bootsw --corner CORNER -j 2` on 2026-12-24 (build/dev_bootsw_tt, build/dev_bootsw_ss_cold and build/dev_bootsw_ff_hot), which gave the same max_terminal_v as the table above. The row is met at every corner.
+
+The bulk is another matter. The NMOS devices on the boosted nodes (XMS, XMB1, XMNB, XMGT) and the n-well of the three PMOS on the top plate sit at up to VIN + VDD, 2.04 V above VSS at ff_hot. For the gates this is across an inverted channel at VIN, so the oxide sees about VDD. For the drains and the n-well it is a reverse-biased junction. The schematic uses the kit's sg13_lv_nmos with its bulk at VSS, so no isolated p-well is assumed. Neither row includes the bulk, although the same model parameters give VDB_MAX and VSB_MAX of 1.6 V, which the 1.98 V to 2.06 V above exceed.
 
 ## Crossings
 
@@ -133,6 +154,7 @@ The bcs passives give about 10 % less capacitance, so CB is smaller and the boos
 
 ## Open points
 
+- The boosted nodes put up to 2.06 V between drain or source and bulk at ff_hot (max_to_bulk_v), above the 1.6 V of VDB_MAX and VSB_MAX in the kit's lv MOS parameters. No row holds it.
 - frontend_stress is missed at ff_hot (1.354 V) by the rail overshoot of the logic nodes. Meeting it at a 1.32 V supply needs edges slow enough that no node passes a rail, including the pins driven by kit cells, which reach 1.343 V in the bench.
 - At ss_cold the bench's operating point does not converge (gmin and source stepping fail) and ngspice falls back to a transient operating point, which signoff notes. The same happened with the cells before the changes of attempt 3 (`signoff sim` at ss_cold on that tree). The first frame starts 100 ns into the run and every figure is taken from the five frames, but a node that floats at the start is not excluded.
 - The leakage margin at ff_hot is 27 %, and the comparator's own gate current (up to 50 pA per input in reset at ff_hot) drains the same plate.
