@@ -115,6 +115,8 @@ def main():
           "common mode")
     print("model: comparator trip point " + ", ".join(
         f"{volts * 1e3:+.3f} mV at imbalance {level:+.3f}" for level, volts in sorted(notes["trip"])))
+    print("model: trip point shift after a previous decision " + ", ".join(
+        f"{shift * 1e3:+.3f} mV at {overdrive * 1e3:+.1f} mV" for overdrive, shift in notes["memory"]))
     print("model: driver charge beyond the plate, fC: " + ", ".join(
         f"{kind}{size} {edge} {charge * 1e15:+.2f}" for (kind, size, edge), charge in sorted(notes["drivers"].items())))
     reservoir = notes["reservoir"]

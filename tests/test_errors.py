@@ -75,3 +75,41 @@ def test_noise_draws_are_repeatable_and_zero_when_off():
     first = errors.Noise(np.random.default_rng(5), 1e-4, 2e-4, 0.0)
     second = errors.Noise(np.random.default_rng(5), 1e-4, 2e-4, 0.0)
     assert [first.sampled(), first.decision(), first.reservoir()] == [second.sampled(), second.decision(), 0.0]
+
+
+# TRIP POINT
+def test_trip_point_follows_imbalance_and_previous_overdrive():
+    from dataclasses import replace
+    design = replace(adc.nominal(), trip=((0.5, 1e-3), (-0.5, -1e-3)),
+                     trip_memory=((0.17, -0.2e-3), (-0.17, 0.8e-3), (-0.5e-3, 0.0)))
+    assert adc.trip_point(design, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert adc.trip_point(design, 0.25) == pytest.approx(0.5e-3, abs=1e-12)
+    assert adc.trip_point(design, 0.0, -0.5e-3) == pytest.approx(0.0, abs=1e-12)
+    assert adc.trip_point(design, 0.0, -0.17) == pytest.approx(0.8e-3, abs=1e-12)
+    assert adc.trip_point(design, 0.0, 0.17) == pytest.approx(-0.2e-3, abs=1e-12)
+    assert adc.trip_point(design, 0.25, -0.3) == pytest.approx(1.3e-3, abs=1e-12)
+    # between points the shift is linear in the overdrive
+    middle = (-0.17 - 0.5e-3) / 2
+    assert adc.trip_point(design, 0.0, middle) == pytest.approx(0.4e-3, abs=1e-12)
+    assert adc.trip_point(replace(design, trip_memory=None), 0.0, -0.17) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_conversion_takes_the_memory_of_the_previous_decision():
+    from dataclasses import replace
+    design = adc.nominal()
+    # an input whose third residue is +0.3 mV after two N decisions, the second one large
+    third = lambda vin: adc.convert(design, 0.6 + vin / 2, 0.6 - vin / 2, 0.8, forced=[0, 0]).residue[2]
+    low, high = -0.7, -0.5
+    slope = (third(high) - third(low)) / (high - low)
+    vin = low + (0.3e-3 - third(low)) / slope
+    plain = adc.convert(design, 0.6 + vin / 2, 0.6 - vin / 2, 0.8)
+    assert plain.residue[2] == pytest.approx(0.3e-3, abs=1e-6)
+    assert plain.residue[1] < -0.1
+    assert plain.bits[:3] == [0, 0, 1]
+    # after a large N decision the trip point moves up by 0.8 mV: the third decision turns to N
+    shifted = replace(design, trip_memory=((-0.4, 0.8e-3), (-0.01, 0.8e-3), (0.01, -0.8e-3), (0.4, -0.8e-3)))
+    moved = adc.convert(shifted, 0.6 + vin / 2, 0.6 - vin / 2, 0.8)
+    assert moved.bits[:3] == [0, 0, 0]
+    # the opposite shift leaves it P
+    other = replace(design, trip_memory=((-0.4, -0.8e-3), (0.4, 0.8e-3)))
+    assert adc.convert(other, 0.6 + vin / 2, 0.6 - vin / 2, 0.8).bits[:3] == [0, 0, 1]

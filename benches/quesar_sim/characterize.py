@@ -4,7 +4,7 @@ import numpy as np
 
 from quesar import adc, measure
 
-from . import design, drivedeck, frontdeck
+from . import design, drivedeck, frontdeck, memorydeck
 from .runner import SimulationError, figures
 
 # An end of the range, mid-scale and a point between, each in a frame whose reservoir was charged
@@ -23,6 +23,7 @@ SETTLE = 2e-9               # residue read this long before the comparator's clo
 # about 31 fF at tt with the 16u comparator pair; with a guess 15 fF short, the frame at the end
 # of the range ended 15 mV from its final state, beyond the reach of the trip-point ramp.
 GUESS_TOP_LOAD = 30e-15
+OVERLAP = 50e-6             # volts: decisions of a memory pair that cross over by more do not follow the residue
 
 
 def base_design(setup):
@@ -34,6 +35,13 @@ def forced_bits(base, vin, vref):
     return adc.convert(guess, 0.6 + vin / 2, 0.6 - vin / 2, vref).bits
 
 
+def plate_common(base, vdd, common=0.6):
+    """Common mode of the top plates after the share, from the capacitors and the guessed load."""
+    top = base.total_top() + GUESS_TOP_LOAD
+    share = base.share + base.share_parasitic
+    return (top * common + share * vdd) / (top + share)
+
+
 def jobs(setup, base):
     """Block runs that the model takes its parameters from, at the setup's corner."""
     found = []
@@ -42,6 +50,8 @@ def jobs(setup, base):
         found.append((f"char_front_{index}", frontdeck.deck(
             vin, bits, base.aux_against, extra=TRIP_CLOCKS, ramp=TRIP_RAMP, charged=True,
             again=index == MID), ()))
+    for name, higher in memorydeck.BLOCKS.items():
+        found.append((f"char_memory_{name}", memorydeck.deck(plate_common(base, setup.vdd), higher), ()))
     found.append(("char_drivers", drivedeck.deck(), ()))
     return found
 
@@ -56,10 +66,10 @@ def read_front(folder, vdd, clocks=0):
         data = np.loadtxt(path)
     except ValueError as error:
         raise SimulationError(f"{path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 14:
+    if data.ndim != 2 or data.shape[1] != 16:
         raise SimulationError(f"{path}: unexpected shape {data.shape}")
     time = data[:, 0]
-    topp, topn, vdec, trk, outp, outn = (data[:, 2 * k + 1] for k in range(6))
+    topp, topn, vdec, trk, outp, outn, _, chg = (data[:, 2 * k + 1] for k in range(8))
     diff = topp - topn
     falls = measure.crossings(time, trk, vdd / 2, rising=False)
     if len(falls) not in (1, 2):
@@ -72,6 +82,10 @@ def read_front(folder, vdd, clocks=0):
     first_instant = frontdeck.CHARGE_FROM + 21 * frontdeck.CYCLE
     if sampling > first_instant + frontdeck.FRAME_LENGTH:
         table["empty"] = measure.sample(time, vdec, first_instant)
+        charged = frontdeck.CHARGED_START - 3 * frontdeck.CYCLE - 1e-9
+        if measure.sample(time, chg, charged) > vdd / 2:
+            raise SimulationError(f"{path}: CHG still high at the end of the charging phase, "
+                                  f"{charged * 1e6:.3f} us: the reservoir did not reach VREF from empty")
     if len(falls) == 2:
         # the second frame's droop is read just before its ARM, 19 cycles before its sampling instant
         armed = falls[1] - 19 * frontdeck.CYCLE - 1e-9
@@ -112,6 +126,74 @@ def trip_from_ramp(residues, decisions, vdd, widest=4):
     return (residues[first_p] + residues[last_n]) / 2
 
 
+def pair_trips(rows, vdd, pairs, trials=None):
+    """(lead residue, trip point) of each pair of a memory run, from its (pair, lead residue, small
+    residue, decision) rows. A pair's trip point lies midway between the highest small residue
+    decided N and the lowest decided P; its lead residue is that of the trial nearest to it."""
+    trials = memorydeck.TRIALS if trials is None else trials
+    found = {index: [] for index in range(pairs)}
+    for pair, lead, small, decision in rows:
+        if pair not in found:
+            raise measure.MeasureError(f"memory pair {pair} is not one of the run's {pairs}")
+        if abs(decision) < vdd / 2:
+            raise measure.MeasureError(f"memory pair {pair}: comparator output {decision:.3f} V is no decision")
+        found[pair].append((lead, small, decision > 0))
+    result = []
+    for index in range(pairs):
+        rows_of = found[index]
+        if len(rows_of) != trials:
+            raise measure.MeasureError(f"memory pair {index}: {len(rows_of)} trials, expected {trials}")
+        above = [small for _, small, high in rows_of if high]
+        below = [small for _, small, high in rows_of if not high]
+        if not above or not below:
+            raise measure.MeasureError(f"memory pair {index} decided {'P' if above else 'N'} in every trial: "
+                                       "the bisection window misses its trip point")
+        if max(below) - min(above) > OVERLAP:
+            raise measure.MeasureError(f"memory pair {index}: N at {max(below) * 1e3:.3f} mV above P at "
+                                       f"{min(above) * 1e3:.3f} mV")
+        trip = (min(above) + max(below)) / 2
+        nearest = min(rows_of, key=lambda row: abs(row[1] - trip))
+        result.append((nearest[0], trip))
+    return result
+
+
+def trip_memory(blocks):
+    """Shift of the trip point against the overdrive of the decision before it: ((overdrive, shift),
+    ...) in volts, sorted by overdrive, from the (lead, trip) pairs of each block, reference first.
+    Each block's shifts are taken against its own reference pair, which leads by one step of the
+    trip-point ramp as the ramp's own decisions do, so the references sit at shift zero, at the
+    mean of their overdrives. A lead's overdrive is its residue less its block's reference trip."""
+    points, references = [], []
+    for block in blocks:
+        (reference_lead, reference), *others = block
+        references.append(reference_lead - reference)
+        points += [(lead - reference, trip - reference) for lead, trip in others]
+    points.append((sum(references) / len(references), 0.0))
+    return tuple(sorted(points))
+
+
+def block_imbalance(design, higher):
+    """DAC imbalance of a memory block's state (memorydeck.held) in the model's terms."""
+    owner = {}
+    for side in adc.SIDES:
+        owner.update(adc._rest(side))
+    high, low = ("P", "N") if higher else ("N", "P")
+    for step in (1,) + memorydeck.STEPS:
+        if step <= 8:
+            owner[f"bA{step}{high}"], owner[f"bB{step}{low}"] = "VSS", "VDEC"
+        else:
+            owner[f"bM{step}{high}"] = "VSS"
+    return adc.imbalance(design, owner)
+
+
+def read_memory(output, vdd, higher):
+    try:
+        rows = memorydeck.trials(output)
+    except ValueError as error:
+        raise SimulationError(f"memory run: {error}")
+    return pair_trips(rows, vdd, len(memorydeck.pairs(higher)))
+
+
 def _step_one(trial, vin, vdec, bits):
     run = adc.convert(trial, 0.6 + vin / 2, 0.6 - vin / 2, vdec, forced=bits)
     return abs(run.residue[1] - run.residue[0]), run
@@ -149,7 +231,7 @@ def _fit_top_load(base, cases, rounds=6):
 
 def fit(setup, base, outputs, folder):
     """The model's design at this corner from the block runs: the held input, the top-plate load,
-    the driver charge, the comparator's trip point and VDEC at the sampling instant."""
+    the driver charge, the comparator's trip point and its memory, and VDEC at the sampling instant."""
     fronts = [read_front(folder / f"char_front_{k}", setup.vdd, TRIP_CLOCKS) for k in range(len(FRONT_INPUTS))]
     drivers = drivedeck.extra_charge(figures(outputs["char_drivers"]), setup.vref)
 
@@ -176,7 +258,13 @@ def fit(setup, base, outputs, folder):
     for vin, front, case in zip(FRONT_INPUTS, fronts, cases):
         run = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, front["vdec_sampling"], forced=case[2])
         points.append((run.imbalance[-1], front["trip"]))
-    fitted = replace(fitted, trip=tuple(sorted(points)))
+    # Every characterised frame ends at an imbalance of 0 or more, so the negative side comes from
+    # the memory run's block of N decisions (about -0.78), whose reference pair leads as the ramp does.
+    blocks = {name: read_memory(outputs[f"char_memory_{name}"], setup.vdd, higher)
+              for name, higher in memorydeck.BLOCKS.items()}
+    memory = trip_memory(list(blocks.values()))
+    points.append((block_imbalance(fitted, False), blocks["below"][0][1]))
+    fitted = replace(fitted, trip=tuple(sorted(points)), trip_memory=memory)
 
     # Reservoir at the sampling instant: from empty, and after one converted frame. Its change
     # with the size of the droop (about 0.01 mV per mV) is left out.
@@ -189,7 +277,7 @@ def fit(setup, base, outputs, folder):
     reservoir = dict(after=sampled, droop=setup.vref - armed, empty=first["empty"])
 
     notes = dict(top_load=load, release=release, curvature=curvature, gain=gain, offset=offset, common=common,
-                 trip=points, drivers=drivers, fronts=fronts, cases=cases, reservoir=reservoir)
+                 trip=points, memory=memory, drivers=drivers, fronts=fronts, cases=cases, reservoir=reservoir)
     return fitted, notes
 
 

@@ -4,7 +4,10 @@ CYCLE = 31.25e-9
 HALF = CYCLE / 2
 EDGE = 50e-12
 START = 0.5e-6             # cycle 0 of the characterised frame, reservoir charged in its tracking
-CHARGE_FROM = 0.5e-6       # cycle 31 of a charging phase from empty, which ends three cycles before the frame
+# Cycle 31 of a charging phase from empty, which ends three cycles before the frame. From 0.25 us
+# the bias had not settled when ARM rose: VDEC from empty came out 10 mV low at tt. read_front
+# refuses a run in which CHG is still high at the end of the phase.
+CHARGE_FROM = 0.5e-6
 CHARGED_START = CHARGE_FROM + 44 * CYCLE
 FRAME_LENGTH = 32 * CYCLE
 RAMP_COUPLING = 2e-15       # bench capacitor from each ramp source to its top plate
@@ -167,9 +170,9 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
     lines += [
         "",
         ".control",
-        "save v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC)",
+        "save v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC) v(CHG)",
         f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
-        "wrdata front.txt v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC)",
+        "wrdata front.txt v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC) v(CHG)",
         ".endc",
         ".end",
     ]

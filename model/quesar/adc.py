@@ -44,6 +44,7 @@ class Design:
     top_center: float = 0.6
     driver_charge: dict = None   # charge beyond the plate per driver transition, {(A|B, size, set|clear): C}
     trip: tuple = None           # comparator trip point against DAC imbalance: ((imbalance, volts), ...)
+    trip_memory: tuple = None    # trip-point shift against the previous decision's overdrive: ((volts, volts), ...)
     mismatch: dict = None        # relative error of each DAC and aux capacitor, by element name (see _build)
 
     def total_top(self):
@@ -181,11 +182,18 @@ def imbalance(design, owner):
     return share["N"] - share["P"]
 
 
-def trip_point(design, level):
+def trip_point(design, level, previous=None):
+    """Trip point at a DAC imbalance. With `previous`, the overdrive of the decision before
+    (its residue less its trip point), the comparator's memory of that decision moves it."""
     if not design.trip:
-        return -design.comparator_offset
-    points = sorted(design.trip)
-    return float(np.interp(level, [p[0] for p in points], [p[1] for p in points]))
+        trip = -design.comparator_offset
+    else:
+        points = sorted(design.trip)
+        trip = float(np.interp(level, [p[0] for p in points], [p[1] for p in points]))
+    if design.trip_memory and previous is not None:
+        points = sorted(design.trip_memory)
+        trip += float(np.interp(previous, [p[0] for p in points], [p[1] for p in points]))
+    return trip
 
 
 def _top_charge(design, volts):
@@ -267,7 +275,7 @@ def convert(design, vinp, vinn, vdec, compensate=True, noise=None, forced=None):
         result.imbalance.append(level)
         residue = net.voltage["TOPP"] - net.voltage["TOPN"]
         result.residue.append(read if step == 1 and read is not None else residue)
-        compared = residue - trip_point(design, level)
+        compared = residue - trip_point(design, level, compared if step > 1 else None)
         if noise is not None:
             compared += noise()
         if forced is not None and step <= len(forced):
