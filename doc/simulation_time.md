@@ -23,6 +23,18 @@ and power runs) and one frame of 1 us per held input.
 | one clocked front-end block frame for the model, charging phase and trip ramp (ss_cold) | 3.6 us | 141 s | |
 | `vdec` deck, one mismatch sample, extracted blocks, steps of at most 1 ns / 0.2 ns | 0.73 us | 5.7 s / 23.9 s | |
 
+The block runs of the model now include two memory runs of the comparator (seven transient
+trials of 0.35 us each from an operating point), which took 130 s to 154 s of CPU each in the
+design runs of 2026-12-24 at tt, ss_cold and ff_hot, beside 120 s to 158 s for each clocked
+front-end frame in the same runs, all under the load of other work on the machine. That adds
+about 290 s a corner to every `dc_codes`, `sweep` and `model` run, some 40 minutes over a CI run,
+which was not run.
+
+A charging phase from 0.25 us instead of 0.5 us did not shorten the front-end frames
+measurably (the mid-scale frame, old and new timing side by side: 134.0 s and 137.5 s at tt,
+160.1 s and 141.1 s at ff_hot) and moved VDEC from empty, so it was not kept
+(`doc/failures/model.md`).
+
 Device evaluation sets the cost: the time follows the transistor count and the number of time
 points. Before the clock change a whole-ADC run at tt took 797 s for the same 5.95 us
 (134 s per us), most of it at the clock edges (`doc/failures/ci.md`).

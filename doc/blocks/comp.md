@@ -95,6 +95,53 @@ Run once outside CI with `signoff sim benches/crossings.toml comp_resolve --corn
 
 The comparator decides within the 12 ns budget at every crossing. The bcs passives make the integration capacitors about 10 % smaller, which is why ss_cold_bcs resolves faster than ss_cold. The noise estimate was not rerun at the crossings. These crossing runs used the 8u/0.5u pair and were not repeated with the 16u pair.
 
+## Trip point after a previous decision
+
+The model's trip point comes from a slow ramp at the end of each characterisation frame, where
+every evaluation before the crossing decided N by a fraction of a millivolt. A decision inside a
+conversion follows one that may have been decided by hundreds of millivolts. The memory runs
+(`char_memory_below` and `char_memory_above`, two decks a corner in the block runs of the model,
+`dc_codes` and `sweep`) measure the trip point of an evaluation against the one before it.
+
+Each deck holds the comparator on the ADC's own top-plate loads: both CDAC and aux arrays, the
+sampling switches and the share cells, CLKC and every DAC control from a kit inverter, and the
+real reservoir capacitor, fed from VREF through 1 kohm. The DAC sits in the state of a run of
+decisions of one sign (steps 1, 2, 5 and 9 set to N higher, imbalance -0.78, or to P higher,
++0.78). After two warm-up evaluations come four pairs of evaluations. In three of them the lead
+evaluation sees the DAC with one element cleared (step 2, 5 or 9, about 175, 22 and 2.7 mV
+away), the element is set again at the next clock edge as in a conversion, and the second
+evaluation sees a small residue. In the reference pair the lead is 0.5 mV below the small one,
+one step of the trip-point ramp. The small residues come from bench capacitors of 2 fF driven by
+PWL sources, and each pair's trip point is found by bisection over seven transient runs, from
+the residue read 2 ns before CLKC rises, to about 70 uV. A shift is the pair's trip point less
+that of its block's reference pair.
+
+| previous decision's overdrive | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| about -175 mV | -0.109 mV | +1.173 mV | -0.054 mV |
+| about -22 mV | -0.035 mV | +0.006 mV | -0.005 mV |
+| about -2.7 mV | +0.004 mV | +0.188 mV | +0.014 mV |
+| about +2.7 mV | -0.006 mV | 0.000 mV | -0.019 mV |
+| about +22 mV | +0.032 mV | +0.053 mV | -0.001 mV |
+| about +175 mV | +0.107 mV | -1.178 mV | +0.049 mV |
+| trip point of the N-side reference pair (imbalance -0.78) | +0.563 mV | -0.188 mV | -0.015 mV |
+
+The tt column is from `signoff sim signoff/quesar.toml dc_codes --corner tt -j 2`
+(build/dev_after_dc_tt), ss_cold from a design run of the same block runs alone, and ff_hot from
+`signoff sim signoff/quesar.toml model --corner ff_hot -j 2` (build/dev_after_model_ff), all of
+2026-12-24 with the decks as committed. The memory is small at tt and ff_hot and changes sign
+at ss_cold, where a decision of 175 mV moves the next trip point by 1.2 mV against its own sign.
+At tt the reference pair of the N side trips at +0.56 mV, while every ramp of the frames, which
+all end at an imbalance of 0 or more, gave -0.29 mV to -0.61 mV. That gap, not the memory, is
+what the model lacked at -0.6094 V (decision 3 follows a -175 mV residue there at an imbalance
+of -0.745): with the new point and the memory the model's trip point there is +0.42 mV against
++0.43 mV to +0.52 mV read from the whole-ADC run of the review, and the model reads 125 as the
+circuit did, where it read 127 before.
+
+The operating point of these decks did not converge at ss_cold in tracking or in hold, so each
+deck carries a 1 Tohm shunt on every node and 10 Gohm from the input sources to the plates,
+which move a plate by under a microvolt over a trial.
+
 ## Open points
 
 - The offset sigma is 2.97 mV over 30 samples against the 3 mV target, so the margin is small. About 2 mV of it does not come from the input pair.

@@ -5,6 +5,8 @@ reservoir, step by step, as "SAR ADC with a DAC-compensated discrete-time refere
 (Section II) describes the charge sharing with CDEC. Its design comes from the cells' own
 capacitors and from block simulations that the bench runs at the corner it is judged at:
 
+- two clocked memory runs of the comparator on the ADC's top-plate loads, with the DAC in a state
+  of N or of P decisions (the trip point after a large or small previous decision);
 - three clocked front-end frames with the real reservoir, pre-charger and detector (the held
   input's gain, offset and common mode, the top plates' transistor load and its curvature, the
   change of the held input as the share switches open, the comparator's trip point against the
@@ -14,6 +16,14 @@ capacitors and from block simulations that the bench runs at the corner it is ju
   the change of VDEC at the sampling instant with the droop of the frame before, the detector's
   overshoot term;
 - `comp_noise` and `det_noise`, two `.noise` decks.
+
+The comparator's trip point is interpolated against the DAC's imbalance, from the ramps of the
+three frames (imbalance 0 to +0.97) and, for the negative side that no frame reaches, from the
+reference pair of the memory run whose DAC sits at -0.78. From the second decision on it moves by
+a shift interpolated against the previous decision's overdrive, that decision's residue less its
+trip point (with its noise draw in the spectra), from the memory runs (comparator note, "Trip point
+after a previous decision"). The shift is zero for the reference pairs, which lead as the ramp
+does, and is held flat beyond 175 mV either way.
 
 Every one of these runs, and each 4096-point record, takes one of the machine-wide simulation
 slots (`benches/quesar_sim/slots.py`), as the other command benches' runs do.

@@ -103,3 +103,38 @@ within 0.02 mV (design runs of 2026-12-24), and the model's SNDR at ff_hot fell 
 under the same load, because the ramp's points are cheap. We went back to the 24-clock ramp, so
 the model is unchanged. The effect stays a known uncertainty of about 0.4 mV in the model's trip
 point at ff_hot.
+
+## Code 127 against 125 at -0.6094 V: no trip point at negative imbalance
+
+In a whole-ADC run at tt made in the review, -0.6094 V and -0.6093 V read 125 and the model 127.
+Decision 3 there follows a -175 mV residue, and the circuit tripped at +0.43 mV to +0.52 mV
+while the model's table gave -0.30 mV. The table came from the ramps of the three frames, which
+all end at an imbalance of 0 or more, and was held flat below mid-scale, while decision 3 there
+sits at -0.745.
+
+We first took the comparator's memory of the large previous decision for the cause and built
+the memory runs (comparator note). At tt they show a memory of only -0.11 mV after a -175 mV
+decision, but the reference pair in the N-side state trips at +0.56 mV. The model now takes that
+point for the negative side of its table, with the memory on top, and reads 125 at both inputs
+(trip point +0.42 mV at decision 3, from the block runs of `signoff sim signoff/quesar.toml
+dc_codes --corner tt -j 2`, 2026-12-24). No whole-ADC run was repeated at those inputs.
+
+## Memory runs that drifted out of their window or found no operating point
+
+The first memory deck fed VDEC through 100 kohm. In a state of N decisions every clear and set
+of a large element drew charge that the reservoir did not get back within a trial, and the small
+residues drifted by 5 mV to 14 mV, out of the bisection window. VDEC is now fed through 1 kohm.
+The operating point did not converge at ss_cold, neither in hold with the plates fed through
+1 Gohm nor in tracking, where the switch gate sits a threshold below VDD. ngspice then fell back
+to a transient operating point, and the trip points of one run spread over 0.9 mV from pair to
+pair. A 1 Tohm shunt on every node and 10 Gohm from the inputs to the plates let it converge.
+
+## Charging phase from 0.25 us
+
+To cut CPU time the charging phase of the frames was started at 0.25 us instead of 0.5 us. VDD
+is up at 0.2 us, but at tt VDEC from empty came out 10.3 mV low (796.8 mV against 807.2 mV, and
+the first frame's residue difference rose from 0.18 mV to 4.44 mV in `dc_codes` at tt), because
+the bias had not settled when ARM rose; at ss_cold CHG rose 38 ns after ARM. At ff_hot the ramp's
+trip point of the 0.4 V frame moved from -0.13 mV to +0.42 mV, and the model's SNDR fell from
+56.52 dB to 55.85 dB. The mid-scale frame took 137.5 s of CPU against 134.0 s at tt and 141.1 s
+against 160.1 s at ff_hot, the two timings run side by side. We kept the old start.
