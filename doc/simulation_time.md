@@ -32,8 +32,8 @@ which was not run.
 
 A charging phase from 0.25 us instead of 0.5 us did not shorten the front-end frames
 measurably (the mid-scale frame, old and new timing side by side: 134.0 s and 137.5 s at tt,
-160.1 s and 141.1 s at ff_hot) and moved VDEC from empty, so it was not kept
-(`doc/failures/model.md`).
+160.1 s and 141.1 s at ff_hot) and moved VDEC from empty, so it was not kept (model
+failure notes, "Charging phase from 0.25 us").
 
 Device evaluation sets the cost: the time follows the transistor count and the number of time
 points. Before the clock change a whole-ADC run at tt took 797 s for the same 5.95 us
