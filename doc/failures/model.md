@@ -135,6 +135,6 @@ To cut CPU time the charging phase of the frames was started at 0.25 us instead 
 is up at 0.2 us, but at tt VDEC from empty came out 10.3 mV low (796.8 mV against 807.2 mV, and
 the first frame's residue difference rose from 0.18 mV to 4.44 mV in `dc_codes` at tt), because
 the bias had not settled when ARM rose; at ss_cold CHG rose 38 ns after ARM. At ff_hot the ramp's
-trip point of the 0.4 V frame moved from -0.13 mV to +0.42 mV, and the model's SNDR fell from
-56.52 dB to 55.85 dB. The mid-scale frame took 137.5 s of CPU against 134.0 s at tt and 141.1 s
+trip point of the 0.4 V frame moved from -0.13 mV to +0.42 mV. That run also had the new trip
+model, and its SNDR of 55.85 dB (56.52 dB before both changes) was not repeated with the old start. The mid-scale frame took 137.5 s of CPU against 134.0 s at tt and 141.1 s
 against 160.1 s at ff_hot, the two timings run side by side. We kept the old start.
