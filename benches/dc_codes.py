@@ -13,7 +13,8 @@ from quesar.table import aux_value  # noqa: E402
 
 # mid-scale twice (the first frame charges the reservoir from empty), quarter-scale, both ends
 DC_SEQUENCE = ((0.0, False), (0.0, False), (-0.4, False), (0.784, False), (-0.784, False))
-SWEEP_INPUTS = tuple(float(v) for v in np.round(np.linspace(-0.77, 0.77, 8), 4))
+# every b1 b2 b3 case and every step-4 aux value, and the b1..b4 pattern that has none, at each capacitor corner
+SWEEP_INPUTS = (-0.75, -0.45, -0.25, -0.05, 0.15, 0.35, 0.55, 0.65)
 # Boundary runs, outside CI: four inputs over two LSB about the codes that the model once missed and
 # about two more b1 b2 b3 case boundaries, each run led by a mid-scale frame that charges the reservoir.
 BOUNDARY_CODES = (126, 897)
@@ -235,6 +236,8 @@ def main():
         print(f"aux_correction_error_lsb = {max(abs(circuit - model) for _, _, circuit, model, _ in table):.3f}")
     print(f"aux_step_error_lsb = {max(r['step_error'] for r in marked):.3f}")
     print(f"aux_cases = {len({r['case'] for r in marked if r['compensation']})}")
+    fourth = {aux_value(4, [int(bit) for bit in r['prefix']]) for r in marked if r['compensation']}
+    print(f"aux4_values = {len(fourth - {None})}")
     print(f"clipped = {sum(1 for r in marked if r['circuit'] in (0, 1023))}")
     print(f"unmarked_frames = {unmarked}")
 

@@ -32,8 +32,8 @@ CPCD PCD 0 10f
 VTOP TOP 0 0.6
 XDACP TOP VDEC VDD 0 TRK TRKB CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL quesar_cdac
 XDACN TOP VDEC VDD 0 TRK TRKB CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL quesar_cdac
-XAUXP TOP VDEC VDD 0 TRK TRKB CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL quesar_auxdac
-XAUXN TOP VDEC VDD 0 TRK TRKB CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL quesar_auxdac
+XAUXP TOP VDEC VDD 0 TRK TRKB CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL quesar_auxdac
+XAUXN TOP VDEC VDD 0 TRK TRKB CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL CTL quesar_auxdac
 
 .nodeset v(XPRE.ng)=0.3 v(XPRE.nc)=0.6 v(XPRE.su)=0 v(XPRE.rdy)=1 v(BRDY)=1
 

@@ -24,6 +24,7 @@ FULL_SCALE = 1.6             # volts peak to peak, differential
 LSB = FULL_SCALE / 1024
 SEED = 7                     # the model's own draws: noise and capacitor mismatch
 SEEDS = tuple(range(101, 121))   # capacitor mismatch draws of the seed study, noise as in the main record
+SEED_POINTS, SEED_CYCLES = 1024, 499   # 487.3 kHz: a quarter of the main record's length, near Nyquist
 HARMONICS = 50               # distortion term: harmonics 2 to 50
 RAMP_PER_LSB = 16
 RAMP_SPAN = 1.06             # the DAC's range is about 3 % wider than full scale, so the ramp overdrives both ends
@@ -60,11 +61,11 @@ def reservoir_law(notes, outputs):
     return slope, partial(vdec_after, level=reservoir["after"], reference=reservoir["droop"], slope=slope)
 
 
-def record(model, sigmas, compensate, after_droop, first, vref):
+def record(model, sigmas, compensate, after_droop, first, vref, points=POINTS, cycles=CYCLES):
     """Codes of the coherent sine, with every noise source drawn from the fixed seed. The record
     runs in one of the simulation slots, as a deck does."""
     amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
-    inputs = spectrum.sine_input(POINTS, CYCLES, amplitude)
+    inputs = spectrum.sine_input(points, cycles, amplitude)
     noise = errors.Noise(np.random.default_rng(SEED), *sigmas) if sigmas else None
     with slots.slot():
         runs, _ = adc.frames(model, [(float(v), compensate) for v in inputs], first, after_droop, vref,
@@ -73,9 +74,11 @@ def record(model, sigmas, compensate, after_droop, first, vref):
 
 
 def seed_record(fitted, coefficient, cap, sigmas, after_droop, first, vref, seed):
-    """SNDR and SFDR with compensation of one capacitor mismatch draw."""
+    """SNDR and SFDR with compensation of one capacitor mismatch draw, from a record of SEED_POINTS."""
     drawn = errors.mismatch(fitted, coefficient, np.random.default_rng(seed), cap)
-    found = spectrum.analyse(record(replace(fitted, mismatch=drawn), sigmas, True, after_droop, first, vref), CYCLES)
+    codes = record(replace(fitted, mismatch=drawn), sigmas, True, after_droop, first, vref,
+                   points=SEED_POINTS, cycles=SEED_CYCLES)
+    found = spectrum.analyse(codes, SEED_CYCLES)
     return found["sndr_db"], found["sfdr_db"]
 
 
@@ -118,7 +121,7 @@ def main():
         static = [code for part in parts for code in part.result()]
     for name, codes in (("codes_on.txt", codes_on), ("codes_off.txt", codes_off), ("static_codes.txt", static)):
         np.savetxt(setup.folder / name, codes, fmt="%d")
-    # the fitted design with its mismatch draw, for the case table that tools/reconstruction.py chooses
+    # the fitted design with its mismatch draw, for studies outside CI
     with open(setup.folder / "model.pickle", "wb") as out:
         pickle.dump(dict(corner=setup.corner, model=model, vdec=first, vref=setup.vref), out)
     with_comp = spectrum.analyse(codes_on, CYCLES)
@@ -162,7 +165,8 @@ def main():
     print(f"model: error terms in uV rms at the input (comparator and detector are estimates, distortion is harmonics "
           f"2 to {HARMONICS}, sum in quadrature beside the record's total): " + ", ".join(
               f"{name} {value * 1e6:.1f}" for name, value in terms.items()))
-    print(f"model: {len(SEEDS)} capacitor mismatch draws (seeds {SEEDS[0]} to {SEEDS[-1]}), compensation on: "
+    print(f"model: {len(SEEDS)} capacitor mismatch draws (seeds {SEEDS[0]} to {SEEDS[-1]}), records of {SEED_POINTS} "
+          f"points at bin {SEED_CYCLES}, compensation on: "
           f"SNDR {min(sndr_seeds):.2f} to {max(sndr_seeds):.2f} dB, SFDR {min(sfdr_seeds):.2f} to {max(sfdr_seeds):.2f} dB")
     missing = [int(code) for code in np.nonzero(dnl <= -1 + 1e-9)[0] + 1]
     print(f"model: static ramp of {RAMP_PER_LSB} points per LSB with the main record's mismatch draw, no noise: DNL "

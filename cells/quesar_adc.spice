@@ -10,10 +10,10 @@ XSHN TOPN SHR TRK TRKB VDD VSS quesar_share
 * X flops lower P and raise N, Y flops the reverse
 XDACP TOPP VDEC VDD VSS TRK TRKB DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 MX1 MX0 quesar_cdac
 XDACN TOPN VDEC VDD VSS TRK TRKB DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 MY1 MY0 quesar_cdac
-XAUXP TOPP VDEC VDD VSS TRK TRKB AX13 AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0
-+ AY13 AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0 quesar_auxdac
-XAUXN TOPN VDEC VDD VSS TRK TRKB AY13 AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0
-+ AX13 AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0 quesar_auxdac
+XAUXP TOPP VDEC VDD VSS TRK TRKB AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0
++ AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0 quesar_auxdac
+XAUXN TOPN VDEC VDD VSS TRK TRKB AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0
++ AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0 quesar_auxdac
 
 * COMPARATOR
 XCMP TOPP TOPN CLKC OUTP OUTN VDD VSS quesar_comp
@@ -25,8 +25,8 @@ XDET VDD VSS VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet
 
 * LOGIC
 XCTRL CLK RST_N COMP_OFF OUTP OUTN PCD TRK TRKB ARM DETEN SHR CLKC DIS DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 MX1 MX0 MY1 MY0
-+ AX13 AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0
-+ AY13 AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY VDDD VSS quesar_ctrl
++ AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0
++ AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY VDDD VSS quesar_ctrl
 
 * wire loads
 * control runs from the logic to the arrays, both sides
@@ -46,7 +46,6 @@ CWDY3 DY3 VSS 6f
 CWDY2 DY2 VSS 6f
 CWDY1 DY1 VSS 6f
 CWDY0 DY0 VSS 6f
-CWAX13 AX13 VSS 6f
 CWAX12 AX12 VSS 6f
 CWAX11 AX11 VSS 6f
 CWAX10 AX10 VSS 6f
@@ -60,7 +59,6 @@ CWAX3 AX3 VSS 6f
 CWAX2 AX2 VSS 6f
 CWAX1 AX1 VSS 6f
 CWAX0 AX0 VSS 6f
-CWAY13 AY13 VSS 6f
 CWAY12 AY12 VSS 6f
 CWAY11 AY11 VSS 6f
 CWAY10 AY10 VSS 6f

@@ -1,11 +1,11 @@
-.subckt quesar_auxdac TOP VDEC VDD VSS TRK TRKB AUXA13 AUXA12 AUXA11 AUXA10 AUXA9 AUXA8 AUXA7 AUXA6 AUXA5 AUXA4 AUXA3 AUXA2 AUXA1 AUXA0
-+ AUXB13 AUXB12 AUXB11 AUXB10 AUXB9 AUXB8 AUXB7 AUXB6 AUXB5 AUXB4 AUXB3 AUXB2 AUXB1 AUXB0
+.subckt quesar_auxdac TOP VDEC VDD VSS TRK TRKB AUXA12 AUXA11 AUXA10 AUXA9 AUXA8 AUXA7 AUXA6 AUXA5 AUXA4 AUXA3 AUXA2 AUXA1 AUXA0
++ AUXB12 AUXB11 AUXB10 AUXB9 AUXB8 AUXB7 AUXB6 AUXB5 AUXB4 AUXB3 AUXB2 AUXB1 AUXB0
 
 * Each value is an attenuator: Cu from the top plate to a middle node, 2 Cu from the middle
 * node to the driven plate, and a shunt to VSS that sets the coupling Cu*2Cu/(3Cu + shunt).
 * While tracking, the middle node is set to the rest level of its plate (VDEC for A halves, VSS
 * for B halves), so that it moves towards mid-rail when the plate switches and no junction
-* on it is forward-biased. Values 0 and 1 serve step 2, 2 to 5 step 3 and 6 to 13 step 4. Each
+* on it is forward-biased. Values 0 and 1 serve step 2, 2 to 5 step 3 and 6 to 12 step 4. Each
 * coupling is the midpoint of the model's ideal weights over the three corners (model bench,
 * signoff sim at each corner on 2026-12-24, 16:50 UTC), so its worst corner is off by at most
 * 0.016 Cu; tools/aux_weights.py sizes the shunts from those runs.
@@ -244,24 +244,6 @@ XDB12 AUXB12 PB12 VDD VDEC VSS quesar_drive_b
 CWMB12 MB12 VSS 0.2f
 CWPB12 PB12 VSS 0.3f
 
-* value 13: step 4, b2 != b1, b3 != b2, b4 != b3, 0.021 Cu, against the binary step
-XCA13T TOP MA13 cap_cmim w=1.14u l=1.15u
-XCA13B0 MA13 PA13 cap_cmim w=1.14u l=1.15u
-XCA13B1 MA13 PA13 cap_cmim w=1.14u l=1.15u
-XCA13S MA13 VSS cap_cmim w=11.440u l=11.440u
-XMRA13 MA13 TRKB VDEC VDEC sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XDA13 AUXA13 PA13 VDEC VSS quesar_drive_a
-CWMA13 MA13 VSS 0.2f
-CWPA13 PA13 VSS 0.3f
-XCB13T TOP MB13 cap_cmim w=1.14u l=1.15u
-XCB13B0 MB13 PB13 cap_cmim w=1.14u l=1.15u
-XCB13B1 MB13 PB13 cap_cmim w=1.14u l=1.15u
-XCB13S MB13 VSS cap_cmim w=11.440u l=11.440u
-XMRB13 MB13 TRK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDB13 AUXB13 PB13 VDD VDEC VSS quesar_drive_b
-CWMB13 MB13 VSS 0.2f
-CWPB13 PB13 VSS 0.3f
-
-* top-plate run through the auxiliary array
-CWTOP TOP VSS 4f
+* top-plate run through the auxiliary array, past 26 attenuator tops
+CWTOP TOP VSS 9f
 .ends quesar_auxdac

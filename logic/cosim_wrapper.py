@@ -64,7 +64,7 @@ def subcircuit(binary):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--aux-against", help="Icarus override of AUX_AGAINST, such as 14'b10000110001010")
+    parser.add_argument("--aux-against", help="Icarus override of AUX_AGAINST, such as 13'b0000110001010")
     parser.add_argument("--out", default=OUT / "quesar_ctrl_cosim.spice")
     args = parser.parse_args()
 

@@ -17,11 +17,11 @@ WEIGHTS = [512, 256, 128, 64, 32, 16, 8, 8, 4, 2, 1]
 OUTPUTS = (["trk", "trkb", "arm", "deten", "shr", "clkc", "dis"]
            + [f"dx{b}" for b in range(7, -1, -1)] + [f"dy{b}" for b in range(7, -1, -1)]
            + ["mx1", "mx0", "my1", "my0"]
-           + [f"ax{b}" for b in range(13, -1, -1)] + [f"ay{b}" for b in range(13, -1, -1)]
+           + [f"ax{b}" for b in range(12, -1, -1)] + [f"ay{b}" for b in range(12, -1, -1)]
            + [f"dout{b}" for b in range(9, -1, -1)] + ["drdy"])
 INPUTS = ["clk", "rst_n", "comp_off", "outp", "outn", "pcd"]
 CONTROLS = ([f"dx{b}" for b in range(8)] + [f"dy{b}" for b in range(8)] + ["mx1", "mx0", "my1", "my0"]
-            + [f"ax{b}" for b in range(14)] + [f"ay{b}" for b in range(14)] + ["trk", "trkb", "arm", "deten"])
+            + [f"ax{b}" for b in range(13)] + [f"ay{b}" for b in range(13)] + ["trk", "trkb", "arm", "deten"])
 
 
 @dataclass
@@ -34,7 +34,7 @@ class Frame:
 def rtl_aux_against():
     """The AUX_AGAINST default of the RTL, the one place it is set."""
     text = (Path(__file__).resolve().parent.parent / "rtl" / "quesar_ctrl.sv").read_text()
-    match = re.search(r"AUX_AGAINST\s*=\s*14'b([01_]+)", text)
+    match = re.search(r"AUX_AGAINST\s*=\s*13'b([01_]+)", text)
     if not match:
         raise SystemExit("AUX_AGAINST default not found in rtl/quesar_ctrl.sv")
     return int(match.group(1).replace("_", ""), 2)
@@ -146,8 +146,8 @@ def expected(scenario):
     pcd_meta = pcd_seen = 0
     x = [0] * 11
     y = [0] * 10
-    ax = [0] * 14
-    ay = [0] * 14
+    ax = [0] * 13
+    ay = [0] * 13
     dout = drdy = 0
 
     def value_at(events, time):
@@ -181,7 +181,7 @@ def expected(scenario):
                     dout = code_of(x)
                     drdy = pcd_seen
                     frame_comp = comp_late
-                    x, y, ax, ay = [0] * 11, [0] * 10, [0] * 14, [0] * 14
+                    x, y, ax, ay = [0] * 11, [0] * 10, [0] * 13, [0] * 13
                     started = True
                 if cycle == 20:
                     pcd_meta = value_at(pcd_list, before)
@@ -195,8 +195,8 @@ def expected(scenario):
                     x[k - 1] = p
                     if k <= 10:
                         y[k - 1] = q
-                    if k in (2, 3, 4) and not frame_comp:
-                        j = aux_value(k, x)
+                    j = aux_value(k, x) if k in (2, 3, 4) and not frame_comp else None
+                    if j is not None:
                         against = (scenario.aux_against >> j) & 1
                         if p:
                             (ay if against else ax)[j] = 1
@@ -216,7 +216,7 @@ def expected(scenario):
                     levels_now[f"dx{8 - k}"] = x[k - 1]
                     levels_now[f"dy{8 - k}"] = y[k - 1]
                 levels_now.update(mx1=x[8], mx0=x[9], my1=y[8], my0=y[9])
-                for j in range(14):
+                for j in range(13):
                     levels_now[f"ax{j}"] = ax[j]
                     levels_now[f"ay{j}"] = ay[j]
                 for b in range(10):

@@ -27,7 +27,7 @@ BENCHES = {
 
 def aux_against():
     text = (ROOT / "rtl/quesar_ctrl.sv").read_text()
-    match = re.search(r"parameter\s+logic\s*\[13:0\]\s*AUX_AGAINST\s*=\s*(14'[bdh][0-9a-fA-F_]+)", text)
+    match = re.search(r"parameter\s+logic\s*\[12:0\]\s*AUX_AGAINST\s*=\s*(13'[bdh][0-9a-fA-F_]+)", text)
     if not match:
         raise SystemExit("AUX_AGAINST default not found in rtl/quesar_ctrl.sv")
     return match.group(1)

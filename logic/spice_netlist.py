@@ -13,7 +13,7 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13
 # Port order of the subcircuit, buses MSB first
 PORTS = [("clk", 1), ("rst_n", 1), ("comp_off", 1), ("outp", 1), ("outn", 1), ("pcd", 1),
          ("trk", 1), ("trkb", 1), ("arm", 1), ("deten", 1), ("shr", 1), ("clkc", 1), ("dis", 1),
-         ("dx", 8), ("dy", 8), ("mx", 2), ("my", 2), ("ax", 14), ("ay", 14), ("dout", 10), ("drdy", 1)]
+         ("dx", 8), ("dy", 8), ("mx", 2), ("my", 2), ("ax", 13), ("ay", 13), ("dout", 10), ("drdy", 1)]
 SUPPLIES = ["VDD", "VSS"]
 
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO", "Z"}

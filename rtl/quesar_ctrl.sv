@@ -37,13 +37,13 @@ module quesar_flop_set (
 endmodule
 
 module quesar_ctrl #(
-  parameter logic [13:0] AUX_AGAINST = 14'b10000110001010  // aux value j switches against its step when bit j is set
+  parameter logic [12:0] AUX_AGAINST = 13'b0000110001010  // aux value j switches against its step when bit j is set
 ) (
   input  logic       clk, rst_n, comp_off, outp, outn, pcd,
   output logic       trk, trkb, arm, deten, shr, clkc, dis,
   output logic [7:0] dx, dy,     // split steps 1 to 8, bit 7 is step 1
   output logic [1:0] mx, my,     // monotonic steps 9 and 10, bit 1 is step 9
-  output logic [13:0] ax, ay,    // auxiliary values 0 to 13
+  output logic [12:0] ax, ay,    // auxiliary values 0 to 12
   output logic [9:0] dout,
   output logic       drdy);
 
@@ -161,12 +161,14 @@ module quesar_ctrl #(
   assign p_higher = outp & ~outn;
   assign n_higher = outn & ~outp;
 
-  // Aux value 0 or 1 at the b2 capture, 2 to 5 at the b3 capture, 6 to 13 at the b4 capture
-  logic       aux_capture;
+  // Aux value 0 or 1 at the b2 capture, 2 to 5 at the b3 capture, 6 to 12 at the b4 capture. Step 4
+  // has no value when b2, b3 and b4 each differ from the decision before.
+  logic       aux_capture, every_differs;
   logic [3:0] aux_value;
   logic       aux_against;
 
-  assign aux_capture = !frame_comp_off && (cycle == 5'd21 || cycle == 5'd22 || cycle == 5'd23);
+  assign every_differs = (dx[6] != dx[7]) && (dx[5] != dx[6]) && (p_higher != dx[5]);
+  assign aux_capture   = !frame_comp_off && (cycle == 5'd21 || cycle == 5'd22 || (cycle == 5'd23 && !every_differs));
   always_comb
     case (cycle)
       5'd21:   aux_value = {3'b000, p_higher != dx[7]};

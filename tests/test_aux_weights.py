@@ -15,7 +15,7 @@ from quesar_sim import design, netlist  # noqa: E402
 LOG = ("model: aux weights in Cu, ideal at this corner / drawn: 0: {0} / +0.241, 1: -0.259 / -0.241, "
        "2: +0.136 / +0.165, 3: -0.396 / -0.346, 4: +0.066 / +0.062, 5: +0.244 / +0.233, 6: +0.119 / +0.115, "
        "7: -0.302 / -0.306, 8: -0.147 / -0.149, 9: +0.157 / +0.156, 10: +0.077 / +0.078, 11: +0.139 / +0.139, "
-       "12: +0.165 / +0.164, 13: -0.020 / -0.020\n")
+       "12: +0.165 / +0.164\n")
 
 
 def runs(tmp_path, first_values):
@@ -34,7 +34,7 @@ def test_the_choice_is_the_midpoint_and_the_residue_the_half_range(tmp_path):
         chosen = aux_weights.choose(aux_weights.ideal_weights(runs(folder, values)))
         assert chosen[0] == pytest.approx(((low + high) / 2, (high - low) / 2))
         assert chosen[3] == pytest.approx((-0.396, 0.0))
-        assert chosen[13] == pytest.approx((-0.020, 0.0))
+        assert chosen[12] == pytest.approx((0.165, 0.0))
 
 
 def test_a_sign_change_or_a_missing_line_fails(tmp_path):
@@ -58,3 +58,12 @@ def test_the_shunt_gives_back_its_coupling():
     # a coupling twice as large needs a smaller shunt
     first = drawn.aux[0]
     assert aux_weights.shunt_side(first, 2 * first.coupling, 0.2e-15) < aux_weights.shunt_side(first, first.coupling, 0.2e-15)
+
+
+def test_main_sizes_every_value(tmp_path, capsys, monkeypatch):
+    folder = runs(tmp_path / "main", ("+0.200", "+0.165", "+0.229"))
+    monkeypatch.setattr(sys, "argv", ["aux_weights.py", "--runs", str(folder)])
+    aux_weights.main()
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line[:1].isdigit()]
+    assert [int(row[0]) for row in rows] == list(range(aux_weights.VALUES))
+    assert all(float(row[3]) >= aux_weights.SMALLEST for row in rows)

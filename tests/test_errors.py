@@ -113,3 +113,25 @@ def test_conversion_takes_the_memory_of_the_previous_decision():
     # the opposite shift leaves it P
     other = replace(design, trip_memory=((-0.4, -0.8e-3), (0.4, 0.8e-3)))
     assert adc.convert(other, 0.6 + vin / 2, 0.6 - vin / 2, 0.8).bits[:3] == [0, 0, 1]
+
+
+def test_share_noise_of_known_capacitors():
+    # 100 fF share on a 400 fF top plate at 27 C, gain 0.8: precharge kT*CX/(CT+CX)^2 and partition
+    # kT*CX/(CT*(CT+CX)), each side, two sides, referred through the gain
+    thermal = errors.BOLTZMANN * 300.15
+    expected = math.sqrt(2 * (thermal * 100e-15 / 500e-15 ** 2 + thermal * 100e-15 / (400e-15 * 500e-15))) / 0.8
+    assert errors.share_sigma(27, 100e-15, 400e-15, 0.8) == pytest.approx(expected, rel=1e-12)
+    assert errors.share_sigma(27, 100e-15, 400e-15, 0.8) == pytest.approx(108.0e-6, rel=0.01)
+    # a gain twice as large halves it; a larger top plate lowers it
+    assert errors.share_sigma(27, 100e-15, 400e-15, 1.6) == pytest.approx(expected / 2)
+    assert errors.share_sigma(27, 100e-15, 800e-15, 0.8) < expected
+    for bad in ((27, 0, 400e-15, 0.8), (27, 100e-15, -1e-15, 0.8), (27, 100e-15, 400e-15, 0)):
+        with pytest.raises(ValueError):
+            errors.share_sigma(*bad)
+
+
+def test_quantization_of_an_lsb():
+    assert errors.quantization(1.6 / 1024) == pytest.approx(451.05e-6, rel=1e-4)
+    assert errors.quantization(2e-3) == pytest.approx(2 * errors.quantization(1e-3))
+    with pytest.raises(ValueError):
+        errors.quantization(0)

@@ -37,6 +37,8 @@ def aux_masks(bits, against):
     ax = ay = 0
     for step in (2, 3, 4):
         value = aux_value(step, bits)
+        if value is None:
+            continue
         raised_p = bool(bits[step - 1]) != against[value]
         if raised_p:
             ax |= 1 << value

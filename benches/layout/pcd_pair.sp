@@ -104,10 +104,10 @@ XSHP TOPP SHR TRK TRKB VDD 0 quesar_share
 XSHN TOPN SHR TRK TRKB VDD 0 quesar_share
 XDACP TOPP VDEC VDD 0 TRK TRKB DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 MX1 MX0 quesar_cdac
 XDACN TOPN VDEC VDD 0 TRK TRKB DY7 DY6 DY5 DY4 DY3 DY2 DY1 DY0 DX7 DX6 DX5 DX4 DX3 DX2 DX1 DX0 MY1 MY0 quesar_cdac
-XAUXP TOPP VDEC VDD 0 TRK TRKB AX13 AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0
-+ AY13 AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0 quesar_auxdac
-XAUXN TOPN VDEC VDD 0 TRK TRKB AY13 AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0
-+ AX13 AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0 quesar_auxdac
+XAUXP TOPP VDEC VDD 0 TRK TRKB AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0
++ AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0 quesar_auxdac
+XAUXN TOPN VDEC VDD 0 TRK TRKB AY12 AY11 AY10 AY9 AY8 AY7 AY6 AY5 AY4 AY3 AY2 AY1 AY0
++ AX12 AX11 AX10 AX9 AX8 AX7 AX6 AX5 AX4 AX3 AX2 AX1 AX0 quesar_auxdac
 XCMP TOPP TOPN 0 OUTP OUTN VDD 0 quesar_comp
 XPAIR VDD 0 VDEC VREF DETEN ARM 0 CHG IB BRDY PCD quesar_pcd_pair
 CLPCD PCD 0 10f

@@ -13,8 +13,8 @@ FRAME_LENGTH = 32 * CYCLE
 RAMP_COUPLING = 2e-15       # bench capacitor from each ramp source to its top plate
 
 CONTROLS = ([f"DX{b}" for b in range(7, -1, -1)] + [f"DY{b}" for b in range(7, -1, -1)]
-            + ["MX1", "MX0", "MY1", "MY0"] + [f"AX{b}" for b in range(13, -1, -1)]
-            + [f"AY{b}" for b in range(13, -1, -1)])
+            + ["MX1", "MX0", "MY1", "MY0"] + [f"AX{b}" for b in range(12, -1, -1)]
+            + [f"AY{b}" for b in range(12, -1, -1)])
 TIMING = ["TRK", "TRKB", "ARM", "DETEN", "SHR", "CLKC", "DIS"]
 
 # wire loads of the top cell on the nets that this deck drives
@@ -137,10 +137,10 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
         + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " MX1 MX0 quesar_cdac",
         "XDACN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " "
         + " ".join(f"DX{b}" for b in range(7, -1, -1)) + " MY1 MY0 quesar_cdac",
-        "XAUXP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"AX{b}" for b in range(13, -1, -1)) + " "
-        + " ".join(f"AY{b}" for b in range(13, -1, -1)) + " quesar_auxdac",
-        "XAUXN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"AY{b}" for b in range(13, -1, -1)) + " "
-        + " ".join(f"AX{b}" for b in range(13, -1, -1)) + " quesar_auxdac",
+        "XAUXP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " "
+        + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
+        "XAUXN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " "
+        + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
         "XCMP TOPP TOPN CLKC OUTP OUTN VDD 0 quesar_comp",
         "",
         "* RESERVOIR",

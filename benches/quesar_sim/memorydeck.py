@@ -137,10 +137,10 @@ def deck(common, higher):
         + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " MX1 MX0 quesar_cdac",
         "XDACN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " "
         + " ".join(f"DX{b}" for b in range(7, -1, -1)) + " MY1 MY0 quesar_cdac",
-        "XAUXP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"AX{b}" for b in range(13, -1, -1)) + " "
-        + " ".join(f"AY{b}" for b in range(13, -1, -1)) + " quesar_auxdac",
-        "XAUXN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"AY{b}" for b in range(13, -1, -1)) + " "
-        + " ".join(f"AX{b}" for b in range(13, -1, -1)) + " quesar_auxdac",
+        "XAUXP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " "
+        + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
+        "XAUXN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " "
+        + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
         "XCMP TOPP TOPN CLKC OUTP OUTN VDD 0 quesar_comp",
         ".ic v(OUTP)=0",
         "",

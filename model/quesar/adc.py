@@ -27,7 +27,7 @@ class Design:
     split: tuple                 # capacitor of each split half, steps 1..8
     monotonic_unit: float        # step 9 capacitor
     monotonic_pair: tuple        # step 10: two capacitors in series
-    aux: tuple                   # Attenuator per auxiliary value 0..5 (A and B halves alike)
+    aux: tuple                   # Attenuator per auxiliary value, table.AUX_CASES order (A and B halves alike)
     top_parasitic: float         # top plate to VSS: switches, comparator, wiring
     bottom_split: tuple          # wire load of each split half's driven plate, steps 1..8
     bottom_monotonic: tuple      # wire load of the plates of steps 9 and 10
@@ -36,7 +36,7 @@ class Design:
     share_level: float
     share_parasitic: float
     cdec: float
-    aux_against: tuple = (False, True, False, False, False, False) + (False,) * 8
+    aux_against: tuple = (False, True, False, False, False, False) + (False,) * 7
     comparator_offset: float = 0.0
     front: tuple = None          # simulated (gain, offset, common mode) of the held input, read before the share ends
     release: float = 0.0         # relative change of the held input as the share switches open (their channel charge)

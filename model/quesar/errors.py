@@ -18,13 +18,17 @@ def ktc_sigma(temp_c, top_farads):
 
 
 def share_sigma(temp_c, share_farads, top_farads, gain):
-    """Differential noise at the input from the share capacitors: each samples kT/C on its own
-    node when its precharge switch opens, and that charge spreads over the top plate it joins. It
-    enters after sampling, so it is referred to the input through the held input's gain."""
+    """Differential noise at the input from the share capacitors. Each samples kT/C on its own node
+    when its precharge switch opens, and that charge spreads over the top plate it joins; when the
+    share switch opens again it leaves kT of the series pair, sqrt(kT CX / (CT (CT + CX))) on the
+    plate. Both enter after sampling, so they are referred to the input through the held input's
+    gain."""
     if share_farads <= 0 or top_farads <= 0 or gain <= 0:
         raise ValueError("share and top-plate capacitance and the gain must be positive")
-    charge = math.sqrt(BOLTZMANN * (temp_c + 273.15) * share_farads)
-    return math.sqrt(2) * charge / (top_farads + share_farads) / gain
+    thermal = BOLTZMANN * (temp_c + 273.15)
+    precharge = thermal * share_farads / (top_farads + share_farads) ** 2
+    partition = thermal * share_farads / (top_farads * (top_farads + share_farads))
+    return math.sqrt(2 * (precharge + partition)) / gain
 
 
 def quantization(lsb_volts):

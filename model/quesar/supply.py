@@ -1,8 +1,8 @@
 from . import measure
 
 CONTROL_NAMES = ([f"DX{b}" for b in range(7, -1, -1)] + [f"DY{b}" for b in range(7, -1, -1)]
-                 + ["MX1", "MX0", "MY1", "MY0"] + [f"AX{b}" for b in range(13, -1, -1)]
-                 + [f"AY{b}" for b in range(13, -1, -1)])
+                 + ["MX1", "MX0", "MY1", "MY0"] + [f"AX{b}" for b in range(12, -1, -1)]
+                 + [f"AY{b}" for b in range(12, -1, -1)])
 
 
 def frame_starts(time, trk, vdd):

@@ -9,7 +9,10 @@ SPLIT_UNITS = (64, 32, 16, 8, 4, 2, 1, 1)
 MONOTONIC_UNITS = (1.0, 0.5)
 
 # auxiliary values: (step, b2 differs from b1, b3 differs from b2, b4 differs from b3); a value
-# corrects its step for one pattern of the decisions before it and the one that sets the step
+# corrects its step for one pattern of the decisions before it and the one that sets the step.
+# Step 4 needs no value when every decision differs from the one before: its ideal weight is
+# -0.012 to -0.022 Cu over the corners, about 0.03 LSB, and the value's drivers leaked 0.6 nA into
+# VDEC at ff, 1.08 V, 105 C.
 AUX_CASES = (
     (2, False, None, None),
     (2, True, None, None),
@@ -17,7 +20,8 @@ AUX_CASES = (
     (3, False, True, None),
     (3, True, False, None),
     (3, True, True, None),
-) + tuple((4, second, third, fourth) for second in (False, True) for third in (False, True) for fourth in (False, True))
+) + tuple((4, second, third, fourth) for second in (False, True) for third in (False, True) for fourth in (False, True)
+         if not (second and third and fourth))
 
 
 def aux_value(step, bits):
@@ -27,7 +31,8 @@ def aux_value(step, bits):
     if step == 3:
         return 2 + 2 * int(bits[1] != bits[0]) + int(bits[2] != bits[1])
     if step == 4:
-        return 6 + 4 * int(bits[1] != bits[0]) + 2 * int(bits[2] != bits[1]) + int(bits[3] != bits[2])
+        pattern = 4 * int(bits[1] != bits[0]) + 2 * int(bits[2] != bits[1]) + int(bits[3] != bits[2])
+        return 6 + pattern if pattern < 7 else None
     return None
 
 

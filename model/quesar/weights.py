@@ -26,7 +26,7 @@ def _error(design, index, signed, couplings, against, vdec):
 
 def ideal(design, vdec, sweeps=3, span=1.0):
     """Signed auxiliary couplings (farads; negative switches against the binary step) that make
-    steps 2 and 3 binary fractions of step 1 for every case."""
+    steps 2, 3 and 4 binary fractions of step 1 for every case."""
     unit = design.split[-1]
     couplings = [attenuator.coupling for attenuator in design.aux]
     against = list(design.aux_against)

@@ -6,12 +6,12 @@ module logic_tb;
   localparam int HALF    = PERIOD / 2;
   localparam int FRAMES  = 2000;
   localparam int SHOWN   = 20;           // mismatches printed in full
-  localparam int OUTPUTS = 66;
-  localparam int AUX     = 14;           // aux values
+  localparam int OUTPUTS = 64;
+  localparam int AUX     = 13;           // aux values
 
   // bit of each output in the outputs vector
-  localparam int DOUT = 1, AY = 11, AX = 25, MY = 39, MX = 41, DY = 43, DX = 51;
-  localparam int DIS = 59, CLKC = 60, SHR = 61, DETEN = 62, ARM = 63, TRKB = 64, TRK = 65;
+  localparam int DOUT = 1, AY = 11, AX = 24, MY = 37, MX = 39, DY = 41, DX = 49;
+  localparam int DIS = 57, CLKC = 58, SHR = 59, DETEN = 60, ARM = 61, TRKB = 62, TRK = 63;
 
   logic clk = 1'b0, rst_n = 1'b0, comp_off = 1'b0, outp = 1'b0, outn = 1'b0, pcd = 1'b0;
   logic trk, trkb, arm, deten, shr, clkc, dis, drdy;
@@ -25,7 +25,7 @@ module logic_tb;
   localparam logic [AUX-1:0] AGAINST = `AUX_AGAINST_VALUE;
   quesar_ctrl dut (.*);
 `else
-  localparam logic [AUX-1:0] AGAINST_ALT = 14'b01111001110101;
+  localparam logic [AUX-1:0] AGAINST_ALT = 13'b1111001110101;
   logic [AUX-1:0] AGAINST;
   logic [AUX-1:0] ax_alt, ay_alt;
   logic [OUTPUTS-1:0] outputs_alt;
@@ -94,7 +94,7 @@ module logic_tb;
   int cover_aux[AUX][2];
   int cover_comp_off = 0, cover_drdy = 0, cover_no_drdy = 0, cover_unresolved = 0;
   int cover_first_drdy = 0, cover_first_no_drdy = 0, cover_clip_low = 0, cover_clip_high = 0;
-  int cover_resets = 0;
+  int cover_resets = 0, cover_no_value = 0;
 
   function automatic logic [9:0] reconstruct(logic [11:1] bits);
     int weights[11] = '{512, 256, 128, 64, 32, 16, 8, 8, 4, 2, 1};
@@ -216,7 +216,10 @@ module logic_tb;
             if (k == 2) j = int'(p != m_x[1]);
             else if (k == 3) j = 2 + 2 * int'(m_x[2] != m_x[1]) + int'(p != m_x[2]);
             else j = 6 + 4 * int'(m_x[2] != m_x[1]) + 2 * int'(m_x[3] != m_x[2]) + int'(p != m_x[3]);
-            if (!m_frame_comp) begin
+            // step 4 has no value when every decision differs from the one before
+            if (j == AUX) begin
+              cover_no_value++;
+            end else if (!m_frame_comp) begin
               set_aux(j, p, n, AGAINST, m_ax, m_ay);
 `ifndef GATE_LEVEL
               set_aux(j, p, n, AGAINST_ALT, m_ax_alt, m_ay_alt);
@@ -241,7 +244,7 @@ module logic_tb;
     int         c = m_cycle;
 
     if (!m_started)
-      return {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, !m_sync1, 59'd0};
+      return {1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, !m_sync1, 57'd0};
     tr = (c <= 19);
     ar = (c >= 1 && c <= 19);
     de = (c <= 19 || c == 31);
@@ -517,6 +520,7 @@ module logic_tb;
       if (cover_aux[j][1] == 0) fail($sformatf("coverage: aux value %0d never switched with N higher", j));
     end
     if (cover_comp_off < 20) fail("coverage: too few steps with compensation off");
+    if (cover_no_value < 20) fail("coverage: too few step-4 decisions with no aux value");
     if (cover_drdy < 20) fail("coverage: too few frames with drdy");
     if (cover_no_drdy < 20) fail("coverage: too few frames without drdy");
     if (cover_first_drdy == 0) fail("coverage: no first frame after reset with pcd");

@@ -12,7 +12,7 @@ module ramp_tb;
   logic trk, trkb, arm, deten, shr, clkc, dis, drdy;
   logic [7:0] dx, dy;
   logic [1:0] mx, my;
-  logic [13:0] ax, ay;
+  logic [12:0] ax, ay;
   logic [9:0] dout;
 
   quesar_ctrl dut (.*);

@@ -3,14 +3,14 @@
 
 module reset_tb;
   localparam int PERIOD  = 31250;
-  localparam int OUTPUTS = 66;
+  localparam int OUTPUTS = 64;
 
   // rst_n starts high so that every flop powers up unknown and the assertion is a real edge
   logic clk = 1'b0, rst_n = 1'b1, comp_off = 1'b0, outp = 1'b0, outn = 1'b0, pcd = 1'b0;
   logic trk, trkb, arm, deten, shr, clkc, dis, drdy;
   logic [7:0] dx, dy;
   logic [1:0] mx, my;
-  logic [13:0] ax, ay;
+  logic [12:0] ax, ay;
   logic [9:0] dout;
 
   quesar_ctrl dut (.*);
