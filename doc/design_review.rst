@@ -218,3 +218,171 @@ we did about each:
        takes one of as many machine-wide slots as there are cores, so that the cores are never
        oversubscribed. Times per bench are in ``doc/simulation_time.md``.
      - ``.ci/run`` prints its wall and CPU time.
+
+Review of the built specification
+---------------------------------
+
+The built design was read and run again: a clean-clone CI run, the layout script and its
+extracted netlists, the detector's crossing times at ff_hot, the sampling switch's stress
+waveforms, a split-supply run of the routed logic and the model's printed terms. D1, D9 and D10
+led to the fourth compensated step, which was itself reviewed (next table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - id
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - D1
+     - Model static ramp: INL sawtooth of about 2 LSB restarting at every b1 b2 b3 boundary,
+       missing codes 126 and 897, SFDR 65.6 dB, about 400 uV rms of error in no printed term.
+     - Step 4 is compensated in the DAC: seven more aux values chosen by b1..b4. Reconstruction
+       weights by case were tried first and dropped, because rounding their fractional levels to
+       ten bits cost 0.5 dB of SNDR (``doc/failures/model.md``). INL stays above 0.5 LSB and DNL
+       below -0.5 LSB: steps 5 to 10 still droop by up to 1.5 % of their size, which no
+       compensated step covers.
+     - Project rows ``static_missing_codes``, ``static_inl`` and ``static_dnl`` on the model's
+       static ramp at every corner (the last two listed in ``signoff/pending``); ``make boundary``
+       (``doc/boundary_runs.md``); ``sweep`` with row ``aux4_values``.
+   * - D2
+     - The extracted detector overshot 13.6 mV at ff_hot against 8 mV.
+     - Pre-charger output source halved; the offset is taken as printed, negative or not.
+     - Row ``crossing_offset`` on ``quesar_xdet`` and on ``quesar_pcd_pair``.
+   * - D3
+     - The layout script packs tracks and searches metal-5 spines, a general router.
+     - Waits for the issue that draws the CDAC, the aux arrays and the comparator, which rewrites
+       the script as one floorplan per block.
+     - Not covered yet.
+   * - D4
+     - Dummies tied to signal nets, load mirrors not interleaved, CHG coupling onto the start-up
+       node.
+     - Mended in the same redraw as D3.
+     - Not covered yet.
+   * - D5
+     - ``frontend_stress`` judges picosecond edge peaks against the supply's ceiling, not the
+       device rating.
+     - The row and its limit stay; its pending reason states the peak's duration and both bounds.
+       A row against the kit's rating was added (VDS 1.5 V, VGS and VGD 1.6 V, capacitors held to
+       1.6 V because the kit gives cap_cmim no working voltage).
+     - ``bootsw`` bench, rows ``frontend_stress`` (pending) and ``frontend_rating``.
+   * - D6
+     - The share capacitors' own noise was not a model term.
+     - Added: the precharge kT/C of each share capacitor and the kT/C left when its switch opens,
+       referred to the input through the held input's gain.
+     - ``model`` bench prints it, with a known-answer test.
+   * - D7
+     - CI took 2162 s and 171.5 min of CPU; the power chain started 41st.
+     - Every run of the main configuration starts at once, the power chain takes the first
+       simulation slots, the routed logic deck runs with KLU and without its idle reset and tail,
+       the charge network is solved with one inverse per state (twice as fast), and the whole-ADC
+       runs end one cycle after their last frame.
+     - ``.ci/run`` prints its wall and CPU time (``doc/simulation_time.md``).
+   * - D8
+     - Logic 48.55 uW at tt, mostly clock tree and always-clocked flops.
+     - Waits: the power row is met with margin; per-step clock gating is later work.
+     - ``power`` bench, logic supply apart.
+   * - D9
+     - The model read 127 where the circuit read 125 after a -175 mV residue: the trip table held
+       its mid-scale value at negative imbalance and had no memory of the previous decision.
+     - Clocked runs of the comparator on the ADC's own top-plate loads give the trip point in the
+       state of N decisions and after a 172 mV lead, at each corner; the model takes both.
+     - ``make boundary``: four inputs about each of codes 126 and 897 and two more case
+       boundaries, circuit and model within 1 LSB; ``dc_codes`` at every corner.
+   * - D10
+     - The printed terms did not add up to the printed total.
+     - Quantization at the circuit's own full scale, distortion from harmonics 2 to 50, the share
+       capacitors' noise, and the sum in quadrature printed beside the total.
+     - ``model`` bench, every corner.
+
+Review of the fourth compensated step
+-------------------------------------
+
+The fourth compensated step changed the architecture, so it was read by a reviewer who had no
+part in it, working the case boundaries, the ends of the range, unresolved decisions, COMP_OFF
+changing between frames and reset through the RTL, the model, the characterisation decks, the
+logic references and the cells. The aux value picked for every b1..b4 pattern, its half and side
+agreed everywhere, and so did the port order of every instance of the aux array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R4-1
+     - blocking
+     - The leakage deck still gave the aux array twelve controls, so ``vdec_leakage`` could not
+       run; two unused characterisation decks had the same fault.
+     - Deck mended, unused decks removed.
+     - ``leakage`` at ff_hot.
+   * - R4-2
+     - serious
+     - Leakage into VDEC reached 13.8 nA at ff_hot and 15.2 nA at ff, 1.08 V, 105 C against the
+       15 nA budget of F4.
+     - Step 4 has no aux value for the pattern in which b2, b3 and b4 each differ from the
+       decision before: its ideal weight is -0.012 to -0.022 Cu, about 0.03 LSB. That removes
+       four attenuators and their drivers per side. Narrower and longer aux drivers were tried and
+       leaked more.
+     - ``leakage`` at ff_hot and at ff_hot, 1.08 V.
+   * - R4-3
+     - serious
+     - ``static_inl`` and ``static_dnl`` had no pending entry.
+     - Listed in ``signoff/pending`` with their attempts.
+     - ``model`` bench at every corner.
+   * - R4-4
+     - serious
+     - The seed study and the static ramp multiplied the model bench's conversions by thirteen;
+       CI would have passed its CPU budget.
+     - The charge network solves each state with one inverse for all its passes (1.9 times
+       faster, same voltages to 1e-13 V), and the seed study uses records of 1024 points.
+     - ``.ci/run`` wall and CPU.
+   * - R4-5
+     - serious
+     - ``tools/aux_weights.py`` read the wire load of single-digit values only.
+     - Regular expression mended; a test runs the tool on a fixture of every value.
+     - ``tests/test_aux_weights.py``.
+   * - R4-6
+     - moderate
+     - The pair deck left the new aux controls floating and carried frames older than the pcd
+       deck's.
+     - The new controls are driven low and the deck's frames follow ``gen_pcd.py``.
+     - ``pcd_pair``.
+   * - R4-7
+     - moderate
+     - The sweep reached only step-4 values 6, 9, 11 and 12; those switched against their step
+       never ran on transistors.
+     - Sweep inputs that reach every b1 b2 b3 case and every step-4 value at each capacitor
+       corner, and a row counting the step-4 values.
+     - ``sweep``, row ``aux4_values``.
+   * - R4-8
+     - moderate
+     - CDEC fell to 18.3 times the top-plate capacitance against about 20.
+     - Written down as a departure from the specification's text: the droop it leaves is what
+       the aux DAC corrects, and the model takes CDEC from the cell.
+     - README.
+   * - R4-9
+     - minor
+     - The share noise lacked the kT/C left when the share switch opens.
+     - Added, with a known-answer test.
+     - ``tests/test_errors.py``.
+   * - R4-10
+     - minor
+     - The aux array's top-plate wire load was not scaled to its new length.
+     - 9 fF.
+     - The fitted top-plate load.
+   * - R4-11
+     - minor
+     - Value 13 was worth 0.03 LSB and cost area, leakage and a sign that could change between
+       corners.
+     - Removed (R4-2).
+     - ``tools/aux_weights.py``.
+   * - R4-12
+     - minor
+     - Stale text in the logic note, README, datasheet and comments.
+     - Brought up to date.
+     - Reading the documents.

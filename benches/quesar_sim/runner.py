@@ -86,7 +86,9 @@ def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=Fa
     title, _, rest = body.partition("\n")
     includes = setup.includes() + "".join(f".include {path}\n" for path in extra_includes)
     rest = rest.replace("$ROOT", str(ROOT))
-    (folder / "run.sp").write_text(f"{title}\n{includes}.option method=gear reltol=1e-4\n{rest}")
+    # A 1 Tohm shunt on every node keeps the power-up ramps of the clocked decks from stalling on
+    # a time step at tt; it draws about 1 pA from a node at 1 V.
+    (folder / "run.sp").write_text(f"{title}\n{includes}.option method=gear reltol=1e-4 rshunt=1e12\n{rest}")
     returncode, output = _ngspice(folder, timeout, first, lead)
     # The Icarus shim reports a "time reversal" whenever ngspice rejects a step after the Verilog
     # side has advanced. The Verilog side keeps its state, so these are counted, not failures.

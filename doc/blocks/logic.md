@@ -1,6 +1,6 @@
 # Conversion logic (quesar_ctrl)
 
-quesar_ctrl sequences one conversion every 32 cycles of the 32 MHz clock, drives every DAC, aux and tracking control from a flip-flop of its own, picks the compensation value for steps 2 and 3, and rebuilds the 10-bit code. It is one SystemVerilog file, `rtl/quesar_ctrl.sv`. The same source runs in Icarus for the testbenches and in ngspice's d_cosim for the whole-ADC benches, and Yosys maps it to sg13g2 cells, both on its own and inside the OpenROAD flow. Either netlist can be written out as SPICE and simulated at transistor level.
+quesar_ctrl sequences one conversion every 32 cycles of the 32 MHz clock, drives every DAC, aux and tracking control from a flip-flop of its own, picks the compensation value for steps 2, 3 and 4, and rebuilds the 10-bit code. It is one SystemVerilog file, `rtl/quesar_ctrl.sv`. The same source runs in Icarus for the testbenches and in ngspice's d_cosim for the whole-ADC benches, and Yosys maps it to sg13g2 cells, both on its own and inside the OpenROAD flow. Either netlist can be written out as SPICE and simulated at transistor level.
 
 ## Frame
 
@@ -25,7 +25,7 @@ A decision is P higher when outp is 1 and outn is 0, and then the X flop of the 
 
 ## Compensation
 
-When the frame's compensation is on, one aux value is switched with step 2 and one with step 3. At the b2 capture the value is j = 0 if b2 equals b1 and 1 otherwise. At the b3 capture it is j = 2 + 2·(b2 ≠ b1) + (b3 ≠ b2). The value switches with its step (ax[j] when the step's X flop is set, ay[j] when its Y flop is set), unless bit j of the parameter AUX_AGAINST is 1, in which case it switches against it. The default is 6'b001010: values 1 and 3 switch against their step, as the error-and-noise model's ideal weights give (doc/blocks/dac.md). The value is set only in the RTL parameter, and an Icarus build can override it (`cosim_wrapper.py --aux-against`).
+When the frame's compensation is on, one aux value is switched with each of steps 2, 3 and 4. At the b2 capture the value is j = 0 if b2 equals b1 and 1 otherwise. At the b3 capture it is j = 2 + 2·(b2 ≠ b1) + (b3 ≠ b2). At the b4 capture it is j = 6 + 4·(b2 ≠ b1) + 2·(b3 ≠ b2) + (b4 ≠ b3), except when b2, b3 and b4 each differ from the decision before, where step 4 needs no correction and no value is switched. The value switches with its step (ax[j] when the step's X flop is set, ay[j] when its Y flop is set), unless bit j of the parameter AUX_AGAINST is 1, in which case it switches against it. The default is 13'b0000110001010: values 1, 3, 7 and 8 switch against their step, as the error-and-noise model's ideal weights give (doc/blocks/dac.md). The value is set only in the RTL parameter, and an Icarus build can override it (`cosim_wrapper.py --aux-against`).
 
 comp_off passes through a two-flop synchroniser on the falling edge and is taken at cycle 0 for the whole frame, so a frame follows the pin as it was 1.5 cycles before the frame starts. The synchroniser has no reset, so the edges around the reset release load it and the first frame already follows the pin.
 
@@ -56,7 +56,7 @@ Three latch-based clock gates keep most flops idle. The DAC, aux and b11 flops s
 | dis | out | holds the reservoir discharged, high only in reset |
 | dx[7:0], dy[7:0] | out | split steps 1 to 8, bit 7 is step 1 |
 | mx[1:0], my[1:0] | out | monotonic steps 9 and 10, bit 1 is step 9 |
-| ax[5:0], ay[5:0] | out | aux values 0 to 5 |
+| ax[12:0], ay[12:0] | out | aux values 0 to 12 |
 | dout[9:0] | out | code of the last conversion, from cycle 0 |
 | drdy | out | dout is valid, one cycle at cycle 0 |
 
@@ -84,7 +84,7 @@ Every command is run from the project root. It exits non-zero when a compile, a 
 
 `logic/run_tb.py` reads the closing figure (`failures = N` or `unknown_outputs = N`) from the last line of the testbench's output. A log in which that line is missing, appears twice or is not the last line fails, as does a testbench that stops with an error.
 
-logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the three gated clocks must tick 12, 1 and 5 times a frame at the right cycles. A second instance with AUX_AGAINST = 6'b101101 covers the against direction of every aux value. The bench also counts its own coverage (each aux value in both directions, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
+logic_bench (`logic/run_tb.py bench`) checks the design against a reference model of the frame written apart from the RTL. It runs 2000 frames with random decisions (P, N, both and neither), comp_off toggled at random times, pcd early, late or absent, and a reset at a random point every 25 to 40 frames. Every output is compared with the model in each half cycle, every output change must fall on the clock edge that the table gives, each control may rise and fall at most once in a frame, clkc must pulse 11 times and shr once, and the three gated clocks must tick 12, 1 and 5 times a frame at the right cycles. A second instance with AUX_AGAINST = 13'b1111001110101, the complement, covers the other direction of every aux value. The bench also counts its own coverage (each aux value in both directions, the step-4 pattern with no value, compensation off, drdy with and without pcd, both kinds of first frame, clipping at both ends) and fails where a bin is empty.
 
 The d_cosim wrapper senses each input behind an sg13g2_buf_1, converts at VDD/2 in an adc_bridge, runs the RTL compiled by Icarus with a 1 ps time unit, and drives the complement of each output through a dac_bridge (50 ps edges) into an sg13g2_inv_1, which stands for a flop's output stage. The adc_bridge and d_cosim delays are 10 ps each, where XSPICE would otherwise add 1 ns to each.
 
