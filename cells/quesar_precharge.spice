@@ -41,13 +41,24 @@ XMP6 IB pc a5 VDD sg13_lv_pmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd
 * OUTPUT SOURCE
 XMN5 b5 ng VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2x core: 2.5 uA reference
 XMN6 vgo nc b5 VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 2x MN3: MN5 sees the drain voltage of MN1
-XMPD vgo vgo VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 1/10 of MPO
+XMPD vgo vgo VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 1/5 of MPO, 1/10 of MPB
 * The decap holds vgo when the source's drain swings at turn-on, so the current at the
 * crossing does not depend on how long ago CHG rose.
 XCG vgo VDD cap_cmim w=25.8u l=25.8u ; 1 pF
-XMPO d vgo VDD VDD sg13_lv_pmos w=30u l=0.5u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u ; 25 uA at tt, gm/ID 14; 5 % droop in current at ff 1.08 V
+XMPO d vgo VDD VDD sg13_lv_pmos w=15u l=0.5u ng=5 as=3.3p ad=3.3p ps=20.2u pd=20.2u ; 12.5 uA at tt: 1.8 mV/ns at ff_hot, which the drawn detector's delay turns into 2 to 3 mV
 XMSW1 m swg d VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; stacked, L 0.25u: 5 nA off at ff_hot
 XMSW2 VDEC swg m VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; about 40 mV on at ff 1.08 V (estimate)
+
+* BOOST FROM EMPTY
+* A further 25 uA joins the source while VDEC is below about 0.45 V, so that a reservoir charged
+* from 0 V after reset is full within the second tracking phase at ss_cold. It is off far below
+* the lowest VDEC of a running converter (VREF less 45 mV), so no recharge sees it.
+XMPB db vgo VDD VDD sg13_lv_pmos w=30u l=0.5u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u ; 2x MPO
+XMSWB db boostg d VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=1.7p ps=5.76u pd=11.36u ; behind MSW1 and MSW2, so VDEC sees no new leakage path
+XMEP1 empty vgo VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 1/20 of MPD, 0.125 uA at tt; not switched, because a gate on swg slowed the turn-off
+XMEN1 empty VDEC VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L 4u puts the trip at 0.43 V to 0.47 V over the corners
+XMBN boostg empty VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMBP boostg empty VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * SWITCH GATE
 XMIN rstb RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -69,6 +80,9 @@ CWNG ng VSS 3f
 CWNC nc VSS 3f
 CWVGO vgo VSS 5f
 CWD d VSS 5f
+CWDB db VSS 5f
+CWEMPTY empty VSS 2f
+CWBOOSTG boostg VSS 2f
 CWSWG swg VSS 3f
 CWM m VSS 2f
 CWIB IB VSS 10f

@@ -363,6 +363,7 @@ def precharge():
     p_dummy = unit(1000, 2000, "VDD", "VDD", "VDD")
     mirror_p = [unit(1000, 2000, drain, "pg", "VDD") for drain in ("a1", "a2", "a5", "a5", "a2", "a1")]
     source = [unit(3000, 500, "d", "vgo", "VDD")] * 5
+    boost = [unit(3000, 500, "db", "vgo", "VDD")] * 5
     n_dummy = unit(2000, 2000, "VSS", "VSS")
     mn2 = unit(2000, 2000, "b2", "ng", "rs")
     mn5 = unit(2000, 2000, "b5", "ng")
@@ -384,11 +385,14 @@ def precharge():
         Row("p", p_dummy, *mirror_p, p_dummy, Mos(1000, 1000, ["px", "VDD", "rdy"], ["px", "px"])),
         Row("p", *[Mos(2000, 500, [drain, source] * 8 + [drain], ["pc"] * 16)
                    for drain, source in (("nc", "a1"), ("pg", "a2"), ("IB", "a5"))]),
-        Row("p", unit(3000, 500, "VDD", "VDD", "VDD"), *source, unit(3000, 500, "vgo", "vgo", "VDD"), *source,
-            unit(3000, 500, "VDD", "VDD", "VDD")),
+        Row("p", unit(3000, 500, "VDD", "VDD", "VDD"), *boost, *source[:2], unit(3000, 500, "vgo", "vgo", "VDD"), *source[2:],
+            *boost, unit(3000, 500, "VDD", "VDD", "VDD")),
         Row("p", Mos(2500, 250, ["d", "m", "d", "m", "d"], ["swg"] * 4), Mos(2500, 250, ["VDEC", "m", "VDEC", "m", "VDEC"], ["swg"] * 4),
+            Mos(2500, 130, ["db", "d", "db"], ["boostg"] * 2), Mos(300, 1000, ["VDD", "empty"], ["vgo"]),
+            Mos(600, 130, ["VDD", "boostg"], ["empty"]),
             Mos(1500, 130, ["swg", "VDD", "swg"], ["CHG", "CHG"]), Mos(600, 130, ["swg", "VDD", "swg"], ["BRDY", "rstb"]),
             Mos(600, 130, ["rstb", "VDD", "r1"], ["RST", "rdy"]), Mos(1200, 130, ["VDD", "BRDY"], ["r1"])),
+        Row("n", Mos(300, 4000, ["VSS", "empty"], ["VDEC"]), Mos(300, 130, ["VSS", "boostg"], ["empty"])),
         Row("p", Mos(150, 10000, ["su", "u1", "u2", "VDD"], ["VSS"] * 3)),
     ]
     return Block("quesar_precharge", ["VDD", "VSS", "VDEC", "CHG", "IB", "BRDY", "RST"], rows)
