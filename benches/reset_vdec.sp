@@ -31,7 +31,7 @@ CPCD PCD 0 10f
 
 .option method=gear reltol=1e-4
 .control
-save VDEC VREF VREFS CHG PCD BRDY VDD
+save VDEC VREF VREFS CHG PCD BRDY VDD v(xpre.boostg)
 tran 0.5n 4.1u
 let half = VDD[0] / 2
 let ready = BRDY[0] / VDD[0]
@@ -84,11 +84,26 @@ meas tran pmax2 max PCD from=ta2 to=tb2
 if pmax2 < half
   echo "error: no PCD in the second frame after reset"
   let failed = 1
+else
+  meas tran tp2 when PCD=half rise=1 from=ta2 to=tb2
+  let tdone2 = (tp2 - 3.2u) * 1e9
+end
+
+* the boost leaves the source once VDEC passes about one NMOS threshold, and stays off after
+meas tran tboost when v(xpre.boostg)=half rise=1 from=ta to=tb
+meas tran vboost find VDEC at=tboost
+meas tran boostmin min v(xpre.boostg) from=ta2 to=tb2
+if boostmin < half
+  echo "error: boost on in the second frame after reset"
+  let failed = 1
 end
 if failed = 0
   let vr = vrst * 1000
   echo "vdec_reset_mv = $&vr"
   echo "first_frame_done = $&first"
+  echo "t_done_second_ns = $&tdone2"
+  let boostoff = vboost * 1000
+  echo "boost_off_mv = $&boostoff"
 end
 .endc
 .end
