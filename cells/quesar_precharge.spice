@@ -56,7 +56,7 @@ XMSW2 VDEC swg m VDD sg13_lv_pmos w=10u l=0.25u ng=4 as=2.65p ad=1.9p ps=17.12u 
 XMPB db vgo VDD VDD sg13_lv_pmos w=30u l=0.5u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u ; 2x MPO
 XMSWB db boostg d VDD sg13_lv_pmos w=5u l=0.13u ng=2 as=0.95p ad=1.7p ps=5.76u pd=11.36u ; behind MSW1 and MSW2, so VDEC sees no new leakage path
 XMEP1 empty vgo VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 1/20 of MPD, 0.125 uA at tt; not switched, because a gate on swg slowed the turn-off
-XMEN1 empty VDEC VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; L 4u puts the trip at 0.43 V to 0.47 V over the corners
+XMEN1 empty VDEC VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; W/L 0.075 puts the trip at 0.40 V to 0.50 V over the corners
 XMBN boostg empty VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMBP boostg empty VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

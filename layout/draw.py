@@ -392,7 +392,7 @@ def precharge():
             Mos(600, 130, ["VDD", "boostg"], ["empty"]),
             Mos(1500, 130, ["swg", "VDD", "swg"], ["CHG", "CHG"]), Mos(600, 130, ["swg", "VDD", "swg"], ["BRDY", "rstb"]),
             Mos(600, 130, ["rstb", "VDD", "r1"], ["RST", "rdy"]), Mos(1200, 130, ["VDD", "BRDY"], ["r1"])),
-        Row("n", Mos(300, 4000, ["VSS", "empty"], ["VDEC"]), Mos(300, 130, ["VSS", "boostg"], ["empty"])),
+        Row("n", Mos(150, 2000, ["VSS", "empty"], ["VDEC"]), Mos(300, 130, ["VSS", "boostg"], ["empty"])),
         Row("p", Mos(150, 10000, ["su", "u1", "u2", "VDD"], ["VSS"] * 3)),
     ]
     return Block("quesar_precharge", ["VDD", "VSS", "VDEC", "CHG", "IB", "BRDY", "RST"], rows)
