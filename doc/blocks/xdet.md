@@ -1,6 +1,6 @@
 # Crossing detector (quesar_xdet)
 
-The detector compares VDEC with VREF while CDEC recharges and stops the source when VDEC crosses VREF, as the crossing detector in "SAR ADC with a DAC-compensated discrete-time reference driver", Section III does. VDEC ramps at 1.2 mV/ns to 3.7 mV/ns, so the detector's delay turns directly into overshoot. The design therefore goes for a short delay and accepts a large current while it runs, and it runs only for about 8 % of each frame.
+The detector compares VDEC with VREF while CDEC recharges and stops the source when VDEC crosses VREF, as the crossing detector in "SAR ADC with a DAC-compensated discrete-time reference driver", Section III does. VDEC ramps at 0.6 mV/ns to 1.8 mV/ns, so the detector's delay turns directly into overshoot. The design therefore goes for a short delay and accepts a large current while it runs, and it runs only for about 8 % of each frame.
 
 The amplifier is a two-stage NMOS-input OTA used open loop. The first stage is a large NMOS pair (40u / 2u each) with rppd loads of 11 kohm. The second stage has PMOS diode loads, 2x PMOS mirrors and an NMOS mirror into a single output node. A self-biased inverter loads that node, so it rests at that inverter's trip point and never slews from a rail. A second inverter of the same ratio senses it and trips at zero differential input. Two more inverters give the set signal.
 
@@ -46,39 +46,53 @@ XCK is sized for ff108, where VDEC ends highest. The pair's turn-off charge grow
 
 ## Results
 
-All figures are from the schematic with wire loads, with the pre-charger and two 63u x 63u cap_cmim as CDEC, each from a `signoff sim` run of the named bench at the named corner. The vdec bench starts VDEC 30 mV below VREF and runs one frame to the sampling instant. Delay runs from VDEC crossing the VREF pin to CHG at VDD/2. Overshoot is VDEC - VREF 5 ns after CHG falls, and offset is VDEC - VREF at the sampling instant (cycle 20). The detector has its own supply source in the vdec bench, and det_power_uw is its energy from DETEN to the sampling instant over one 1 us frame. ff108 is ff, 105 C, 1.08 V (`--corner ff_hot --at vdd=1.08`).
+The figures below were made on 2026-12-24 with the 12.5 uA source of the pre-charger, each by `signoff sim` of the named bench at the named corner. The vdec, precharge_frames and pcd benches run in the main configuration (`signoff/quesar.toml`), where the pre-charger and the detector are both extracted. The vdec bench starts VDEC 30 mV below VREF and runs one frame to the sampling instant. Delay runs from VDEC crossing the VREF pin to CHG at VDD/2. Overshoot is VDEC - VREF 5 ns after CHG falls, and offset is VDEC - VREF at the sampling instant (cycle 20). The detector has its own supply source in the vdec bench, and det_power_uw is its energy from DETEN to the sampling instant over one 1 us frame. ff108 is ff, 105 C, 1.08 V (`--corner ff_hot --at vdd=1.08`).
 
 | figure | tt | ss_cold | ff_hot | ff108 | run |
 |---|---|---|---|---|---|
-| offset_mv, nominal | 2.42 | 1.43 | 5.87 | 8.56 | vdec |
-| overshoot_mv | 1.48 | 0.73 | 4.38 | 6.65 | vdec |
-| delay_ns | 2.11 | 3.57 | 1.57 | 2.05 | vdec |
-| t_done_ns (30 mV droop) | 46.6 | 57.4 | 40.9 | 42.8 | vdec |
-| load drop at the crossing (mV) | 229 | 170 | 303 | 290 | vdec |
-| input pair VDS - VDSAT at the crossing (mV) | 354 | 380 | 301 | 78 | vdec |
-| amplifier current while on (uA) | 111 | 68 | 184 | 150 | vdec |
-| average power over the frame (uW) | 9.76 | 5.64 | 17.6 | 11.9 | vdec |
-| largest overshoot, three 45 mV and three 25 mV frames (mV) | 1.53 | 0.77 | 4.46 | 6.72 | precharge_frames |
-| largest delay, same frames (ns) | 2.12 | 3.57 | 1.58 | 2.06 | precharge_frames |
-| pre-charge-done after the largest droop (ns) | 49.4 | 62.3 | 42.6 | | pcd |
+| offset_mv, nominal | 2.83 | 2.27 | 5.48 | 8.46 | vdec |
+| overshoot_mv | 1.34 | 1.02 | 3.13 | 5.46 | vdec |
+| delay_ns | 5.19 | 9.19 | 3.46 | 4.56 | vdec |
+| ramp at the crossing (mV/ns) | 1.03 | 0.60 | 1.79 | 1.66 | vdec |
+| t_done_ns (30 mV droop) | 63.2 | 86.4 | 50.9 | 54.8 | vdec |
+| load drop at the crossing (mV) | 230 | 172 | 305 | 291 | vdec |
+| input pair VDS - VDSAT at the crossing (mV) | 356 | 381 | 306 | 83 | vdec |
+| amplifier current while on (uA) | 107 | 63 | 181 | 148 | vdec |
+| average power over the frame (uW) | 11.9 | 7.88 | 20.3 | 13.8 | vdec |
+| largest overshoot, three 45 mV and three 25 mV frames (mV) | 1.29 | 0.98 | 3.16 | | precharge_frames |
+| largest delay, same frames (ns) | 5.20 | 9.23 | 3.48 | | precharge_frames |
+| pre-charge-done after the largest droop (ns) | 69.0 | 94.7 | 54.1 | | pcd |
 
-The average power at tt is 9.8 uW against a budget of 12 uW. The first frame after reset charges from 0 V and keeps the amplifier on for about 400 ns, which a power bench that starts at reset will see.
+With the 25 uA source the same vdec runs gave 8.76 mV at tt, 14.05 mV at ff_hot and 17.16 mV at ff108. The detector now runs about 15 ns longer in each frame, so its average power at tt rose from 10.0 uW to 11.9 uW, just within the budget of 12 uW. The first frame after reset charges from 0 V and keeps the amplifier on for about 500 ns, which a power bench that starts at reset will see.
 
-Mismatch, 30 fixed-seed samples (vdec with `--samples 30`):
+### Crossing rows
+
+The row crossing_offset (at most 8 mV) is held in two configurations: `signoff/quesar_xdet.toml` with the extracted detector and the schematic pre-charger (xdet_crossing), and `signoff/quesar_pcd_pair.toml` with the pre-charger, the detector and the reservoir extracted under one top cell (pcd_pair_crossing). Both rows take the offset as printed, so a detector that stops VDEC under VREF gives a negative figure.
+
+| figure (mV) | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| offset, drawn detector | 2.69 | 2.14 | 5.39 | xdet_crossing |
+| overshoot, drawn detector | 1.02 | 0.65 | 2.95 | xdet_crossing |
+| offset, drawn pair | 2.85 | 2.24 | 5.74 | pcd_pair_crossing |
+| overshoot, drawn pair | 1.47 | 1.07 | 3.51 | pcd_pair_crossing |
+| offset, drawn detector, 25 uA source | 8.34 | 6.54 | 13.62 | xdet_crossing, before this change |
+
+The pair reads 0.16 mV to 0.35 mV more than the detector alone. The two differ in the drawn pre-charger and reservoir and in the detector's supply, and we have not traced the difference node by node. The design review (Review of the built specification, D2) gave 14.07 mV on the pair with the 25 uA source.
+
+### Mismatch
+
+30 fixed-seed samples, vdec with `--samples 30`, main configuration:
 
 | corner | mean offset (mV) | sigma (mV) | mean + 3 sigma (mV) | row |
 |---|---|---|---|---|
-| tt | 1.77 | 1.89 | 7.45 | vdec_offset |
-| ss_cold | 1.11 | 1.52 | 5.68 | |
-| ff_hot | 5.02 | 2.30 | 11.92 | |
-| ff108 | 7.83 | 2.22 | 14.48 | vdec_offset_ff_low |
+| tt | 2.36 | 2.25 | 9.12 | vdec_offset |
+| ff108 | 7.96 | 2.56 | 15.64 | vdec_offset_ff_low |
 
-Every sigma meets the specification's 3 mV, and the one at tt meets the 2 mV budget (it was 2.16 mV). Offset plus 3 sigma stays within the 15 mV budget at ff108, the worst case, which leaves VDEC at least 10.5 mV under the smallest droop (25 mV) so no frame skips its recharge. A copy of the vdec bench with the previous detector, run the same way, gave a sigma of 3.19 mV at ff108 and a mean plus 3 sigma of 18.6 mV, with a load drop of 0.44 V and the input pair 29 mV short of saturation on average.
-
-The crossings were run nominal (vdec): offset 4.30 mV at ss_cold_bcs, 1.34 mV at ff_hot_wcs and 3.87 mV at ff_hot_wcs with VDD = 1.08 V, where the load drop is 0.29 V and the pair is 73 mV above saturation.
+ss_cold and ff_hot were not rerun with mismatch. Both sigmas meet the specification's 3 mV, but the one at tt misses the 2 mV budget, and mean plus 3 sigma at ff108 is 0.64 mV over the 15 mV budget. The rise in sigma is a change of draw, not of the design. Adding the boost devices to the pre-charger shifts ngspice's sequence of mismatch draws for every device after them, so the 30 seeds draw a different set of detectors. A control run with only the source halved (ten 1.5 um units, so the device list was unchanged) gave 1.99 mV at tt and 2.23 mV at ff108 against 2.02 mV and 2.24 mV with the 25 uA source, with per-sample offsets correlated at 0.98. Against the final design the per-sample correlation is 0.39.
 
 ## Open points
 
-- The turn-off compensation leaves a residue that depends on the corner, and some of the input pair's charge arrives over hundreds of ns. It shows in the drift between overshoot and offset (0.7 mV at ss_cold to 1.9 mV at ff108, of which about 1 mV is the VREF pin recovering from the turn-off kick).
+- The turn-off compensation leaves a residue that depends on the corner, and some of the input pair's charge arrives over hundreds of ns. It shows in the drift between overshoot and offset (1.3 mV at ss_cold to 3.0 mV at ff108 in vdec, of which about 1 mV is the VREF pin recovering from the turn-off kick).
 - No .noise estimate of the detector has been made yet, so its share of the VDEC noise budget (150 uV) is open.
 - The breakdown of the offset sigma by device group was last measured on the previous detector.
+- Mean plus 3 sigma at ff108 is 15.6 mV against the 15 mV budget (see Mismatch), with sigma from one draw of 30 samples.

@@ -31,3 +31,15 @@ The NMOS mirror was a wide-swing cascode, so MN1 and its cascode MN3 shared VGS 
 ## MN4 short of saturation at ss_cold_bcs
 
 With MN4 four times MN3, b2 sat about n Ut ln 4 above ng. At the crossing ss, -40 C, 1.08 V with bcs resistors the core current is 30 % higher than at ss_cold, and MN4 was 14 mV short of saturation under pc (startup at the crossing ss_cold_bcs). MN4 is now three times MN3 and RP is 42 kohm rather than 68 kohm, which leaves MN4 16 mV at that crossing and MN2 37 mV at ff_hot with VDD = 1.08 V.
+
+## Charge from empty with the halved source
+
+Halving the source for the drawn detector's overshoot would have slowed the charge of CDEC from 0 V after reset. The 25 uA design reached 0.73 V by the end of the first tracking phase at ss_cold (reset_vdec, ss_cold), so 8 uA there gives about 0.37 V a frame, and the second frame after reset would have gone unmarked, which frames_marked does not allow. This is an estimate, and the halved source alone was not run in reset_vdec. A boost branch of 25 uA now joins the source while VDEC is below 0.40 V to 0.50 V, and the second frame raises PCD 227 ns after tracking starts at ss_cold (reset_vdec).
+
+## Boost sense on the switch gate
+
+The first boost sense was switched by swg, so that it drew current only while the source was on. That raised the extracted capacitance of swg in the drawn block from 30 fF to 51 fF, which slowed the source's turn-off, and the pair's crossing offset at ff_hot rose from 5.7 mV to 6.9 mV (pcd_pair_crossing). The sense is now left on and draws 0.125 uA at tt.
+
+## Gate leakage of the boost sense
+
+A 0.3u / 4u sense device with its gate on VDEC raised the net leakage out of VDEC at ff_hot from 9.21 nA to 9.80 nA (leakage, ff_hot), because its 1.2 um2 of thin gate oxide leaks about 0.5 nA there. The device is now 0.15u / 2u with the same W/L, and the leakage is 9.44 nA.

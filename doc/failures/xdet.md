@@ -38,3 +38,7 @@ The deck now sets `.option rshunt=1e12`, a 1 Tohm shunt on every node that draws
 0.8 V; its operating point converges at every corner and crossing, and the other crossings gave
 the same figures to four digits (tt offset 8.7607 mV before and after). The model bench uses 25
 and 35 mV of droop.
+
+## Overshoot of the drawn detector
+
+With the detector extracted, VDEC ended 8.34 mV above VREF at tt, 6.54 mV at ss_cold and 13.62 mV at ff_hot against the 8 mV of crossing_offset (xdet_crossing). The drawn wiring adds about 2.1 ns of delay at ff_hot, most of it on the output node (27 fF) and in a 7.5 fF coupling between sn and i1, and at the 3.7 mV/ns ramp of the 25 uA source that delay is the whole miss. Three earlier sizing and floorplan attempts did not recover it. The pre-charger's output source is now 12.5 uA at tt, which halves the ramp, and the row reads 2.69 mV, 2.14 mV and 5.39 mV (xdet_crossing, 2026-12-24). The same row on the drawn pair reads 5.74 mV at ff_hot (pcd_pair_crossing). The detector itself is unchanged.
