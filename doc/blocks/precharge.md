@@ -100,7 +100,7 @@ All figures are from the extracted block in the main configuration (`signoff/que
 | VDEC where the boost leaves (mV) | 434 | 495 | 401 | | reset_vdec |
 | VDEC at sampling, 45 mV and 25 mV droops: spread (mV) | 0.12 | 0.14 | 0.11 | | precharge_frames |
 
-ff108 is ff, 105 C with VDD = 1.08 V (`--corner ff_hot --at vdd=1.08`), and reset_vdec and precharge_frames were not run there. The bias power at tt is 10.1 uW against a budget of 12 uW, of which the boost sense takes 0.15 uW. The extracted start-up of the block alone (precharge_startup in `signoff/quesar_precharge.toml`) gave 0.027 us, 0.124 us and 0.015 us. A t_start_us near 0 means that the bias is already within 10 % when VDD reaches its corner value at the end of the 1 us ramp. In every run of reset_vdec PCD was never high while VDEC was below the reference source. reset_vdec has no DAC, so its second frame starts without the conversion's droop, and the whole-ADC run dc_codes at ss_cold holds the marked frames (frames_marked). The frames bench (precharge_frames) draws each droop with a cap_cmim that is cleared during tracking and shared with VDEC during the conversion. Every frame had exactly one CHG pulse at every corner.
+ff108 is ff, 105 C with VDD = 1.08 V (`--corner ff_hot --at vdd=1.08`), and reset_vdec and precharge_frames were not run there. The bias power at tt is 10.1 uW against a budget of 12 uW, of which the boost sense takes 0.15 uW. The extracted start-up of the block alone (precharge_startup in `signoff/quesar_precharge.toml`) gave 0.027 us, 0.124 us and 0.015 us. A t_start_us near 0 means that the bias is already within 10 % when VDD reaches its corner value at the end of the 1 us ramp. In every run of reset_vdec PCD was never high while VDEC was below the reference source. reset_vdec has no DAC, so its second frame starts without the conversion's droop. In the whole-ADC run dc_codes every frame was marked at tt and ff_hot, the first one included, and the codes stayed within 1 LSB of the model. At ss_cold the run stopped at 5.72 us with "timestep too small", in the seventh decision of its fifth and last frame (see the CI failure notes). Up to there the second frame after reset raised PCD 336 ns after tracking started (94 ns, 91 ns and 84 ns in the frames after it), and DRDY marked frames 2 to 4 with 511, 258 and 1007. The 25 uA design raised PCD 144 ns into its second frame in the same run. The frames bench (precharge_frames) draws each droop with a cap_cmim that is cleared during tracking and shared with VDEC during the conversion. Every frame had exactly one CHG pulse at every corner.
 
 Net leakage into VDEC from both blocks with CHG low and the detector idle is 1.02 nA at ff_hot (leak_blocks, ff_hot), of which the source switch gives 1.29 nA and the discharge switch takes 4.06 nA. It was 1.26 nA with the 25 uA source, and the difference is the gate of the boost sense MEN1. With the arrays the net leakage out of VDEC is 9.44 nA against 9.21 nA before (leakage, ff_hot, row vdec_leakage, at most 15 nA).
 
@@ -110,3 +110,4 @@ Net leakage into VDEC from both blocks with CHG low and the detector idle is 1.0
 - No mismatch run of the start-up, of BRDY or of the saturation margins has been made.
 - The 1 pF decap and the rppd (210 um of 0.5 um strip) set the block's area.
 - The boost's trip was run at the three corners only, without mismatch.
+- dc_codes at ss_cold has not run through with this design (see Results), so frames_marked and codes_match there rest on the part of the run before it stopped.

@@ -65,6 +65,8 @@ The figures below were made on 2026-12-24 with the 12.5 uA source of the pre-cha
 
 With the 25 uA source the same vdec runs gave 8.76 mV at tt, 14.05 mV at ff_hot and 17.16 mV at ff108. The detector now runs about 15 ns longer in each frame, so its average power at tt rose from 10.0 uW to 11.9 uW, just within the budget of 12 uW. The first frame after reset charges from 0 V and keeps the amplifier on for about 500 ns, which a power bench that starts at reset will see.
 
+The model bench's reservoir decks (`signoff sim signoff/quesar.toml model --corner X`) put VDEC at the sampling instant 2.68 mV above VREF after a 34.2 mV droop at tt, 2.23 mV after 33.3 mV at ss_cold and 4.65 mV after 36.7 mV at ff_hot. It moves by -0.004 to -0.006 mV per mV of droop, well within the 0.5 mV budget for the change of overshoot with the previous code. The same runs gave SNDR 56.68 dB, 56.72 dB and 56.55 dB.
+
 ### Crossing rows
 
 The row crossing_offset (at most 8 mV) is held in two configurations: `signoff/quesar_xdet.toml` with the extracted detector and the schematic pre-charger (xdet_crossing), and `signoff/quesar_pcd_pair.toml` with the pre-charger, the detector and the reservoir extracted under one top cell (pcd_pair_crossing). Both rows take the offset as printed, so a detector that stops VDEC under VREF gives a negative figure.

@@ -78,3 +78,7 @@ level, CI took 1790 s wall (CI run of 2026-12-24, 07:44 UTC), 10 s inside its 30
 same change, so the cause is the length of one chain, not load: the flow (two slots) and then the
 routed logic deck, about 620 s of CPU, behind the other benches' runs. Not fixed yet. The flow
 could start first, before the whole-ADC runs take every slot.
+
+## Whole-ADC run at ss_cold stopped after the source was halved
+
+With the 12.5 uA source and its boost, `dc_codes` at ss_cold stopped at 5.72 us with "timestep too small" (`signoff sim signoff/quesar.toml dc_codes --corner ss_cold`, 2026-12-24). That is 1.3 ns after the comparator clock rose for the seventh decision of the last frame (-0.784 V). The comparator's input was -9 mV there, so the decision was not near metastable, and the 25 uA design took the same decision 6 mV from its threshold and ran through in the same deck. The pre-charger and the detector are idle at that instant. We have not found the cause, and no fix is in place. The deck and its xtrtol of 3 belong to `benches/quesar_sim`, which this change leaves alone. The same deck ran through at tt.
