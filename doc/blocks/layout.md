@@ -50,15 +50,15 @@ Dummies are not in the schematics. Each one has all its terminals on one net, so
 
 ## Sign-off results
 
-Each configuration is of kind analog, with the corners tt, ss_cold and ff_hot of the project's limits. The figures below are from the layouts written by the present script on 2026-12-24: DRC, LVS and extraction from `signoff run ... --only drc,lvs,pex`, the rows from `signoff sim` of their benches at each corner.
+Each configuration is of kind analog, with the corners tt, ss_cold and ff_hot of the project's limits. All runs are `signoff run signoff/NAME.toml -j 2` of the named configuration on the layouts written by the present script (2026-12-24), and each gave SIGNOFF PASS.
 
-| configuration | DRC (kit deck) | LVS | wiring | rows | result |
+| configuration | DRC (kit deck) | LVS | wiring | rows | verdict |
 |---|---|---|---|---|---|
-| quesar_precharge | 0 errors | 53 devices, 7 ports match | 628 fF | startup_extracted, at most 10 us | met at every corner |
-| quesar_xdet | 0 errors | 66 devices, 10 ports match | 458 fF | crossing_offset, at most 8 mV | met at every corner |
-| quesar_pcd_pair | 0 errors | 121 devices, 11 ports match | 1148 fF | pcd_in_tracking, at most 625 ns; crossing_offset, at most 8 mV | met at every corner |
+| quesar_precharge | 0 errors | 53 devices, 7 ports match | 628 fF | startup_extracted, at most 10 us (worst 0.124 us, ss_cold) | PASS |
+| quesar_xdet | 0 errors | 66 devices, 10 ports match | 458 fF | crossing_offset, at most 8 mV (worst 5.39 mV, ff_hot) | PASS |
+| quesar_pcd_pair | 0 errors | 121 devices, 11 ports match | 1148 fF | pcd_in_tracking, at most 625 ns (worst 94.8 ns, ss_cold); crossing_offset, at most 8 mV (worst 5.74 mV, ff_hot) | PASS |
 
-The detector's layout did not change, so its DRC, LVS and wiring are those of the earlier sign-off run. Device counts are after parallel fingers are merged and dummies dropped. The planted fault layout_short_source (MPO drawn with four units) is caught by LVS of quesar_precharge (W = 12 um against 15 um, `signoff run signoff/quesar_precharge.toml --only faults`).
+The detector's layout did not change. Device counts are after parallel fingers are merged and dummies dropped. The planted fault layout_short_source (MPO drawn with four units) is caught by LVS of quesar_precharge (W = 12 um against 15 um).
 
 LVS compares each layout with a copy of the schematic that the script writes without the `CW` wire-load lines, because signoff refuses ideal elements. The devices and nets are those of the cells.
 
