@@ -30,6 +30,7 @@ layout:
 # GENERATED DECKS
 pcd:
 	$(PYTHON) benches/gen_pcd.py
+	$(PYTHON) benches/gen_pcd.py --pair
 
 # the model's frames that the RTL bench replays
 cases:
