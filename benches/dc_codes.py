@@ -94,6 +94,8 @@ def corrections(rows):
             bits = [int(b) for b in on["prefix"]]
             for step in (2, 3, 4):
                 value = aux_value(step, bits)
+                if value is None:
+                    continue
                 pair = [on["steps"][kind][step - 2] - off["steps"][kind][step - 2] for kind in ("circuit", "model")]
                 found.setdefault((value, step), []).append(pair)
     table = []

@@ -171,3 +171,11 @@ def test_corrections_pair_on_and_off_frames():
     assert table[0][2:] == pytest.approx((0.6, 0.7, 1))
     assert table[1][2:] == pytest.approx((-1.5, -1.5, 1))
     assert table[2][2:] == pytest.approx((-0.8, -0.8, 1))
+
+
+def test_corrections_skip_the_step_with_no_value():
+    import dc_codes
+    # b1..b4 0101: every decision differs from the one before, so step 4 switches no aux value
+    rows = [dict(compensation=True, input=0.1, prefix="0101", steps=dict(circuit=[128.5, 64.2, 32.4], model=[128.7, 64.3, 32.3])),
+            dict(compensation=False, input=0.1, prefix="0101", steps=dict(circuit=[127.9, 65.7, 32.4], model=[128.0, 65.8, 32.3]))]
+    assert [entry[:2] for entry in dc_codes.corrections(rows)] == [(1, 2), (5, 3)]
