@@ -3,15 +3,16 @@
 quesar is a 10-bit, 1 MS/s SAR ADC hard macro on IHP SG13G2 for supply-droop and sensor
 monitoring. It needs no reference buffer. The capacitor DAC draws its charge from a 12 pF
 cap_cmim reservoir (VDEC) that a discrete-time pre-charger tops up to VREF while the input is
-tracked, and an auxiliary DAC cancels the code-dependent droop of switching steps 2 and 3, as in
-"SAR ADC with a DAC-compensated discrete-time reference driver" (Section II-D). Redundancy (a
-second weight of 8) absorbs the droop of the later steps.
+tracked, and an auxiliary DAC cancels the code-dependent droop of switching steps 2, 3 and 4, as
+in "SAR ADC with a DAC-compensated discrete-time reference driver" (Section II-D). Redundancy (a
+second weight of 8) absorbs wrong decisions, not wrong step sizes: steps 5 to 10 keep a droop of up
+to about 1.5 % of their size, which sets the INL of about 1.3 LSB.
 
 ```
  VINP ─[bootsw]─┬─ TOPP ─[share]─[cdac P + aux P]═╗          VREF ─────────────┐
                 │                                 ║ VDEC                       │
  VINN ─[bootsw]─┼─ TOPN ─[share]─[cdac N + aux N]═╣◄── CDEC (cap_cmim, 12 pF)  │
-                │                                 ║      ▲ about 25 uA, switched│
+                │                                 ║      ▲ 12.5 uA, switched    │
              [comp] StrongARM                     ║ [precharge] ◄─CHG─ [xdet] OTA + gates ─► PCD
                 │ OUTP/OUTN                       ║  beta mult. ─IB, BRDY─►  ▲ ARM, DETEN
  CLK, RST_N, COMP_OFF ─► [quesar_ctrl] ───────────╨─ DX/DY/MX/MY, AX/AY, TRK, SHR, CLKC ─► DOUT[9:0], DRDY
@@ -73,6 +74,14 @@ Every figure below comes from the CI run of 2026-12-24, 07:44 UTC (`.ci/run` on 
 |---|---|---|---|---|---|---|---|
 | VDEC - VREF at the sampling instant after a 30 mV droop, pre-charger switch gate as load: the 15 mV budget for overshoot plus 3 sigma of offset, less 3 x 2.3 mV (extracted detector) | at most 8 | 13.616 | mV | ff_hot | 6.5446 | 13.616 | missed |
 <!-- end of results -->
+
+In `signoff/quesar.toml` the pre-charger and the detector are simulated from their extracted
+layouts and every other block (CDEC among them) from its schematic, so signoff writes "on the
+schematic" for every row of that configuration, including pcd_in_tracking, whose pre-charger and
+detector are extracted there. The rows judged with every block of their bench extracted are those
+of the drawn configurations: pcd_in_tracking and crossing_offset in `quesar_pcd_pair` (pre-charger,
+detector and reservoir under one drawn top cell), crossing_offset in `quesar_xdet` and startup in
+`quesar_precharge`.
 
 ![codes against the model](doc/plots/codes_vs_model.png)
 ![VDEC over the frames of the tt run](doc/plots/vdec_frames_tt.png)
@@ -136,17 +145,28 @@ only if the check named below turns from pass to fail on that copy.
 |---|---|---|
 | startup_injector_gate | the start-up injector's gate wired to VSS, in the schematic and the layout script | row startup, main configuration |
 | aux_value1_shunt | aux value 1's shunt capacitors drawn at value 4's size | row sfdr_gain of the model bench at ff_hot, run by `signoff sim` on a clean and a faulted copy |
-| layout_short_source | the pre-charger's output source drawn one finger short | LVS of quesar_precharge |
+| layout_short_source | the pre-charger's output source drawn one unit short (4 of 5) | LVS of quesar_precharge |
 | aux_step3_swapped | the two comparisons that pick step 3's aux value exchanged in the RTL | logic_bench |
 
-The model fault runs at one corner because the model bench costs some eight minutes of CPU a
-corner. A `fails = "spec:..."` entry would rerun it at all three.
+The model fault runs at one corner because the model bench, with its mismatch study and static
+ramp, costs some twelve minutes of CPU a corner. A `fails = "spec:..."` entry would rerun it at all
+three.
 
 ## Where this departs from the specification's text
 
-- The pre-charger's output source is about 25 uA at tt, not "about 0.4 mA". A 0.4 mA source
-  overshoots VREF by more than the smallest droop, so the next frame would skip its recharge
-  (review finding F2 in `doc/design_review.rst`). No row holds the current.
+- The pre-charger's output source is 12.5 uA at tt, with a 25 uA boost while VDEC is below about
+  0.45 V after reset, not "about 0.4 mA". A 0.4 mA source overshoots VREF by more than the
+  smallest droop, so the next frame would skip its recharge (review finding F2 in
+  `doc/design_review.rst`), and the drawn detector needs the slower charge to stop within its
+  crossing budget (finding D2). No row holds the current.
+- CDEC is 18.3 times the total top-plate capacitance, not about 20 times. The attenuators of the
+  fourth compensated step and the larger share capacitor that keeps the input range added to the
+  top plate after CDEC was sized; the droop that remains is what the auxiliary DAC corrects, and
+  the model takes CDEC from the cell.
+- The specification's compensation covers the first three switching steps and names a fourth as
+  later work. Step 4 is compensated too, because the model showed that it lifts SNDR by 1 to 2 dB
+  at every corner and removes the missing codes at the case boundaries
+  (`doc/blocks/model.md`).
 - The datasheet asks for 10 us of reset after VDD is up. The whole-ADC benches hold reset for
   0.5 us after a 0.31 us ramp (0.31 us in the sweep and power runs), to keep CI's CPU time down;
   the bias starts within 0.13 us at every corner (`startup`, extracted pre-charger). The power
@@ -161,7 +181,7 @@ corner. A `fails = "spec:..."` entry would rerun it at all three.
 
 DOUT is valid on the cycle-0 edge at which DRDY is high. A frame whose reservoir did not reach
 VREF in its own tracking phase is not marked, so after reset the first marked code may come from
-the second frame (at ss_cold it does). COMP_OFF high switches the auxiliary DAC off for whole
+the second frame (at ss_cold it does; at tt and ff_hot the boost from empty marks the first). COMP_OFF high switches the auxiliary DAC off for whole
 frames, so a test can record a spectrum with and without the compensation and compare their SFDR.
 PCD high during tracking shows that the pre-charger and detector finished; a tester can count
 PCD pulses against frames to check that no frame skipped its recharge.
