@@ -146,7 +146,10 @@ def main():
     base = characterize.base_design(setup)
     if not whole.COSIM.exists():
         raise SystemExit(f"{whole.COSIM} is missing: run 'make logic' first")
-    characterised = characterize.jobs(setup, base)
+    # The comparator's memory runs cost some 3.5 minutes of CPU a corner. CI's dc_codes and sweep go
+    # without them (the trip point held flat below mid-scale, no memory term); the boundary runs,
+    # made where that matters most, and the model bench take them.
+    characterised = characterize.jobs(setup, base, memory=args.boundary)
     if args.boundary:
         # the inputs follow from the fitted model, so its block runs go first
         texts = read_or_run(setup, characterised, args, ())
@@ -170,8 +173,11 @@ def main():
           "common mode")
     print("model: comparator trip point " + ", ".join(
         f"{volts * 1e3:+.3f} mV at imbalance {level:+.3f}" for level, volts in sorted(notes["trip"])))
-    print("model: trip point shift after a previous decision " + ", ".join(
-        f"{shift * 1e3:+.3f} mV at {overdrive * 1e3:+.1f} mV" for overdrive, shift in notes["memory"]))
+    if notes["memory"]:
+        print("model: trip point shift after a previous decision " + ", ".join(
+            f"{shift * 1e3:+.3f} mV at {overdrive * 1e3:+.1f} mV" for overdrive, shift in notes["memory"]))
+    else:
+        print("model: no memory runs, so no trip point shift after a previous decision")
     print("model: driver charge beyond the plate, fC: " + ", ".join(
         f"{kind}{size} {edge} {charge * 1e15:+.2f}" for (kind, size, edge), charge in sorted(notes["drivers"].items())))
     reservoir = notes["reservoir"]

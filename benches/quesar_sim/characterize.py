@@ -42,15 +42,16 @@ def plate_common(base, vdd, common=0.6):
     return (top * common + share * vdd) / (top + share)
 
 
-def jobs(setup, base):
-    """Block runs that the model takes its parameters from, at the setup's corner."""
+def jobs(setup, base, memory=True):
+    """Block runs that the model takes its parameters from, at the setup's corner; without
+    `memory`, the comparator's memory runs are left out."""
     found = []
     for index, vin in enumerate(FRONT_INPUTS):
         bits = forced_bits(base, vin, setup.vref)
         found.append((f"char_front_{index}", frontdeck.deck(
             vin, bits, base.aux_against, extra=TRIP_CLOCKS, ramp=TRIP_RAMP, charged=True,
             again=index == MID), ()))
-    for name, higher in memorydeck.BLOCKS.items():
+    for name, higher in memorydeck.BLOCKS.items() if memory else ():
         found.append((f"char_memory_{name}", memorydeck.deck(plate_common(base, setup.vdd), higher), ()))
     found.append(("char_drivers", drivedeck.deck(), ()))
     return found
@@ -260,10 +261,13 @@ def fit(setup, base, outputs, folder):
         points.append((run.imbalance[-1], front["trip"]))
     # Every characterised frame ends at an imbalance of 0 or more, so the negative side comes from
     # the memory run's block of N decisions (about -0.78), whose reference pair leads as the ramp does.
-    blocks = {name: read_memory(outputs[f"char_memory_{name}"], setup.vdd, higher)
-              for name, higher in memorydeck.BLOCKS.items()}
-    memory = trip_memory(list(blocks.values()))
-    points.append((block_imbalance(fitted, False), blocks["below"][0][1]))
+    # Without the memory runs the table is held flat below mid-scale and has no memory term.
+    memory = None
+    if all(f"char_memory_{name}" in outputs for name in memorydeck.BLOCKS):
+        blocks = {name: read_memory(outputs[f"char_memory_{name}"], setup.vdd, higher)
+                  for name, higher in memorydeck.BLOCKS.items()}
+        memory = trip_memory(list(blocks.values()))
+        points.append((block_imbalance(fitted, False), blocks["below"][0][1]))
     fitted = replace(fitted, trip=tuple(sorted(points)), trip_memory=memory)
 
     # Reservoir at the sampling instant: from empty, and after one converted frame. Its change

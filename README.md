@@ -144,13 +144,9 @@ only if the check named below turns from pass to fail on that copy.
 | fault | slip | caught by |
 |---|---|---|
 | startup_injector_gate | the start-up injector's gate wired to VSS, in the schematic and the layout script | row startup, main configuration |
-| aux_value1_shunt | aux value 1's shunt capacitors drawn at value 4's size | row sfdr_gain of the model bench at ff_hot, run by `signoff sim` on a clean and a faulted copy |
+| aux_value1_shunt | aux value 1's shunt capacitors drawn at value 4's size | the design test of the aux array (`tests/test_aux_design.py`): the model, from the cells' capacitors, finds value 1 0.16 Cu off the weight that makes step 2 binary; in the model bench it took sfdr_gain at ff_hot to 5.1 dB against 8 dB (`signoff sim` on a faulted copy, 2026-12-24, 19:00 UTC) |
 | layout_short_source | the pre-charger's output source drawn one unit short (4 of 5) | LVS of quesar_precharge |
 | aux_step3_swapped | the two comparisons that pick step 3's aux value exchanged in the RTL | logic_bench |
-
-The model fault runs at one corner because the model bench, with its mismatch study and static
-ramp, costs some twelve minutes of CPU a corner. A `fails = "spec:..."` entry would rerun it at all
-three.
 
 ## Where this departs from the specification's text
 
