@@ -25,13 +25,13 @@ INPUT_LSB = 1.6 / 1024
 
 def runs(sweep):
     """(name, sequence, reset) of each whole-ADC run. The sweep alternates compensation on and off
-    frame by frame, two inputs a run, so that its four runs go side by side and none is longer than
-    the dc_codes run."""
+    frame by frame, four inputs a run: two runs side by side spend less on ramps and resets than
+    four, and still end within the spec check's other long runs."""
     if not sweep:
         return [("adc", DC_SEQUENCE, whole.FULL_RESET)]
     found = []
-    for index in range(4):
-        chosen = SWEEP_INPUTS[2 * index:2 * index + 2]
+    for index in range(2):
+        chosen = SWEEP_INPUTS[4 * index:4 * index + 4]
         sequence = tuple((vin, off) for vin in chosen for off in (False, True))
         found.append((f"adc_{index}", sequence, whole.SHORT_RESET))
     return found

@@ -6,9 +6,10 @@ EDGE = 50e-12
 START = 0.5e-6             # cycle 0 of the characterised frame, reservoir charged in its tracking
 # Cycle 31 of a charging phase from empty, which ends three cycles before the frame. From 0.25 us
 # the bias had not settled when ARM rose: VDEC from empty came out 10 mV low at tt. read_front
-# refuses a run in which CHG is still high at the end of the phase.
+# refuses a run in which CHG is still high at the end of the phase. With the pre-charger's boost
+# from empty CHG falls by 1.41 us at ss_cold, so the phase ends 36 cycles on, at 1.53 us.
 CHARGE_FROM = 0.5e-6
-CHARGED_START = CHARGE_FROM + 44 * CYCLE
+CHARGED_START = CHARGE_FROM + 36 * CYCLE
 FRAME_LENGTH = 32 * CYCLE
 RAMP_COUPLING = 2e-15       # bench capacitor from each ramp source to its top plate
 
@@ -24,8 +25,9 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
 
 # Largest time step. In the quiet stretches of tracking the default of 1 ns set the count of
 # points; 4 ns moved a clocked block frame's residues by at most 2 uV and took 17 % off its CPU
-# time (ss_cold, by hand from the signoff sim deck).
-MAX_STEP = 4e-9
+# time (ss_cold, by hand from the signoff sim deck). 8 ns moved them by at most 3 uV and the trip
+# point by 3 uV, and took 8 % more off (tt, the CI deck of 2026-12-24, 20:40 UTC, by hand).
+MAX_STEP = 8e-9
 
 
 def _pwl(spans):

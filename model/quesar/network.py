@@ -38,7 +38,10 @@ class Network:
         if name not in self._position:
             self._position[name] = len(self._names)
             self._names.append(name)
-            self._volts = list(self._volts) + [value]
+            if isinstance(self._volts, list):
+                self._volts.append(value)
+            else:
+                self._volts = np.append(self._volts, value)
             self._arrays = None
 
     def add(self, a, b, farads):

@@ -35,7 +35,7 @@ cap_cmim puts a series resistor in front of its capacitor, so the initial condit
 terminal did not reach the capacitor and VDEC started at 0 V; at ss_cold the first frame then
 sampled at 0.70 V. With `.ic` and an operating point instead, the supplies' ramp pulled VDEC down
 by 0.2 V before tracking. The frames now charge the reservoir from empty in a phase of their
-own, 1.25 us of ARM with the switches held, before the characterised frame. A run in which CHG
+own, ARM with the switches held before the characterised frame (1.25 us then, 1.0 us since the pre-charger's boost from empty). A run in which CHG
 is still high at the end of that phase is refused.
 
 ## Trip-point ramp that missed the trip point
