@@ -5,7 +5,7 @@ import numpy as np
 from quesar import adc, measure
 
 from . import design, drivedeck, frontdeck, memorydeck
-from .runner import SimulationError, figures
+from .runner import SimulationError, figures, load_table
 
 # An end of the range, mid-scale and a point between, each in a frame whose reservoir was charged
 # from empty in a phase of its own, so that every corner starts the frame with VDEC at VREF. Each
@@ -61,14 +61,7 @@ def read_front(folder, vdd, clocks=0):
     """Residues and VDEC before every decision of a characterisation frame, and the trip point
     found by the ramp that follows it."""
     path = folder / "front.txt"
-    if not path.exists():
-        raise SimulationError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise SimulationError(f"{path}: {error}")
-    if data.ndim != 2 or data.shape[1] != 16:
-        raise SimulationError(f"{path}: unexpected shape {data.shape}")
+    data = load_table(path, 16)
     time = data[:, 0]
     topp, topn, vdec, trk, outp, outn, _, chg = (data[:, 2 * k + 1] for k in range(8))
     diff = topp - topn

@@ -1,4 +1,4 @@
-from quesar.table import aux_value
+from quesar.table import AUX_CASES, aux_value
 
 CYCLE = 31.25e-9
 HALF = CYCLE / 2
@@ -29,6 +29,24 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
 # point by 3 uV, and took 8 % more off (tt, the CI deck of 2026-12-24, 20:40 UTC, by hand).
 MAX_STEP = 8e-9
 
+
+
+def _side(name, width):
+    return " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
+
+
+# sampling switches, share cells, DAC and aux arrays and comparator, as the ADC wires them
+FRONT_END = [
+    "XSWP VINP TOPP TRK TRKB VDD 0 quesar_bootsw",
+    "XSWN VINN TOPN TRK TRKB VDD 0 quesar_bootsw",
+    "XSHP TOPP SHR TRK TRKB VDD 0 quesar_share",
+    "XSHN TOPN SHR TRK TRKB VDD 0 quesar_share",
+    f"XDACP TOPP VDEC VDD 0 TRK TRKB {_side('DX', 8)} {_side('DY', 8)} MX1 MX0 quesar_cdac",
+    f"XDACN TOPN VDEC VDD 0 TRK TRKB {_side('DY', 8)} {_side('DX', 8)} MY1 MY0 quesar_cdac",
+    f"XAUXP TOPP VDEC VDD 0 TRK TRKB {_side('AX', len(AUX_CASES))} {_side('AY', len(AUX_CASES))} quesar_auxdac",
+    f"XAUXN TOPN VDEC VDD 0 TRK TRKB {_side('AY', len(AUX_CASES))} {_side('AX', len(AUX_CASES))} quesar_auxdac",
+    "XCMP TOPP TOPN CLKC OUTP OUTN VDD 0 quesar_comp",
+]
 
 def _pwl(spans):
     """PWL text of a logic level that is high over each (start, stop) span, in units of {vdd}."""
@@ -131,19 +149,7 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
     lines += [
         "",
         "* FRONT END",
-        "XSWP VINP TOPP TRK TRKB VDD 0 quesar_bootsw",
-        "XSWN VINN TOPN TRK TRKB VDD 0 quesar_bootsw",
-        "XSHP TOPP SHR TRK TRKB VDD 0 quesar_share",
-        "XSHN TOPN SHR TRK TRKB VDD 0 quesar_share",
-        "XDACP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"DX{b}" for b in range(7, -1, -1)) + " "
-        + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " MX1 MX0 quesar_cdac",
-        "XDACN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " "
-        + " ".join(f"DX{b}" for b in range(7, -1, -1)) + " MY1 MY0 quesar_cdac",
-        "XAUXP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " "
-        + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
-        "XAUXN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " "
-        + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
-        "XCMP TOPP TOPN CLKC OUTP OUTN VDD 0 quesar_comp",
+        *FRONT_END,
         "",
         "* RESERVOIR",
         "XCDEC VDEC 0 quesar_cdec",

@@ -1,6 +1,6 @@
 import re
 
-from .frontdeck import CONTROLS, CYCLE, HALF, LOADS, MAX_STEP, RAMP_COUPLING, _complement, _pwl
+from .frontdeck import CONTROLS, CYCLE, FRONT_END, HALF, LOADS, MAX_STEP, RAMP_COUPLING, _complement, _pwl
 
 # The block's DAC state sets steps 1, 2, 5 and 9 to one side, and only step 2's element gives a
 # lead, of about 172 mV at the top plates (the step before decision 3). Leads of 22 and 2.7 mV
@@ -129,19 +129,7 @@ def deck(common, higher):
     lines += [
         "",
         "* FRONT END",
-        "XSWP VINP TOPP TRK TRKB VDD 0 quesar_bootsw",
-        "XSWN VINN TOPN TRK TRKB VDD 0 quesar_bootsw",
-        "XSHP TOPP SHR TRK TRKB VDD 0 quesar_share",
-        "XSHN TOPN SHR TRK TRKB VDD 0 quesar_share",
-        "XDACP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"DX{b}" for b in range(7, -1, -1)) + " "
-        + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " MX1 MX0 quesar_cdac",
-        "XDACN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"DY{b}" for b in range(7, -1, -1)) + " "
-        + " ".join(f"DX{b}" for b in range(7, -1, -1)) + " MY1 MY0 quesar_cdac",
-        "XAUXP TOPP VDEC VDD 0 TRK TRKB " + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " "
-        + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
-        "XAUXN TOPN VDEC VDD 0 TRK TRKB " + " ".join(f"AY{b}" for b in range(12, -1, -1)) + " "
-        + " ".join(f"AX{b}" for b in range(12, -1, -1)) + " quesar_auxdac",
-        "XCMP TOPP TOPN CLKC OUTP OUTN VDD 0 quesar_comp",
+        *FRONT_END,
         ".ic v(OUTP)=0",
         "",
         "* LOGIC INPUTS AND WIRE LOADS",

@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from quesar.measure import MeasureError
 
 from . import slots
@@ -101,6 +102,19 @@ def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=Fa
     if returncode or problems:
         raise SimulationError(f"{folder}/run.sp: ngspice {returncode}: " + " | ".join(problems[:4]))
     return output
+
+
+def load_table(path, width):
+    """A waveform table that ngspice's wrdata wrote, `width` columns wide."""
+    if not path.exists():
+        raise SimulationError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}")
+    if data.ndim != 2 or data.shape[1] != width:
+        raise SimulationError(f"{path}: unexpected shape {data.shape}")
+    return data
 
 
 def figures(output):

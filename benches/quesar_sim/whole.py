@@ -4,7 +4,7 @@ from quesar import measure
 from quesar.table import OFFSET, WEIGHTS
 
 from .frontdeck import MAX_STEP
-from .runner import ROOT, SimulationError
+from .runner import ROOT, load_table
 
 COSIM = ROOT / "build" / "logic" / "quesar_ctrl_cosim.spice"
 CYCLE = 31.25e-9
@@ -142,14 +142,5 @@ def decode(time, columns, vdd, frames, reset):
 
 
 def published(folder, vdd, frames, reset):
-    path = folder / "frames.txt"
-    if not path.exists():
-        raise SimulationError(f"{path}: missing")
-    try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise SimulationError(f"{path}: {error}")
-    width = 2 * (len(SAVED) + 1)
-    if data.ndim != 2 or data.shape[1] != width:
-        raise SimulationError(f"{path}: unexpected shape {data.shape}")
+    data = load_table(folder / "frames.txt", 2 * (len(SAVED) + 1))
     return decode(data[:, 0], [data[:, 2 * k + 1] for k in range(len(SAVED) + 1)], vdd, frames, reset)
