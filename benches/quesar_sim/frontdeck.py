@@ -25,9 +25,10 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
 
 # Largest time step. In the quiet stretches of tracking the default of 1 ns set the count of
 # points; 4 ns moved a clocked block frame's residues by at most 2 uV and took 17 % off its CPU
-# time (ss_cold, by hand from the signoff sim deck). 8 ns moved them by at most 3 uV and the trip
-# point by 3 uV, and took 8 % more off (tt, the CI deck of 2026-12-24, 20:40 UTC, by hand).
-MAX_STEP = 8e-9
+# time (ss_cold, by hand from the signoff sim deck). 8 ns took 8 % more off in one deck by hand,
+# but in the next CI run a block frame at tt and the whole-ADC run at ff_hot stopped on "timestep
+# too small", so the limit is back at 4 ns (doc/failures/ci.md).
+MAX_STEP = 4e-9
 
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from quesar.measure import MeasureError
 
-from . import slots
+from . import shared, slots
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -72,10 +72,10 @@ def _ngspice(folder, timeout, first, lead=False):
         process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "cpu.txt").write_text(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}\n"
                                     f"slot_wait_s = {waited:.1f}\n")
-    output = log.read_text()
     if process.returncode == -signal.SIGKILL:
-        output += f"\nsimulation interrupted: killed after the time-out of {timeout} s\n"
-    return process.returncode, output
+        with open(log, "a") as out:
+            out.write(f"\nsimulation interrupted: killed after the time-out of {timeout} s\n")
+    return process.returncode, log.read_text()
 
 
 def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=False):
@@ -89,8 +89,23 @@ def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=Fa
     rest = rest.replace("$ROOT", str(ROOT))
     # A 1 Tohm shunt on every node keeps the power-up ramps of the clocked decks from stalling on
     # a time step at tt; it draws about 1 pA from a node at 1 V.
-    (folder / "run.sp").write_text(f"{title}\n{includes}.option method=gear reltol=1e-4 rshunt=1e12\n{rest}")
-    returncode, output = _ngspice(folder, timeout, first, lead)
+    text = f"{title}\n{includes}.option method=gear reltol=1e-4 rshunt=1e12\n{rest}"
+    (folder / "run.sp").write_text(text)
+    lock, target = shared.claim(folder, text)
+    if lock:
+        returncode = 1
+        try:
+            returncode, output = _ngspice(folder, timeout, first, lead)
+        finally:
+            shared.release(lock, target, folder, returncode)
+    else:
+        ended = shared.wait(target)
+        if ended is None:
+            raise SimulationError(f"{folder}/run.sp: the bench that ran this deck for every bench ended "
+                                  f"without a result ({target})")
+        returncode, owner = ended
+        shared.copy_outputs(owner, folder)
+        output = (folder / "run.log").read_text()
     # The Icarus shim reports a "time reversal" whenever ngspice rejects a step after the Verilog
     # side has advanced. The Verilog side keeps its state, so these are counted, not failures.
     reversals = len(REVERSAL.findall(output))

@@ -85,6 +85,20 @@ deck). Four changes followed, and CI has not been run with them yet:
 - The routed logic deck runs with KLU and simulates 151 ns less (next section).
 - The whole-ADC runs end one cycle after their last frame instead of two.
 
+### One simulation for decks that several benches write alike
+
+dc_codes, sweep and model each fit the model at their corner from the same clocked front-end block
+frames (three decks a corner), and in the clean-clone CI run of 2026-12-24, about 22:00 UTC, each
+such deck took 160 to 200 s of CPU, written and run once by each bench. The decks differ only in
+the comment lines of the header and cell netlist that signoff copies into each bench's folder.
+`benches/quesar_sim/shared.py` now knows a deck by a hash of its text with the included files in
+place, less comment lines; the first bench to reach it runs it and the others wait without a
+simulation slot and copy its outputs (each copy is marked by a `shared.txt`, and only the run that
+simulated writes a `cpu.txt`). A change of corner, mismatch seed, cell or deck line gives another
+hash, so nothing that differs is shared; `tests/test_shared_runs.py` checks this and that a bench
+waiting on a run whose owner ended without a result fails. The estimate from that run's folders is
+about 33 min less CPU; the next CI run gives the figure.
+
 ## Power bench
 
 Both runs are `signoff sim signoff/quesar.toml power --corner tt -j 2` of 2026-12-24 with

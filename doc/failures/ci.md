@@ -91,3 +91,15 @@ The logic deck also runs with KLU over 151 ns less. CI has not been run since th
 ## Whole-ADC run at ss_cold stopped after the source was halved
 
 With the 12.5 uA source and its boost, `dc_codes` at ss_cold stopped at 5.72 us with "timestep too small" (`signoff sim signoff/quesar.toml dc_codes --corner ss_cold`, 2026-12-24). That is 1.3 ns after the comparator clock rose for the seventh decision of the last frame (-0.784 V). The comparator's input was -9 mV there, so the decision was not near metastable, and the 25 uA design took the same decision 6 mV from its threshold and ran through in the same deck. The pre-charger and the detector are idle at that instant. We have not found the cause, and no fix is in place. The deck and its xtrtol of 3 belong to `benches/quesar_sim`, which this change leaves alone. The same deck ran through at tt.
+
+## Timestep too small after the step limit was raised to 8 ns
+
+The largest time step of the clocked block frames and the whole-ADC runs was raised from 4 ns to
+8 ns after one deck at tt ran 8 % faster with it by hand. In the next clean-clone CI run (2026-12-24,
+about 22:00 UTC) the first clocked block frame at tt stopped on "timestep too small" at 3.235 us on
+node vref, in every bench that ran it (dc_codes, sweep and model at tt), and the whole-ADC run of
+dc_codes at ff_hot stopped the same way at 4.78 us; CI failed. Cause: with 8 ns allowed in the quiet
+stretch of tracking, the integrator reached the next clock edge of the pre-charger with a step far
+too long for it and cut it down past the smallest step it allows. One hand run had not shown it,
+because the point where the step meets an edge changes with the corner and the deck. Fix: the limit
+is back at 4 ns, the value every CI run before that one had passed with.
