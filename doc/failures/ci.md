@@ -98,8 +98,7 @@ The largest time step of the clocked block frames and the whole-ADC runs was rai
 8 ns after one deck at tt ran 8 % faster with it by hand. In the next clean-clone CI run (2026-12-24,
 about 22:00 UTC) the first clocked block frame at tt stopped on "timestep too small" at 3.235 us on
 node vref, in every bench that ran it (dc_codes, sweep and model at tt), and the whole-ADC run of
-dc_codes at ff_hot stopped the same way at 4.78 us; CI failed. Cause: the longer step limit; the
-same decks with 4 ns had run through in every CI run before. Why ngspice cannot recover there was
-not traced further, and one hand run had not shown it because the stop depends on the corner and
-the deck. Fix: the limit
-is back at 4 ns, the value every CI run before that one had passed with.
+dc_codes at ff_hot stopped the same way at 4.78 us; CI failed. Cause: the longer step limit.
+Why ngspice could not recover there was not traced further; one hand run had not shown it, because
+where it stops depends on the corner and the deck. Fix: the limit is back at 4 ns, the value it
+had before.
