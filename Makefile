@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # run (the OpenROAD flow and then the routed logic deck, CI's longest chain) 41st. So the main
 # configuration starts all 47 runs of its locked rows at once, and the simulation slots, a slot a core
 # with the power chain first, bound the command benches' load (benches/quesar_sim/slots.py). Only
-# signoff's own decks and logic_flow take no slot. The drawn blocks run two benches at a time beside it.
+# signoff's own decks take no slot. logic_flow and power share one OpenROAD flow
+# (benches/quesar_sim/flow.py). The drawn blocks run two benches at a time beside it.
 MAIN_JOBS := 48
 BLOCK_JOBS := 2
 

@@ -86,11 +86,9 @@ def main():
     model = design.from_netlist()
     frames = patterns(model)
     if args.pair:
-        # the run ends one cycle after the third largest-droop frame samples
         frames = frames[:WARM + 3]
-        stop = START + (len(frames) - 1) * FRAME + 21 * CYCLE
-    else:
-        stop = START + len(frames) * FRAME
+    # the run ends one cycle after the last frame samples: its conversion is read by no measure
+    stop = START + (len(frames) - 1) * FRAME + 21 * CYCLE
     events = controls(frames, model.aux_against)
     cells = ["quesar_cdac", "quesar_auxdac"]
     if args.pair:

@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,13 +11,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "logic"))
 import frames  # noqa: E402
 from quesar import supply  # noqa: E402
-from quesar_sim import characterize, netlist, runner, slots, whole  # noqa: E402
+from quesar_sim import characterize, flow, netlist, runner, whole  # noqa: E402
 from quesar.table import reconstruct  # noqa: E402
 
 INPUT = 0.2                  # held input near a quarter of full scale from mid-scale
 FRAMES = 3                   # the first charges the reservoir from empty; power is taken over the other two
 PCD_CYCLE = 3                # pre-charge-done in the logic run, about 50 ns after ARM as in the pcd bench
-FLOW_CORES = 2               # logic/flow/run.sh runs OpenROAD on at most two threads
 TRK_DELAY = 5e-9             # TRK passes half the supply about 0.9 ns after the clock source's edge
 GATE_DECK = """quesar gate capacitance per area of sg13_lv devices at half the supply
 VG G 0 {vdd/2}
@@ -84,17 +82,16 @@ def gate_loads(cells, per_area, bench_load=10e-15):
 
 def routed_netlist(setup):
     """The logic as placed and routed by the OpenROAD flow, with its clock tree, port buffers and
-    each net's extracted capacitance, as a SPICE netlist of kit cells. The bench runs the flow in
-    its own folder, since benches share no results."""
+    each net's extracted capacitance, as a SPICE netlist of kit cells. The flow is the one that
+    this signoff run shares with the logic_flow bench (quesar_sim/flow.py)."""
     build = setup.folder.resolve()
-    with slots.slot(lead=True), slots.slot(lead=True):
-        done = subprocess.run(["bash", str(ROOT / "logic" / "flow" / "run.sh"), str(build / "flow")],
-                              capture_output=True, text=True, env=os.environ | {"NUM_CORES": str(FLOW_CORES)})
-    (setup.folder / "flow.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise runner.SimulationError(f"the OpenROAD flow stopped: {done.stderr.strip().splitlines()[-1:]}")
+    try:
+        work = flow.routed(build / "flow")
+    except flow.FlowError as error:
+        raise runner.SimulationError(str(error)) from None
+    results = work / "results" / "ihp-sg13g2" / "quesar_ctrl" / "base"
     done = subprocess.run(["make", "-f", str(ROOT / "logic" / "logic.mk"), "routed", f"BUILD={build}",
-                           f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True)
+                           f"RESULTS={results}", f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True, text=True)
     (setup.folder / "routed.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise runner.SimulationError(f"the routed netlist was not written: {(done.stdout + done.stderr).strip()[-300:]}")
