@@ -276,12 +276,18 @@ led to the fourth compensated step, which was itself reviewed (next table).
      - CI took 2162 s and 171.5 min of CPU; the power chain started 41st.
      - Every run of the main configuration starts at once, the power chain takes the first
        simulation slots, the routed logic deck runs with KLU and without its idle reset and tail,
-       the charge network is solved with one inverse per state (twice as fast), and the whole-ADC
-       runs end one cycle after their last frame.
+       the charge network is solved with one inverse per state (twice as fast), the whole-ADC
+       runs end one cycle after their last frame, the block frames that dc_codes, sweep and model
+       write alike are simulated once, logic_flow and power share one OpenROAD flow, and the pcd
+       deck ends after its last measured frame. The clean-clone run of 2026-12-24, 23:49 UTC,
+       took 1448 s and 163.3 min: within the 25 minutes, 13 min over the 2.5 hours, listed in
+       ``signoff/pending`` (ci_budget) with its attempts.
      - ``.ci/run`` prints its wall and CPU time (``doc/simulation_time.md``).
    * - D8
-     - Logic 48.55 uW at tt, mostly clock tree and always-clocked flops.
-     - Waits: the power row is met with margin; per-step clock gating is later work.
+     - Logic 48.55 uW at tt, mostly clock tree and always-clocked flops (55.16 uW with step 4
+       compensated, clean-clone CI run of 2026-12-24, 23:49 UTC).
+     - Waits: the power row is met with margin (84.81 uW against 100 uW); per-step clock gating is
+       later work.
      - ``power`` bench, logic supply apart.
    * - D9
      - The model read 127 where the circuit read 125 after a -175 mV residue: the trip table held

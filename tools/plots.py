@@ -1,3 +1,5 @@
+"""Datasheet plots from a signoff run of signoff/quesar.toml. Needs matplotlib, which CI does not
+install: python3 -m pip install -r requirements-plots.txt."""
 import argparse
 import json
 import sys

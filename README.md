@@ -21,7 +21,7 @@ to about 1.5 % of their size, which sets the INL of about 1.3 LSB.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-24, 07:44 UTC (`.ci/run` on a clean clone, 1790 s wall and 132 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-24, 23:49 UTC (`.ci/run` on a clean clone, 1448 s wall and 163 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
 `signoff/quesar.toml`:
 
@@ -29,50 +29,57 @@ Every figure below comes from the CI run of 2026-12-24, 07:44 UTC (`.ci/run` on 
 |---|---|---|---|---|---|---|---|
 | whole-ADC codes of four held inputs against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | whole-ADC codes of eight held inputs, compensation on and off, against the model (transistors) | at most 1.5 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| SNDR, -1 dBFS near Nyquist (model) | at least 55 | 56.518 | dB | ff_hot | 56.518 | 56.866 | met on the schematic |
-| SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 13.632 | dB | ff_hot | 13.632 | 14.45 | met on the schematic |
-| SFDR, -1 dBFS near Nyquist (model) | at least 72 | 65.558 | dB | ss_cold | 65.558 | 66.846 | missed on the schematic (stretch) |
-| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 63.005 | ns | ss_cold | 40.815 | 63.005 | met on the schematic |
-| static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.0177 | mV | tt, sigma of 30 samples | 2.0177 | 2.0177 | met |
-| total power, logic included (transistors) | at most 100 | 75.41 | uW | tt | 75.41 | 75.41 | met on the schematic |
-| beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.12712 | us | ss_cold | 0.022001 | 0.12712 | met |
+| SNDR, -1 dBFS near Nyquist (model) | at least 55 | 57.283 | dB | ff_hot | 57.283 | 58.088 | met on the schematic |
+| SFDR gain of compensation over the compensation-off pin (model) | at least 8 | 15.64 | dB | ff_hot | 15.64 | 18.641 | met on the schematic |
+| SFDR, -1 dBFS near Nyquist (model) | at least 72 | 68.194 | dB | ff_hot | 68.194 | 71.474 | missed on the schematic (stretch) |
+| pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 96.309 | ns | ss_cold | 51.448 | 96.309 | met on the schematic |
+| static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.2515 | mV | tt, sigma of 30 samples | 2.2515 | 2.2515 | met |
+| total power, logic included (transistors) | at most 100 | 84.81 | uW | tt | 84.81 | 84.81 | met on the schematic |
+| beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.13131 | us | ss_cold | 0.022956 | 0.13131 | met |
 | self-checking RTL bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset (RTL, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, derated (routed logic) | at least 0 | 1.41 | ns | tt | 1.41 | 1.41 | met |
-| worst hold slack, slow and fast corners, derated (routed logic) | at least 0 | 0.127 | ns | tt | 0.127 | 0.127 | met |
+| worst setup slack, slow and fast corners, derated (routed logic) | at least 0 | 1.33 | ns | tt | 1.33 | 1.33 | met |
+| worst hold slack, slow and fast corners, derated (routed logic) | at least 0 | 0.103 | ns | tt | 0.103 | 0.103 | met |
 | on-chip-variation derate used by the flow (routed logic) | at least 5 | 5 | % | tt | 5 | 5 | met |
 | end inputs of dc_codes that read 0 or 1023 (review case R1: a clipped end hides gain and droop errors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | frames after the first one after reset that DRDY did not mark (review finding C8; the first frame charges the reservoir from empty and may go unmarked) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| VDEC after 2 us of reset from 1.25 V on a running pre-charger (review case R4) | at most 10 | 0.15749 | mV | ff_hot | 0.012123 | 0.15749 | met on the schematic |
-| net leakage into VDEC with the arrays, pre-charger and detector idle, the budget that keeps VDEC within 0.8 mV from pre-charge-done to sampling (review case F4) | at most 15 | 9.2067 | nA | ff_hot | 9.2067 | 9.2067 | met on the schematic |
+| VDEC after 2 us of reset from 1.25 V on a running pre-charger (review case R4) | at most 10 | 0.15792 | mV | ff_hot | 0.00083515 | 0.15792 | met on the schematic |
+| net leakage into VDEC with the arrays, pre-charger and detector idle, the budget that keeps VDEC within 0.8 mV from pre-charge-done to sampling (review case F4) | at most 15 | 13.472 | nA | ff_hot | 13.472 | 13.472 | met on the schematic |
 | CHG pulses in each frame of the pcd deck (review finding F2) | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.009 | mV | ss_cold | 0.001 | 0.009 | met on the schematic |
+| VDEC at the sampling instants of three frames of the largest droop (review finding F2) | at most 1 | 0.001 | mV | tt | 0 | 0.001 | met on the schematic |
 | b1 b2 b3 cases converted with compensation by the RTL on the transistor CDAC and aux arrays (review case R2) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| largest difference of steps 2 and 3 between the whole ADC and the model over the sweep's frames, with the model taking the circuit's decisions (review case R2) | at most 0.5 | 0.241 | LSB | tt | 0.241 | 0.241 | met on the schematic |
+| step-4 aux values converted with compensation by the RTL on the transistor CDAC and aux arrays (review of the fourth compensated step) | at least 7 | 7 |  | tt | 7 | 7 | met on the schematic |
+| largest difference of steps 2, 3 and 4 between the whole ADC and the model over the sweep's frames, with the model taking the circuit's decisions (review case R2) | at most 0.5 | 0.216 | LSB | tt | 0.216 | 0.216 | met on the schematic |
 | rising edges of any DAC or aux control within one frame, logic at transistor level (review finding F6) | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.2401 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.2401 | 2.2401 | met |
-| least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 20.694 | mV | ss_cold | 20.694 | 44.911 | met |
-| least VDS - VDSAT over the beta multiplier and its cascoded mirrors at ff, 1.08 V, 105 C (transistors) | at least 0 | 36.776 | mV | ff_hot vdd=1.08 | 36.776 | 36.776 | met |
-| largest voltage across gate, drain and source of any device, or across any capacitor, of the sampling switch and share cell over track and hold frames at both ends and mid-scale (transistors) | at most 1.32 | 1.3539 | V | ff_hot | 1.2059 | 1.3539 | missed on the schematic |
+| SNDR at -1 dBFS near Nyquist, worst of 20 fixed capacitor mismatch draws, compensation on (model) | at least 55 | 56.277 | dB | ff_hot | 56.277 | 56.471 | met on the schematic |
+| missing codes on a static ramp of 16 points per LSB, compensation on, the spectrum's mismatch draw (model) | at most 0 | 1 |  | ss_cold | 0 | 1 | missed on the schematic |
+| least DNL on the same static ramp (model) | at least -0.5 | -1 | LSB | ss_cold | -1 | -0.6279 | missed on the schematic |
+| largest INL magnitude on the same static ramp, end points fixed (model) | at most 0.5 | 1.3904 | LSB | tt | 1.2706 | 1.3904 | missed on the schematic |
+| static offset of VDEC from VREF at ff, 1.08 V, 105 C, 30 fixed-seed samples: the PTAT tail's load drop once pushed the input pair into triode there (transistors) | at most 3 | 2.561 | mV | ff_hot vdd=1.08, sigma of 30 samples | 2.561 | 2.561 | met |
+| least VDS - VDSAT over the beta multiplier and its cascoded mirrors, from the transient after start-up (transistors) | at least 0 | 20.695 | mV | ss_cold | 20.695 | 44.911 | met |
+| least VDS - VDSAT over the beta multiplier and its cascoded mirrors at ff, 1.08 V, 105 C (transistors) | at least 0 | 36.777 | mV | ff_hot vdd=1.08 | 36.777 | 36.777 | met |
+| largest voltage across gate, drain and source of any device, or across any capacitor, of the sampling switch and share cell over track and hold frames at both ends and mid-scale (transistors) | at most 1.32 | 1.354 | V | ff_hot | 1.2059 | 1.354 | missed on the schematic |
+| least margin to the kit's rating over every device of the sampling switch and share cell, track and hold frames at both ends and mid-scale: VDS at most 1.5 V, VGS and VGD at most 1.6 V, capacitors at most 1.6 V since the kit gives cap_cmim only a breakdown of at least 15 V (transistors) | at least 0 | 0.14603 | V | ff_hot | 0.14603 | 0.35517 | met on the schematic |
 
 `signoff/quesar_pcd_pair.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 63.049 | ns | ss_cold | 42.565 | 63.049 | met |
+| pre-charge-done after the largest droop, from tracking start (extracted pre-charger, detector and reservoir) | at most 625 | 96.349 | ns | ss_cold | 54.868 | 96.349 | met |
+| VDEC - VREF at the sampling instant after a 30 mV droop: the 15 mV budget for overshoot plus 3 sigma of offset, less 3 x 2.3 mV (extracted pre-charger, detector and reservoir) | at most 8 | 5.7397 | mV | ff_hot | 2.2437 | 5.7397 | met |
 
 `signoff/quesar_precharge.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| beta-multiplier start-up after VDD reaches its corner value, IB into the detector's diode (extracted) | at most 10 | 0.1189 | us | ss_cold | 0.014188 | 0.1189 | met |
+| beta-multiplier start-up after VDD reaches its corner value, IB into the detector's diode (extracted) | at most 10 | 0.1243 | us | ss_cold | 0.015213 | 0.1243 | met |
 
 `signoff/quesar_xdet.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VDEC - VREF at the sampling instant after a 30 mV droop, pre-charger switch gate as load: the 15 mV budget for overshoot plus 3 sigma of offset, less 3 x 2.3 mV (extracted detector) | at most 8 | 13.616 | mV | ff_hot | 6.5446 | 13.616 | missed |
+| VDEC - VREF at the sampling instant after a 30 mV droop, pre-charger switch gate as load: the 15 mV budget for overshoot plus 3 sigma of offset, less 3 x 2.3 mV (extracted detector) | at most 8 | 5.3871 | mV | ff_hot | 2.1365 | 5.3871 | met |
 <!-- end of results -->
 
 In `signoff/quesar.toml` the pre-charger and the detector are simulated from their extracted
@@ -89,9 +96,10 @@ detector and reservoir under one drawn top cell), crossing_offset in `quesar_xde
 The first plot shows circuit code less model code for every frame that DRDY marked in
 `dc_codes` and `sweep`. The second shows VDEC over the five frames of the `dc_codes` run at tt:
 the reservoir charges from empty in the first tracking phase, droops by about 30 mV over each
-conversion and the reset of the plates, and is topped up to about 8 mV above VREF by the extracted
-detector, which stops late. Both are made by `tools/plots.py` from the same CI run, as is the
-model's spectrum in `doc/datasheet.md`. The table is written into this file by `tools/results.py`,
+conversion and the reset of the plates, and is topped up to about 6 mV above VREF by the extracted
+detector, which stops late, then settles 2.4 mV above VREF by the sampling instant. Both are made
+by `tools/plots.py` (which needs the packages of requirements-plots.txt) from the same CI run, as
+is the model's spectrum in `doc/datasheet.md`. The table is written into this file by `tools/results.py`,
 which copies the table that `signoff run` wrote for each configuration
 (`build/signoff/*/spec/table.md`). Per-corner figures are in `doc/datasheet.md`.
 
@@ -128,6 +136,14 @@ and `signoff run` on every configuration in signoff/) are run by:
 
     make test
 
+Two records are too long for CI and are run by hand, their results kept in doc/: whole-ADC codes
+of four inputs about each of four b1 b2 b3 case boundaries at tt, circuit against model (about
+40 minutes of CPU; whole-ADC runs about the case boundaries, `doc/boundary_runs.md`), and the
+comparator's trip point over 30 fixed seeds at tt:
+
+    make boundary
+    make mismatch
+
 The project needs ngspice, Icarus Verilog, Yosys, OpenROAD-flow-scripts, KLayout, Magic, Netgen,
 the IHP SG13G2 PDK and the `signoff` command, which judges every row of the specification and
 runs every bench. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. What is not
@@ -160,9 +176,10 @@ only if the check named below turns from pass to fail on that copy.
   top plate after CDEC was sized; the droop that remains is what the auxiliary DAC corrects, and
   the model takes CDEC from the cell.
 - The specification's compensation covers the first three switching steps and names a fourth as
-  later work. Step 4 is compensated too, because the model showed that it lifts SNDR by 1 to 2 dB
-  at every corner and removes the missing codes at the case boundaries
-  (`doc/blocks/model.md`).
+  later work. Step 4 is compensated too, because the model showed that it removes the missing
+  codes 126 and 897 at the case boundaries and lowers the INL from about 2.1 to 1.4 LSB, where
+  reconstruction weights by case cost SNDR (error-and-noise model note, "Correcting the droop left
+  after step 3"). Code 63 is still missing at ss_cold (`signoff/pending`).
 - The datasheet asks for 10 us of reset after VDD is up. The whole-ADC benches hold reset for
   0.5 us after a 0.31 us ramp (0.31 us in the sweep and power runs), to keep CI's CPU time down;
   the bias starts within 0.13 us at every corner (`startup`, extracted pre-charger). The power

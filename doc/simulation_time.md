@@ -49,55 +49,70 @@ points. Before the clock change a whole-ADC run at tt took 797 s for the same 5.
 
 `.ci/run` prints its own wall time, the CPU time of every process that it waited for, and the CPU
 time of the command benches' simulations, which each run writes to a `cpu.txt` beside it
-(`tools/cpu.py`). The CI run of 2026-12-24, 07:44 UTC, on a clean clone with an empty HOME on this
-machine (8 cores): 1790 s wall, 131 min 18 s user and 60 s system time. signoff's spec check of
-`signoff/quesar.toml` took 1516 s and its three planted faults 244 s.
+(`tools/cpu.py`). Every run below is `.ci/run` on a clean clone with an empty HOME on this machine
+(8 cores), on 2026-12-24; CPU is user and system time.
+
+| run (UTC) | wall | CPU | what changed before it |
+|---|---|---|---|
+| 07:44 | 1790 s | 132.3 min | |
+| the run of the review that filed the linearity issue | 2162 s | 171.5 min | |
+| between it and the next | | | step 4 compensated; the comparator's memory runs, the seed study and the static ramp in the model bench |
+| about 22:00 | 1654 s | 202.7 min of user time | all runs at once with the power chain first, KLU and a shorter logic deck, whole-ADC runs one cycle shorter, a step limit of 8 ns; failed on "timestep too small" (CI failures) |
+| 22:53 | 1439 s | 165.5 min | step limit back at 4 ns, decks that several benches write alike simulated once |
+| 23:49 | 1448 s | 163.3 min | one OpenROAD flow for logic_flow and power, the pcd deck ends after its last measured frame |
+
+The issue's budget is 25 minutes and 2.5 hours, so the last run is within the wall time and
+13 min over the CPU time; `signoff/pending` lists it (ci_budget). The runs of 22:53 and 23:49 UTC
+gave the same figure for every row. The command benches' simulations in the run of 23:49 UTC:
 
 | command bench | runs | CPU of its simulations |
 |---|---|---|
-| dc_codes, three corners | 15 | 31.7 min |
-| sweep, tt | 8 | 23.0 min |
-| model, three corners, with its two 4096-point records each | 24 | 16.7 min |
-| power, tt (the OpenROAD flow it runs is not counted here) | 3 | 13.4 min |
-| vdec, 30 samples at tt and 30 at ff, 1.08 V | 60 | 5.0 min |
+| dc_codes, three corners (with the block frames it ran for the model and sweep as well) | 11 | 40.7 min |
+| sweep, tt | 2 | 25.3 min |
+| model, three corners | 22 | 17.7 min |
+| power, tt (its OpenROAD flow is not counted here) | 3 | 16.9 min |
+| vdec, 30 samples at tt and 30 at ff, 1.08 V | 60 | 5.6 min |
 | startup | 4 | 0.9 min |
+| all | 102 | 107.1 min |
 
-The rest of the CPU time goes to the deck benches that signoff runs itself (pcd, bootsw,
-reset_vdec, leakage), the two OpenROAD flows (logic_flow, and the power bench's own), the model
-fault's two runs of the model bench at ff_hot, the drawn blocks' configurations, and the build and
-unit tests.
-
-The wall time is within 30 minutes by only 10 s. The power bench sets it: it runs the OpenROAD
-flow before its routed logic deck (about 620 s of CPU), and under CI's load that chain took most
-of the spec check's 1516 s. The run of 06:55 UTC, with the Yosys netlist in the power bench and
-otherwise the same work, took 1469 s wall and 143 min of CPU (1180 s for the spec check).
-
-A later clean-clone CI run on 8 cores took 2162 s wall and 171.5 min of CPU. Its run folders show
-why. signoff starts the runs of a configuration in the order of its rows, at most `-j` at once,
-and the locked rows put the power bench's run 41st, behind the 30 vdec samples. With `-j 8` that
-run waited 886 s for a worker and then took 968 s (257 s of flow, 709 s of CPU in the routed logic
-deck). Four changes followed, and CI has not been run with them yet:
-
-- The main configuration runs with `-j 48`, so all 47 runs of the locked rows start at once. The
-  simulation slots, one a core, still bound the command benches' load.
-- The power bench's flow and logic deck take their slots at a new `lead` rank, ahead of the
-  whole-ADC runs, since every wait of that chain adds to the wall time.
-- The routed logic deck runs with KLU and simulates 151 ns less (next section).
-- The whole-ADC runs end one cycle after their last frame instead of two.
+Which bench runs a shared block frame depends on which reaches it first, so the split between
+dc_codes, sweep and model changes from run to run (in the run of 22:53 UTC model ran 30 of them,
+35.7 min, and dc_codes 3, 21.0 min); their sum was 80.5 and 83.7 min in the two runs. The rest of
+the CPU time goes to the deck benches that signoff runs itself (pcd at three corners, 402 s to
+416 s each under CI's load, and the pair's pcd deck, 210 s to 284 s; reset_vdec, bootsw,
+leakage and the crossing decks), the OpenROAD flow, the model's Python records, the drawn blocks'
+configurations, and the build and unit tests.
 
 ### One simulation for decks that several benches write alike
 
 dc_codes, sweep and model each fit the model at their corner from the same clocked front-end block
-frames (three decks a corner), and in the clean-clone CI run of 2026-12-24, about 22:00 UTC, each
-such deck took 160 to 200 s of CPU, written and run once by each bench. The decks differ only in
-the comment lines of the header and cell netlist that signoff copies into each bench's folder.
+frames (three decks a corner), and in the clean-clone CI run of about 22:00 UTC each such deck
+took 160 to 200 s of CPU, written and run once by each bench. The decks differ only in the comment
+lines of the header and cell netlist that signoff copies into each bench's folder.
 `benches/quesar_sim/shared.py` now knows a deck by a hash of its text with the included files in
 place, less comment lines; the first bench to reach it runs it and the others wait without a
 simulation slot and copy its outputs (each copy is marked by a `shared.txt`, and only the run that
 simulated writes a `cpu.txt`). A change of corner, mismatch seed, cell or deck line gives another
 hash, so nothing that differs is shared; `tests/test_shared_runs.py` checks this and that a bench
-waiting on a run whose owner ended without a result fails. The estimate from that run's folders is
-about 33 min less CPU; the next CI run gives the figure.
+waiting on a run whose owner ended without a result fails. The next run took 37 min less CPU
+(202.7 min of user time to 165.5 min in all), though it also had the 4 ns step limit back.
+
+### One OpenROAD flow for logic_flow and power
+
+logic_flow read the flow's reports and the power bench ran the same flow again in its own folder
+for the routed netlist. Both now call `benches/quesar_sim/flow.py`, which keys the flow on the text
+of its inputs (the RTL, the flow's configuration and constraints, and run.sh) in the same shared
+folder; the first bench runs it on two lead slots and the other waits. The routed netlist that the
+power bench builds from the shared flow is the same, comment lines aside, as the one from its own
+flow in the run of 22:53 UTC; `tests/test_shared_flow.py` checks that the flow runs once for both,
+that a changed input gives another flow, and that a flow that stops fails both benches.
+
+### KLU in the whole-ADC runs
+
+KLU took 26 % off the routed logic deck (next section), so the whole-ADC deck of dc_codes at tt
+was taken from the run of 22:53 UTC and run twice side by side by hand, as it was and with
+`.option klu`. The default solver took 424 s of user time; the KLU run had not ended after 755 s
+and was stopped. The whole-ADC runs keep the default solver.
 
 ## Power bench
 
@@ -152,12 +167,14 @@ We looked through the command benches' decks for simulated time that no figure r
 | whole-ADC runs (dc_codes, sweep, power) | two cycles after the last frame, whose code is read half a cycle after DRDY | cut to one cycle, 2 % of the time points of the power bench's whole-ADC run |
 | routed logic deck (power) | two extra clock edges in reset and 89 ns after the window | cut |
 | dc_codes whole-ADC run | 0.5 us of reset against 0.31 us in the sweep | kept, because the first frame after a start from 0 V is part of what dc_codes checks |
-| sweep | its four runs each repeat the ramp and reset, 0.70 us of 4.73 us | kept, so that the runs go side by side |
+| sweep | its runs each repeat the ramp and reset (four runs then, two now) | kept, so that the runs go side by side |
 | clocked block frames (dc_codes, sweep, model) | 0.3 us between the end of the VDD ramp and the charging phase | kept: the bias starts there, and no run has shown the figures without it |
 | trip-ramp block frames, reservoir decks, driver deck | 1 ns to 5 ns after the last read | nothing to cut |
+| pcd deck (main configuration) | the last frame's conversion, 0.34 us after its sampling instant, which no measure reads | cut: the deck ends one cycle after that instant, as the pair's deck did; figures unchanged at tt (`signoff sim` pcd) and at every corner in the next CI run |
 
-The largest remaining lever is the same three clocked block frames that `model`, `dc_codes` and
-`sweep` each run at their corners (CI failures, section CPU time over the budget).
+The largest lever then was the same three clocked block frames that `model`, `dc_codes` and
+`sweep` each ran at their corners (CI failures, "CPU time over the budget"); they are now simulated
+once a corner (section CI).
 
 Three changes since the CI run of 04:15 UTC (186.7 min, 1615 s) brought the CPU time down:
 
