@@ -193,6 +193,7 @@ def write(cells, name):
 
 def main():
     # each block's floorplan takes its primitives from this module, so it is imported once this one is loaded
+    import cdac
     import precharge
     import xdet
 
@@ -204,6 +205,8 @@ def main():
     write([top, reservoir] + [block.cell for block in blocks], "quesar_pcd_pair")
     for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec"):
         unloaded(name)
+    write([cdac.cdac()], "quesar_cdac")
+    cdac.schematic()
 
 if __name__ == "__main__":
     main()
