@@ -6,7 +6,7 @@ from xdet import ROW_GAP, Row, Sheet, column, cut, mos, reach, track
 PITCH_X, PITCH_Y = 2550, 2560  # unit sites, Metal5 plates 0.21 um apart
 HALF_W, HALF_L = 570, 575  # MIM of 1.14 um x 1.15 um
 PLATE_X, PLATE_Y = 1170, 1175  # Metal5 bottom plate, 0.6 um round the MIM
-DUMMY = 3050  # dummy ring centre from the outer active centres, for 1.64 um of TopMetal1 to the top plate
+DUMMY = 3740  # dummy ring centre from the outer active centres, for 1.64 um of TopMetal1 to the top plate
 COLUMNS, ROWS = 17, 16
 SLOTS = [-1020, -610, -200, 210, 620, 1030]  # Metal2 tracks in a column, from its centre
 SPREAD = {1: (2,), 2: (0, 5), 3: (0, 2, 5), 4: (0, 1, 4, 5), 5: (0, 1, 2, 4, 5), 6: (0, 1, 2, 3, 4, 5)}
@@ -199,8 +199,10 @@ def array(sheet, grid):
             highest = max(r for r in range(ROWS) if grid[c][r] == net) * PITCH_Y
             ends.setdefault(net, []).append((slot, highest))
 
-    # top plate: one TopMetal1 sheet over the active sites, out through the top ring at the middle
-    sheet.add(TOPMETAL1, -HALF_W, -HALF_L, right + HALF_W, top + HALF_L)
+    # top plate: one TopMetal1 sheet over the active sites, out through the top ring at the middle. It
+    # reaches half a gap beyond the outer plates, so that they see the same sheet as the inner ones.
+    edge_x, edge_y = PLATE_X + (PITCH_X - 2 * PLATE_X) // 2, PLATE_Y + (PITCH_Y - 2 * PLATE_Y) // 2
+    sheet.add(TOPMETAL1, -edge_x, -edge_y, right + edge_x, top + edge_y)
     middle = (COLUMNS // 2) * PITCH_X
     sheet.add(TOPMETAL1, middle - 1000, top, middle + 1000, top + DUMMY + 2500)
 
