@@ -9,7 +9,7 @@ PLATE_X, PLATE_Y = 1170, 1175  # Metal5 bottom plate, 0.6 um round the MIM
 DUMMY = 3740  # dummy ring centre from the outer active centres, for 1.64 um of TopMetal1 to the top plate
 COLUMNS, ROWS = 17, 16
 SLOTS = [-1020, -610, -200, 210, 620, 1030]  # Metal2 tracks in a column, from its centre
-SPREAD = {1: (2,), 2: (0, 5), 3: (0, 2, 5), 4: (0, 1, 4, 5), 5: (0, 1, 2, 4, 5), 6: (0, 1, 2, 3, 4, 5)}
+SPREAD = {1: (2,), 2: (1, 4), 3: (1, 2, 4), 4: (0, 1, 4, 5), 5: (0, 1, 2, 4, 5), 6: (0, 1, 2, 3, 4, 5)}
 BUS_PITCH = 410
 SLOT_A, SLOT_B = 2400, 3800  # driver pitches
 

@@ -53,3 +53,23 @@ simulated the drawn pre-charger, the patched schematic no longer reached any ben
 would have gone uncaught. The patch now wires the injector's gate to VSS in the schematic and in
 the layout script alike (LVS still matches), and the fault entry rebuilds the layout. In a design
 run the startup bench at ss_cold then read 13.6 us against the 10 us row, and CI caught it.
+
+## Stretch rows alone (quesar_cdac, spec)
+
+The first configuration of the capacitor DAC held only a stretch row, the top plate's parasitic against the array, because no budget holds that figure for the DAC alone. signoff refused it (no binding row is measured by a bench). The configuration now binds the MSB's weight on the extracted array and prints the parasitic and the whole top-plate capacitance as stretch rows.
+
+## Narrow middle diffusion (quesar_cdac, DRC)
+
+The series pull-downs of the plate drivers share a middle diffusion with no bar. At 0.3 um and 0.5 um its contact strip carried 0.04 um2 to 0.07 um2 of Metal1, under the 0.09 um2 of M1.d (16 markers). The strip now runs down from the active towards the bars, 0.58 um long or more.
+
+## Free sites without a plate (quesar_cdac, extraction)
+
+The fourteen free sites at the ends of the three middle columns first had no Metal5. The plates beside them then coupled to the top-plate sheet across the open site, and the B4 and B2 units there carried 0.31 fF and 0.29 fF to TOP against 0.22 fF for every other unit, so PB4 was 0.6 fF (0.3 Cu) heavier than PA4. Every free site now has a plate on VSS with a via to the shield, and every element carries the same coupling per unit.
+
+## Shield under the whole plate (quesar_cdac, extraction)
+
+The first shield was a Metal4 sheet under the whole array with a hole at each drop, and the two nets of a column took neighbouring track slots. Each MSB half then had 78 fF to VSS and 79 fF to the other half, against 3.2 fF of estimated wire load, and the reservoir supplies that charge at every reset. The shield is now a mesh of 0.21 um strips under the gaps between plates, the drops sit under the middle of the plates, the two nets of a column take the inner track slots 1.23 um apart, and the bus keeps the A lines apart from the B lines. PA7 now carries 53 fF to VSS and 36 fF to PB7. Removing the mesh altogether would save about 27 fF more on PA7, but the top plate would then see the tracks through the gaps.
+
+## Outer plates outside the sheet (quesar_cdac, spec)
+
+The top-plate sheet first ended at the outer edge of the outer MIMs, so the outer 0.6 um of each outer plate had no TopMetal1 over it. The MSB columns lie at the array's edge, and their units lost about 0.01 fF each of coupling to TOP, so the MSB weight read -0.18 % on the extracted array (tt). The sheet now reaches half a gap past the outer plates, as over every inner gap, and the dummy ring moved out to keep 1.64 um of TopMetal1 spacing: -0.04 % at tt. The sheet's wider edge added 0.4 % of the array to the top plate's parasitic.
