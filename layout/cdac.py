@@ -9,7 +9,7 @@ PLATE_X, PLATE_Y = 1170, 1175  # Metal5 bottom plate, 0.6 um round the MIM
 DUMMY = 3740  # dummy ring centre from the outer active centres, for 1.64 um of TopMetal1 to the top plate
 COLUMNS, ROWS = 17, 16
 SLOTS = [-1020, -610, -200, 210, 620, 1030]  # Metal2 tracks in a column, from its centre
-SPREAD = {1: (2,), 2: (1, 4), 3: (1, 2, 4), 4: (0, 1, 4, 5), 5: (0, 1, 2, 4, 5), 6: (0, 1, 2, 3, 4, 5)}
+SPREAD = {1: (2,), 2: (1, 4), 3: (1, 2, 4), 4: (0, 1, 4, 5), 5: (0, 1, 2, 4, 5), 6: (0, 1, 2, 3, 4, 5)}  # by nets
 BUS_PITCH = 410
 SLOT_A, SLOT_B = 2400, 3800  # driver pitches
 
@@ -65,7 +65,7 @@ def check_map(grid):
 
 # UNIT CAPACITORS
 
-def unit(sheet, x, y, top, bottom, plate=True):
+def unit(sheet, x, y, bottom, plate=True):
     """A cap_cmim of one unit with its Vmim; the top plate's TopMetal1 is drawn by the caller."""
     sheet.add(MIM, x - HALF_W, y - HALF_L, x + HALF_W, y + HALF_L)
     sheet.add(VMIM, x - 210, y - 210, x + 210, y + 210)
@@ -74,8 +74,8 @@ def unit(sheet, x, y, top, bottom, plate=True):
 
 
 def drop(sheet, x, y, net):
-    """Metal3 up to a bottom plate, through the shield's hole. The Metal3 pad is as narrow as a track,
-    so that a stub to the last slot of a column clears the next column's drop."""
+    """Metal3 up to a bottom plate. The Metal3 pad is as narrow as a track, so that a stub to the last
+    slot of a column clears the next column's stub."""
     for level in (3, 4):
         sheet.add(VIA[level], x - 95, y - 95, x + 95, y + 95, net)
         half = 100 if level == 3 else 150
@@ -101,7 +101,7 @@ def retag(sheet, start, old, new):
 
 def driver_rows(sheet, x0, y0):
     """Three rows from the bottom: the B drivers' input PMOS (n-well on VDD), every NMOS, and the output
-    PMOS with the MM0 reset switch (n-well on VDEC). Returns the rows, the risers and the outputs."""
+    PMOS with the MM0 reset switch (n-well on VDEC). Returns the rows and the x of each riser and output."""
     upper, lower, inputs = [], [], []
     risers, outputs = {}, {}
 
@@ -142,13 +142,13 @@ def driver_rows(sheet, x0, y0):
 
         # The middle diffusion of a narrow stack carries too little Metal1 for M1.d, so its strip
         # runs down towards the bars.
-        for device, x in items:
+        for device, at in items:
             for offset, net in zip(device.stripe_x(), device.stripes):
                 if net.startswith("s"):
-                    sheet.add(METAL[1], x + offset - 80, row.frame(-320), x + offset + 80, row.frame(device.w - 20), net)
+                    sheet.add(METAL[1], at + offset - 80, row.frame(-320), at + offset + 80, row.frame(device.w - 20), net)
         rows[name] = row
         bottom = top + ROW_GAP
-    return rows, risers, outputs, x
+    return rows, risers, outputs
 
 
 def wire_drivers(sheet, rows, risers, outputs, bus, floor):
@@ -191,7 +191,7 @@ def array(sheet, grid):
             net, y = grid[c][r], r * PITCH_Y
             if net is None:
                 continue
-            unit(sheet, x, y, "TOP", net)
+            unit(sheet, x, y, net)
             drop(sheet, x, y, net)
             sheet.add(METAL[3], min(x, slots[net]) - 145, y - 100, max(x, slots[net]) + 145, y + 100, net)
             cut(sheet, 2, slots[net], y, net)
@@ -206,14 +206,14 @@ def array(sheet, grid):
     middle = (COLUMNS // 2) * PITCH_X
     sheet.add(TOPMETAL1, middle - 1000, top, middle + 1000, top + DUMMY + 2500)
 
-    # dummy ring, every plate on VSS; the ring stands back from the middle three columns at the top,
-    # for the top plate's exit, and at the bottom, so that both ends of the array see the same
+    # Dummy ring with every plate on VSS. It leaves out the middle three columns at the top, where
+    # the top plate leaves, and at the bottom too, so that both ends of the array see the same.
     gap = range(COLUMNS // 2 - 1, COLUMNS // 2 + 2)
     places = [(-DUMMY, r * PITCH_Y) for r in range(ROWS)] + [(right + DUMMY, r * PITCH_Y) for r in range(ROWS)]
     places += [(c * PITCH_X, y) for c in range(COLUMNS) if c not in gap for y in (-DUMMY, top + DUMMY)]
     places += [(x, y) for x in (-DUMMY, right + DUMMY) for y in (-DUMMY, top + DUMMY)]
     for x, y in places:
-        unit(sheet, x, y, "VSS", "VSS", plate=False)
+        unit(sheet, x, y, "VSS", plate=False)
     outer_x, outer_y = DUMMY + PLATE_X, DUMMY + PLATE_Y
     inner_x, inner_y = DUMMY - PLATE_X, DUMMY - PLATE_Y
     left_end, right_start = (min(gap) - 1) * PITCH_X, (max(gap) + 1) * PITCH_X
@@ -238,12 +238,12 @@ def array(sheet, grid):
         cut(sheet, 4, x, y, "VSS")
 
     # SHIELD
-    # Metal4 runs under every gap between plates, 0.1 um under each plate's edge, so that the top plate
-    # sees no wire through a gap. It stays out from under the plates themselves, whose capacitance to
-    # it would be drawn from the reservoir at every reset.
+    # Metal4 strips as wide as the gaps run under every gap between plates, so that the top plate sees
+    # no wire through a gap. They stay out from under the plates, whose capacitance to them would be
+    # drawn from the reservoir at every reset.
     x0, x1 = -outer_x, right + outer_x
     y0, y1 = -outer_y, top + outer_y
-    inside_x, inside_y = PLATE_X, PLATE_Y
+    inside_x, inside_y = PLATE_X, PLATE_Y  # the ring's solid shield up to the outer plates
     sheet.add(METAL[4], x0, y0, -inside_x, y1, "VSS")
     sheet.add(METAL[4], right + inside_x, y0, x1, y1, "VSS")
     sheet.add(METAL[4], x0, y0, x1, -inside_y, "VSS")
@@ -268,7 +268,7 @@ def array(sheet, grid):
 
 def series(sheet, x, y, bus):
     """The lower capacitor of the Cu/2 pair, beside the bus: plate on PM0, top plate on MM0."""
-    unit(sheet, x, y, "MM0", "PM0")
+    unit(sheet, x, y, "PM0")
     sheet.add(TOPMETAL1, x - 820, y - 820, x + 2400, y + 820)
     sheet.add(TOPVIA1, x + 1480, y - 210, x + 1900, y + 210)
     sheet.add(METAL[5], x + 1380, y - 600, x + 2000, y + 600, "MM0")
@@ -293,7 +293,7 @@ def cdac():
 
     # DRIVERS
     start = len(sheet.shapes)
-    rows, risers, outputs, width = driver_rows(sheet, shield[0] + 1500, 0)
+    rows, risers, outputs = driver_rows(sheet, shield[0] + 1500, 0)
     floor = min(shape[2] for shape in sheet.shapes[start:]) - 1200
     lift = bus_floor - max(shape[4] for shape in sheet.shapes[start:])
     sheet.shapes[start:] = [(layer, x0, y0 + lift, x1, y1 + lift, net) for layer, x0, y0, x1, y1, net in sheet.shapes[start:]]
@@ -306,16 +306,16 @@ def cdac():
     wire_drivers(sheet, rows, risers, outputs, bus, floor)
 
     # column tracks down to the bus
-    reach_x = {net: [x] for net, x in outputs.items() if net in bus}
+    spans = {net: [x] for net, x in outputs.items() if net in bus}
     for net, tracks in ends.items():
         for x, y in tracks:
             column(sheet, 2, x, y, bus[net], net)
             cut(sheet, 2, x, bus[net], net)
-            reach_x[net].append(x)
+            spans[net].append(x)
     pair = series(sheet, shield[0] - 3500, bus["MM0"], bus)
     for net, x in pair.items():
-        reach_x[net].append(x)
-    for net, xs in reach_x.items():
+        spans[net].append(x)
+    for net, xs in spans.items():
         track(sheet, 3, bus[net], min(xs), max(xs), net)
 
     # SUPPLIES
@@ -329,6 +329,7 @@ def cdac():
         sheet.via(x, y, 1, 3, net, bare=True)
         supplies[net] = (x, y, 3)
 
+    # TRK has no device in this cell, so its pin stands alone
     trk = max(risers.values()) + 1500
     sheet.add(METAL[3], trk - 100, floor, trk + 100, floor + 1000, "TRK")
 
