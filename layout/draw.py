@@ -208,5 +208,6 @@ def main():
     write([cdac.cdac()], "quesar_cdac")
     cdac.schematic()
 
+
 if __name__ == "__main__":
     main()
