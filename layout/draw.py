@@ -193,6 +193,7 @@ def write(cells, name):
 
 def main():
     # each block's floorplan takes its primitives from this module, so it is imported once this one is loaded
+    import auxdac
     import precharge
     import xdet
 
@@ -202,8 +203,10 @@ def main():
         write([block.cell], block.name)
     top, reservoir = pair(blocks)
     write([top, reservoir] + [block.cell for block in blocks], "quesar_pcd_pair")
-    for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec"):
+    for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec", "quesar_auxdac"):
         unloaded(name)
+    write([auxdac.draw()], "quesar_auxdac")
+    auxdac.plain_drivers(OUT)
 
 if __name__ == "__main__":
     main()
