@@ -53,3 +53,23 @@ simulated the drawn pre-charger, the patched schematic no longer reached any ben
 would have gone uncaught. The patch now wires the injector's gate to VSS in the schematic and in
 the layout script alike (LVS still matches), and the fault entry rebuilds the layout. In a design
 run the startup bench at ss_cold then read 13.6 us against the 10 us row, and CI caught it.
+
+## PMOS implant and gate-rail notches (quesar_auxdac, DRC)
+
+The first auxiliary array gave 104 markers of pSD.i and 104 of M1.b. Each PMOS had its pSD drawn 0.18 um beyond the active on every side, but the kit wants 0.30 um of pSD beyond the gate, and a gate ends at the active's edge across its width. The metal 1 pad of each gate's via to its metal 2 rail stood 0.09 um to 0.11 um above the gate strap, which leaves a notch under the 0.18 um of M1.b. The pSD now reaches 0.30 um beyond the active across the gates, and the gate rails moved up so that every pad is 0.25 um clear of its strap.
+
+## Stretch row alone (quesar_auxdac, spec)
+
+The configuration first held one stretch row, the worst deviation of the extracted couplings from the cell's headings, because no budget of the architecture bounds an aux weight. signoff then ended the spec check with an error, since no binding row was measured. The bench now also prints the slowest settling of the 26 plate steps to a quarter LSB, held to the 12 ns that the conversion frame gives the DAC, and the deviation stays a stretch row.
+
+## Charge on the held top plate read short (quesar_auxdac, bench)
+
+The coupling deck first integrated the current of the source that holds TOP with `meas ... integ`. With gear integration and 0.1 ns control edges the A halves read about 10 % low on the schematic, and with 1 ns edges the B halves read about 5 % low, while trap integration at a 10 ps step agreed with C x dV of the top cap within 0.1 %. The measure integrates the sampled current afterwards, which does not follow the simulator's own integration of the capacitor charge over a fast edge. The deck now mirrors each held source's current into 1 fF and reads the charge as that node's voltage, with 1 ns edges. On the schematic the A and B halves of every value then agree within 0.003 Cu at tt, and each agrees with its heading within 0.0023 Cu.
+
+## Middle nodes loaded by the shield (quesar_auxdac, spec)
+
+The first floorplan put a Metal4 shield on VSS under the whole capacitor array and spaced every group's series pair at the column of the largest shunt. Each middle node then carried 5.4 fF to 5.8 fF of wiring against the schematic's 0.2 fF, 2.7 fF to 3.9 fF of it to VSS, and value 3 (the smallest shunt) coupled 0.354 Cu against 0.403 Cu at tt. The shield now lies only under the spine and the top caps' TopMetal1, where it keeps TOP off the metal 3 lines, and each series pair follows its own shunt, so the middle node's TopMetal1 is as short as the shunt allows. The middle nodes fell to 3.5 fF to 4.5 fF and the worst deviation at tt from 0.051 Cu to 0.032 Cu.
+
+## Extracted couplings above the headings (quesar_auxdac, spec, open)
+
+Every value except value 3 couples 0.013 Cu to 0.034 Cu more than its heading on the extracted array (tt, ss_cold and ff_hot), and value 3 0.004 Cu to 0.007 Cu less, while the schematic stays within 0.008 Cu. Most of it is 0.38 fF to 0.49 fF between TOP and each middle node. TopMetal1 must be 1.64 um wide (TM1.a), so the top cap's TopMetal1 overhangs its 1.14 um MIM and crosses the 0.6 um Metal5 margin (MIM.c) on its way to the spine, which adds about 18 % to the top cap. A further 0.33 fF between the middle node and its own plate and 0.62 fF to each neighbouring middle node raise it a little more, and about 2.5 fF to VSS and VDEC take part of it back. The shunts are the schematic's and were not resized. tools/aux_weights.py sizes them against a wire load to VSS only, so the couplings can be met only once the shunts are chosen with these couplings included.
