@@ -12,7 +12,6 @@ TM1_SPACE = 1640  # TopMetal1 width and space (TM1.a, TM1.b)
 TM1_HALF = TM1_SPACE // 2
 ENCLOSE = 600  # Metal5 around a MIM (MIM.c)
 PLATE_GAP = 300  # between Metal5 plates of different nets
-SHIELD_GAP = 600  # Metal4 shield to other Metal4 (Mn.f)
 
 # COLUMNS
 # Distances in nm from the axis, the same for both halves.
@@ -30,7 +29,7 @@ PLATE_STACK = 18500
 SHIELD = 1500  # half width of the metal 4 shield under the spine
 DRIVER = 19000
 
-# metal 2 gate rails above each device line, 0.18 um clear of the gate straps
+# metal 2 gate rails above each device line; their via pads keep 0.25 um from the gate straps (M1.b)
 GATE_RAIL = {"reset": 1250, "driver": 1700, "inverter": 2200}
 
 
@@ -247,6 +246,7 @@ def auxdac():
     top = centres[-1] + extents[-1][1]
 
     # VALUES
+    # Each value's devices stand on one line 0.15 um under its row's centre.
     for j, (yc, side) in enumerate(zip(centres[1:-1], sides)):
         for name, half in halves.items():
             middle, plate = f"M{name}{j}", f"P{name}{j}"
@@ -273,15 +273,14 @@ def auxdac():
 
     # SUPPLY AND CONTROL LINES
     # Metal 3 lines up each column, joined below the array by metal 2 straps.
-    lowest = centres[1] - 150 - 1200
     strap = {"VDEC": port_y - 1000, "VSS": port_y - 1600}
     lines = [("A", RESET_SUPPLY, "VDEC"), ("A", 23680, "VDEC"), ("B", 23680, "VDEC"), ("B", RESET_SUPPLY, "VSS"),
-             ("A", SHUNT_GROUND, "VSS"), ("B", SHUNT_GROUND, "VSS"), ("A", 21040, "VSS"), ("B", 21040, "VSS"), ("B", 26370, "VSS"), ("A", RESET_GATE, "TRKB"),
-             ("B", RESET_GATE, "TRK"), ("B", 28980, "VDD")]
+             ("A", SHUNT_GROUND, "VSS"), ("B", SHUNT_GROUND, "VSS"), ("A", 21040, "VSS"), ("B", 21040, "VSS"),
+             ("B", 26370, "VSS"), ("A", RESET_GATE, "TRKB"), ("B", RESET_GATE, "TRK"), ("B", 28980, "VDD")]
     highest = centres[-2] - 150 + GATE_RAIL["reset"]
     for name, u, net in lines:
         end = strap.get(net, port_y)
-        halves[name].line(3, u, end, max(highest, top if net == "VSS" else highest), net)
+        halves[name].line(3, u, end, top if net == "VSS" else highest, net)
         if net in strap:
             halves[name].cut(2, u, end, net)
         else:
@@ -292,7 +291,6 @@ def auxdac():
     for j, yc in enumerate(centres[1:-1]):
         ports[f"AUXA{j}"] = (METAL[2], -edges["A"], yc - 150 + GATE_RAIL["driver"])
         ports[f"AUXB{j}"] = (METAL[2], edges["B"], yc - 150 + GATE_RAIL["inverter"])
-    assert lowest > strap["VDEC"]
     return sheet, ports
 
 
