@@ -1,6 +1,6 @@
 import gdstk
 
-from draw import METAL, MIM, OUT, SCHEMATICS, TOPMETAL1, TOPVIA1, VIA, VMIM, unloaded
+from draw import METAL, MIM, TOPMETAL1, TOPVIA1, VIA, VMIM
 from xdet import ROW_GAP, Row, Sheet, column, cut, mos, reach, track
 
 PITCH_X, PITCH_Y = 2550, 2560  # unit sites, Metal5 plates 0.21 um apart
@@ -362,12 +362,3 @@ def cdac():
 # LVS NETLIST
 # LVS reads the array without its wire loads, and the drivers' subcircuits beside it, less the
 # drive_b inverter's estimated load on its own output.
-
-def schematic():
-    unloaded("quesar_cdac")
-    path = OUT / "quesar_cdac.spice"
-    text = path.read_text()
-    for name in ("quesar_drive_a", "quesar_drive_b"):
-        lines = (SCHEMATICS / f"{name}.spice").read_text().splitlines()
-        text += "\n".join(line for line in lines if not line.upper().startswith("C")) + "\n"
-    path.write_text(text)

@@ -193,6 +193,7 @@ def write(cells, name):
 
 def main():
     # each block's floorplan takes its primitives from this module, so it is imported once this one is loaded
+    import auxdac
     import cdac
     import precharge
     import xdet
@@ -206,7 +207,9 @@ def main():
     for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec"):
         unloaded(name)
     write([cdac.cdac()], "quesar_cdac")
-    cdac.schematic()
+    write([auxdac.draw()], "quesar_auxdac")
+    for name in ("quesar_cdac", "quesar_auxdac", "quesar_drive_b"):
+        unloaded(name)
 
 
 if __name__ == "__main__":
