@@ -9,13 +9,13 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from quesar import adc, table  # noqa: E402
 from quesar_sim import design  # noqa: E402
+from quesar_sim.frontdeck import GUARD, guard  # noqa: E402
 
 CYCLE = 31.25e-9
 FRAME = 32 * CYCLE
 EDGE = 50e-12
 START = 1e-6 + 2 * CYCLE   # VDD ramps in 0.5 us; the frames begin 1 us in, after cycles 30 and 31
 WARM = 2                   # frames that charge the reservoir from empty before the measured ones
-GUARD, GUARD_STEP = 150e-9, 0.5e-9  # fine steps from ARM, past pre-charge-done at every corner
 
 
 def patterns(model):
@@ -154,17 +154,10 @@ def main():
         lines += ["XCDEC VDEC 0 quesar_cdec",
                   "XPRE VDD 0 VDEC CHG IB BRDY 0 quesar_precharge",
                   "XDET VDD 0 VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet"]
-    # Steps of 4 ns let the detector's done and off latches flip with no set pulse as VDEC nears
-    # VREF (extracted pair at ff_hot), so a source of corners every 0.5 ns holds the step from ARM
-    # until well after pre-charge-done in every frame.
-    corners = []
-    for index in range(len(frames)):
-        arm = START + index * FRAME + CYCLE
-        corners += [f"{arm + k * GUARD_STEP:.6e} {1e-3 * (k % 2):g}" for k in range(int(GUARD / GUARD_STEP) + 1)]
+    # the first frame charges the reservoir from empty
+    arms = [START + index * FRAME + CYCLE for index in range(len(frames))]
+    lines += [""] + guard([(at, at + (19 * CYCLE if index == 0 else GUARD)) for index, at in enumerate(arms)])
     lines += [
-        "",
-        f"VGUARD GUARD 0 pwl(0 0 {' '.join(corners)})",
-        "RGUARD GUARD 0 1meg",
         "CLPCD PCD 0 10f",
         "",
         ".control",

@@ -30,6 +30,28 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
 # too small", so the limit is back at 4 ns (doc/failures/ci.md).
 MAX_STEP = 4e-9
 
+# Steps of 4 ns let the detector's done and off latches flip with no set pulse as VDEC nears VREF
+# (extracted pair at ff_hot, doc/failures/layout.md), so a bench-only source with a corner every
+# 0.5 ns holds the step from each rise of ARM until well past pre-charge-done.
+GUARD, GUARD_STEP = 150e-9, 0.5e-9
+
+
+def guard(windows):
+    """Deck lines of the step guard over (begin, end) windows, in time order."""
+    corners = []
+    for begin, end in windows:
+        count = int(round((end - begin) / GUARD_STEP))
+        corners += [f"{begin + k * GUARD_STEP:.6e} {1e-3 * (k % 2):g}" for k in range(count + 1)]
+    return [f"VGUARD GUARD 0 pwl(0 0 {' '.join(corners)})", "RGUARD GUARD 0 1meg"]
+
+
+def armed(spans):
+    """Guard windows of ARM's high spans: the first GUARD of each, or all of a longer charge from empty."""
+    windows = []
+    for begin, end in sorted(spans):
+        windows.append((begin, end if end - begin > 20 * CYCLE else min(end, begin + GUARD)))
+    return windows
+
 
 
 def _side(name, width):
@@ -163,6 +185,7 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
         "XRPCD RPCD PCD VDD 0 sg13g2_buf_1",
     ]
     lines += [f"CW{name} {name} 0 {value}" for name, value in LOADS.items()]
+    lines += guard(armed(spans["ARM"]))
     if extra:
         begin, end = start + 31 * CYCLE, stop_time(extra, start)
         low, high = ramp

@@ -3,7 +3,7 @@ import numpy as np
 from quesar import measure
 from quesar.table import OFFSET, WEIGHTS
 
-from .frontdeck import MAX_STEP
+from .frontdeck import GUARD, MAX_STEP, guard
 from .runner import ROOT, load_table
 
 COSIM = ROOT / "build" / "logic" / "quesar_ctrl_cosim.spice"
@@ -85,6 +85,10 @@ def deck(sequence, reset, cmode=0.6):
         "* output loads",
     ]
     lines += [f"CL{name} {name} 0 10f" for name in BITS + ["DRDY", "PCD"]]
+
+    # the logic holds ARM over cycles 1 to 19; the first frame charges the reservoir from empty
+    arms = [start + k * FRAME + CYCLE for k in range(len(sequence))]
+    lines += [""] + guard([(at, at + (19 * CYCLE if k == 0 else GUARD)) for k, at in enumerate(arms)])
     saves = " ".join(f"v({name})" for name in SAVED)
     lines += [
         "",

@@ -93,3 +93,19 @@ The first floorplan put a Metal4 shield on VSS under the whole capacitor array a
 ## Extracted couplings above the headings (quesar_auxdac, spec, open)
 
 Every value except value 3 couples 0.013 Cu to 0.034 Cu more than its heading on the extracted array (tt, ss_cold and ff_hot), and value 3 0.004 Cu to 0.007 Cu less, while the schematic stays within 0.008 Cu. Most of it is 0.38 fF to 0.49 fF between TOP and each middle node. TopMetal1 must be 1.64 um wide (TM1.a), so the top cap's TopMetal1 overhangs its 1.14 um MIM and crosses the 0.6 um Metal5 margin (MIM.c) on its way to the spine, which adds about 18 % to the top cap. A further 0.33 fF between the middle node and its own plate and 0.62 fF to each neighbouring middle node raise it a little more, and about 2.5 fF to VSS and VDEC take part of it back. The shunts are the schematic's and were not resized. tools/aux_weights.py sizes them against a wire load to VSS only, so the couplings can be met only once the shunts are chosen with these couplings included.
+
+## Short rails below the minimum area (quesar_precharge, DRC)
+
+In the pre-charger's own floorplan each row has a metal 2 rail for every net that its devices take out, and a rail whose net meets only one or two stripes came out shorter than the kit's minimum Metal2 area. The rails are now at least 0.76 um long, stretched on the grid.
+
+## Gate stub beside the start-up rail (quesar_precharge, DRC)
+
+The riser of pg first stood 0.25 um closer to the su rail of the mirror row, and the gate stub of MNI on metal 2 came within the Metal2 spacing of su. The riser moved 250 nm, and the floorplan's own spacing check now runs on every metal before the cell is written.
+
+## Reservoir terminal beside a spine (quesar_pcd_pair, DRC)
+
+Once both blocks had their own floorplans, the pair's reservoir kept its place while the blocks shrank, and its VSS terminal dropped to its track 0.10 um from the metal 4 pad of a detector port's via stack (one M4.b marker). Where the terminals fall depended on the blocks' widths. The pair now slides the reservoir right in 0.5 um steps until every terminal is 1 um clear of every block spine.
+
+## Detector latches flipped by 4 ns steps (quesar_pcd_pair, spec)
+
+With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed that the done and off latches changed state within one time step of 190 ps to 320 ps while the sense inverter passed mid-rail, with set still low. The same deck with steps of at most 0.5 ns gave one clean crossing in every frame (1.27 ns from the crossing to CHG, 3.4 mV of overshoot at ff_hot), so the flip belongs to the simulation. The pcd decks, the whole-ADC decks and the clocked front-end decks had steps of up to 4 ns since a cost cut, and the drawn detector's lighter latch nodes (206 fF of wiring against 458 fF) made them fast enough for the solver to land on the other state. Every deck that runs the detector through a charge now carries a bench-only source whose corners hold the step to 0.5 ns for 150 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py.
