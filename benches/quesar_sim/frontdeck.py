@@ -30,10 +30,11 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
 # too small", so the limit is back at 4 ns (doc/failures/ci.md).
 MAX_STEP = 4e-9
 
-# Steps of 4 ns let the detector's done and off latches flip with no set pulse as VDEC nears VREF
-# (extracted pair at ff_hot, doc/failures/layout.md), so a bench-only source with a corner every
-# 0.5 ns holds the step from each rise of ARM until well past pre-charge-done.
-GUARD, GUARD_STEP = 150e-9, 0.5e-9
+# A 3 ns step carried the detector across its whole decision (1.3 ns to 4.5 ns from the crossing to
+# CHG) and the next step found its done and off latches flipped with no set pulse (extracted pair,
+# doc/failures/layout.md). A bench-only source with a corner every 1 ns holds the step from each
+# rise of ARM until past pre-charge-done (at most 67 ns after ARM, ss_cold).
+GUARD, GUARD_STEP = 120e-9, 1e-9
 
 
 def guard(windows):

@@ -106,6 +106,6 @@ The riser of pg first stood 0.25 um closer to the su rail of the mirror row, and
 
 Once both blocks had their own floorplans, the pair's reservoir kept its place while the blocks shrank, and its VSS terminal dropped to its track 0.10 um from the metal 4 pad of a detector port's via stack (one M4.b marker). Where the terminals fall depended on the blocks' widths. The pair now slides the reservoir right in 0.5 um steps until every terminal is 1 um clear of every block spine.
 
-## Detector latches flipped by 4 ns steps (quesar_pcd_pair, spec)
+## Detector latches flipped in long-step decks (quesar_pcd_pair, spec)
 
-With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed that the done and off latches changed state within one time step of 190 ps to 320 ps while the sense inverter passed mid-rail, with set still low. The same deck with steps of at most 0.5 ns gave one clean crossing in every frame (1.27 ns from the crossing to CHG, 3.4 mV of overshoot at ff_hot), so the flip belongs to the simulation. The pcd decks, the whole-ADC decks and the clocked front-end decks had steps of up to 4 ns since a cost cut, and the drawn detector's lighter latch nodes (206 fF of wiring against 458 fF) made them fast enough for the solver to land on the other state. Every deck that runs the detector through a charge now carries a bench-only source whose corners hold the step to 0.5 ns for 150 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py.
+With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed why. The decks allow steps of up to 4 ns since a cost cut, and the step before the event was 3.0 ns long (4115.3 ns to 4118.3 ns at ff_hot), across the whole decision: with steps of at most 0.5 ns VDEC crosses VREF at 4116.4 ns and CHG falls 1.4 ns later. The next step, of 320 ps, found the done and off latches flipped while set had never risen. The old detector's slower decision had kept the solver on its track in the same decks. Every deck that runs the detector through a charge (the pcd decks, the whole-ADC decks and the clocked front-end decks) now carries a bench-only source whose corners hold the step to 1 ns for 120 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py. The pair at tt and ff_hot (`signoff sim`) then gave the figures of the run with 0.5 ns steps throughout within 10 uV and 0.02 ns.
