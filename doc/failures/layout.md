@@ -108,4 +108,4 @@ Once both blocks had their own floorplans, the pair's reservoir kept its place w
 
 ## Detector latches flipped in long-step decks (quesar_pcd_pair, spec)
 
-With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed why. The decks allow steps of up to 4 ns since a cost cut, and the step before the event was 3.0 ns long (4115.3 ns to 4118.3 ns at ff_hot), across the whole decision: with steps of at most 0.5 ns VDEC crosses VREF at 4116.4 ns and CHG falls 1.4 ns later. The next step, of 320 ps, found the done and off latches flipped while set had never risen. The old detector's slower decision had kept the solver on its track in the same decks. Every deck that runs the detector through a charge (the pcd decks, the whole-ADC decks and the clocked front-end decks) now carries a bench-only source whose corners hold the step to 1 ns for 120 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py. The pair at tt and ff_hot (`signoff sim`) then gave the figures of the run with 0.5 ns steps throughout within 10 uV and 0.02 ns.
+With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed why. The decks allow steps of up to 4 ns since a cost cut, and the step before the event was 3.0 ns long (4115.3 ns to 4118.3 ns at ff_hot), across the whole decision: with steps of at most 0.5 ns VDEC crosses VREF at 4116.4 ns and CHG falls 1.4 ns later. The next step, of 320 ps, found the done and off latches flipped while set had never risen. The old detector, with 3.4 ns from crossing to CHG at ff_hot, did not show it in the same decks. Every deck that runs the detector through a charge (the pcd decks, the whole-ADC decks and the clocked front-end decks) now carries a bench-only source whose corners hold the step to 1 ns for 120 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py. The pair at tt and ff_hot (`signoff sim`) then gave the figures of the run with 0.5 ns steps throughout within 10 uV and 0.02 ns.
