@@ -296,15 +296,7 @@ def auxdac():
 
 def draw():
     sheet, ports = auxdac()
-    faults = sheet.check()
-    if faults:
-        raise RuntimeError(f"quesar_auxdac: nets too close: {faults[:5]}")
-    left = min(shape[1] for shape in sheet.shapes) - 1000
-    bottom = min(shape[2] for shape in sheet.shapes) - 1000
-    cell = gdstk.Cell("quesar_auxdac")
-    for layer, x0, y0, x1, y1, _ in sheet.shapes:
-        cell.add(gdstk.rectangle(((x0 - left) / 1000, (y0 - bottom) / 1000), ((x1 - left) / 1000, (y1 - bottom) / 1000),
-                                 layer=layer[0], datatype=layer[1]))
+    cell, left, bottom = sheet.cell("quesar_auxdac")
     for net, (layer, x, y) in ports.items():
         cell.add(gdstk.Label(net, ((x - left) / 1000, (y - bottom) / 1000), layer=layer[0], texttype=25))
     return cell

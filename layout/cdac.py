@@ -333,17 +333,8 @@ def cdac():
     trk = max(risers.values()) + 1500
     sheet.add(METAL[3], trk - 100, floor, trk + 100, floor + 1000, "TRK")
 
-    faults = sheet.check()
-    if faults:
-        raise RuntimeError(f"quesar_cdac: nets too close: {faults[:5]}")
-
     # CELL
-    left = min(shape[1] for shape in sheet.shapes) - 1000
-    bottom = min(shape[2] for shape in sheet.shapes) - 1000
-    cell = gdstk.Cell("quesar_cdac")
-    for layer, x0, y0, x1, y1, _ in sheet.shapes:
-        cell.add(gdstk.rectangle(((x0 - left) / 1000, (y0 - bottom) / 1000), ((x1 - left) / 1000, (y1 - bottom) / 1000),
-                                 layer=layer[0], datatype=layer[1]))
+    cell, left, bottom = sheet.cell("quesar_cdac")
 
     # PORTS
     height = max(shape[4] for shape in sheet.shapes) - bottom

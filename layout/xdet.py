@@ -28,6 +28,20 @@ class Sheet:
         if low == 1 and not bare:
             self.add(METAL[1], x - 145, y - 170, x + 145, y + 170, net)
 
+    def cell(self, name):
+        """The shapes as a gdstk cell whose origin lies a micron below and left of every shape, after
+        the spacing check; also returns that origin in the sheet's frame."""
+        faults = self.check()
+        if faults:
+            raise RuntimeError(f"{name}: nets too close: {faults[:5]}")
+        left = min(shape[1] for shape in self.shapes) - 1000
+        bottom = min(shape[2] for shape in self.shapes) - 1000
+        cell = gdstk.Cell(name)
+        for layer, x0, y0, x1, y1, _ in self.shapes:
+            cell.add(gdstk.rectangle(((x0 - left) / 1000, (y0 - bottom) / 1000), ((x1 - left) / 1000, (y1 - bottom) / 1000),
+                                     layer=layer[0], datatype=layer[1]))
+        return cell, left, bottom
+
     def check(self):
         """Different nets touching or closer than 0.21 um on metals 1 to 5."""
         faults = []
@@ -516,19 +530,9 @@ def detector():
 
 def xdet():
     sheet, ports, top = detector()
-    faults = sheet.check()
-    if faults:
-        raise RuntimeError(f"quesar_xdet: nets too close: {faults[:5]}")
-
-    # the cell's origin at its lower left corner, a micron clear of every shape
-    left = min(shape[1] for shape in sheet.shapes) - 1000
-    bottom = min(shape[2] for shape in sheet.shapes) - 1000
+    cell, left, bottom = sheet.cell("quesar_xdet")
     height = top + 1500 - bottom
     width = max(shape[3] for shape in sheet.shapes) + 1000 - left
-    cell = gdstk.Cell("quesar_xdet")
-    for layer, x0, y0, x1, y1, _ in sheet.shapes:
-        cell.add(gdstk.rectangle(((x0 - left) / 1000, (y0 - bottom) / 1000), ((x1 - left) / 1000, (y1 - bottom) / 1000),
-                                 layer=layer[0], datatype=layer[1]))
 
     # ports up to the top edge on metal 5
     spines = {}
