@@ -193,6 +193,7 @@ def write(cells, name):
 
 def main():
     # each block's floorplan takes its primitives from this module, so it is imported once this one is loaded
+    import comp
     import precharge
     import xdet
 
@@ -202,7 +203,9 @@ def main():
         write([block.cell], block.name)
     top, reservoir = pair(blocks)
     write([top, reservoir] + [block.cell for block in blocks], "quesar_pcd_pair")
-    for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec"):
+    comparator = comp.comp()
+    write([comparator.cell], comparator.name)
+    for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec", "quesar_comp"):
         unloaded(name)
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ("quesar_precharge", "quesar_xdet")
+BLOCKS = ("quesar_precharge", "quesar_xdet", "quesar_comp")
 RAILS = {"VDD", "VSS", "0"}
 COUPLINGS = 6
 

@@ -53,3 +53,7 @@ simulated the drawn pre-charger, the patched schematic no longer reached any ben
 would have gone uncaught. The patch now wires the injector's gate to VSS in the schematic and in
 the layout script alike (LVS still matches), and the fault entry rebuilds the layout. In a design
 run the startup bench at ss_cold then read 13.6 us against the 10 us row, and CI caught it.
+
+## Output tracks beside the regeneration tracks (quesar_comp, systematic offset)
+
+The first drawing of the comparator ran the cross-coupling tracks of y1 and y2 and of OUTN and OUTP straight across the channel between the latch rows, each twin on its own track. OUTN lay next to y2 over the whole width, so the extracted netlist had 1.06 fF from OUTN to y2 against 0.27 fF from OUTP to y1, and the trip point at tt without mismatch moved from -0.01 mV (schematic) to -1.12 mV. A design run that averaged every twin coupling except those two gave -1.22 mV, and one with every coupling averaged gave -0.01 mV. Each twin pair now takes two tracks and swaps them at the axis (side 1 crosses on Metal4, side 2 on Metal2), so both nets see the same neighbours over the same length. The pair's tail bar also moved between the x1 and x2 bars. The trip point without mismatch is now +0.13 mV, and what is left comes mostly from the input gate bars, which lie at two levels under the ABBA pair.
