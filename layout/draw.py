@@ -195,6 +195,7 @@ def main():
     # each block's floorplan takes its primitives from this module, so it is imported once this one is loaded
     import auxdac
     import cdac
+    import comp
     import precharge
     import xdet
 
@@ -204,13 +205,12 @@ def main():
         write([block.cell], block.name)
     top, reservoir = pair(blocks)
     write([top, reservoir] + [block.cell for block in blocks], "quesar_pcd_pair")
-    for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec"):
-        unloaded(name)
+    write([comp.comp().cell], "quesar_comp")
     write([cdac.cdac()], "quesar_cdac")
     write([auxdac.draw()], "quesar_auxdac")
-    for name in ("quesar_cdac", "quesar_auxdac", "quesar_drive_b"):
+    for name in ("quesar_precharge", "quesar_xdet", "quesar_cdec", "quesar_comp", "quesar_cdac", "quesar_auxdac",
+                 "quesar_drive_b"):
         unloaded(name)
-
 
 if __name__ == "__main__":
     main()

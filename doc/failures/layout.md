@@ -109,3 +109,7 @@ Once both blocks had their own floorplans, the pair's reservoir kept its place w
 ## Detector latches flipped in long-step decks (quesar_pcd_pair, spec)
 
 With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed why. The decks allow steps of up to 4 ns since a cost cut, and the step before the event was 3.0 ns long (4115.3 ns to 4118.3 ns at ff_hot), across the whole decision: with steps of at most 0.5 ns VDEC crosses VREF at 4116.4 ns and CHG falls 1.4 ns later. The next step, of 320 ps, found the done and off latches flipped while set had never risen. The old detector, with 3.4 ns from crossing to CHG at ff_hot, did not show it in the same decks. Every deck that runs the detector through a charge (the pcd decks, the whole-ADC decks and the clocked front-end decks) now carries a bench-only source whose corners hold the step to 1 ns for 120 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py. The pair at tt and ff_hot (`signoff sim`) then gave the figures of the run with 0.5 ns steps throughout within 10 uV and 0.02 ns.
+
+## Output tracks beside the regeneration tracks (quesar_comp, systematic offset)
+
+The first drawing of the comparator ran the cross-coupling tracks of y1 and y2 and of OUTN and OUTP straight across the channel between the latch rows, each twin on its own track. OUTN lay next to y2 over the whole width, so the extracted netlist had 1.06 fF from OUTN to y2 against 0.27 fF from OUTP to y1, and the trip point at tt without mismatch moved from -0.01 mV (schematic) to -1.12 mV. A design run that averaged every twin coupling except those two gave -1.22 mV, and one with every coupling averaged gave -0.01 mV. Each twin pair now takes two tracks and swaps them at the axis (side 1 crosses on Metal4, side 2 on Metal2), so both nets see the same neighbours over the same length. The pair's tail bar also moved between the x1 and x2 bars. The trip point without mismatch is now +0.13 mV, and what is left comes mostly from the input gate bars, which lie at two levels under the ABBA pair.
