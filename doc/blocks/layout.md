@@ -6,6 +6,7 @@ Each drawn block has its own floorplan script under `layout/`, and `layout/draw.
 |---|---|---|---|---|---|
 | quesar_precharge | layout/precharge.py | 57.1 x 124.4 | 7098 | 271 | 43 |
 | quesar_xdet | layout/xdet.py | 63.1 x 40.9 | 2578 | 207 | 20 |
+| quesar_comp | layout/comp.py | 23.0 x 42.8 | 984 | 72 | 9 |
 | quesar_cdac | layout/cdac.py | 63.0 x 77.8 | 4907 | 716 | 35 |
 | quesar_auxdac | layout/auxdac.py | 54.8 x 78.1 | 4282 | 244 | 22 |
 | quesar_pcd_pair | layout/draw.py | 136.2 x 205.3 | 27963 | | |
@@ -36,6 +37,14 @@ Five rows from the bottom: the first tail with its enable and the IB diode (MT1,
 - Threshold load and sense inverter are built from unit fingers: the sense inverter is two fingers of the load's size.
 
 Dummies are not in the schematics. Each one has all its terminals on one net, so LVS drops it.
+
+## Comparator
+
+From the bottom: the tail XMT as two 0.5 um fingers on the axis, the input pair, the NMOS row (XM3, XM4 and the output stage's NMOS), a channel of six metal 3 tracks, the PMOS row (XM5, XM6, the resets XR1 to XR4 and the output stage's PMOS), and XCX1 and XCX2 side by side about the axis at the top, furthest from the inputs. Side 1 (x1, y1, s1, OUTN) is on the left and side 2 is its mirror, drawn by one code path with the nets swapped.
+
+- Input pair: XM1 and XM2 each as four 4 um fingers, ABBA with two fingers around each shared drain and a dummy on the tail at each end. x1 and x2 run on full-width bars with the tail bar between them and rise on metal 4 at +-1.65 um.
+- y1 and y2, and OUTN and OUTP, each take two tracks and swap them at the axis, so each twin sees the same neighbours over the same length.
+- INP and INN leave on metal 3 at +-2.82 um at the bottom edge, OUTN and OUTP on metal 4 at +-5.9 um at the top, and CLKC runs on metal 5 along the axis.
 
 ## Capacitor DAC
 
@@ -76,10 +85,11 @@ All runs are `signoff run signoff/NAME.toml -j 2` (the pair with `-j 3`) on the 
 | quesar_xdet | crossing_offset (mV) | -0.18 | -0.43 | 2.05 | at most 8 |
 | quesar_pcd_pair | pcd_in_tracking (ns) | 71.3 | 98.3 | 55.6 | at most 625 |
 | quesar_pcd_pair | crossing_offset (mV) | -0.57 | -0.77 | 1.69 | at most 8 |
+| quesar_comp | trip_offset, sigma of 30 fixed-seed samples (mV) | 2.57 | | | at most 3 (tt) |
 | quesar_cdac | msb_weight (%) | -0.039 | -0.036 | -0.043 | within +-0.05 |
 | quesar_auxdac | aux_settling_extracted (ns) | 0.91 | 1.15 | 0.78 | at most 12 |
 
-The CDAC's MSB bound comes from the cap-mismatch line of 200 uV rms (Architecture and budgets, Budgets): an MSB weight error e adds a square wave of 256 e LSB rms to a full-scale sine, and 200 uV is 0.124 LSB. The aux settling bound is the 12 ns that the conversion frame gives the DAC, to a quarter LSB. Stretch rows, printed and gating nothing:
+The CDAC's MSB bound comes from the cap-mismatch line of 200 uV rms (Architecture and budgets, Budgets): an MSB weight error e adds a square wave of 256 e LSB rms to a full-scale sine, and 200 uV is 0.124 LSB. The comparator's bound is the specification's 3 mV sigma for the untrimmed offset of VDEC (Binding rows), which shifts every code alike as the comparator's offset does; the architecture's budgets have no line for comparator offset. The aux settling bound is the 12 ns that the conversion frame gives the DAC, to a quarter LSB. Stretch rows, printed and gating nothing:
 
 | configuration | figure | tt | ss_cold | ff_hot | schematic |
 |---|---|---|---|---|---|
@@ -92,6 +102,8 @@ On the pcd_pair bench every frame had one CHG pulse, and the three frames of the
 ## Drawn wiring
 
 The redraw took the pre-charger from 628 fF to 271 fF of signal wiring and the detector from 458 fF to 207 fF. The couplings that the review of the plan named are gone: x1 to x2 is 0.26 fF (was 6.6), sn to i1 0.65 fF (was 7.5), and su has no coupling to CHG (was 7.7). The pair's first stage is balanced, x1 10.5 fF against x2 10.8 fF and y1 8.9 fF against y2 8.9 fF. The largest couplings left are b2 to rs (7.8 fF) and b2 to b5 (6.4 fF) in the pre-charger's mirror row, both bias nodes at DC.
+
+The drawn comparator's twin nodes are balanced within 0.1 fF (x1 9.08 fF against x2 8.99 fF, y1 6.98 fF against y2 6.90 fF, OUTN 7.72 fF against OUTP 7.73 fF). With no mismatch its trip point is +0.13 mV at tt (+0.11 mV at ss_cold, +0.17 mV at ff_hot) against -0.01 mV for the schematic, left by the input gate bars on two levels (INP 1.80 fF to VSS, INN 2.15 fF). Over the same 30 seeds the schematic gives 3.00 mV of sigma at tt and the extracted comparator 2.57 mV, but each finger of the drawn pair is a device with its own draw, so the two are different samples, and 30 samples leave the sigma uncertain by about 13 %. On comp_resolve at ss_cold (a run outside CI) the extracted comparator resolved its worst decision in 6.11 ns against 4.49 ns for the schematic, within the 12 ns budget, with no wrong decision.
 
 The arrays carry far more wiring than their schematics estimate. The CDAC's MSB plates carry 166 fF each, 53 fF of it to VSS and 36 fF between PA7 and PB7, against 3.2 fF estimated; at every reset the reservoir supplies the plate-to-VSS charge. In the aux array each middle node carries 3.5 fF to 4.5 fF (0.2 fF estimated) and TOP 22 fF (9 fF estimated). The minimum TopMetal1 width makes each top cap's TopMetal1 overhang its MIM on the way to the spine, which adds 0.38 fF to 0.49 fF between TOP and each middle node, and the extracted couplings lie 0.013 Cu to 0.034 Cu above their headings. The shunts are sized by tools/aux_weights.py against a wire load to VSS only and have not been re-chosen with these couplings.
 
