@@ -6,7 +6,7 @@ Each drawn block has its own floorplan script under `layout/`, and `layout/draw.
 |---|---|---|---|---|---|
 | quesar_precharge | layout/precharge.py | 57.1 x 124.4 | 7098 | 271 | 43 |
 | quesar_xdet | layout/xdet.py | 63.1 x 40.9 | 2578 | 207 | 20 |
-| quesar_comp | layout/comp.py | 23.0 x 42.8 | 984 | 72 | 9 |
+| quesar_comp | layout/comp.py | 23.0 x 42.8 | 984 | 54 | 9 |
 | quesar_cdac | layout/cdac.py | 63.0 x 77.8 | 4907 | 716 | 35 |
 | quesar_auxdac | layout/auxdac.py | 54.8 x 78.1 | 4282 | 244 | 22 |
 | quesar_pcd_pair | layout/draw.py | 136.2 x 205.3 | 27963 | | |
@@ -77,7 +77,7 @@ quesar_pcd_pair places the pre-charger and the detector side by side, eleven met
 
 ## Sign-off results
 
-All runs are `signoff run signoff/NAME.toml -j 2` (the pair with `-j 3`) on the layouts written by the present scripts, 2026-12-25 between 01:20 and 02:10 UTC, and each gave SIGNOFF PASS with DRC clean on the kit deck and LVS matched.
+All runs are `signoff run signoff/NAME.toml -j 2` (the pair with `-j 3`) on the layouts written by the present scripts, 2026-12-25 between 01:20 and 02:55 UTC, and each gave SIGNOFF PASS with DRC clean on the kit deck and LVS matched.
 
 | configuration | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
