@@ -113,3 +113,7 @@ With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot
 ## Output tracks beside the regeneration tracks (quesar_comp, systematic offset)
 
 The first drawing of the comparator ran the cross-coupling tracks of y1 and y2 and of OUTN and OUTP straight across the channel between the latch rows, each twin on its own track. OUTN lay next to y2 over the whole width, so the extracted netlist had 1.06 fF from OUTN to y2 against 0.27 fF from OUTP to y1, and the trip point at tt without mismatch moved from -0.01 mV (schematic) to -1.12 mV. A design run that averaged every twin coupling except those two gave -1.22 mV, and one with every coupling averaged gave -0.01 mV. Each twin pair now takes two tracks and swaps them at the axis (side 1 crosses on Metal4, side 2 on Metal2), so both nets see the same neighbours over the same length. The pair's tail bar also moved between the x1 and x2 bars. The trip point without mismatch is now +0.13 mV, and what is left comes mostly from the input gate bars, which lie at two levels under the ABBA pair.
+
+## PCD with VDEC just under VREF after reset (reset_vdec, main configuration)
+
+With the redrawn detector reset_vdec failed its own check at ff_hot (`signoff sim`, 2026-12-25): PCD was high while VDEC stood below the reference source. In the second frame after reset VDEC already stood 4.3 mV above VREF, so the detector ended the charge 0.4 ns after ARM, and the switch's channel charge, drawn as it turned on and off, dipped VDEC to 1.5 mV under VREF just as PCD rose; in the first frame VDEC settled 1.7 mV under VREF once the switch opened. The old detector, 2 ns slower at ff_hot, left more overshoot and hid both. The check asked for PCD never to be high with VDEC under VREF at all, which no detector with the negative offset that the specification accepts as a gain error can keep. It now fails where VDEC is more than 3 mV, the specification's untrimmed offset sigma, under VREF while PCD is high, and the bench prints the deepest such point (1.71 mV at ff_hot).
