@@ -109,6 +109,22 @@ The arrays carry far more wiring than their schematics estimate. The CDAC's MSB 
 
 The main configuration simulates the pre-charger and the detector extracted. It still simulates the CDAC, the aux array and the comparator from their schematics with the estimated wire loads, so no whole-ADC figure includes the arrays' drawn wiring yet (signoff/pending).
 
+## The arrays extracted in the whole ADC (trial, not taken)
+
+A trial branch simulated both arrays extracted in the main configuration, with the model reading the extracted netlists (A and B halves averaged, the largest difference 0.010 Cu, and every plate-to-VSS, plate-to-plate and middle-node coupling as a capacitor of its own). Only tt was run (`signoff sim signoff/quesar.toml model` and `dc_codes`, 2026-12-25 between 02:40 and 03:30 UTC). Circuit and model still agree, but the converter does not meet its rows:
+
+| figure at tt | schematic arrays (CI run of 2026-12-24, 23:49 UTC) | extracted arrays (trial) |
+|---|---|---|
+| codes_match, largest code difference (circuit against model) | 1 LSB | 1 LSB |
+| codes at +0.784 V and -0.784 V (circuit) | 1010, 14 | 1023, 0 (clipped) |
+| droop before recharge (circuit block frame, budget 45 mV) | about 30 mV | 80.4 mV |
+| SNDR (model) | 57.49 dB | 48.22 dB |
+| SFDR gain of the compensation (model, at least 8 dB) | 16.75 dB | 5.84 dB |
+| largest aux weight error (model) | 0.018 Cu | 0.698 Cu |
+| full scale (model) | 1.630 V | 1.558 V |
+
+The cause is the CDAC's bottom-plate wiring: each MSB half carries 53 fF to VSS and 36 fF to the other half, and the MSB and bit-6 halves 29 fF to each other, against 3.2 fF estimated, so VDEC falls about 29 mV during a conversion and the later steps shrink by about 3 %. The aux array cannot make up for it, since values 3 and 7 would need -0.88 Cu and -1.02 Cu against the about 0.69 Cu that an attenuator reaches. The fix belongs in the CDAC's floorplan: bottom-plate routes far shorter than the present column tracks and bus, and no A line beside a B line. The trial also left two questions open: the circuit droops 12.5 mV to 13.2 mV in step 1 against 8.4 mV in the model (about 58 fC of each frame not accounted for, while steps 2 to 10 agree within 0.1 mV), and extraction adds 0.22 fF between TOP and each unit's plate beside the cap_cmim device itself, which may count the MIM's edge twice.
+
 ## Open points
 
 - Mismatch was not run on any drawn block's own configuration.
