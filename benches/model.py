@@ -155,6 +155,10 @@ def main():
     print(f"model: held input gain {gain:.5f}, top-plate load {notes['top_load'] * 1e15:.2f} fF, "
           f"VDEC at sampling {first * 1e3:.3f} mV after a {notes['reservoir']['droop'] * 1e3:.1f} mV droop, "
           f"moving {slope:+.4f} mV per mV of droop")
+    halves, element = fitted.halves
+    print(f"model: arrays read with A and B halves averaged, largest difference {halves:.4f} Cu ({element}); "
+          f"{len(fitted.wiring)} couplings beyond the lumped terms, {sum(c for _, _, c in fitted.wiring) * 1e15:.1f} fF "
+          "a side, held as capacitors of their own")
     print("model: aux weights in Cu, ideal at this corner / drawn: " + ", ".join(
         f"{j}: {i / unit:+.3f} / {d / unit:+.3f}" for j, (i, d) in enumerate(zip(ideal, drawn_weights))))
     print(f"model: noise sigmas, kT/C {ktc * 1e6:.1f} uV and share capacitors {share * 1e6:.1f} uV on the held input, "

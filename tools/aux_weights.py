@@ -1,12 +1,14 @@
 """Choose the auxiliary DAC's couplings from the ideal weights that the model bench printed at
 every corner, and size each attenuator's shunt capacitor for them.
 
-    python3 tools/aux_weights.py [--runs build/signoff/quesar/spec] [--write]
+    python3 tools/aux_weights.py [--runs build/signoff/quesar/spec] [--extracted] [--write]
 
 Each value's drawn coupling is the midpoint of its ideal weights over the corners, which makes the
 largest residue at any corner as small as it can be; the script prints the choice, that residue
-and the shunt's side. With --write it sets the side of XCAjS and XCBjS and the coupling in each
-value's heading of cells/quesar_auxdac.spice.
+and the shunt's side. With --extracted the attenuators and the wiring on their middle nodes are
+read from the arrays that `signoff run` extracted (build/signoff/quesar_cdac and quesar_auxdac)
+rather than from the cells. With --write it sets the side of XCAjS and XCBjS and the coupling in
+each value's heading of cells/quesar_auxdac.spice.
 """
 import argparse
 import math
@@ -70,18 +72,46 @@ def shunt_side(attenuator, coupling, wire):
     return side
 
 
+def mim(side):
+    """A square cap_cmim of the side (um) at the typical corner, edge included."""
+    return netlist.AREA["typ"] * side ** 2 + netlist.EDGE * 4 * side
+
+
+def shunts(text):
+    """Drawn side in um of each value's shunt MIM, from the A half of the cell."""
+    found = {int(j): netlist.number(side) * 1e6 for j, side in
+             re.findall(r"^XCA(\d+)S MA\d+ VSS cap_cmim w=(\S+) l=\S+", text, re.MULTILINE)}
+    if sorted(found) != list(range(VALUES)):
+        raise SystemExit(f"{CELL}: shunt of every value not found")
+    return found
+
+
+def extracted_netlists():
+    """The arrays as signoff extracted them, beside the schematic share capacitor and reservoir."""
+    paths = [ROOT / "build" / "signoff" / name / "netlists" / f"{name}.spice" for name in ("quesar_cdac", "quesar_auxdac")]
+    for path in paths:
+        if not path.exists():
+            raise SystemExit(f"{path}: missing; run `signoff run` on its configuration first")
+    return paths + [ROOT / "cells" / f"{name}.spice" for name in ("quesar_share", "quesar_cdec")]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff" / "quesar" / "spec")
+    parser.add_argument("--extracted", action="store_true", help="read the arrays that signoff extracted")
     parser.add_argument("--write", action="store_true", help="set the shunts in cells/quesar_auxdac.spice")
     args = parser.parse_args()
 
     chosen = choose(ideal_weights(args.runs))
-    drawn = design.from_netlist("typ")
-    unit = drawn.split[-1]
     text = CELL.read_text()
-    wires = re.findall(r"^CWMA(\d+) MA\d+ VSS (\S+)", text, re.MULTILINE)
-    wire = {int(j): netlist.number(value) for j, value in wires}
+    if args.extracted:
+        drawn = design.from_netlist("typ", extracted_netlists())
+        wire = {j: attenuator.shunt - mim(side) for (j, side), attenuator in zip(sorted(shunts(text).items()), drawn.aux)}
+    else:
+        drawn = design.from_netlist("typ")
+        wires = re.findall(r"^CWMA(\d+) MA\d+ VSS (\S+)", text, re.MULTILINE)
+        wire = {int(j): netlist.number(value) for j, value in wires}
+    unit = drawn.split[-1]
     sides = []
     print("value  chosen Cu  worst-corner residue Cu  shunt side um")
     for j, (coupling, residue) in enumerate(chosen):

@@ -6,6 +6,7 @@ from .network import Network
 from .table import AUX_CASES, MONOTONIC_UNITS, SPLIT_UNITS, aux_value, reconstruct
 
 SIDES = ("P", "N")
+RAILS = ("VSS", "VDEC")
 SMALL = ("16", "1")          # driver sizes measured for the smallest drivers: 16 Cu and 1 Cu plates
 
 
@@ -24,10 +25,10 @@ class Attenuator:
 class Design:
     """One side of the DAC (both sides alike), the share capacitor and the reservoir, in farads."""
 
-    split: tuple                 # capacitor of each split half, steps 1..8
+    split: tuple                 # capacitor of each split half (mean of A and B), steps 1..8
     monotonic_unit: float        # step 9 capacitor
     monotonic_pair: tuple        # step 10: two capacitors in series
-    aux: tuple                   # Attenuator per auxiliary value, table.AUX_CASES order (A and B halves alike)
+    aux: tuple                   # Attenuator per auxiliary value, table.AUX_CASES order (mean of the A and B halves)
     top_parasitic: float         # top plate to VSS: switches, comparator, wiring
     bottom_split: tuple          # wire load of each split half's driven plate, steps 1..8
     bottom_monotonic: tuple      # wire load of the plates of steps 9 and 10
@@ -46,6 +47,8 @@ class Design:
     trip: tuple = None           # comparator trip point against DAC imbalance: ((imbalance, volts), ...)
     trip_memory: tuple = None    # trip-point shift against the previous decision's overdrive: ((volts, volts), ...)
     mismatch: dict = None        # relative error of each DAC and aux capacitor, by element name (see _build)
+    wiring: tuple = ()           # extracted couplings no term above holds: ((node, node, F), ...), side letter left off
+    halves: tuple = None         # largest A/B difference of an averaged element (Cu, element), for the record
 
     def total_top(self):
         total = 2 * sum(self.split) + self.monotonic_unit + self.top_parasitic
@@ -111,6 +114,8 @@ def _build(design):
                 net.add(middle, "VSS", sized(f"XS{half}{j}{side}", attenuator.shunt))
                 net.add(bottom, "VSS", design.bottom_aux)
         net.add(top, "VSS", design.top_parasitic)
+        for first, second, farads in design.wiring:
+            net.add(*(node if node in RAILS else node + side for node in (first, second)), farads)
         net.add(f"X{side}", "VSS", design.share + design.share_parasitic)
     net.add("VDEC", "VSS", design.cdec)
     return net
