@@ -173,6 +173,9 @@ def main():
           "common mode")
     print("model: comparator trip point " + ", ".join(
         f"{volts * 1e3:+.3f} mV at imbalance {level:+.3f}" for level, volts in sorted(notes["trip"])))
+    for vin, residue in notes["beyond"].items():
+        print(f"model: the block frame at {vin:+.3f} V left {residue * 1e3:+.2f} mV at its last decision, beyond its "
+              "trip-point ramp: the DAC does not reach that input, and the frame gives no trip point")
     if notes["memory"]:
         print("model: trip point shift after a previous decision " + ", ".join(
             f"{shift * 1e3:+.3f} mV at {overdrive * 1e3:+.1f} mV" for overdrive, shift in notes["memory"]))

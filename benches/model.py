@@ -155,6 +155,9 @@ def main():
     print(f"model: held input gain {gain:.5f}, top-plate load {notes['top_load'] * 1e15:.2f} fF, "
           f"VDEC at sampling {first * 1e3:.3f} mV after a {notes['reservoir']['droop'] * 1e3:.1f} mV droop, "
           f"moving {slope:+.4f} mV per mV of droop")
+    for vin, residue in notes["beyond"].items():
+        print(f"model: the block frame at {vin:+.3f} V left {residue * 1e3:+.2f} mV at its last decision, beyond its "
+              "trip-point ramp: the DAC does not reach that input, and the frame gives no trip point")
     halves, element = fitted.halves
     print(f"model: arrays read with A and B halves averaged, largest difference {halves:.4f} Cu ({element}); "
           f"{len(fitted.wiring)} couplings beyond the lumped terms, {sum(c for _, _, c in fitted.wiring) * 1e15:.1f} fF "

@@ -274,3 +274,31 @@ def test_front_with_a_missing_column_fails(tmp_path):
     np.savetxt(folder / "front.txt", data[:, :14])
     with pytest.raises(characterize.SimulationError):
         characterize.read_front(folder, VDD)
+
+
+def ramp_file(tmp_path, decision):
+    """A front.txt whose frame is followed by the trip-point ramp: the residue rises through every
+    evaluation and the comparator output is `decision` volts throughout."""
+    import numpy as np
+    from quesar_sim import frontdeck
+    folder = front_file(tmp_path)
+    data = np.loadtxt(folder / "front.txt")
+    cycle = frontdeck.CYCLE
+    start = frontdeck.CHARGED_START
+    time = np.arange(0.0, start + 20 * cycle + (12 + characterize.TRIP_CLOCKS) * cycle, 1e-9)
+    rows = np.column_stack([np.interp(time, data[:, 0], data[:, 2 * k + 1]) for k in range(8)])
+    rows[:, 0] = 0.6 + 0.0164 + 1e-6 * (time - start) / cycle
+    rows[:, 4] = decision
+    np.savetxt(folder / "front.txt", np.column_stack([value for column in rows.T for value in (time, column)]))
+    return folder
+
+
+def test_a_frame_beyond_its_ramp_gives_no_trip_and_its_residue(tmp_path):
+    table = characterize.read_front(ramp_file(tmp_path, VDD), VDD, characterize.TRIP_CLOCKS)
+    assert table["trip"] is None
+    assert table["beyond"][0] == pytest.approx(0.0164, abs=1e-4)
+
+
+def test_an_undecided_ramp_still_fails(tmp_path):
+    with pytest.raises(characterize.measure.MeasureError):
+        characterize.read_front(ramp_file(tmp_path, 0.1), VDD, characterize.TRIP_CLOCKS)

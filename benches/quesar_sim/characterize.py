@@ -93,7 +93,15 @@ def read_front(folder, vdd, clocks=0):
         ramp = [measure.sample(time, diff, at) for at in instants[11:]]
         ends = [at + SETTLE + frontdeck.HALF - 1e-9 for at in instants[11:]]
         decisions = [measure.sample(time, outp - outn, at) for at in ends]
-        table["trip"] = trip_from_ramp(ramp, decisions, vdd)
+        try:
+            table["trip"] = trip_from_ramp(ramp, decisions, vdd)
+        except measure.MeasureError as error:
+            # A frame whose residue stays beyond the ramp is one the DAC cannot reach: its trip point
+            # is left out and the input is reported. Any other ramp fault stops the fit.
+            if any(abs(value) < vdd / 2 for value in decisions) or len({value > 0 for value in decisions}) != 1:
+                raise
+            table["trip"] = None
+            table["beyond"] = (table["residue"][-1], str(error))
     return table
 
 
@@ -248,10 +256,15 @@ def fit(setup, base, outputs, folder):
     # Comparator trip point against the DAC's imbalance, held flat beyond the characterised states.
     # It is not mirrored to the other end of the range: the ramp always rises from N decisions,
     # and the trip it finds carries the comparator's memory of them.
-    points = []
+    points, beyond = [], {}
     for vin, front, case in zip(FRONT_INPUTS, fronts, cases):
+        if front["trip"] is None:
+            beyond[vin] = front["beyond"][0]
+            continue
         run = adc.convert(fitted, 0.6 + vin / 2, 0.6 - vin / 2, front["vdec_sampling"], forced=case[2])
         points.append((run.imbalance[-1], front["trip"]))
+    if not points:
+        raise SimulationError("no characterisation frame ended within reach of its trip-point ramp")
     # Every characterised frame ends at an imbalance of 0 or more, so the negative side comes from
     # the memory run's block of N decisions (about -0.78), whose reference pair leads as the ramp does.
     # Without the memory runs the table is held flat below mid-scale and has no memory term.
@@ -274,7 +287,8 @@ def fit(setup, base, outputs, folder):
     reservoir = dict(after=sampled, droop=setup.vref - armed, empty=first["empty"])
 
     notes = dict(top_load=load, release=release, curvature=curvature, gain=gain, offset=offset, common=common,
-                 trip=points, memory=memory, drivers=drivers, fronts=fronts, cases=cases, reservoir=reservoir)
+                 trip=points, memory=memory, drivers=drivers, fronts=fronts, cases=cases, reservoir=reservoir,
+                 beyond=beyond)
     return fitted, notes
 
 
