@@ -336,12 +336,17 @@ def nominal(unit=2.15e-15, top_parasitic=20e-15, bottom=0.05, cdec=12e-12, share
 
 
 def with_aux(design, couplings, against):
-    """The design with each auxiliary attenuator resized to a coupling (farads), shunt absorbing the change."""
+    """The design with each auxiliary attenuator resized to a coupling (farads), shunt absorbing the
+    change. A coupling beyond the series pair alone scales the pair up with no shunt, so that an
+    ideal weight is found even where the drawn attenuator cannot reach it."""
     aux = []
     for attenuator, coupling in zip(design.aux, couplings):
         top, bottom = attenuator.top, attenuator.bottom
-        shunt = max(top * bottom / coupling - top - bottom, 0.0)
-        aux.append(Attenuator(top, bottom, shunt))
+        reach = top * bottom / (top + bottom)
+        if coupling > reach:
+            aux.append(Attenuator(top * coupling / reach, bottom * coupling / reach, 0.0))
+            continue
+        aux.append(Attenuator(top, bottom, top * bottom / coupling - top - bottom))
     return replace(design, aux=tuple(aux), aux_against=tuple(against))
 
 

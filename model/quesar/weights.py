@@ -24,7 +24,7 @@ def _error(design, index, signed, couplings, against, vdec):
     return sizes[step - 1] - sizes[0] / 2 ** (step - 1)
 
 
-def ideal(design, vdec, sweeps=3, span=1.0):
+def ideal(design, vdec, sweeps=3, span=2.0):
     """Signed auxiliary couplings (farads; negative switches against the binary step) that make
     steps 2, 3 and 4 binary fractions of step 1 for every case."""
     unit = design.split[-1]
