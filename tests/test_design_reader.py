@@ -77,3 +77,14 @@ def test_a_coupling_between_halves_draws_its_charge_at_the_reset():
         reset = [run.vdec[-2] - run.vdec[-1] for run in runs]
         assert abs(step[1] - step[0]) < 0.05 * expected
         assert reset[1] - reset[0] == pytest.approx(2 * expected, rel=0.1)
+
+
+def test_a_coupling_beyond_the_series_pair_scales_the_pair():
+    base = design.from_netlist("typ")
+    first = base.aux[0]
+    reach = first.top * first.bottom / (first.top + first.bottom)
+    for target in (0.5 * reach, 1.5 * reach, 3 * reach):
+        resized = adc.with_aux(base, [target] + [a.coupling for a in base.aux[1:]], base.aux_against).aux[0]
+        assert resized.coupling == pytest.approx(target, rel=1e-9)
+        assert resized.shunt >= 0
+        assert resized.top / resized.bottom == pytest.approx(first.top / first.bottom)

@@ -131,6 +131,18 @@ def test_bits_follow_the_residue_and_the_code():
         whole.bits_from(residue, 999)
 
 
+def test_a_clipped_code_takes_its_last_decision_from_the_residue():
+    # every decision P: 1030 + 1 - 4 = 1027 clips to 1023, whatever the last decision
+    for sign, last in ((+1, 1), (-1, 0)):
+        residue = [0.7 - 0.01 * k for k in range(10)] + [sign * 0.016]
+        assert whole.bits_from(residue, 1023) == [1] * 10 + [last]
+    # every decision N but the last ones: 0 + 1 - 4 clips to 0
+    residue = [-0.7 + 0.01 * k for k in range(10)] + [-0.016]
+    assert whole.bits_from(residue, 0) == [0] * 11
+    with pytest.raises(measure.MeasureError):
+        whole.bits_from([0.7 - 0.01 * k for k in range(10)] + [0.016], 1022)
+
+
 def test_step_error_sees_a_wrong_aux_step():
     import dc_codes
     ideal = [0.3, -0.1, 0.1, 0.0, 0.05]

@@ -6,6 +6,8 @@ from quesar.table import OFFSET, WEIGHTS
 from .frontdeck import GUARD, MAX_STEP, guard
 from .runner import ROOT, load_table
 
+LAST = 1023                 # largest code
+
 COSIM = ROOT / "build" / "logic" / "quesar_ctrl_cosim.spice"
 CYCLE = 31.25e-9
 HALF = CYCLE / 2
@@ -113,7 +115,12 @@ def bits_from(residue, code):
     bits = [int(residue[k + 1] < residue[k]) for k in range(10)]
     last = code + OFFSET - sum(w * b for w, b in zip(WEIGHTS, bits))
     if last not in (0, 1):
-        raise measure.MeasureError(f"code {code} does not follow from the residues' decisions {bits}")
+        # A code clipped at either end holds no last decision, so it is read from the sign of the
+        # last residue; a code that no last decision clips to is still an error.
+        clipped = {min(max(sum(w * b for w, b in zip(WEIGHTS, bits)) + bit - OFFSET, 0), LAST) for bit in (0, 1)}
+        if code not in (0, LAST) or clipped != {code}:
+            raise measure.MeasureError(f"code {code} does not follow from the residues' decisions {bits}")
+        last = int(residue[10] > 0)
     return bits + [last]
 
 
