@@ -109,3 +109,19 @@ Once both blocks had their own floorplans, the pair's reservoir kept its place w
 ## Detector latches flipped by 4 ns steps (quesar_pcd_pair, spec)
 
 With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed that the done and off latches changed state within one time step of 190 ps to 320 ps while the sense inverter passed mid-rail, with set still low. The same deck with steps of at most 0.5 ns gave one clean crossing in every frame (1.27 ns from the crossing to CHG, 3.4 mV of overshoot at ff_hot), so the flip belongs to the simulation. The pcd decks, the whole-ADC decks and the clocked front-end decks had steps of up to 4 ns since a cost cut, and the drawn detector's lighter latch nodes (206 fF of wiring against 458 fF) made them fast enough for the solver to land on the other state. Every deck that runs the detector through a charge now carries a bench-only source whose corners hold the step to 0.5 ns for 150 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py.
+
+## Model refused the extracted arrays (quesar, model reader)
+
+With the CDAC and the aux array given their layout keys in `signoff/quesar.toml`, the model's design reader stopped on the extracted netlists, because it required the A and B halves of every element to be exactly equal and read only the A half of each attenuator and its plate. Extraction leaves the halves 0.004 Cu apart on the split capacitors and up to 0.010 Cu apart on the aux couplings (value 3), and it adds 371 couplings between model nodes that the lumped terms do not hold (441 fF a side, such as PA7 to PB7 at 35.8 fF and PA7 to PA6 at 28.6 fF). The reader now takes the mean of the two halves of every capacitor to TOP and of every attenuator, refuses a difference above 0.02 Cu, and keeps every other coupling between model nodes as a capacitor of its own in the model's network. A capacitor to a net that a driver or a source holds counts as one to VSS. On the schematic cells the only new term is the 0.2 fF wire load of the series midpoint MM0, which moved the last decision of the end frames, so the pcd deck and the model frames were generated again.
+
+## Plate drivers lost in the extracted netlist (quesar, model bench)
+
+The first model run at tt with the extracted arrays stopped in the driver-charge deck with "unknown subckt quesar_drive_a". The extracted arrays are flat, so the netlist that signoff hands to the bench no longer carried the drivers as subcircuits. The benches that characterise the drivers (dc_codes, sweep, boundary and model) now list quesar_drive_a and quesar_drive_b among their cells, so the driver charge comes from the driver schematics with their estimated loads.
+
+## End of the range out of the DAC's reach (quesar, extracted arrays, open)
+
+The model run at tt then stopped in the trip-point ramp of the block frame at +0.784 V: every decision of the frame was P, and its last residue stayed at +16.4 mV, beyond the ramp's reach of about 6 mV. The drawn bottom-plate wiring (53 fF from PA7 to VSS against the estimated 3.2 fF, and the plate-to-plate couplings) makes the reservoir droop 80.4 mV before recharge in the mid-scale block frame, against about 30 mV on the schematic and the 45 mV budget. VDEC falls by about 29 mV during the conversion, so the later steps are about 3 % smaller and the DAC no longer spans ±0.784 V. The whole ADC at tt reads 1023 and 0 at the two ends (dc_codes, extracted arrays). A frame that ends beyond its ramp now gives no trip point and is reported, and a clipped whole-ADC code takes its last decision from the sign of its last residue. The range itself is open: it needs less wiring on the bottom plates, since the aux array cannot make up for it.
+
+## Ideal aux weights beyond the attenuators (quesar, extracted arrays, open)
+
+With the extracted arrays the ideal weights at tt (dc_codes) are 1.5 to 3.8 times the drawn couplings for twelve of the thirteen values (value 7 needs -1.021 Cu against -0.323 Cu drawn, and value 10 alone falls, to +0.010 Cu against +0.090 Cu), and the search for value 3 failed, because an attenuator with a 1 Cu top capacitor and a 2 Cu bottom capacitor cannot couple more than about 0.69 Cu even without a shunt. The model now scales the series pair up where a weight is beyond it, so that the ideal weights are found and printed, and its search reaches 2 Cu. Values 3 and 7 still cannot be drawn with the present attenuators.
