@@ -36,6 +36,8 @@ def ideal_weights(runs):
     found = {}
     for corner in CORNERS:
         path = runs / "model" / corner / "command.log"
+        if not path.exists():
+            raise SystemExit(f"{path}: missing; the model bench must have run at {corner}")
         match = LINE.search(path.read_text())
         if not match:
             raise SystemExit(f"{path}: no line of aux weights")
