@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from quesar import adc, table  # noqa: E402
 from quesar_sim import design  # noqa: E402
-from quesar_sim.frontdeck import GUARD, guard  # noqa: E402
+from quesar_sim.frontdeck import DETECTOR_STEP  # noqa: E402
 
 CYCLE = 31.25e-9
 FRAME = 32 * CYCLE
@@ -154,16 +154,12 @@ def main():
         lines += ["XCDEC VDEC 0 quesar_cdec",
                   "XPRE VDD 0 VDEC CHG IB BRDY 0 quesar_precharge",
                   "XDET VDD 0 VDEC VREF IB DETEN ARM BRDY CHG PCD quesar_xdet"]
-    # the first frame charges the reservoir from empty
-    arms = [START + index * FRAME + CYCLE for index in range(len(frames))]
-    lines += [""] + guard([(at, at + (19 * CYCLE if index == 0 else GUARD)) for index, at in enumerate(arms)])
     lines += [
         "CLPCD PCD 0 10f",
         "",
         ".control",
         "save v(VDEC) v(PCD) v(CHG) v(TRK) v(VREF) v(VDD)",
-        "* steps of at most 4 ns in quiet tracking, as in the model's block frames",
-        f"tran 1n {stop:.6e} 0 4n uic",
+        f"tran 1n {stop:.6e} 0 {DETECTOR_STEP:.0e} uic",
         "let half = maximum(v(VDD)) / 2",
     ]
     for index in range(min(len(frames) - WARM, 3) if args.pair else len(frames) - WARM):

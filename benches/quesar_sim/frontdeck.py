@@ -31,28 +31,10 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
 MAX_STEP = 4e-9
 
 # A 3 ns step carried the detector across its whole decision (1.3 ns to 4.5 ns from the crossing to
-# CHG) and the next step found its done and off latches flipped with no set pulse (extracted pair,
-# doc/failures/layout.md). A bench-only source with a corner every 1 ns holds the step from each
-# rise of ARM until past pre-charge-done (at most 67 ns after ARM, ss_cold).
-GUARD, GUARD_STEP = 120e-9, 1e-9
-
-
-def guard(windows):
-    """Deck lines of the step guard over (begin, end) windows, in time order."""
-    corners = []
-    for begin, end in windows:
-        count = int(round((end - begin) / GUARD_STEP))
-        corners += [f"{begin + k * GUARD_STEP:.6e} {1e-3 * (k % 2):g}" for k in range(count + 1)]
-    return [f"VGUARD GUARD 0 pwl(0 0 {' '.join(corners)})", "RGUARD GUARD 0 1meg"]
-
-
-def armed(spans):
-    """Guard windows of ARM's high spans: the first GUARD of each, or all of a longer charge from empty."""
-    windows = []
-    for begin, end in sorted(spans):
-        windows.append((begin, end if end - begin > 20 * CYCLE else min(end, begin + GUARD)))
-    return windows
-
+# CHG), and the next step found its done and off latches flipped with no set pulse (extracted pair,
+# doc/failures/layout.md). Decks that run the detector take steps of at most 1 ns; the memory decks,
+# which have no detector, keep 4 ns.
+DETECTOR_STEP = 1e-9
 
 
 def _side(name, width):
@@ -186,7 +168,6 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
         "XRPCD RPCD PCD VDD 0 sg13g2_buf_1",
     ]
     lines += [f"CW{name} {name} 0 {value}" for name, value in LOADS.items()]
-    lines += guard(armed(spans["ARM"]))
     if extra:
         begin, end = start + 31 * CYCLE, stop_time(extra, start)
         low, high = ramp
@@ -204,7 +185,7 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
         "",
         ".control",
         "save v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC) v(CHG)",
-        f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
+        f"tran 1n {stop:.6e} 0 {DETECTOR_STEP:.0e} uic",
         "wrdata front.txt v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC) v(CHG)",
         ".endc",
         ".end",

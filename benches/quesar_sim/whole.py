@@ -3,7 +3,7 @@ import numpy as np
 from quesar import measure
 from quesar.table import OFFSET, WEIGHTS
 
-from .frontdeck import GUARD, MAX_STEP, guard
+from .frontdeck import DETECTOR_STEP
 from .runner import ROOT, load_table
 
 COSIM = ROOT / "build" / "logic" / "quesar_ctrl_cosim.spice"
@@ -85,10 +85,6 @@ def deck(sequence, reset, cmode=0.6):
         "* output loads",
     ]
     lines += [f"CL{name} {name} 0 10f" for name in BITS + ["DRDY", "PCD"]]
-
-    # the logic holds ARM over cycles 1 to 19; the first frame charges the reservoir from empty
-    arms = [start + k * FRAME + CYCLE for k in range(len(sequence))]
-    lines += [""] + guard([(at, at + (19 * CYCLE if k == 0 else GUARD)) for k, at in enumerate(arms)])
     saves = " ".join(f"v({name})" for name in SAVED)
     lines += [
         "",
@@ -98,7 +94,7 @@ def deck(sequence, reset, cmode=0.6):
         # take about a fifth less CPU, with residues within 25 uV of those at 1; at 7 the dc_codes
         # run at ff_hot stopped with "timestep too small" (doc/simulation_time.md).
         "set xtrtol=3",
-        f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
+        f"tran 1n {stop:.6e} 0 {DETECTOR_STEP:.0e} uic",
         f"wrdata frames.txt {saves} i(VDD)",
         "rusage time",
         ".endc",

@@ -108,7 +108,7 @@ Once both blocks had their own floorplans, the pair's reservoir kept its place w
 
 ## Detector latches flipped in long-step decks (quesar_pcd_pair, spec)
 
-With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed why. The decks allow steps of up to 4 ns since a cost cut, and the step before the event was 3.0 ns long (4115.3 ns to 4118.3 ns at ff_hot), across the whole decision: with steps of at most 0.5 ns VDEC crosses VREF at 4116.4 ns and CHG falls 1.4 ns later. The next step, of 320 ps, found the done and off latches flipped while set had never risen. The old detector, with 3.4 ns from crossing to CHG at ff_hot, did not show it in the same decks. Every deck that runs the detector through a charge (the pcd decks, the whole-ADC decks and the clocked front-end decks) now carries a bench-only source whose corners hold the step to 1 ns for 120 ns from each rise of ARM, or over the whole charge from empty, generated in benches/quesar_sim/frontdeck.py. The pair at tt and ff_hot (`signoff sim`) then gave the figures of the run with 0.5 ns steps throughout within 10 uV and 0.02 ns.
+With the redrawn detector the pcd_pair bench lost its crossings at tt and ff_hot: in the first two measured frames CHG fell 1 mV to 5 mV before VDEC reached VREF, and in the third at ff_hot CHG never fell and VDEC ran to VDD. Saving the latch nodes showed why. The decks allow steps of up to 4 ns since a cost cut, and the step before the event was 3.0 ns long (4115.3 ns to 4118.3 ns at ff_hot), across the whole decision: with steps of at most 0.5 ns VDEC crosses VREF at 4116.4 ns and CHG falls 1.4 ns later. The next step, of 320 ps, found the done and off latches flipped while set had never risen. The old detector, with 3.4 ns from crossing to CHG at ff_hot, did not show it in the same decks. A first mend put a bench-only source with a corner every 1 ns over 120 ns from each rise of ARM into those decks. It held the figures, but each corner restarts the integration with a short step, and in the clean-clone CI run of 2026-12-25 (stopped at 40 minutes) the whole-ADC runs took 956 s to 1014 s of CPU against 424 s before, and the clocked block frames 398 s to 439 s against about 141 s. Every deck that runs the detector (the pcd decks, the whole-ADC decks and the clocked front-end decks) now takes steps of at most 1 ns throughout, the limit those decks had before the cost cut, while the memory decks keep 4 ns. The pair at tt and ff_hot (`signoff sim`) then gave the figures of the run with 0.5 ns steps throughout within 15 uV and 0.01 ns, in 317 s and 291 s of CPU.
 
 ## Output tracks beside the regeneration tracks (quesar_comp, systematic offset)
 
