@@ -9,7 +9,6 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from quesar import adc, table  # noqa: E402
 from quesar_sim import design  # noqa: E402
-from quesar_sim.frontdeck import DETECTOR_STEP  # noqa: E402
 
 CYCLE = 31.25e-9
 FRAME = 32 * CYCLE
@@ -159,7 +158,8 @@ def main():
         "",
         ".control",
         "save v(VDEC) v(PCD) v(CHG) v(TRK) v(VREF) v(VDD)",
-        f"tran 1n {stop:.6e} 0 {DETECTOR_STEP:.0e} uic",
+        "* steps of at most 4 ns, as in the model's block frames: most of a frame is quiet tracking",
+        f"tran 1n {stop:.6e} 0 4n uic",
         "let half = maximum(v(VDD)) / 2",
     ]
     for index in range(min(len(frames) - WARM, 3) if args.pair else len(frames) - WARM):

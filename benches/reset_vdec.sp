@@ -43,14 +43,12 @@ if ready < 0.9
   let failed = 1
 end
 
-* PCD is never high while VDEC is below the reference source by more than the detector's untrimmed
-* offset sigma of 3 mV (the VREF pin itself is kicked when the detector turns off). When VDEC
-* already stands at VREF, ARM turns the switch on for the detector's delay alone, and its channel
-* charge dips VDEC by a few millivolts just as PCD rises.
-let below = (PCD gt half) * (VREFS - VDEC)
-meas tran deepest max below from=0 to=4.1u
-if deepest > 3m
-  echo "error: PCD high with VDEC more than 3 mV below VREF"
+* PCD is never high while VDEC is below the reference source (the VREF pin itself is kicked
+* when the detector turns off)
+let early = (PCD gt half) and (VDEC lt VREFS)
+meas tran nearly max early from=0 to=4.1u
+if nearly > 0.5
+  echo "error: PCD high with VDEC below VREF"
   let failed = 1
 end
 
@@ -102,8 +100,6 @@ end
 if failed = 0
   let vr = vrst * 1000
   echo "vdec_reset_mv = $&vr"
-  let deep = deepest * 1000
-  echo "pcd_below_vref_mv = $&deep"
   echo "first_frame_done = $&first"
   echo "t_done_second_ns = $&tdone2"
   let boostoff = vboost * 1000

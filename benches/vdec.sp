@@ -58,11 +58,7 @@ let tfall = -1
 let tpcd = -1
 meas tran vpeak max VDEC from=tarm to=tsample
 meas tran vref0 find VREF at=tarm
-* VREF moves by a fraction of a millivolt with the detector's kick, so VDEC can peak above the
-* VREF of ARM's edge and still never reach VREF itself
-let above = VDEC - VREF
-meas tran apeak max above from=tarm to=tsample
-if apeak > 0
+if vpeak > vref0
   meas tran tcross when VDEC=VREF rise=1
 end
 meas tran tfall when CHG=half fall=1

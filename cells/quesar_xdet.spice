@@ -36,8 +36,8 @@ XMN4 out z VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4
 XMLP out out VDD VDD sg13_lv_pmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; self-biased load, same ratio as the sense inverter
 XMLN out out f1 VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMLF f1 en VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off with the amplifier
-XMSP sn out VDD VDD sg13_lv_pmos w=1.2u l=0.25u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u ; 2x the load in two of its fingers: faster edge, same trip point
-XMSN sn out f2 VSS sg13_lv_nmos w=0.6u l=0.25u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+XMSP sn out VDD VDD sg13_lv_pmos w=1.2u l=0.25u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 2x the load: faster edge, same trip point
+XMSN sn out f2 VSS sg13_lv_nmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMSF f2 VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; always on, matches XMLF
 XMI1N i1 sn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMI1P i1 sn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -252,22 +252,14 @@ led to the fourth compensated step, which was itself reviewed (next table).
      - Row ``crossing_offset`` on ``quesar_xdet`` and on ``quesar_pcd_pair``.
    * - D3
      - The layout script packs tracks and searches metal-5 spines, a general router.
-     - The router is gone. Each block has its own floorplan file (``layout/precharge.py``,
-       ``layout/xdet.py``, ``layout/cdac.py``, ``layout/auxdac.py``) with rows placed along the
-       signal path and every route written per net; ``layout/draw.py`` keeps the shared
-       primitives and the pair's top cell.
-     - ``signoff run`` of ``quesar_precharge``, ``quesar_xdet`` and ``quesar_pcd_pair`` (SIGNOFF
-       PASS, 2026-12-25), the drawn wiring printed by ``tools/wiring.py`` in CI.
+     - Waits for the issue that draws the CDAC, the aux arrays and the comparator, which rewrites
+       the script as one floorplan per block.
+     - Not covered yet.
    * - D4
      - Dummies tied to signal nets, load mirrors not interleaved, CHG coupling onto the start-up
        node.
-     - Mended in the redraw: the second stage's dummies stand on their own islands tied to VSS,
-       ML1/MO1 and ML2/MO2 interleave as copy, diode, copy, copy, diode, copy and mirror each
-       other, the sense inverter is two unit fingers, and su runs on its own rail with no
-       neighbour on CHG or swg. Extracted couplings x1 to x2 0.26 fF (was 6.6), sn to i1 0.65 fF
-       (was 7.5), su to CHG none (was 7.7).
-     - Extracted netlists of ``quesar_xdet`` and ``quesar_precharge`` (``tools/wiring.py``), rows
-       ``crossing_offset`` and ``startup_extracted``.
+     - Mended in the same redraw as D3.
+     - Not covered yet.
    * - D5
      - ``frontend_stress`` judges picosecond edge peaks against the supply's ceiling, not the
        device rating.

@@ -13,7 +13,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ("quesar_precharge", "quesar_xdet", "quesar_comp", "quesar_cdac", "quesar_auxdac")
+BLOCKS = ("quesar_precharge", "quesar_xdet")
 RAILS = {"VDD", "VSS", "0"}
 COUPLINGS = 6
 
@@ -62,14 +62,12 @@ def estimated(name, path=None):
 def report(name):
     per_net, pairs, total = drawn(name)
     loads = estimated(name)
-    # Magic writes inner nets in lower case
-    folded = {net.lower(): value for net, value in loads.items()}
     signal = {net: value for net, value in per_net.items() if net not in RAILS}
     print(f"== {name}: drawn wiring {total * 1e15:.1f} fF on signal nets, "
           f"schematic estimate {sum(loads.values()) * 1e15:.1f} fF")
     print(f"{'net':12s} {'drawn fF':>9s} {'estimate fF':>12s}")
     for net in sorted(signal, key=lambda key: -signal[key]):
-        estimate = loads.get(net, folded.get(net.lower()))
+        estimate = loads.get(net)
         print(f"{net:12s} {signal[net] * 1e15:9.2f} {'' if estimate is None else f'{estimate * 1e15:12.2f}'}")
     print("largest couplings between signal nets, fF: " + ", ".join(
         f"{a}-{b} {value * 1e15:.2f}" for (a, b), value in sorted(pairs.items(), key=lambda item: -item[1])[:COUPLINGS]))

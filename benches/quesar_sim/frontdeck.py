@@ -30,11 +30,6 @@ LOADS = {**{name: "6f" for name in CONTROLS}, "TRK": "12f", "TRKB": "12f", "SHR"
 # too small", so the limit is back at 4 ns (doc/failures/ci.md).
 MAX_STEP = 4e-9
 
-# A 3 ns step carried the detector across its whole decision (1.3 ns to 4.5 ns from the crossing to
-# CHG), and the next step found its done and off latches flipped with no set pulse (extracted pair,
-# doc/failures/layout.md). Decks that run the detector take steps of at most 1 ns; the memory decks,
-# which have no detector, keep 4 ns.
-DETECTOR_STEP = 1e-9
 
 
 def _side(name, width):
@@ -185,7 +180,7 @@ def deck(vin, bits, aux_against, compensate=True, cmode=0.6, title=None, clocked
         "",
         ".control",
         "save v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC) v(CHG)",
-        f"tran 1n {stop:.6e} 0 {DETECTOR_STEP:.0e} uic",
+        f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
         "wrdata front.txt v(TOPP) v(TOPN) v(VDEC) v(TRK) v(OUTP) v(OUTN) v(CLKC) v(CHG)",
         ".endc",
         ".end",

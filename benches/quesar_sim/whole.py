@@ -3,7 +3,7 @@ import numpy as np
 from quesar import measure
 from quesar.table import OFFSET, WEIGHTS
 
-from .frontdeck import DETECTOR_STEP
+from .frontdeck import MAX_STEP
 from .runner import ROOT, load_table
 
 COSIM = ROOT / "build" / "logic" / "quesar_ctrl_cosim.spice"
@@ -94,7 +94,7 @@ def deck(sequence, reset, cmode=0.6):
         # take about a fifth less CPU, with residues within 25 uV of those at 1; at 7 the dc_codes
         # run at ff_hot stopped with "timestep too small" (doc/simulation_time.md).
         "set xtrtol=3",
-        f"tran 1n {stop:.6e} 0 {DETECTOR_STEP:.0e} uic",
+        f"tran 1n {stop:.6e} 0 {MAX_STEP:.0e} uic",
         f"wrdata frames.txt {saves} i(VDD)",
         "rusage time",
         ".endc",

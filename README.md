@@ -87,10 +87,8 @@ layouts and every other block (CDEC among them) from its schematic, so signoff w
 schematic" for every row of that configuration, including pcd_in_tracking, whose pre-charger and
 detector are extracted there. The rows judged with every block of their bench extracted are those
 of the drawn configurations: pcd_in_tracking and crossing_offset in `quesar_pcd_pair` (pre-charger,
-detector and reservoir under one drawn top cell), crossing_offset in `quesar_xdet`, startup in
-`quesar_precharge`, trip_offset in `quesar_comp`, msb_weight in `quesar_cdac` and
-aux_settling_extracted in `quesar_auxdac`. The comparator and the two arrays are drawn but still
-simulated from their schematics in `signoff/quesar.toml`.
+detector and reservoir under one drawn top cell), crossing_offset in `quesar_xdet` and startup in
+`quesar_precharge`.
 
 ![codes against the model](doc/plots/codes_vs_model.png)
 ![VDEC over the frames of the tt run](doc/plots/vdec_frames_tt.png)
@@ -208,7 +206,7 @@ PCD pulses against frames to check that no frame skipped its recharge.
 | cells/ | one hand-written SPICE subcircuit per block, each device with its sizing reason |
 | rtl/ | conversion control in SystemVerilog and its testbenches |
 | logic/ | synthesis to sg13g2 cells, the SPICE netlist writer, the d_cosim wrapper, the flow |
-| layout/ | one floorplan script for each drawn block (pre-charger, detector, comparator, CDAC, aux array), and the pair |
+| layout/ | the gdstk script that draws the pre-charger, the detector and the pair |
 | model/ | the error-and-noise model (Python): charge network, conversion, noise and mismatch, spectra, linearity |
 | benches/ | signoff decks and command benches; benches/blocks/ holds each block's own benches, benches/quesar_sim/ the simulation pool, runner, netlist reader and the deck generators of the block runs the model takes its parameters from |
 | tools/ | the gm/ID and delay tables (`make tables`) and the datasheet plots |

@@ -209,13 +209,12 @@ bench and stays open in `signoff/pending` with three attempts; the peak is an ed
 
 ## Area
 
-Drawn blocks, signoff's figures of the runs of 2026-12-25 named in the layout note: pre-charger 7098 um2, detector 2578 um2, the pre-charger, detector and reservoir under one top cell 27963 um2, comparator 984 um2, one side of the CDAC 4907 um2 and one side of the aux array 4282 um2. The sampling switches, the share cells and the logic are not drawn, and neither are the mirrored array pair and the macro's floorplan.
+Drawn blocks (signoff's figures of the same run): pre-charger 10001 um2, detector 6324 um2, the
+pre-charger, detector and reservoir under one top cell 30004 um2. The arrays, comparator,
+sampling switches and the logic are not drawn.
 
 ![pre-charger](plots/layout_precharge.png)
 ![detector](plots/layout_xdet.png)
-![comparator](plots/layout_comp.png)
-![CDAC, one side](plots/layout_cdac.png)
-![aux array, one side](plots/layout_auxdac.png)
 
 ## Tester procedure
 

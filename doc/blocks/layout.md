@@ -1,132 +1,104 @@
-# Layout
+# Layout of the pre-charger and the crossing detector
 
-Each drawn block has its own floorplan script under `layout/`, and `layout/draw.py` writes every GDS into build/layout together with the LVS copies of the schematics. No kit PCell is called and nothing is placed or routed by search: devices stand in rows along the signal path, gates are strapped on poly and metal 1 inside each device, and every net's route is written by hand in its block's function. Differential halves are drawn and routed as mirror images.
+The pre-charger and the crossing detector are drawn by one gdstk script, `layout/draw.py`, which writes build/layout/quesar_precharge.gds, build/layout/quesar_xdet.gds and build/layout/quesar_pcd_pair.gds. The third holds both blocks and the 12 pF reservoir under the top cell quesar_pcd_pair, wired as in quesar_adc. Every device is drawn by the script itself, no kit PCell is called, and Magic recognises all of them.
 
-| block | script | size (um) | area (um2) | drawn wiring (fF) | schematic estimate (fF) |
-|---|---|---|---|---|---|
-| quesar_precharge | layout/precharge.py | 57.1 x 124.4 | 7098 | 271 | 43 |
-| quesar_xdet | layout/xdet.py | 63.1 x 40.9 | 2578 | 207 | 20 |
-| quesar_comp | layout/comp.py | 23.0 x 42.8 | 984 | 54 | 9 |
-| quesar_cdac | layout/cdac.py | 63.0 x 77.8 | 4907 | 716 | 35 |
-| quesar_auxdac | layout/auxdac.py | 54.8 x 78.1 | 4282 | 244 | 22 |
-| quesar_pcd_pair | layout/draw.py | 136.2 x 205.3 | 27963 | | |
+## Drawing style
 
-Areas are signoff's figures and wiring is the sum of the extracted wire capacitance on signal nets as `tools/wiring.py` prints it (runs of 2026-12-25 listed below). Each block's own spacing check (`Sheet.check` in layout/xdet.py, `Floor.shorts` in layout/precharge.py) runs before its cell is written.
+The script draws five things:
 
-## Shared primitives
+- a MOSFET strip: one active with a row of gates, every S/D stripe contacted, gate contacts on poly heads above the active;
+- an rppd strip of 0.5 um with the kit's end heads (PolyRes, SalBlock, EXTBlock, pSD as the kit's PCell draws them);
+- a cap_cmim with its Vmim array, a TopMetal1 tab to a TopVia1 on a Metal5 island for the top plate, and a Metal5 tab for the bottom plate;
+- a 0.3 um tap ring, P+ to the substrate or N+ in an NWell;
+- via stacks and straight wires.
 
-`layout/draw.py` holds the layers, rectangles and via stacks, the rppd strip with the kit's end heads, the cap_cmim with its Vmim array and plate tabs, the tap ring, and the pair's top cell. Device classes live with the floorplan that introduced them: `Fingers` and `Sheet` in layout/xdet.py (used by the CDAC and aux arrays too), `Strip` and `Floor` in layout/precharge.py (used by the aux drivers). All dimensions are integer nanometres on the 5 nm grid.
+Devices stand side by side in rows, and each row has its own tap ring (N+ in an NWell around PMOS rows, P+ around NMOS and passive rows). A second P+ ring surrounds the whole block. Between two rows lies a routing channel of Metal3 tracks. Stubs from the row below reach it on Metal2 and stubs from the row above on Metal4, so a net between neighbouring rows needs one track. A net that lands in more than one channel gets a vertical Metal5 spine over the rows, placed near the middle of its own stubs. Ports are labelled on their Metal5 spines at the top edge of each block, and on Metal3 tracks in the pair.
 
-## Pre-charger
+All dimensions are integer nanometres on the 5 nm grid. Contacts sit 0.14 um from the gate at every width, as the kit's PCell draws them under 0.3 um, so narrow and wide devices share one pitch.
 
-Eleven rows, each in its own tap ring, from the bottom: the weak pull-down chain, the ready inverters, the weak pull-up with MPX and the ready stage's PMOS, the NMOS mirror array, the NMOS cascodes, the passive row (RS and RP as rppd strips, XCG), the PMOS mirror, the PMOS cascodes, the output source, the switches with the switch-gate NAND, and the discharge and boost-sense devices. Each row carries metal 2 rails for the nets its devices take out, S/D stripes go down on metal 1 to the rails below and gates up to the rails above, and nets cross between rows on metal 3 risers placed per net. VSS and VDD run up on metal 3 over the ring sides. Shifts line up devices that share a riser (MN3 over MN1, MPD under the decap's top plate, the switches over MPD).
+## Floorplans
 
-- NMOS mirror: thirteen 2u / 2u units ordered MN2 MN5 MN2 MNS MN2 MN2 MN1 MN2 MN2 MNR MN2 MN5 MN2 with a dummy at each end, so MN1 sits at the centre of MN2 and MN5 is symmetric about it.
-- PMOS mirror: MP1, MP2 and MP5 as 1u / 2u units ordered MP1 MP2 MP5 MP5 MP2 MP1, dummies at the ends.
-- Output source: sixteen 3u / 0.5u units, MPD between two and three MPO units, five MPB units at each end, a dummy at each end.
-- The start-up node su runs on its own rail and riser with no neighbour on CHG or swg.
+The pre-charger (69 um x 145 um, 10001 um2) has eleven rows, from the bottom:
 
-## Crossing detector
+| row | devices |
+|---|---|
+| NMOS | the weak pull-down stack MNB1 to MNB6, in two strips of three 0.15u / 10u gates |
+| NMOS | switch-gate NAND3 (MGN1 to MGN3), MIN, MR1N, MR2N, discharge pair MND1 and MND2, injector MNI |
+| NMOS | cascodes MN3, MN4 and MN6, 2 um fingers |
+| NMOS | mirror array: MN1, MN2, MN5, MNS and MNR as thirteen 2u / 2u units with a dummy at each end |
+| passive | RS (5 x 26 um) and RP (4 x 20 um) as rppd strips in series, a dummy strip at each end, and XCG |
+| PMOS | MP1, MP2 and MP5 as 1u / 2u units ordered MP1 MP2 MP5 MP5 MP2 MP1, dummies at the ends, then MPX and MPY |
+| PMOS | cascodes MP3, MP4 and MP6, sixteen 2 um fingers each |
+| PMOS | output source: five MPO units beside the MPD unit, five MPB units at each end, one dummy at each end |
+| PMOS | switches MSW1 and MSW2, boost switch MSWB, MEP1, MBP, switch-gate NAND3 (MGP1 to MGP3), MIP, MR1P, MR2P |
+| NMOS | boost sense MEN1 and MBN |
+| PMOS | weak pull-up stack MPU1 to MPU3 |
 
-Five rows from the bottom: the first tail with its enable and the IB diode (MT1, ME1, MB0), the input pair, the rppd loads, the second stage with the threshold and sense devices and the NMOS of the latches (flipped, gates up), and the PMOS row above it. The gates and latches are columns, each NMOS under its PMOS with the inputs in the same order.
+The detector (49 um x 128 um, 6320 um2) has eight rows, from the bottom: tail mirrors and enables (MT1, MT2, MB0, ME1, ME2), the input pair, the rppd loads with XCK, the second-stage pair M3 and M4, the output loads with the threshold and sense inverters (PMOS), the output mirror with the threshold and sense inverters and the CHG pull-downs (NMOS, flipped so that its gates face the PMOS row), then the PMOS and the NMOS gates of the latches.
 
-- Input pair: one active of sixteen 5u / 2u fingers in pairs around shared drains, ABBAABBA, with a dummy gate on t1 at each end.
-- Loads: two straight 21 um strips, x1 and x2 at the inner ends and VDD at the outer ends. x1 and x2 are mirror images with the same bar length and risers at +-4.46 um.
-- Second stage: M3 and M4 each as two fingers placed symmetrically about the axis, MN3 and MN4 sharing VSS. ML1/MO1 on the left and ML2/MO2 on the right interleave as copy, diode, copy, copy, diode, copy, so the two sides mirror each other.
-- Dummies stand on their own islands tied to VSS, so no junction is added to y1, y2 or z.
-- Threshold load and sense inverter are built from unit fingers: the sense inverter is two fingers of the load's size.
+The pair (133 um x 226 um) places the pre-charger and the detector side by side, eleven Metal3 port tracks above them, and the two 63.2 um cap_cmim of quesar_cdec above the tracks.
+
+## Matching
+
+- Input pair XM1 and XM2: one active of 16 fingers of 5u / 2u, pairs of fingers around a shared drain in the order ABBAABBA (common centroid in one dimension), with a dummy gate at each end tied to the tail t1 so that the dummy is shorted.
+- Loads XR1 and XR2: two 21 um strips between two dummy strips tied to VSS, each load with one dummy and one load beside it.
+- Second stage: M3 and M4 as ABBA around a shared tail, MN3 and MN4 as ABBA around shared VSS, each with shorted end dummies. ML1 with MO1 and ML2 with MO2 interleave their finger pairs as copy, diode, copy, copy, diode, copy.
+- Beta multiplier and mirrors: the NMOS units are ordered MN2 MN5 MN2 MNS MN2 MN2 MN1 MN2 MN2 MNR MN2 MN5 MN2, so MN1 sits at the centre of MN2 and MN5 is symmetric about it. MP1, MP2 and MP5 are split into two 1 um fingers each and ordered common-centroid.
+- Output source: sixteen equal 3u / 0.5u units. MPD has two MPO units on one side and three on the other, and the ten MPB units sit outside them, five at each end.
 
 Dummies are not in the schematics. Each one has all its terminals on one net, so LVS drops it.
 
-## Comparator
-
-From the bottom: the tail XMT as two 0.5 um fingers on the axis, the input pair, the NMOS row (XM3, XM4 and the output stage's NMOS), a channel of six metal 3 tracks, the PMOS row (XM5, XM6, the resets XR1 to XR4 and the output stage's PMOS), and XCX1 and XCX2 side by side about the axis at the top, furthest from the inputs. Side 1 (x1, y1, s1, OUTN) is on the left and side 2 is its mirror, drawn by one code path with the nets swapped.
-
-- Input pair: XM1 and XM2 each as four 4 um fingers, ABBA with two fingers around each shared drain and a dummy on the tail at each end. x1 and x2 run on full-width bars with the tail bar between them and rise on metal 4 at +-1.65 um.
-- y1 and y2, and OUTN and OUTP, each take two tracks and swap them at the axis, so each twin sees the same neighbours over the same length.
-- INP and INN leave on metal 3 at +-2.82 um at the bottom edge, OUTN and OUTP on metal 4 at +-5.9 um at the top, and CLKC runs on metal 5 along the axis.
-
-## Capacitor DAC
-
-One side of the split DAC is a 17 x 16 array of unit sites at 2.55 um x 2.56 um, 258 units on TOP and fourteen free sites whose plates are tied to VSS. Every element is point-symmetric about the array centre, so its centroid is the array's:
-
-| column (and its mirror) | upper half / lower half |
-|---|---|
-| 0 (16) | A7 / B7 |
-| 1 (15) | B6 / A6 |
-| 2 (14) | B7 / A7 |
-| 3 (13) | A7 / B7 |
-| 4 (12) | A6 / B6 |
-| 5 (11) | B7 / A7 |
-| 6 (10) | A5 / B5 |
-
-The mirror column holds the same element at row 15 - r. Columns 7 to 9 hold bits 4 to 0 and the monotonic units, with the free sites at their top and bottom ends, where TOP leaves the array. A ring of dummy units 3.74 um out has every plate on VSS.
-
-- Top plate: one TopMetal1 sheet over the array, reaching half a gap past the outer plates so that outer units match inner ones.
-- Shield: metal 4 strips on VSS exactly under the gaps between the metal 5 bottom plates, solid under the ring. Bottom-plate wiring runs below it (metal 3 drops, metal 2 column tracks, one metal 3 bus line per net, A lines apart from B lines), so every unit has the same 0.22 fF to TOP.
-- Drivers: three rows below the bus (PMOS in the VDD well, NMOS, PMOS in the VDEC well with the reset switch).
-- P side: the same cell reflected about a vertical axis; with the point-symmetric map every element keeps its centroid, TOP stays at the top middle and the controls at the bottom edge. The ADC-level pair is not drawn yet.
-
-## Auxiliary DAC
-
-Thirteen value rows between a dummy row at the top and one at the bottom. The A and B halves are mirror images about a TopMetal1 spine that carries TOP over a metal 4 shield on VSS. Each half-row holds, from the spine outwards, the top cap, the middle node's TopVia1 with the reset switch under its plate, the shunt, the two series caps and the plate's driver. The series pair follows its own shunt, so the middle node's TopMetal1 is as short as the shunt allows.
-
-## Pair under one top cell
-
-quesar_pcd_pair places the pre-charger and the detector side by side, eleven metal 3 port tracks above them and the two 63.2 um cap_cmim of quesar_cdec above the tracks, wired as in quesar_adc. The reservoir slides right until each of its terminals drops to its track 1 um clear of every block spine, whatever the blocks' widths.
-
 ## Sign-off results
 
-All runs are `signoff run signoff/NAME.toml -j 2` (the pair with `-j 3`) on the layouts written by the present scripts, 2026-12-25 between 01:20 and 02:55 UTC, and each gave SIGNOFF PASS with DRC clean on the kit deck and LVS matched.
+Each configuration is of kind analog, with the corners tt, ss_cold and ff_hot of the project's limits. All runs are `signoff run signoff/NAME.toml -j 2` of the named configuration on the layouts written by the present script (2026-12-24), and each gave SIGNOFF PASS.
 
-| configuration | row | tt | ss_cold | ff_hot | limit |
+| configuration | DRC (kit deck) | LVS | wiring | rows | verdict |
 |---|---|---|---|---|---|
-| quesar_precharge | startup_extracted (us) | 0.0099 | 0.046 | 0 | at most 10 |
-| quesar_xdet | crossing_offset (mV) | -0.18 | -0.43 | 2.05 | at most 8 |
-| quesar_pcd_pair | pcd_in_tracking (ns) | 71.3 | 98.3 | 55.6 | at most 625 |
-| quesar_pcd_pair | crossing_offset (mV) | -0.57 | -0.77 | 1.69 | at most 8 |
-| quesar_comp | trip_offset, sigma of 30 fixed-seed samples (mV) | 2.57 | | | at most 3 (tt) |
-| quesar_cdac | msb_weight (%) | -0.039 | -0.036 | -0.043 | within +-0.05 |
-| quesar_auxdac | aux_settling_extracted (ns) | 0.91 | 1.15 | 0.78 | at most 12 |
+| quesar_precharge | 0 errors | 53 devices, 7 ports match | 628 fF | startup_extracted, at most 10 us (worst 0.124 us, ss_cold) | PASS |
+| quesar_xdet | 0 errors | 66 devices, 10 ports match | 458 fF | crossing_offset, at most 8 mV (worst 5.39 mV, ff_hot) | PASS |
+| quesar_pcd_pair | 0 errors | 121 devices, 11 ports match | 1148 fF | pcd_in_tracking, at most 625 ns (worst 94.8 ns, ss_cold); crossing_offset, at most 8 mV (worst 5.74 mV, ff_hot) | PASS |
 
-The CDAC's MSB bound comes from the cap-mismatch line of 200 uV rms (Architecture and budgets, Budgets): an MSB weight error e adds a square wave of 256 e LSB rms to a full-scale sine, and 200 uV is 0.124 LSB. The comparator's bound is the specification's 3 mV sigma for the untrimmed offset of VDEC (Binding rows), which shifts every code alike as the comparator's offset does; the architecture's budgets have no line for comparator offset. The aux settling bound is the 12 ns that the conversion frame gives the DAC, to a quarter LSB. Stretch rows, printed and gating nothing:
+The detector's layout did not change. Device counts are after parallel fingers are merged and dummies dropped. The planted fault layout_short_source (MPO drawn with four units) is caught by LVS of quesar_precharge (W = 12 um against 15 um).
 
-| configuration | figure | tt | ss_cold | ff_hot | schematic |
-|---|---|---|---|---|---|
-| quesar_cdac | top-plate parasitic over the array (%) | 4.38 | 4.04 | 4.77 | 3.25 with its 18 fF estimate (tt) |
-| quesar_cdac | whole top-plate capacitance (fF) | 634 | 685 | 583 | 551 without wire loads (tt) |
-| quesar_auxdac | worst coupling deviation from the heading (Cu) | 0.032 | 0.029 | 0.034 | within 0.008 |
+LVS compares each layout with a copy of the schematic that the script writes without the `CW` wire-load lines, because signoff refuses ideal elements. The devices and nets are those of the cells.
 
-On the pcd_pair bench every frame had one CHG pulse, and the three frames of the largest droop agree within 20 uV. The detector's delay from the crossing to CHG is 1.98, 4.51 and 1.27 ns at tt, ss_cold and ff_hot.
+## Extracted against schematic
 
-## Drawn wiring
+The schematic figures come from `signoff sim ... --schematic` of the same bench (schematic without wire loads), the extracted ones from `signoff sim` of the bench, all on 2026-12-24 with the 12.5 uA source. xdet_crossing always simulates the pre-charger's schematic with its wire loads.
 
-The redraw took the pre-charger from 628 fF to 271 fF of signal wiring and the detector from 458 fF to 207 fF. The couplings that the review of the plan named are gone: x1 to x2 is 0.26 fF (was 6.6), sn to i1 0.65 fF (was 7.5), and su has no coupling to CHG (was 7.7). The pair's first stage is balanced, x1 10.5 fF against x2 10.8 fF and y1 8.9 fF against y2 8.9 fF. The largest couplings left are b2 to rs (7.8 fF) and b2 to b5 (6.4 fF) in the pre-charger's mirror row, both bias nodes at DC.
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bias within 10 % after VDD is up (us), schematic | precharge_startup | 0.0003 | 0.023 | 0 |
+| bias within 10 % after VDD is up (us), extracted | precharge_startup | 0.027 | 0.124 | 0.015 |
+| IB into the detector's diode (uA), schematic / extracted | precharge_startup | 1.242 / 1.229 | 0.842 / 0.834 | 1.880 / 1.859 |
+| VDEC - VREF at sampling (mV), schematic | xdet_crossing | -0.81 | -0.97 | 0.86 |
+| VDEC - VREF at sampling (mV), extracted | xdet_crossing | 2.69 | 2.14 | 5.39 |
+| overshoot (mV), schematic / extracted | xdet_crossing | -1.76 / 1.02 | -1.68 / 0.65 | -0.64 / 2.95 |
+| delay, crossing to CHG (ns), schematic / extracted | xdet_crossing | 1.53 / 5.14 | 3.60 / 9.17 | 0.80 / 3.42 |
+| VDEC - VREF at sampling (mV), extracted | pcd_pair_crossing | 2.85 | 2.24 | 5.74 |
+| pre-charge-done after the largest droop (ns), extracted | pcd_pair | 69.0 | 94.8 | 54.1 |
+| VDEC - VREF at sampling, largest droop (mV), extracted | pcd_pair | 2.52 | 2.09 | 4.59 |
 
-The drawn comparator's twin nodes are balanced within 0.1 fF (x1 9.08 fF against x2 8.99 fF, y1 6.98 fF against y2 6.90 fF, OUTN 7.72 fF against OUTP 7.73 fF). With no mismatch its trip point is +0.13 mV at tt (+0.11 mV at ss_cold, +0.17 mV at ff_hot) against -0.01 mV for the schematic, left by the input gate bars on two levels (INP 1.80 fF to VSS, INN 2.15 fF). Over the same 30 seeds the schematic gives 3.00 mV of sigma at tt and the extracted comparator 2.57 mV, but each finger of the drawn pair is a device with its own draw, so the two are different samples, and 30 samples leave the sigma uncertain by about 13 %. On comp_resolve at ss_cold (a run outside CI) the extracted comparator resolved its worst decision in 6.11 ns against 4.49 ns for the schematic, within the 12 ns budget, with no wrong decision.
+Every frame of pcd_pair had exactly one CHG pulse, and three frames of the largest droop agree within 5 uV. On the schematic the slower ramp leaves VDEC under VREF at tt and ss_cold. The turn-off compensation is sized for ff108 and takes back more charge than the pair puts in at the slower corners (Crossing detector, Sizing), and the schematic's short delay leaves too little overshoot to cover that.
 
-The arrays carry far more wiring than their schematics estimate. The CDAC's MSB plates carry 166 fF each, 53 fF of it to VSS and 36 fF between PA7 and PB7, against 3.2 fF estimated; at every reset the reservoir supplies the plate-to-VSS charge. In the aux array each middle node carries 3.5 fF to 4.5 fF (0.2 fF estimated) and TOP 22 fF (9 fF estimated). The minimum TopMetal1 width makes each top cap's TopMetal1 overhang its MIM on the way to the spine, which adds 0.38 fF to 0.49 fF between TOP and each middle node, and the extracted couplings lie 0.013 Cu to 0.034 Cu above their headings. The shunts are sized by tools/aux_weights.py against a wire load to VSS only and have not been re-chosen with these couplings.
+The pre-charger holds its row with a wide margin. IB moves by 1 % or less, partly because RS is drawn as five strips in series and each strip adds its two heads (about 70 ohm each).
 
-The main configuration simulates the pre-charger and the detector extracted. It still simulates the CDAC, the aux array and the comparator from their schematics with the estimated wire loads, so no whole-ADC figure includes the arrays' drawn wiring yet (signoff/pending).
+## Detector speed after extraction
 
-## The arrays extracted in the whole ADC (trial, not taken)
+With the 25 uA source the detector missed its row at tt (8.34 mV) and at ff_hot (13.62 mV). The row's 8 mV is the budget of 15 mV for overshoot plus three sigma of offset (Architecture and budgets, Budgets), less three times the largest offset sigma of 2.3 mV. The schematic carried 1 fF to 5 fF of estimated wire load per node, and the extracted nodes carry much more:
 
-A trial branch simulated both arrays extracted in the main configuration, with the model reading the extracted netlists (A and B halves averaged, the largest difference 0.010 Cu, and every plate-to-VSS, plate-to-plate and middle-node coupling as a capacitor of its own). Only tt was run (`signoff sim signoff/quesar.toml model` and `dc_codes`, 2026-12-25 between 02:40 and 03:30 UTC). Circuit and model still agree, but the converter does not meet its rows:
+| node | x1 | x2 | y1 | y2 | z | out | en | sn | i1 | set | CHG |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| extracted wiring (fF) | 28.8 | 26.4 | 33.6 | 28.9 | 32.3 | 27.2 | 21.9 | 19.3 | 18.1 | 20.8 | 8.5 |
 
-| figure at tt | schematic arrays (CI run of 2026-12-24, 23:49 UTC) | extracted arrays (trial) |
-|---|---|---|
-| codes_match, largest code difference (circuit against model) | 1 LSB | 1 LSB |
-| codes at +0.784 V and -0.784 V (circuit) | 1010, 14 | 1023, 0 (clipped) |
-| droop before recharge (circuit block frame, budget 45 mV) | about 30 mV | 80.4 mV |
-| SNDR (model) | 57.49 dB | 48.22 dB |
-| SFDR gain of the compensation (model, at least 8 dB) | 16.75 dB | 5.84 dB |
-| largest aux weight error (model) | 0.018 Cu | 0.698 Cu |
-| full scale (model) | 1.630 V | 1.558 V |
+We added these capacitances to the schematic one group at a time (xdet_crossing at ff_hot, outside CI). The sense chain (sn, i1, set, CHG) adds 1.05 ns of delay, the output node 0.16 ns, the second stage 0.22 ns and the first stage 0.22 ns. With all of them the schematic read 12.3 mV. Tripling MI1, MI2 and XMCHGN3 gave 11.9 mV, and tripling the threshold and sense inverters together with MI1 gave 13.4 mV, so neither sizing step recovered the row. The pre-charger's source was then halved to 12.5 uA at tt, which halves the ramp that the delay turns into overshoot, and the row is met at every corner (see the table above). The detector's delay is unchanged at about 3.4 ns at ff_hot and grows to 9.2 ns at ss_cold, where the slower ramp gives the amplifier less overdrive.
 
-The cause is the CDAC's bottom-plate wiring: each MSB half carries 53 fF to VSS and 36 fF to the other half, and the MSB and bit-6 halves 29 fF to each other, against 3.2 fF estimated, so VDEC falls about 29 mV during a conversion and the later steps shrink by about 3 %. The aux array cannot make up for it, since values 3 and 7 would need -0.88 Cu and -1.02 Cu against the about 0.69 Cu that an attenuator reaches. The fix belongs in the CDAC's floorplan: bottom-plate routes far shorter than the present column tracks and bus, and no A line beside a B line. The trial also left two questions open: the circuit droops 12.5 mV to 13.2 mV in step 1 against 8.4 mV in the model (about 58 fC of each frame not accounted for, while steps 2 to 10 agree within 0.1 mV), and extraction adds 0.22 fF between TOP and each unit's plate beside the cap_cmim device itself, which may count the MIM's edge twice.
+## Notes for the benches
+
+- The detector's off latch has no defined state if DETEN is already high while VDD comes up. The pcd deck raises DETEN 50 ps into the run. On the extracted pair the latch came up set at tt and ff_hot, the amplifier stayed off, and VDEC ran to about 1.2 V in the first frame. pcd_pair therefore holds DETEN low until cycle 31 of the first frame, as the logic does through reset. The schematic pcd deck will meet the same case once the blocks are extracted in the main configuration.
+- The operating point of xdet_crossing failed at ss_cold on the extracted detector, and ngspice's transient fallback dropped the initial VDEC. The deck now gives nodesets for the idle latches.
 
 ## Open points
 
-- Mismatch was not run on any drawn block's own configuration.
-- Wire resistance is not extracted (capacitance only), and antenna and density rules are not run.
-- The P and N sides of the arrays and the macro's floorplan are not drawn.
+- Mismatch was run on the extracted blocks only in the vdec bench (Crossing detector, Mismatch), not in the crossing rows of the drawn configurations.
+- Wire resistance is not extracted (capacitance only).

@@ -102,3 +102,25 @@ dc_codes at ff_hot stopped the same way at 4.78 us; CI failed. Cause: the longer
 Why ngspice could not recover there was not traced further; one hand run had not shown it, because
 where it stops depends on the corner and the deck. Fix: the limit is back at 4 ns, the value it
 had before.
+
+## Redrawn blocks taken back after their clean-clone CI run
+
+The layout work of 2026-12-25 (commits 9845a83 to 141ef02: the pre-charger and detector redrawn by
+their own floorplans, the comparator, CDAC and aux array drawn with their own configurations, and
+the main configuration's decks that run the detector held to 1 ns steps) failed CI in a clean-clone
+run of 2026-12-25, 04:18 UTC (43.6 min of wall, 317.7 min of CPU, exit 2). Every drawn
+configuration gave SIGNOFF PASS; the main configuration failed:
+
+- aux_cases 6 (at least 8) and aux4_values 5 (at least 7) in the sweep at tt: frames of two b1..b4
+  cases did not land in their case; not traced.
+- vdec_offset (15 of 30 samples), vdec_offset_ff_low (2 of 30), startup and bias_saturated at ff_hot:
+  the bench commands had not finished after 30 minutes. The whole-ADC runs took 824 s to 853 s of CPU
+  (424 s with 4 ns steps) and the sweep's runs 27 minutes each, and the short benches waited that
+  long for a simulation slot.
+- the fault startup_injector_gate, since startup failed without it.
+
+The redrawn detector decides in 1.3 ns at ff_hot, and with steps of up to 4 ns its latches flipped
+with no set pulse in the pcd decks (doc of the trial commits, layout failures), so the redraw cannot
+land with the 4 ns steps, and with 1 ns steps CI's cost grows past its time-outs. The tree is back
+at be1a935, the last state whose simulated work passed CI; the commits above stay in the history
+for the next attempt.
