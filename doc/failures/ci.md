@@ -120,7 +120,7 @@ configuration gave SIGNOFF PASS; the main configuration failed:
 - the fault startup_injector_gate, since startup failed without it.
 
 The redrawn detector decides in 1.3 ns at ff_hot, and with steps of up to 4 ns its latches flipped
-with no set pulse in the pcd decks (doc of the trial commits, layout failures), so the redraw cannot
+with no set pulse in the pcd decks (layout failures note of commit 141ef02), so the redraw cannot
 land with the 4 ns steps, and with 1 ns steps CI's cost grows past its time-outs. The tree is back
 at be1a935, the last state whose simulated work passed CI; the commits above stay in the history
 for the next attempt.
