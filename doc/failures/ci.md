@@ -124,3 +124,13 @@ with no set pulse in the pcd decks (layout failures note of commit 141ef02), so 
 land with the 4 ns steps, and with 1 ns steps CI's cost grows past its time-outs. The tree is back
 at be1a935, the last state whose simulated work passed CI; the commits above stay in the history
 for the next attempt.
+
+## Short benches timed out behind the whole-ADC runs
+
+The clean-clone CI run of be1a935's tree on 2026-12-25, 05:05 UTC, took 2445 s of wall and 295.1 min
+of CPU for the same simulated work that took 1448 s and 163.3 min the day before, and it failed on
+time-outs alone: 10 of the 30 vdec samples at tt and the startup run at ff_hot had not finished after
+30 minutes (ten minutes, tripled by signoff's patience), most of it spent waiting for a simulation
+slot, and the start-up fault then had nothing to catch. Every row that was measured held its figure
+of the day before. The three benches that read operating points (vdec, startup, leak_blocks) now have
+20 minutes, so 60 with the patience. This change has not been through a CI run.
