@@ -121,7 +121,9 @@ configuration gave SIGNOFF PASS; the main configuration failed:
 
 The redrawn detector decides in 1.3 ns at ff_hot, and with steps of up to 4 ns its latches flipped
 with no set pulse in the pcd decks (layout failures note of commit 141ef02), so the redraw cannot
-land with the 4 ns steps, and with 1 ns steps CI's cost grows past its time-outs. The tree is back
+land with the 4 ns steps, and with 1 ns steps the sweep lost two cases at tt. The time-outs were
+not the redraw's alone: the tree of be1a935 timed out the same way on this day's machine (next
+section). The tree is back
 at be1a935, the last state whose simulated work passed CI; the commits above stay in the history
 for the next attempt.
 
