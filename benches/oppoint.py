@@ -62,7 +62,8 @@ def main():
     deck = Path(sys.argv[1])
     setup = runner.setup()
     text = resolve(deck.read_text(), netlist.read(setup.netlists))
-    print(runner.run(setup, deck.stem, text))
+    # an operating-point deck simulates a few seconds: it goes ahead of the whole-ADC runs
+    print(runner.run(setup, deck.stem, text, quick=True))
 
 
 if __name__ == "__main__":

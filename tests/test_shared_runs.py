@@ -29,7 +29,7 @@ def bench(tmp_path, name, header_lines, cells_comment):
 def fake_ngspice(monkeypatch):
     calls = []
 
-    def fake(folder, timeout, first, lead):
+    def fake(folder, timeout, first, lead, quick):
         calls.append(folder)
         time.sleep(0.3)
         (folder / "front.txt").write_text("1 2\n")

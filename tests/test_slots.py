@@ -1,5 +1,5 @@
-"""The machine-wide simulation slots: never more holders than slots, the longest chain and then the
-long runs served first, and a bad slot count refused."""
+"""The machine-wide simulation slots: never more holders than slots, the longest chain, then the
+quick runs, then the long runs served first, and a bad slot count or rank refused."""
 import sys
 import threading
 import time
@@ -80,6 +80,37 @@ def test_chain_served_before_waiting_long_and_short_ones(pool, monkeypatch):
     assert order[:2] == ["holder", "chain"]
     assert sorted(order[2:4]) == ["long0", "long1"]
     assert sorted(order[4:]) == ["short0", "short1"]
+
+
+def test_quick_runs_served_after_chain_and_before_long_ones(pool, monkeypatch):
+    monkeypatch.setenv("QUESAR_SLOTS", "1")
+    order = []
+
+    def job(name, rank, delay):
+        time.sleep(delay)
+        with slots.slot(**({rank: True} if rank else {})):
+            order.append(name)
+            time.sleep(0.3)
+
+    threads = [threading.Thread(target=job, args=("holder", None, 0))]
+    threads += [threading.Thread(target=job, args=(f"plain{k}", None, 0.05)) for k in range(2)]
+    threads += [threading.Thread(target=job, args=(f"long{k}", "first", 0.05)) for k in range(2)]
+    threads += [threading.Thread(target=job, args=(f"quick{k}", "quick", 0.08)) for k in range(2)]
+    threads.append(threading.Thread(target=job, args=("chain", "lead", 0.1)))
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert order[:2] == ["holder", "chain"]
+    assert sorted(order[2:4]) == ["quick0", "quick1"]
+    assert sorted(order[4:6]) == ["long0", "long1"]
+    assert sorted(order[6:]) == ["plain0", "plain1"]
+
+
+def test_two_ranks_refused(pool):
+    with pytest.raises(ValueError):
+        with slots.slot(first=True, quick=True):
+            pass
 
 
 def test_slot_freed_when_body_fails(pool, monkeypatch):

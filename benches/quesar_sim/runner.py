@@ -56,11 +56,11 @@ def setup():
                  seed=int(seed) if seed else None)
 
 
-def _ngspice(folder, timeout, first, lead=False):
+def _ngspice(folder, timeout, first, lead=False, quick=False):
     """ngspice on run.sp in `folder` once a slot is free; its exit code and output. The CPU time of
     the run and the wait for its slot go to cpu.txt beside it."""
     log = folder / "run.log"
-    with slots.slot(first, lead) as waited, open(log, "w") as out:
+    with slots.slot(first, lead, quick) as waited, open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
                                    stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout, process.kill)
@@ -78,10 +78,11 @@ def _ngspice(folder, timeout, first, lead=False):
     return process.returncode, log.read_text()
 
 
-def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=False):
+def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=False, quick=False):
     """Run a deck body (title line first) in its own folder under the bench's run folder. A
-    `first` run is one of the long ones, which take a free slot before the others, and a `lead`
-    run one of the longest chain, which goes before those."""
+    `first` run is one of the long ones, which take a free slot before the others, a `lead`
+    run one of the longest chain, which goes before those, and a `quick` run one of a few
+    seconds, which goes between the two (benches/quesar_sim/slots.py)."""
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     title, _, rest = body.partition("\n")
@@ -95,7 +96,7 @@ def run(setup, name, body, extra_includes=(), timeout=3600, first=False, lead=Fa
     if lock:
         returncode = 1
         try:
-            returncode, output = _ngspice(folder, timeout, first, lead)
+            returncode, output = _ngspice(folder, timeout, first, lead, quick)
         finally:
             shared.release(lock, target, folder, returncode)
     else:

@@ -12,12 +12,15 @@ A long run (a whole-ADC run or the logic at transistor level) is marked `first`:
 the others wait behind it, so that the longest runs do not start last and set the wall time. A run
 of the longest chain (the power bench's OpenROAD flow and then its routed logic deck) is marked
 `lead` and goes ahead of the first runs in the same way, because every wait of it adds to CI's wall
-time.
+time. A run of a few seconds (an operating-point bench) is marked `quick` and goes after the lead
+runs but ahead of the first runs: behind them a bench of some sixty such runs waited longer than
+its time-out on a slow machine (CI failures, "Short benches timed out behind the whole-ADC runs"),
+and ahead of them it delays them by seconds.
 """
 import fcntl
 import os
 import time
-from contextlib import contextmanager
+from contextlib import ExitStack, contextmanager
 from pathlib import Path
 
 POLL = 0.25                 # seconds between tries for a free slot
@@ -60,16 +63,23 @@ def _take(place, slots):
     return None
 
 
+RANKS = ("lead", "quick", "first")   # queues served before the plain runs, in this order
+
+
 @contextmanager
-def slot(first=False, lead=False):
+def slot(first=False, lead=False, quick=False):
     """Hold one slot for the body; yields the seconds spent waiting for it."""
+    if first + lead + quick > 1:
+        raise ValueError("a run has one rank: lead, quick or first")
     place = folder()
     place.mkdir(parents=True, exist_ok=True)
     slots = count()
     start = time.monotonic()
-    with open(place / "first.lock", "a+") as firsts, open(place / "lead.lock", "a+") as leads:
-        own = leads if lead else firsts if first else None
-        ahead = [] if lead else [leads] if first else [leads, firsts]
+    rank = [lead, quick, first].index(True) if lead or quick or first else len(RANKS)
+    with ExitStack() as stack:
+        queues = [stack.enter_context(open(place / f"{name}.lock", "a+")) for name in RANKS]
+        own = queues[rank] if rank < len(RANKS) else None
+        ahead = queues[:rank]
         if own:
             fcntl.flock(own, fcntl.LOCK_SH)
         while True:
