@@ -11,6 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # (benches/quesar_sim/flow.py). The drawn blocks run two benches at a time beside it.
 MAIN_JOBS := 48
 BLOCK_JOBS := 2
+# The drawn blocks' configurations run at the priority of the main configuration's benches, below
+# its lead runs (benches/quesar_sim/slots.py), so that they fill the cores that the chain leaves.
+BLOCK_NICE := 5
 
 .PHONY: all tables logic layout pcd cases check signoff test demo boundary mismatch clean
 
@@ -45,8 +48,8 @@ check: all
 # every configuration at once; each prints its own verdict, and any failure fails the target
 signoff: logic layout
 	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
-	  jobs=$(BLOCK_JOBS); test $$config = signoff/quesar.toml && jobs=$(MAIN_JOBS); \
-	  $(SIGNOFF) run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  jobs=$(BLOCK_JOBS); nice=$(BLOCK_NICE); test $$config = signoff/quesar.toml && jobs=$(MAIN_JOBS) && nice=0; \
+	  nice -n $$nice $(SIGNOFF) run $$config -j $$jobs > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \

@@ -110,7 +110,8 @@ def main():
     # SPECTRA, SEED STUDY AND STATIC RAMP
     half = setup.vref * RAMP_SPAN
     ramp = np.linspace(-half, half, int(1024 * RAMP_SPAN * RAMP_PER_LSB))
-    with ProcessPoolExecutor(max_workers=slots.count()) as pool:
+    # the records' workers run below the lead runs' priority, as every deck but those does
+    with ProcessPoolExecutor(max_workers=slots.count(), initializer=slots.background) as pool:
         on = pool.submit(record, model, sigmas, True, after_droop, first, setup.vref)
         off = pool.submit(record, model, sigmas, False, after_droop, first, setup.vref)
         seeds = [pool.submit(seed_record, fitted, coefficient, setup.cap, sigmas, after_droop, first, setup.vref, seed)

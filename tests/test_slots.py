@@ -127,3 +127,12 @@ def test_bad_slot_count_refused(pool, monkeypatch):
     with pytest.raises(ValueError):
         with slots.slot():
             pass
+
+
+def test_background_lowers_priority_of_its_process_only():
+    import subprocess
+    code = ("import os, sys; sys.path.insert(0, 'benches'); from quesar_sim import slots; "
+            "before = os.nice(0); slots.background(); print(os.nice(0) - before)")
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parents[1], check=True)
+    assert int(done.stdout) == slots.BACKGROUND

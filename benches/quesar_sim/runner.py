@@ -62,7 +62,7 @@ def _ngspice(folder, timeout, first, lead=False, quick=False):
     log = folder / "run.log"
     with slots.slot(first, lead, quick) as waited, open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=subprocess.STDOUT, preexec_fn=None if lead else slots.background)
         timer = threading.Timer(timeout, process.kill)
         timer.start()
         try:

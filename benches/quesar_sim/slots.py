@@ -16,6 +16,13 @@ time. A run of a few seconds (an operating-point bench) is marked `quick` and go
 runs but ahead of the first runs: behind them a bench of some sixty such runs waited longer than
 its time-out on a slow machine (CI failures, "Short benches timed out behind the whole-ADC runs"),
 and ahead of them it delays them by seconds.
+
+A slot orders the start of a run, not its share of the cores once it runs, and the runs that take no
+slot (signoff's own decks and the drawn blocks' configurations) keep the machine oversubscribed for
+much of a CI run. There the global route of the longest chain's OpenROAD flow took 265 s, against
+92 s for the same step on an idle machine (doc/simulation_time.md). So every run but the lead runs lowers
+its own priority by BACKGROUND (`background()`), and the lead runs keep the priority they were
+started with.
 """
 import fcntl
 import os
@@ -24,6 +31,7 @@ from contextlib import ExitStack, contextmanager
 from pathlib import Path
 
 POLL = 0.25                 # seconds between tries for a free slot
+BACKGROUND = 5              # nice increment of every run that is not a lead run: a third of a lead run's weight
 
 
 def folder():
@@ -39,6 +47,12 @@ def count():
             raise ValueError(f"QUESAR_SLOTS={text}: at least one slot is needed")
         return value
     return len(os.sched_getaffinity(0))
+
+
+def background():
+    """Lower the calling process's priority by BACKGROUND; for a run's child process before it
+    starts, or a worker process of the model's records."""
+    os.nice(BACKGROUND)
 
 
 def _waiting(queue):
