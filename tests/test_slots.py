@@ -107,6 +107,21 @@ def test_quick_runs_served_after_chain_and_before_long_ones(pool, monkeypatch):
     assert sorted(order[6:]) == ["plain0", "plain1"]
 
 
+def test_lead_run_takes_a_spare_slot_and_others_do_not(pool, monkeypatch):
+    monkeypatch.setenv("QUESAR_SLOTS", "1")
+    with slots.slot():
+        with slots.slot(lead=True) as waited:
+            assert waited < 1.0
+        held, started = slots.slot(first=True), []
+        thread = threading.Thread(target=lambda: started.append(held.__enter__()))
+        thread.start()
+        thread.join(0.5)
+        assert not started
+    thread.join(2)
+    assert started
+    held.__exit__(None, None, None)
+
+
 def test_two_ranks_refused(pool):
     with pytest.raises(ValueError):
         with slots.slot(first=True, quick=True):

@@ -12,7 +12,8 @@ A long run (a whole-ADC run or the logic at transistor level) is marked `first`:
 the others wait behind it, so that the longest runs do not start last and set the wall time. A run
 of the longest chain (the power bench's OpenROAD flow and then its routed logic deck) is marked
 `lead` and goes ahead of the first runs in the same way, because every wait of it adds to CI's wall
-time. A run of a few seconds (an operating-point bench) is marked `quick` and goes after the lead
+time; a lead run may also take one spare slot beyond the count, since a slot frees only when a run
+ends and the power bench's routed logic deck once waited two minutes for one after the flow. A run of a few seconds (an operating-point bench) is marked `quick` and goes after the lead
 runs but ahead of the first runs: behind them a bench of some sixty such runs waited longer than
 its time-out on a slow machine (CI failures, "Short benches timed out behind the whole-ADC runs"),
 and ahead of them it delays them by seconds.
@@ -31,6 +32,7 @@ from contextlib import ExitStack, contextmanager
 from pathlib import Path
 
 POLL = 0.25                 # seconds between tries for a free slot
+LEAD_SPARE = 1              # slots beyond the count that only lead runs take
 BACKGROUND = 5              # nice increment of every run that is not a lead run: a third of a lead run's weight
 
 
@@ -66,6 +68,7 @@ def _waiting(queue):
 
 
 def _take(place, slots):
+    """A free slot of the first `slots`, held, or None."""
     for index in range(slots):
         handle = open(place / f"slot{index}.lock", "a+")
         try:
@@ -97,7 +100,7 @@ def slot(first=False, lead=False, quick=False):
         if own:
             fcntl.flock(own, fcntl.LOCK_SH)
         while True:
-            handle = None if any(_waiting(queue) for queue in ahead) else _take(place, slots)
+            handle = None if any(_waiting(queue) for queue in ahead) else _take(place, slots + LEAD_SPARE * lead)
             if handle:
                 break
             time.sleep(POLL)

@@ -18,7 +18,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # The power ring needs a core of 100 um or more, 20 um inside the die.
 export DIE_AREA      = 0 0 160 160
 export CORE_AREA     = 20 20 140 140
-export PLACE_DENSITY = 0.75
+# The cells fill 52 % of the core. At a target density of 0.75 detailed routing's first late
+# (guides tiles) iteration ran 99 s on one thread and left four violations, which a stubborn-tiles
+# iteration of another 168 s cleared; at 0.60 that first late iteration ran 51 s and left none.
+# The flow took 7.4 minutes against 11.4, with setup slack 1.354 ns and hold slack 0.116 ns against
+# 1.330 ns and 0.103 ns (logic/flow/run.sh, three flows side by side on an otherwise idle machine,
+# 2026-12-25).
+export PLACE_DENSITY = 0.60
 
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the clock tree too. The clock runs all the time while most

@@ -83,6 +83,42 @@ the CPU time goes to the deck benches that signoff runs itself (pcd at three cor
 leakage and the crossing decks), the OpenROAD flow, the model's Python records, the drawn blocks'
 configurations, and the build and unit tests.
 
+### Runs of 2026-12-25: a slower machine, and the longest chain
+
+The machine of 2026-12-25 ran the same simulated work about 1.8 to 2 times slower than that of the day
+before (same kind, 8 cores, AMD EPYC at 2.0 GHz): the routed logic deck took 1107 s and 1142 s of CPU
+in the two clean-clone runs below, against 519.7 s to 601.2 s in the table of the power bench.
+Every run below is `.ci/run` on a clean clone with an empty HOME; the runs of 07:02 and 08:28 UTC had
+../shared beside the clone, that of 05:05 UTC did not (its lock check was not applicable).
+
+| run (UTC) | wall | CPU | what changed before it |
+|---|---|---|---|
+| 05:05 | 2445 s | 295.1 min | none (the tree of 23:49 UTC the day before); failed on time-outs (CI failures) |
+| 07:02 | 2477 s | 282.0 min | operating-point runs take slots ahead of the whole-ADC runs; passed |
+| 08:28 | 2212 s | 261.3 min | every run but the lead runs at a lower priority; passed |
+
+In the run of 07:02 UTC the spec check of the main configuration took 2327 s, and the power chain
+set it from start to end: the OpenROAD flow ran from the check's start for 18.3 minutes (its
+global route 265 s and its detailed route 682 s of wall), the routed logic deck then waited 78 s
+for a slot and ran for 19.2 minutes. The same global route on the idle machine afterwards took
+92 s (181 s of CPU on its two threads, against 254 s in CI). The runs that take no slot
+(signoff's own decks and the drawn blocks' configurations) keep the machine oversubscribed, and a
+slot orders only the start of a run. A whole-ADC run was slowed in the same way: the first 1.95 us
+of the dc_codes deck at tt took 156.5 s alone, which scaled by its share of the time points (25.6 %)
+gives about 611 s for the whole deck against 782 s in that run.
+
+So every run but the lead runs now lowers its priority by 5 (benches/quesar_sim/slots.py), and
+the drawn blocks' configurations run at the same lowered priority (Makefile). In the run of
+08:28 UTC the flow took 13.3 minutes (global route 132 s, detailed route 569 s), the logic deck
+waited 120 s for its slot and then took 1142 s of CPU in 19.1 minutes; the spec check took 2077 s,
+still set by the chain. A lead run may now take one spare slot beyond the count, so that the logic
+deck no longer waits for a run to end.
+
+What is left on the chain, on this machine: the flow's detailed route spends 1:58 on pin access
+and 5:14 on two late iterations that clear four and then one violation (guides tiles, then stubborn
+tiles), and the logic deck simulates 4728 PSP transistors (492 kit cells) over 1114 ns in 4295 time
+points, 266 ms a point.
+
 ### One simulation for decks that several benches write alike
 
 dc_codes, sweep and model each fit the model at their corner from the same clocked front-end block

@@ -133,6 +133,16 @@ of CPU for the same simulated work that took 1448 s and 163.3 min the day before
 time-outs alone: 10 of the 30 vdec samples at tt and the startup run at ff_hot had not finished after
 30 minutes (ten minutes, tripled by signoff's patience), most of it spent waiting for a simulation
 slot, and the start-up fault then had nothing to catch. Of the 31 rows measured, all held the
-figure of the README's table except pcd_in_tracking (96.309 ns against 96.349 ns at ss_cold). The three benches that read operating points (vdec, startup, leak_blocks) now have
-20 minutes, so 60 with the patience. The deeper fix is to let these short runs take their slots
-ahead of the whole-ADC runs, as the power chain does, so that no time-out has to cover a queue.
+figure of the README's table except pcd_in_tracking (96.309 ns against 96.349 ns at ss_cold). The three benches that read operating points (vdec, startup, leak_blocks) were first
+given 20 minutes, so 60 with the patience (commit 88e5d5b). That tree then failed the submission's
+CI on this machine with exit code 2 after 2277 s; the part of the output that the submission keeps
+shows only the drawn blocks' verdicts (SIGNOFF PASS), so which item of the main or pair
+configuration failed is not known. `.ci/run` now prints every configuration's verdict line and its
+failed or errored items at the end of its output, with the wall and CPU times, also when a check
+fails.
+
+Fix at the cause: a run of an operating-point deck now takes its slot at a rank of its own, after
+the lead runs and ahead of the whole-ADC runs (`quick` in benches/quesar_sim/slots.py, held by
+tests/test_slots.py), and the 20-minute time-outs are gone. In the clean-clone run of 2026-12-25,
+07:02 UTC (with ../shared beside the clone), the 60 vdec samples waited at most 289 s for a slot, the startup runs at
+most 86 s, and CI passed (exit 0; 2477 s of wall, 282.0 min of CPU).
