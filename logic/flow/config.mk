@@ -23,7 +23,9 @@ export CORE_AREA     = 20 20 140 140
 # iteration of another 168 s cleared; at 0.60 that first late iteration ran 51 s and left none.
 # The flow took 7.4 minutes against 11.4, with setup slack 1.354 ns and hold slack 0.116 ns against
 # 1.330 ns and 0.103 ns (logic/flow/run.sh, three flows side by side on an otherwise idle machine,
-# 2026-12-25).
+# 2026-12-25). The longer wires cost 1.23 uW of logic power: 56.39 uW against 55.16 uW, total
+# 86.05 uW against 84.81 uW and the row's 100 uW (power bench, clean-clone CI runs of 09:22 and
+# 08:28 UTC).
 export PLACE_DENSITY = 0.60
 
 # CLOCK TREE

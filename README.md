@@ -21,7 +21,7 @@ to about 1.5 % of their size, which sets the INL of about 1.3 LSB.
 ## Results
 
 <!-- results: written by tools/results.py; do not edit by hand -->
-Every figure below comes from the CI run of 2026-12-24, 23:49 UTC (`.ci/run` on a clean clone, 1448 s wall and 163 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
+Every figure below comes from the CI run of 2026-12-25, 09:22 UTC (`.ci/run` on a clean clone, 2202 s wall and 274 min CPU on 8 cores), as `signoff run` wrote it for each configuration: the worst value over the corners, where it occurred, and the least and greatest. A row without figures is not built yet; its reason is in `signoff/pending`.
 
 `signoff/quesar.toml`:
 
@@ -34,13 +34,13 @@ Every figure below comes from the CI run of 2026-12-24, 23:49 UTC (`.ci/run` on 
 | SFDR, -1 dBFS near Nyquist (model) | at least 72 | 68.194 | dB | ff_hot | 68.194 | 71.474 | missed on the schematic (stretch) |
 | pre-charge-done after the largest droop, from tracking start (extracted) | at most 625 | 96.309 | ns | ss_cold | 51.448 | 96.309 | met on the schematic |
 | static offset of VDEC from VREF, untrimmed (transistors) | at most 3 | 2.2515 | mV | tt, sigma of 30 samples | 2.2515 | 2.2515 | met |
-| total power, logic included (transistors) | at most 100 | 84.81 | uW | tt | 84.81 | 84.81 | met on the schematic |
+| total power, logic included (transistors) | at most 100 | 86.05 | uW | tt | 86.05 | 86.05 | met on the schematic |
 | beta-multiplier start-up after VDD reaches its corner value (transistors) | at most 10 | 0.13131 | us | ss_cold | 0.022956 | 0.13131 | met |
 | self-checking RTL bench failures (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset (RTL, Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations (routed logic) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast corners, derated (routed logic) | at least 0 | 1.33 | ns | tt | 1.33 | 1.33 | met |
-| worst hold slack, slow and fast corners, derated (routed logic) | at least 0 | 0.103 | ns | tt | 0.103 | 0.103 | met |
+| worst setup slack, slow and fast corners, derated (routed logic) | at least 0 | 1.354 | ns | tt | 1.354 | 1.354 | met |
+| worst hold slack, slow and fast corners, derated (routed logic) | at least 0 | 0.116 | ns | tt | 0.116 | 0.116 | met |
 | on-chip-variation derate used by the flow (routed logic) | at least 5 | 5 | % | tt | 5 | 5 | met |
 | end inputs of dc_codes that read 0 or 1023 (review case R1: a clipped end hides gain and droop errors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | frames after the first one after reset that DRDY did not mark (review finding C8; the first frame charges the reservoir from empty and may go unmarked) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |

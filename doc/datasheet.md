@@ -184,11 +184,15 @@ circuit and model.
 
 ## Power (`power`, tt, transistors)
 
+From the clean-clone CI run of 2026-12-25, 09:22 UTC, after the logic's placement density went
+from 0.75 to 0.60 (conversion logic note); the CI run of 2026-12-24, 23:49 UTC, gave 84.81 uW in
+all and 55.16 uW of logic.
+
 | figure | value |
 |---|---|
-| total (at most 100 uW) | 84.81 uW |
+| total (at most 100 uW) | 86.05 uW |
 | analog supply, whole-ADC run, frames 2 and 3 after reset | 29.66 uW |
-| logic supply, logic alone as kit cells at transistor level, one frame (routed netlist with its clock tree, port buffers and extracted wire capacitance) | 55.16 uW |
+| logic supply, logic alone as kit cells at transistor level, one frame (routed netlist with its clock tree, port buffers and extracted wire capacitance) | 56.39 uW |
 | rising edges of any DAC or aux control per frame | 1 |
 
 The comparator takes about 4.4 uW at tt (comp_resolve, a design run named in the comparator
@@ -237,6 +241,6 @@ sampling switches and the logic are not drawn.
   linearity above); SFDR misses the 72 dB stretch row at every corner.
 - Values 0 and 2 of the auxiliary DAC need different couplings at different corners; one drawn
   coupling leaves up to 0.018 Cu at the worst corner, part of the distortion above.
-- The routed logic draws 55.16 uW, above the 35 uW that the plan gave logic and clock (conversion
+- The routed logic draws 56.39 uW, above the 35 uW that the plan gave logic and clock (conversion
   logic note). The total stays within the 100 uW row.
 - frontend_stress is met at tt and ss_cold only (sampling front end above).

@@ -121,8 +121,8 @@ Every figure below is from one run of the command named, on this machine, at tt 
 | the same | d_cosim wrapper | 0 failures at tt, ss_cold and ff_hot, 37.6, 26.0 and 28.3 s of CPU per simulated us | `make -f logic/logic.mk cosim_test` (CORNER=...) |
 | the same with a 20 ps step | d_cosim wrapper, earlier form | 0 failures, 130 s of CPU per simulated us | an earlier `logic/spice_test.py cosim --step 20p` |
 | logic_bench and logic_reset | routed netlist, kit Verilog models | failures = 0, unknown_outputs = 0 | `make -f logic/logic.mk routed_gl` |
-| logic_flow | routed | route_violations = 0, setup_slack_ns = 1.33, hold_slack_ns = 0.103, derate_pct = 5 | bench logic_flow, clean-clone CI run of 2026-12-24, 23:49 UTC |
-| power | routed netlist with wire capacitance, transistors, one frame | logic 55.16 uW at tt | bench power, the same CI run |
+| logic_flow | routed, placement density 0.60 | route_violations = 0, setup_slack_ns = 1.354, hold_slack_ns = 0.116, derate_pct = 5 | bench logic_flow, clean-clone CI run of 2026-12-25, 09:22 UTC (1.33 and 0.103 ns at density 0.75, run of 2026-12-24, 23:49 UTC) |
+| power | routed netlist with wire capacitance, transistors, one frame | logic 56.39 uW at tt (55.16 uW at density 0.75) | bench power, the same CI runs |
 | three frames | routed netlist with wire capacitance, transistors | 0 failures, 617 s of CPU per simulated us, logic 48.9 uW | an earlier `make -f logic/logic.mk routed_test` |
 
 The ngspice tests now run through `signoff sim` with the project's SPICE options, among them reltol = 1e-4. The two rows marked earlier come from the former runner at ngspice's default reltol of 1e-3, which cost about a quarter of the CPU (314 s per simulated us for the Yosys netlist, 8 to 10 s for the wrapper), and have not been repeated. The `--step` option is gone because the decks are now fixed files. The 20 ps run used the wrapper with an sg13g2_buf_1 on each output and an earlier RTL, from before the tracking gate and the falling-edge counter. It has not been repeated with the inverters. The slack figures are the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, after extraction. The worst setup path is outn into a monotonic-step flop at the slow corner, the worst hold path a counter bit into an aux flop at the fast corner.
@@ -138,8 +138,8 @@ Clock to output at tt, from clk at the pin to the output at VDD/2. The routed co
 
 ## Open points
 
-- The routed logic draws 55.16 uW at tt in the power bench (48.55 uW before step 4 was compensated), above the 35 uW that the architecture gives logic and clock. The Yosys netlist, with no clock tree, no port buffers and no wire, draws 31.9 uW, so about 17 uW came from those before step 4 was compensated. We do not know the rest of the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1, a denser placement in the same core, and fewer flops on the free clock.
-- The Yosys netlist has no clock tree and no hold repair. One clock gate drives the 33 control flops with a 1 ns edge, and its capture of decisions works only because the counter moved to the falling edge. It also draws less power than the routed netlist, so the power bench simulates the routed netlist of the OpenROAD flow that it shares with logic_flow in a signoff run, with its clock tree, port buffers and extracted wire capacitance (55.16 uW of logic at tt, clean-clone CI run of 2026-12-24, 23:49 UTC).
+- The routed logic draws 56.39 uW at tt in the power bench (55.16 uW at the placement density of 0.75, 48.55 uW before step 4 was compensated), above the 35 uW that the architecture gives logic and clock. The Yosys netlist, with no clock tree, no port buffers and no wire, draws 31.9 uW, so about 17 uW came from those before step 4 was compensated. We do not know the rest of the split yet. The flow's own power report assumes default activities and gives 24 uW at its slow corner, so a split needs the real activity (a VCD of the gate-level bench) or a supply of its own for the clock tree in the SPICE netlist. Not tried yet: a tree of sg13g2_buf_1 and fewer flops on the free clock. The placement density went from 0.75 to 0.60 to shorten the flow's detailed route (logic/flow/config.mk), which cost 1.23 uW.
+- The Yosys netlist has no clock tree and no hold repair. One clock gate drives the 33 control flops with a 1 ns edge, and its capture of decisions works only because the counter moved to the falling edge. It also draws less power than the routed netlist, so the power bench simulates the routed netlist of the OpenROAD flow that it shares with logic_flow in a signoff run, with its clock tree, port buffers and extracted wire capacitance (56.39 uW of logic at tt, clean-clone CI run of 2026-12-25, 09:22 UTC; 55.16 uW with the placement density of 0.75 before it).
 - dout takes the code from the control flops at the same edge that clears them, across two gated clocks. In the routed netlist the flow's timing covers this at both corners. In the Yosys netlist it holds only because the dout gate drives 10 flops and the control gate 33, so the dout clock comes first.
 - At transistor level the logic costs 1207 s of CPU per simulated microsecond as the Yosys netlist at reltol = 1e-4 (314 s at 1e-3), and the routed one cost 617 s at 1e-3. Both are well above the 40 to 120 s that the design review expected for the whole ADC. The d_cosim wrapper costs 26 to 38 s per microsecond at 1e-4, almost all of it in its 56 kit cells.
 - The decisions are timed in the flow from a 0.25 ns minimum input delay after the rising edge. quesar_comp's latch holds a decision for half a cycle, so this is a margin the comparator gives, not one it needs.
