@@ -97,6 +97,7 @@ Every run below is `.ci/run` on a clean clone with an empty HOME; the runs of 07
 | 07:02 | 2477 s | 282.0 min | operating-point runs take slots ahead of the whole-ADC runs; passed |
 | 08:28 | 2212 s | 261.3 min | every run but the lead runs at a lower priority; passed |
 | 09:22 | 2202 s | 274.5 min | a spare slot for lead runs, the flow placed at a target density of 0.60; passed |
+| 10:01 | 2328 s | 288.7 min | notes only (commit e61a83b); passed, every row's figure as at 09:22 UTC |
 
 In the run of 07:02 UTC the spec check of the main configuration took 2327 s, and the power chain
 set it from start to end: the OpenROAD flow ran from the check's start for 18.3 minutes (its
@@ -121,7 +122,7 @@ iteration that cleared the last four is not needed (logic/flow/config.mk; slack 
 0.116 ns, logic power 1.23 uW higher). In the run of 09:22 UTC the flow took 9.3 minutes, the logic
 deck started without a wait and ended 28.0 minutes into the spec check, and the check ended 6.3
 minutes later, with the model and sweep benches (34.3 minutes in all). The wall is now set by the
-CPU time, 261 to 282 min in these three runs.
+CPU time, 261 to 289 min in these four runs.
 
 What is left on the chain, on this machine: the flow's detailed route spends 1:58 on pin access
 and 5:14 on two late iterations that clear four and then one violation (guides tiles, then stubborn
