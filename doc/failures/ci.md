@@ -146,3 +146,16 @@ the lead runs and ahead of the whole-ADC runs (`quick` in benches/quesar_sim/slo
 tests/test_slots.py), and the 20-minute time-outs are gone. In the clean-clone run of 2026-12-25,
 07:02 UTC (with ../shared beside the clone), the 60 vdec samples waited at most 289 s for a slot, the startup runs at
 most 86 s, and CI passed (exit 0; 2477 s of wall, 282.0 min of CPU).
+
+## Longest chain slowed by runs that take no slot
+
+In the clean-clone run of 2026-12-25, 07:02 UTC, the main configuration's spec check took 2327 s and
+the power chain set it from start to end: the OpenROAD flow took 18.3 minutes (its global route 265 s,
+against 92 s for the same step alone on the idle machine afterwards) and the routed logic deck 19.2
+minutes after a 78 s wait for a slot. Cause: a slot orders only the start of a run, and signoff's own
+decks and the drawn blocks' configurations take no slot, so the chain shared its cores with more
+runs than the machine has. Fix: every run but the lead runs lowers its priority by 5, the drawn
+blocks' configurations too, a lead run may take one spare slot, and the flow places at a target
+density of 0.60, where detailed routing needs no late stubborn-tiles iteration (flow 9.3 minutes in
+the run of 09:22 UTC). The wall is now set by the total CPU time, which stays over the budget
+(ci_budget in signoff/pending; simulation time note).
