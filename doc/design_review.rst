@@ -301,6 +301,11 @@ led to the fourth compensated step, which was itself reviewed (next table).
      - Quantization at the circuit's own full scale, distortion from harmonics 2 to 50, the share
        capacitors' noise, and the sum in quadrature printed beside the total.
      - ``model`` bench, every corner.
+   * - D11
+     - The datasheet put every device within the kit's rating, and called the largest-droop
+       pre-charge-done time the worst frame.
+     - Both corrected; the later frame after reset at ss_cold is given.
+     - ``bootsw`` note; ``dc_codes`` at ss_cold.
 
 Review of the fourth compensated step
 -------------------------------------

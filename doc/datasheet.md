@@ -161,7 +161,7 @@ itself sets no limit on INL, DNL or missing codes.
 | overshoot of VDEC above VREF after the recharge | 6.06 mV | 6.02 mV | 7.14 mV |
 | detector delay, crossing to CHG low | 5.18 ns | 9.39 ns | 3.38 ns |
 | VDEC - VREF at the sampling instant | 2.42 mV | 2.07 mV | 4.02 mV |
-| pre-charge-done after tracking starts, worst frame (pcd_in_tracking, at most 625 ns) | 69.96 ns | 96.31 ns | 54.85 ns |
+| pre-charge-done after tracking starts, largest droop of a converted frame (pcd_in_tracking, at most 625 ns) | 69.96 ns | 96.31 ns | 54.85 ns |
 | the same on the pre-charger, detector and reservoir drawn under one cell (`quesar_pcd_pair`, largest-droop frames) | 69.99 ns | 96.35 ns | 54.87 ns |
 | VDEC at the sampling instants of three equal frames, spread | 0.001 mV | 0.001 mV | 0 mV |
 | CHG pulses in each frame | 1 | 1 | 1 |
@@ -173,10 +173,15 @@ itself sets no limit on INL, DNL or missing codes.
 | VDEC after 2 us of reset from 1.25 V | 0.015 mV | 0.001 mV | 0.158 mV |
 | net leakage into VDEC, arrays and blocks idle (at most 15 nA) | | | 13.47 nA |
 
+At ss_cold the frame after the unmarked first frame after reset raises PCD later, still within
+tracking: 377.4 ns after TRK rises in frame 2 of `dc_codes` (`signoff sim signoff/quesar.toml
+dc_codes --corner ss_cold`, run of 2026-12-25, 21:12 UTC; PCD's and TRK's rising crossings read
+off the run's saved waveforms).
+
 The pre-charger's output source was halved to 12.5 uA at tt so that the drawn detector, which
 stops about 2 ns later than its schematic at ff_hot, overshoots less (design review, D2); the
-crossing offset at ff_hot fell from 13.62 mV to 5.39 mV, and pre-charge-done still comes within
-97 ns of the 625 ns of tracking. The model takes VDEC at the sampling instant from the same
+crossing offset at ff_hot fell from 13.62 mV to 5.39 mV, and pre-charge-done after the largest
+droop of a converted frame still comes within 97 ns of the 625 ns of tracking. The model takes VDEC at the sampling instant from the same
 extracted blocks, so the offset is a gain error of the converter, not a difference between
 circuit and model.
 
@@ -209,7 +214,9 @@ note), the detector 11.1 to 11.8 uW (`vdec`, the first three tt samples).
 
 At ff_hot the bench's own kit inverters reach 1.343 V, so frontend_stress is out of reach with this
 bench and stays open in `signoff/pending` with three attempts; the peak is an edge of at most
-172 ps, and every device is within the kit's rating.
+172 ps. VGS, VGD and VDS of every device stay within the kit's rating. The boosted nodes exceed
+the kit's 1.6 V limits from gate, drain and source to the grounded bulk (VGB_MAX, VDB_MAX,
+VSB_MAX), which no row holds (sampling-switch note).
 
 ## Area
 
