@@ -181,9 +181,9 @@ off the run's saved waveforms).
 The pre-charger's output source was halved to 12.5 uA at tt so that the drawn detector, which
 stops about 2 ns later than its schematic at ff_hot, overshoots less (design review, D2); the
 crossing offset at ff_hot fell from 13.62 mV to 5.39 mV, and pre-charge-done after the largest
-droop of a converted frame still comes within 97 ns of the 625 ns of tracking. The model takes VDEC at the sampling instant from the same
-extracted blocks, so the offset is a gain error of the converter, not a difference between
-circuit and model.
+droop of a converted frame still comes within 97 ns of the 625 ns of tracking. The model takes
+VDEC at the sampling instant from the same extracted blocks, so the offset is a gain error of the
+converter, not a difference between circuit and model.
 
 ![VDEC over the frames of the tt run](plots/vdec_frames_tt.png)
 
